@@ -1,0 +1,51 @@
+# volinv_betaref flow
+PYTHON ?= python3
+RECORD ?= designs/betaref.toml
+CELL ?= volinv_betaref
+WORKERS ?= 2
+export PDK ?= ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: install design fit size write benches layout views pex characterize datasheet signoff test clean
+
+install:
+	$(PYTHON) -m pip install --quiet -e .
+	@for tool in ngspice xschem klayout signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
+	@mkdir -p $(HOME)/.xschem
+
+design: fit size views
+
+fit:
+	$(PYTHON) -m volinv.fit --corners tt --temps 27 --workers $(WORKERS) --out data/ekv/sg13_hv.csv
+
+size:
+	$(PYTHON) -m volinv.size --table data/ekv/sg13_hv.csv --out $(RECORD) --report doc/sizing_report.md
+
+write:
+	@mkdir -p $(HOME)/.xschem
+	$(PYTHON) -m volinv.write betaref
+
+benches:
+	$(PYTHON) -m volinv.benches $(RECORD)
+
+layout:
+	@mkdir -p build/gds
+	klayout -zz -r volinv/layout.py -rd record=$(RECORD) -rd out=build/gds/$(CELL).gds
+
+views: write benches layout
+
+pex characterize datasheet:
+	@echo "$@ is not built yet; see signoff/pending"; exit 1
+
+signoff:
+	signoff run signoff/betaref.toml
+
+test:
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build spec

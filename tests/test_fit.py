@@ -1,0 +1,300 @@
+"""EKV fit"""
+
+import math
+import shutil
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from volinv import ekv, fit
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "fit_nmos_tt_27C_L4u"
+CASE_SPEC = fit.RunSpec("sg13_hv_nmos", "tt", 27.0, 4.0)
+TABLE = ROOT / "data" / "ekv" / "sg13_hv.csv"
+BUILD = ROOT / "build" / "tests" / "fit"
+UT = ekv.thermal_voltage(27.0)
+
+
+def synthetic_sweep(n=1.35, ispec=3e-6, vt0=0.6, leakage=0.0, step=1e-3):
+    voltage = np.arange(0.0, 3.3 + step / 2, step)
+    current = ekv.drain_current(ispec, ekv.pinch_off_voltage(voltage, vt0, n), 0.0, UT)
+    gm = current * ekv.gm_over_id(current / ispec, n, UT)
+    return voltage, current + leakage, gm
+
+
+def case_sweeps():
+    return (fit.read_sweep(CASE / "sweep_vg.txt", ["id", "gm"]),
+            fit.read_sweep(CASE / "sweep_vd.txt", ["id", "gds"]))
+
+
+def sample_row(**changes):
+    values = dict(device="sg13_hv_nmos", corner="tt", temp_c=27.0, l_um=8.0, n=1.37, kp_a_per_v2=155e-6,
+                  ispec_sq_a=2.86e-7, vt0_v=0.596, ua_v_per_um=17.0, residual_pct=4.0)
+    values.update(changes)
+    return fit.FitRow(**values)
+
+
+# synthetic EKV curves
+def test_synthetic_curve_recovers_n_and_ispec():
+    voltage, current, gm = synthetic_sweep()
+    curve = fit.fit_gm_over_id(current, gm, UT)
+    print(f"synthetic fit n {curve.n:.4f} Ispec {curve.ispec:.4e} A residual {curve.residual_pct:.3f} %")
+    assert abs(curve.n / 1.35 - 1) < 0.02
+    assert abs(curve.ispec / 3e-6 - 1) < 0.02
+
+
+def test_synthetic_curve_with_leakage_floor():
+    # leakage holds gm/ID down at the bottom, so its greatest value lies inside the sweep, not at its start
+    voltage, current, gm = synthetic_sweep(n=1.5, ispec=1e-7, leakage=1e-15)
+    ratio = gm / current
+    assert int(np.argmax(ratio)) > 0
+    curve = fit.fit_gm_over_id(current, gm, UT)
+    print(f"leaky synthetic fit n {curve.n:.4f} Ispec {curve.ispec:.4e} A")
+    assert abs(curve.n / 1.5 - 1) < 0.02
+    assert abs(curve.ispec / 1e-7 - 1) < 0.02
+
+
+def test_synthetic_sweeps_give_kp_and_vt0():
+    spec = fit.RunSpec("sg13_hv_nmos", "tt", 27.0, 2.0)
+    n, kp, vt0 = 1.4, 160e-6, 0.62
+    ispec = ekv.specific_current(n, kp, spec.w_um / spec.l_um, UT)
+    voltage, current, gm = synthetic_sweep(n=n, ispec=ispec, vt0=vt0)
+    vg_sweep = {"v-sweep": voltage, "id": current, "gm": gm}
+    vd_sweep = drain_sweep(current_at_half=12 * ispec, gds=12 * ispec / 30.0)
+    row = fit.fit_sweeps(spec, vg_sweep, vd_sweep)
+    print(f"synthetic kp {row.kp_a_per_v2 * 1e6:.2f} uA/V2 VT0 {row.vt0_v:.4f} V Ua {row.ua_v_per_um:.3f} V/um")
+    assert abs(row.kp_a_per_v2 / kp - 1) < 0.02
+    assert abs(row.vt0_v - vt0) < 0.005
+    assert math.isclose(row.ua_v_per_um, 30.0 / 2.0, rel_tol=1e-9)
+    assert fit.check_passes(row.checks)
+
+
+def drain_sweep(current_at_half, gds):
+    voltage = np.round(np.arange(0.0, 3.3 + 0.005, 0.01), 6)
+    current = current_at_half + gds * (voltage - fit.VD_HALF)
+    return {"v-sweep": voltage, "id": current, "gds": np.full_like(voltage, gds)}
+
+
+def test_drain_sweep_limits_of_inversion_factor():
+    spec = fit.RunSpec("sg13_hv_nmos", "tt", 27.0, 2.0)
+    ispec = ekv.specific_current(1.4, 160e-6, 10.0, UT)
+    voltage, current, gm = synthetic_sweep(n=1.4, ispec=ispec)
+    vg_sweep = {"v-sweep": voltage, "id": current, "gm": gm}
+    low, high = fit.IF_OUTPUT_RANGE
+    for factor, accepted in ((low * 1.01, True), (low * 0.99, False), (high * 0.99, True), (high * 1.01, False)):
+        vd_sweep = drain_sweep(factor * ispec, factor * ispec / 30.0)
+        if accepted:
+            assert fit.fit_sweeps(spec, vg_sweep, vd_sweep).if_output == pytest.approx(factor, rel=0.02)
+        else:
+            with pytest.raises(fit.FitError, match="drain sweep ran at IF"):
+                fit.fit_sweeps(spec, vg_sweep, vd_sweep)
+
+
+def test_too_few_points_in_window():
+    voltage, current, gm = synthetic_sweep(step=0.02)
+    with pytest.raises(fit.FitError, match="points within IF"):
+        fit.fit_gm_over_id(current, gm, UT)
+
+
+def test_sweep_below_moderate_inversion():
+    voltage, current, gm = synthetic_sweep(vt0=4.0)
+    with pytest.raises(fit.FitError, match="never falls to its IF 10 value"):
+        fit.fit_gm_over_id(current, gm, UT)
+
+
+@pytest.mark.parametrize("first, second, passes", [
+    (4.99, -1.0, True), (-1.0, 4.99, True), (5.01, -1.0, False), (-1.0, -5.01, False), (-5.01, 1.0, False),
+])
+def test_check_passes_uses_worst(first, second, passes):
+    checks = {10.0: (1.0, 1.0, first), 40.0: (1.0, 1.0, second)}
+    assert fit.check_passes(checks) is passes
+
+
+# saved ngspice sweep at tt, L 4 um
+def test_case_n_against_subthreshold_slope():
+    vg_sweep, vd_sweep = case_sweeps()
+    row = fit.fit_sweeps(CASE_SPEC, vg_sweep, vd_sweep)
+    voltage, current = vg_sweep["v-sweep"], vg_sweep["id"]
+    first = int(np.argmax(current >= 1e-9))
+    second = int(np.argmax(current >= 1e-8))
+    by_hand = (voltage[second] - voltage[first]) / (UT * math.log(current[second] / current[first]))
+    print(f"n fitted {row.n:.4f}, from the slope between {current[first]:.3g} A and {current[second]:.3g} A "
+          f"{by_hand:.4f}")
+    assert abs(row.n / by_hand - 1) < 0.02
+
+
+def test_case_prediction_within_limit():
+    vg_sweep, vd_sweep = case_sweeps()
+    row = fit.fit_sweeps(CASE_SPEC, vg_sweep, vd_sweep)
+    for factor, (predicted, measured, error) in row.checks.items():
+        print(f"IF {factor:g}: gm/ID fit {predicted:.3f} /V, sweep {measured:.3f} /V, error {error:+.2f} %")
+    assert set(row.checks) == {10.0, 40.0}
+    assert fit.check_passes(row.checks)
+
+
+def test_garbled_sweep(tmp_path):
+    lines = (CASE / "sweep_vg.txt").read_text().splitlines()
+    lines[40] = " 1.00000000e-01  abc  2.0e-05"
+    garbled = tmp_path / "sweep_vg.txt"
+    garbled.write_text("\n".join(lines) + "\n")
+    with pytest.raises(fit.SweepError, match="line 41"):
+        fit.read_sweep(garbled, ["id", "gm"])
+
+
+def test_sweep_with_wrong_header(tmp_path):
+    path = tmp_path / "sweep_vg.txt"
+    path.write_text(" v-sweep id gds\n" + " 0 1 2\n" * 100)
+    with pytest.raises(fit.SweepError, match="header"):
+        fit.read_sweep(path, ["id", "gm"])
+
+
+def test_sweep_cut_short(tmp_path):
+    lines = (CASE / "sweep_vd.txt").read_text().splitlines()
+    path = tmp_path / "sweep_vd.txt"
+    path.write_text("\n".join(lines[:30]) + "\n")
+    with pytest.raises(fit.SweepError, match="fewer than"):
+        fit.read_sweep(path, ["id", "gds"])
+
+
+def test_sweep_missing(tmp_path):
+    with pytest.raises(fit.SweepError, match="cannot read sweep"):
+        fit.read_sweep(tmp_path / "sweep_vg.txt", ["id", "gm"])
+
+
+# table
+def test_table_round_trip(tmp_path):
+    path = tmp_path / "table.csv"
+    rows = [sample_row(), sample_row(device="sg13_hv_pmos", n=1.54, l_um=0.45)]
+    fit.write_atomic(path, fit.table_text(rows, "python3 -m volinv.fit --corners tt"))
+    assert path.read_text().startswith("# Generated by volinv.fit (python3 -m volinv.fit --corners tt)")
+    table = fit.load_table(path)
+    assert len(table) == 2
+    assert table.lookup("sg13_hv_pmos", "tt", 27, 0.45).n == pytest.approx(1.54)
+    assert table[("sg13_hv_nmos", "tt", 27.0, 8)].kp_a_per_v2 == pytest.approx(155e-6)
+
+
+def test_table_missing_row(tmp_path):
+    path = tmp_path / "table.csv"
+    fit.write_atomic(path, fit.table_text([sample_row()], "test"))
+    table = fit.load_table(path)
+    with pytest.raises(fit.MissingRowError, match="no row for sg13_hv_nmos ss 27 C L 8 um"):
+        table.lookup("sg13_hv_nmos", "ss", 27, 8.0)
+    with pytest.raises(fit.MissingRowError, match="L 4 um"):
+        table.lookup("sg13_hv_nmos", "tt", 27, 4.0)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("kp_a_per_v2", "kp"), "header"),
+    (lambda text: text.replace(",1.37,", ",1.3x,"), "line 3"),
+    (lambda text: text.replace(",1.37,", ",nan,"), "not finite"),
+    (lambda text: text.replace(",1.37,", ","), "fields"),
+    (lambda text: text.replace(",1.37,", ",-1.37,"), "positive"),
+    (lambda text: text + text.splitlines()[2] + "\n", "duplicate"),
+    (lambda text: "\n".join(text.splitlines()[:2]) + "\n", "no rows"),
+])
+def test_table_garbled(tmp_path, edit, message):
+    path = tmp_path / "table.csv"
+    path.write_text(edit(fit.table_text([sample_row()], "test")))
+    with pytest.raises(fit.TableError, match=message):
+        fit.load_table(path)
+
+
+def test_table_file_missing(tmp_path):
+    with pytest.raises(fit.TableError, match="cannot read EKV table"):
+        fit.load_table(tmp_path / "none.csv")
+
+
+def test_committed_table_covers_design_record():
+    table = fit.load_table(TABLE)
+    lengths = fit.design_lengths()
+    for device, values in lengths.items():
+        for length in values:
+            params = table.lookup(device, "tt", 27, length)
+            print(f"{device} L {length:g} um: n {params.n:.4f} kp {params.kp_a_per_v2 * 1e6:.2f} uA/V2")
+    assert TABLE.read_text().startswith("# Generated by volinv.fit (python3 -m volinv.fit ")
+
+
+# lengths and corners
+def test_design_lengths(tmp_path):
+    record = tmp_path / "record.toml"
+    record.write_text('[[mos]]\nmodel = "sg13_hv_nmos"\nl_um = 8.0\n[[mos]]\nmodel = "sg13_hv_nmos"\nl_um = 0.45\n'
+                      '[[mos]]\nmodel = "sg13_hv_nmos"\nl_um = 8.0\n[[mos]]\nmodel = "sg13_hv_pmos"\nl_um = 8.0\n'
+                      '[[res]]\nmodel = "rppd"\nl_um = 10.0\n')
+    assert fit.design_lengths(record) == {"sg13_hv_nmos": [0.45, 8.0], "sg13_hv_pmos": [8.0]}
+
+
+def test_design_lengths_garbled(tmp_path):
+    record = tmp_path / "record.toml"
+    record.write_text("[[mos]\nmodel = \n")
+    with pytest.raises(fit.FitError, match="cannot read design record"):
+        fit.design_lengths(record)
+
+
+def test_lengths_option_overrides_record():
+    specs = fit.build_specs(["sg13_hv_pmos"], ["tt"], [27.0], [4.0, 0.45], fit.DESIGN)
+    assert [spec.l_um for spec in specs] == [0.45, 4.0]
+
+
+def test_missing_corner():
+    fit.check_corners(["tt", "ss", "ff", "sf", "fs"])
+    with pytest.raises(fit.FitError, match="corner xx not in cornerMOShv.lib"):
+        fit.check_corners(["tt", "xx"])
+
+
+def test_missing_corner_leaves_no_table(tmp_path):
+    out = tmp_path / "table.csv"
+    status = fit.main(["--corners", "tt", "xx", "--out", str(out), "--build", str(tmp_path / "build")])
+    assert status == 1
+    assert not out.exists()
+
+
+def test_failed_run_keeps_old_table(tmp_path, monkeypatch):
+    out = tmp_path / "table.csv"
+    out.write_text("old table\n")
+
+    def fail_on_pmos(spec, build):
+        if spec.device == "sg13_hv_pmos":
+            raise fit.FitError(f"{spec.name}: planted failure")
+        return sample_row(l_um=spec.l_um)
+
+    monkeypatch.setattr(fit, "run_and_fit", fail_on_pmos)
+    status = fit.main(["--lengths", "8", "--out", str(out), "--build", str(tmp_path / "build"), "--workers", "1"])
+    assert status == 1
+    assert out.read_text() == "old table\n"
+    assert not [path for path in tmp_path.iterdir() if path.name.endswith(".tmp")]
+
+
+def test_pmos_deck_is_mirrored():
+    deck = fit.render_deck(fit.RunSpec("sg13_hv_pmos", "ss", -40.0, 8.0))
+    assert deck.startswith("* Generated by volinv.fit from fit_sweep.sp.j2: sg13_hv_pmos ss -40 C W 80u L 8u")
+    assert ".lib cornerMOShv.lib mos_ss" in deck
+    assert "Xm1 d g s s sg13_hv_pmos w=80u l=8u ng=1" in deck
+    assert "set num_threads=1" in deck
+    assert "option temp=-40" in deck
+
+
+# ngspice runs
+def test_failed_ngspice_run():
+    spec = fit.RunSpec("sg13_hv_nmos", "tt", 27.0, 4.0)
+    folder = BUILD / "failed"
+    shutil.rmtree(folder, ignore_errors=True)
+    print("running ngspice with model nokit_nmos")
+    with pytest.raises(fit.FitError, match="ngspice failed"):
+        fit.run_sweep(spec, folder, model="nokit_nmos")
+
+
+def test_run_matches_saved_case(tmp_path):
+    out = tmp_path / "table.csv"
+    print("running ngspice for sg13_hv_nmos tt 27 C L 4 um")
+    status = fit.main(["--devices", "sg13_hv_nmos", "--lengths", "4", "--corners", "tt", "--temps", "27",
+                       "--out", str(out), "--build", str(BUILD / "case"), "--workers", "1"])
+    assert status == 0
+    params = fit.load_table(out).lookup("sg13_hv_nmos", "tt", 27, 4)
+    saved = fit.fit_sweeps(CASE_SPEC, *case_sweeps())
+    print(f"n {params.n:.4f} against the saved case {saved.n:.4f}, kp {params.kp_a_per_v2 * 1e6:.2f} against "
+          f"{saved.kp_a_per_v2 * 1e6:.2f} uA/V2")
+    assert params.n == pytest.approx(saved.n, rel=0.005)
+    assert params.kp_a_per_v2 == pytest.approx(saved.kp_a_per_v2, rel=0.01)

@@ -1,0 +1,610 @@
+"""EKV fit of the sg13_hv devices"""
+
+import argparse
+import csv
+import math
+import os
+import shlex
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+import numpy as np
+from scipy.optimize import minimize_scalar
+
+from volinv import ekv
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "designs" / "betaref.toml"
+BUILD = ROOT / "build" / "fit"
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+
+DEVICES = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
+CORNER_LIB = "cornerMOShv.lib"
+VSUPPLY = 3.3
+VD_HALF = 1.65
+VG_STEP = 1e-3
+VD_STEP = 10e-3
+W_OVER_L = 10.0
+
+IF_WINDOW = (1.0, 100.0)
+IF_REFERENCE = 10.0
+IF_CHECK = (10.0, 40.0)
+CHECK_LIMIT_PCT = 5.0
+IF_GATE_CHECK = (1.0, 40.0)
+IF_OUTPUT_RANGE = (3.0, 30.0)
+MIN_WINDOW_POINTS = 20
+MAX_ITERATIONS = 50
+ISPEC_TOLERANCE = 1e-3
+
+COLUMNS = ["device", "corner", "temp_c", "l_um", "n", "kp_a_per_v2", "ispec_sq_a", "vt0_v", "ua_v_per_um",
+           "residual_pct"]
+
+
+class FitError(RuntimeError):
+    pass
+
+
+class SweepError(FitError):
+    pass
+
+
+class TableError(ValueError):
+    pass
+
+
+class MissingRowError(LookupError):
+    pass
+
+
+@dataclass(frozen=True)
+class RunSpec:
+    device: str
+    corner: str
+    temp_c: float
+    l_um: float
+
+    @property
+    def w_um(self):
+        return round(W_OVER_L * self.l_um, 6)
+
+    @property
+    def name(self):
+        temp = f"{self.temp_c:g}".replace("-", "m")
+        return f"{self.device}_{self.corner}_{temp}C_L{self.l_um:g}u"
+
+
+@dataclass
+class CurveFit:
+    n: float
+    ispec: float
+    residual_pct: float
+    points: int
+
+
+@dataclass
+class FitRow:
+    device: str
+    corner: str
+    temp_c: float
+    l_um: float
+    n: float
+    kp_a_per_v2: float
+    ispec_sq_a: float
+    vt0_v: float
+    ua_v_per_um: float
+    residual_pct: float
+    checks: dict = field(default_factory=dict)
+    if_output: float = float("nan")
+    gate_errors: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class EkvParams:
+    n: float
+    kp_a_per_v2: float
+    ispec_sq_a: float
+    vt0_v: float
+    ua_v_per_um: float
+    residual_pct: float
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def ngspice_dir():
+    return pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+
+def kit_corners():
+    path = ngspice_dir() / "models" / CORNER_LIB
+    if not path.is_file():
+        raise FitError(f"{path} not found; set PDK_ROOT to the folder that holds ihp-sg13g2")
+    corners = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".lib" and words[1].lower().startswith("mos_"):
+            corner = words[1][4:].lower()
+            if not corner.endswith(("_mismatch", "_stat")):
+                corners.append(corner)
+    return corners
+
+
+def check_corners(corners):
+    available = kit_corners()
+    missing = [corner for corner in corners if corner not in available]
+    if missing:
+        raise FitError(f"corner {', '.join(missing)} not in {CORNER_LIB} (it has {', '.join(available)})")
+
+
+def design_lengths(path=DESIGN):
+    path = Path(path)
+    try:
+        record = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise FitError(f"cannot read design record {path}: {error}") from error
+    lengths = {device: set() for device in DEVICES}
+    for group in record.get("mos", []):
+        if group.get("model") in lengths:
+            lengths[group["model"]].add(float(group["l_um"]))
+    return {device: sorted(values) for device, values in lengths.items() if values}
+
+
+# deck
+def render_deck(spec, model=None):
+    model = model or spec.device
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    template = environment.get_template("fit_sweep.sp.j2")
+    return template.render(
+        model=model,
+        polarity=DEVICES.get(spec.device, "n"),
+        corner=spec.corner,
+        temp_c=f"{spec.temp_c:g}",
+        w_um=f"{spec.w_um:g}",
+        l_um=f"{spec.l_um:g}",
+        probe=f"@n.xm1.n{model}",
+        vsupply=VSUPPLY,
+        vd_half=VD_HALF,
+        vg_step=VG_STEP,
+        vd_step=VD_STEP,
+        if10_ratio=f"{2.0 / (1.0 + math.sqrt(1.0 + 4.0 * IF_REFERENCE)):.6f}",
+    )
+
+
+def run_sweep(spec, build=BUILD, model=None):
+    folder = Path(build) / spec.name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(render_deck(spec, model))
+    shutil.copy(ngspice_dir() / ".spiceinit", folder / ".spiceinit")
+
+    environment = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    with open(folder / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+
+    # ngspice can exit 0 after an error in the control block, so the log is read too
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    errors = [line.strip() for line in text.splitlines() if line.strip().lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit status {result.returncode}"
+        raise FitError(f"ngspice failed for {spec.name} ({detail}); see {folder / 'ngspice.log'}")
+    for name in ("sweep_vg.txt", "sweep_vd.txt"):
+        if not (folder / name).is_file():
+            raise FitError(f"ngspice wrote no {name} for {spec.name}; see {folder / 'ngspice.log'}")
+    return folder
+
+
+def read_sweep(path, columns, min_rows=50):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SweepError(f"cannot read sweep {path}: {error}") from error
+    lines = [(number, line) for number, line in enumerate(lines, 1) if line.strip() and not line.startswith("#")]
+    if not lines:
+        raise SweepError(f"sweep {path} is empty")
+
+    expected = ["v-sweep", *columns]
+    header_number, header = lines[0]
+    if header.split() != expected:
+        raise SweepError(f"sweep {path} line {header_number}: header {header.split()} is not {expected}")
+
+    rows = []
+    for number, line in lines[1:]:
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            values = []
+        if len(values) != len(expected) or not all(math.isfinite(value) for value in values):
+            raise SweepError(f"sweep {path} line {number}: expected {len(expected)} numbers, got {line.strip()!r}")
+        rows.append(values)
+    if len(rows) < min_rows:
+        raise SweepError(f"sweep {path} has {len(rows)} rows, fewer than {min_rows}")
+
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise SweepError(f"sweep {path}: the swept voltage does not rise on every row")
+    return {name: data[:, index] for index, name in enumerate(expected)}
+
+
+# fit
+def fit_gm_over_id(current, gm, ut, window=IF_WINDOW):
+    """n from the gm/ID plateau, then Ispec by least squares of gm/ID(ID) over the IF window."""
+    current = np.asarray(current, dtype=float)
+    gm = np.asarray(gm, dtype=float)
+    valid = (current > 0) & (gm > 0)
+    if valid.sum() < MIN_WINDOW_POINTS:
+        raise FitError("too few points with positive current and gm to fit")
+    current = current[valid]
+    measured = gm[valid] / current
+    n = 1.0 / (ut * measured.max())
+
+    # start from the point where gm/ID has fallen to its IF 10 value
+    peak = int(np.argmax(measured))
+    falling = np.nonzero(measured[peak:] <= ekv.gm_over_id(IF_REFERENCE, n, ut))[0]
+    if falling.size == 0:
+        raise FitError("gm/ID never falls to its IF 10 value; the sweep does not reach moderate inversion")
+    ispec = current[peak + falling[0]] / IF_REFERENCE
+
+    for _ in range(MAX_ITERATIONS):
+        selected = (current >= window[0] * ispec) & (current <= window[1] * ispec)
+        if selected.sum() < MIN_WINDOW_POINTS:
+            raise FitError(f"only {selected.sum()} points within IF {window[0]:g} to {window[1]:g}")
+        points, target = current[selected], measured[selected]
+
+        def cost(log_ispec):
+            model = ekv.gm_over_id(points / math.exp(log_ispec), n, ut)
+            return float(np.sum(((target - model) / target) ** 2))
+
+        start = math.log(ispec)
+        result = minimize_scalar(cost, bounds=(start - 3.0, start + 3.0), method="bounded",
+                                 options={"xatol": 1e-10})
+        updated = math.exp(result.x)
+        change = abs(updated / ispec - 1.0)
+        ispec = updated
+
+        # A point at the window's edge can move in and out on alternate passes, so Ispec settles to a tolerance.
+        if change <= ISPEC_TOLERANCE:
+            residual = math.sqrt(result.fun / selected.sum()) * 100.0
+            return CurveFit(n=n, ispec=ispec, residual_pct=residual, points=int(selected.sum()))
+    raise FitError(f"Ispec did not settle to {ISPEC_TOLERANCE:.0e} within {MAX_ITERATIONS} iterations")
+
+
+def _rising_part(sweep_voltage, current, lowest):
+    keep = current >= lowest
+    voltage, current = sweep_voltage[keep], current[keep]
+    if current.size < 2 or np.any(np.diff(current) <= 0):
+        raise FitError("drain current does not rise steadily with the gate voltage above the plateau")
+    return voltage, current
+
+
+def gate_voltage_at(sweep_voltage, current, target):
+    voltage, rising = _rising_part(np.asarray(sweep_voltage), np.asarray(current), target / 100.0)
+    if not rising[0] <= target <= rising[-1]:
+        raise FitError(f"current {target:.3g} A lies outside the sweep")
+    return float(np.interp(math.log(target), np.log(rising), voltage))
+
+
+def derivative_gm_over_id(sweep_voltage, current, target):
+    """gm/ID of the sweep's own numerical derivative at one current."""
+    sweep_voltage = np.asarray(sweep_voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    slope = np.gradient(current, sweep_voltage)
+    voltage, rising = _rising_part(sweep_voltage, current, target / 100.0)
+    keep = current >= target / 100.0
+    ratio = slope[keep] / current[keep]
+    if not rising[0] <= target <= rising[-1]:
+        raise FitError(f"current {target:.3g} A lies outside the sweep")
+    return float(np.interp(math.log(target), np.log(rising), ratio))
+
+
+def check_prediction(sweep_voltage, current, curve, ut, factors=IF_CHECK):
+    """Predicted gm/ID against the sweep's derivative, as {IF: (predicted, derivative, error %)}."""
+    checks = {}
+    for factor in factors:
+        predicted = ekv.gm_over_id(factor, curve.n, ut)
+        measured = derivative_gm_over_id(sweep_voltage, current, factor * curve.ispec)
+        checks[factor] = (predicted, measured, 100.0 * (predicted / measured - 1.0))
+    return checks
+
+
+def check_passes(checks, limit=CHECK_LIMIT_PCT):
+    if not checks:
+        raise FitError("no prediction check to judge")
+    worst = max(abs(error) for _, _, error in checks.values())
+    return worst <= limit
+
+
+def early_voltage_per_length(drain_voltage, current, gds, l_um):
+    index = int(np.argmin(np.abs(drain_voltage - VD_HALF)))
+    if abs(drain_voltage[index] - VD_HALF) > 1e-6:
+        raise FitError(f"drain sweep has no point at {VD_HALF} V")
+    if gds[index] <= 0 or current[index] <= 0:
+        raise FitError(f"drain sweep has no positive current and gds at {VD_HALF} V")
+    return float(current[index] / gds[index] / l_um), float(current[index])
+
+
+def fit_sweeps(spec, vg_sweep, vd_sweep):
+    ut = ekv.thermal_voltage(spec.temp_c)
+    w_over_l = spec.w_um / spec.l_um
+    curve = fit_gm_over_id(vg_sweep["id"], vg_sweep["gm"], ut)
+    kp = curve.ispec / (2.0 * curve.n * w_over_l * ut**2)
+
+    # VT0 from VP at the reference IF, with VS = 0
+    vg_reference = gate_voltage_at(vg_sweep["v-sweep"], vg_sweep["id"], IF_REFERENCE * curve.ispec)
+    vt0 = vg_reference - curve.n * ut * ekv.normalized_overdrive(IF_REFERENCE)
+
+    ua, output_current = early_voltage_per_length(vd_sweep["v-sweep"], vd_sweep["id"], vd_sweep["gds"], spec.l_um)
+    if_output = output_current / curve.ispec
+    if not IF_OUTPUT_RANGE[0] <= if_output <= IF_OUTPUT_RANGE[1]:
+        raise FitError(f"drain sweep ran at IF {if_output:.3g}, outside "
+                       f"{IF_OUTPUT_RANGE[0]:g} to {IF_OUTPUT_RANGE[1]:g}")
+
+    checks = check_prediction(vg_sweep["v-sweep"], vg_sweep["id"], curve, ut)
+    gate_errors = {}
+    for factor in IF_GATE_CHECK:
+        predicted = vt0 + curve.n * ut * ekv.normalized_overdrive(factor)
+        gate_errors[factor] = predicted - gate_voltage_at(vg_sweep["v-sweep"], vg_sweep["id"], factor * curve.ispec)
+    return FitRow(device=spec.device, corner=spec.corner, temp_c=spec.temp_c, l_um=spec.l_um, n=curve.n,
+                  kp_a_per_v2=kp, ispec_sq_a=curve.ispec / w_over_l, vt0_v=vt0, ua_v_per_um=ua,
+                  residual_pct=curve.residual_pct, checks=checks, if_output=if_output, gate_errors=gate_errors)
+
+
+def fit_folder(spec, folder):
+    folder = Path(folder)
+    vg_sweep = read_sweep(folder / "sweep_vg.txt", ["id", "gm"])
+    vd_sweep = read_sweep(folder / "sweep_vd.txt", ["id", "gds"])
+    return fit_sweeps(spec, vg_sweep, vd_sweep)
+
+
+def run_and_fit(spec, build=BUILD):
+    start = time.monotonic()
+    folder = run_sweep(spec, build)
+    try:
+        row = fit_folder(spec, folder)
+    except FitError as error:
+        raise type(error)(f"{spec.name}: {error}") from error
+    print(f"fit: {spec.name} n {row.n:.4f} kp {row.kp_a_per_v2 * 1e6:.2f} uA/V2 VT0 {row.vt0_v:.4f} V "
+          f"residual {row.residual_pct:.2f} % in {time.monotonic() - start:.2f} s", flush=True)
+    return row
+
+
+def run_all(specs, build=BUILD, workers=2):
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run_and_fit, spec, build) for spec in specs]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+
+
+# table
+def _format(value):
+    return f"{value:.6g}"
+
+
+def write_atomic(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+
+
+def table_text(rows, command):
+    lines = [f"# Generated by volinv.fit ({command}); do not edit", ",".join(COLUMNS)]
+    for row in sorted(rows, key=lambda row: (row.device, row.corner, row.temp_c, row.l_um)):
+        values = [row.device, row.corner, f"{row.temp_c:g}", f"{row.l_um:g}"]
+        values += [_format(getattr(row, name)) for name in COLUMNS[4:]]
+        lines.append(",".join(values))
+    return "\n".join(lines) + "\n"
+
+
+class EkvTable:
+    def __init__(self, path, rows):
+        self.path = Path(path)
+        self.rows = rows
+
+    @staticmethod
+    def key(device, corner, temp_c, l_um):
+        return (device, corner.lower(), round(float(temp_c), 6), round(float(l_um), 6))
+
+    def lookup(self, device, corner, temp_c, l_um):
+        key = self.key(device, corner, temp_c, l_um)
+        if key not in self.rows:
+            raise MissingRowError(f"{self.path} has no row for {device} {corner} {temp_c:g} C L {l_um:g} um; "
+                                  f"run python3 -m volinv.fit for that case")
+        return self.rows[key]
+
+    def __getitem__(self, key):
+        return self.lookup(*key)
+
+    def __len__(self):
+        return len(self.rows)
+
+
+def load_table(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise TableError(f"cannot read EKV table {path}: {error}") from error
+    lines = [(number, line) for number, line in enumerate(text.splitlines(), 1)
+             if line.strip() and not line.startswith("#")]
+    if not lines or lines[0][1].strip().split(",") != COLUMNS:
+        raise TableError(f"EKV table {path}: header must be {','.join(COLUMNS)}")
+
+    rows = {}
+    for number, line in lines[1:]:
+        fields = next(csv.reader([line]))
+        if len(fields) != len(COLUMNS):
+            raise TableError(f"EKV table {path} line {number}: expected {len(COLUMNS)} fields, got {len(fields)}")
+        try:
+            numbers = [float(value) for value in fields[2:]]
+        except ValueError as error:
+            raise TableError(f"EKV table {path} line {number}: {error}") from error
+        if not all(math.isfinite(value) for value in numbers):
+            raise TableError(f"EKV table {path} line {number}: value not finite")
+        temp_c, l_um, *values = numbers
+        params = EkvParams(*values)
+        if params.n <= 0 or params.kp_a_per_v2 <= 0 or params.ispec_sq_a <= 0 or l_um <= 0:
+            raise TableError(f"EKV table {path} line {number}: n, kp, Ispec and L must be positive")
+        key = EkvTable.key(fields[0], fields[1], temp_c, l_um)
+        if key in rows:
+            raise TableError(f"EKV table {path} line {number}: duplicate row for {key}")
+        rows[key] = params
+    if not rows:
+        raise TableError(f"EKV table {path} has no rows")
+    return EkvTable(path, rows)
+
+
+# report
+def report_text(rows, command):
+    ordered = sorted(rows, key=lambda row: (row.device, row.corner, row.temp_c, row.l_um))
+    lines = [
+        f"<!-- Generated by volinv.fit ({command}); do not edit -->",
+        "# EKV fit of sg13_hv_nmos and sg13_hv_pmos",
+        "",
+        "Each device is swept at W = 10 L with one finger, VS = VB = 0 and VD at 1.65 V (the pMOS mirrored "
+        "about 3.3 V). The slope factor n comes from the weak-inversion plateau of gm/ID, and Ispec from a "
+        "least-squares fit of gm/ID against ID over IF 1 to 100. kp follows from Ispec, VT0 from the gate "
+        "voltage at IF 10, and Ua from ID/gds/L at VD = 1.65 V in a drain sweep near IF 10. "
+        "UT is kT/q at the run's temperature. You regenerate the table and this report with the command in "
+        "the first line.",
+        "",
+        "## Parameters",
+        "",
+        "| device | corner | T (C) | L (um) | n | kp (uA/V2) | Ispec at W/L 1 (nA) | VT0 (V) | Ua (V/um) "
+        "| residual (%) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in ordered:
+        lines.append(f"| {row.device} | {row.corner} | {row.temp_c:g} | {row.l_um:g} | {row.n:.4f} | "
+                     f"{row.kp_a_per_v2 * 1e6:.2f} | {row.ispec_sq_a * 1e9:.2f} | {row.vt0_v:.4f} | "
+                     f"{row.ua_v_per_um:.2f} | {row.residual_pct:.2f} |")
+    lines += [
+        "",
+        "The residual is the rms of the relative gm/ID error over IF 1 to 100.",
+        "",
+        "## Prediction check",
+        "",
+        "The predicted gm/ID at IF 10 and 40 is compared with the numerical derivative of the same sweep's "
+        f"drain current. The check passes when both lie within {CHECK_LIMIT_PCT:g} %. Ua is taken at the IF "
+        "given in the last column.",
+        "",
+        "| device | corner | T (C) | L (um) | gm/ID at IF 10, fit / sweep (1/V) | error (%) "
+        "| gm/ID at IF 40, fit / sweep (1/V) | error (%) | result | IF of the drain sweep |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in ordered:
+        cells = []
+        for factor in IF_CHECK:
+            predicted, measured, error = row.checks[factor]
+            cells += [f"{predicted:.3f} / {measured:.3f}", f"{error:+.2f}"]
+        verdict = "pass" if check_passes(row.checks) else "miss"
+        lines.append(f"| {row.device} | {row.corner} | {row.temp_c:g} | {row.l_um:g} | {' | '.join(cells)} | "
+                     f"{verdict} | {row.if_output:.1f} |")
+    lines += [
+        "",
+        "## Gate voltage",
+        "",
+        "The drain-current relation ID = Ispec*ln^2(1 + exp(VP/(2*UT))) and the gm/ID relation "
+        "2/(n*UT*(1 + sqrt(1 + 4*IF))) are different interpolations of the EKV model, and they part by about "
+        "12 % in gm/ID at IF 10. VT0 is fitted with the first at IF 10, so a gate voltage computed from it is "
+        "exact there and drifts away from IF 10. The table gives the error at IF 1 and 40. Note that the R* "
+        "bound takes VGS(M1) at IF 40.",
+        "",
+        "| device | corner | T (C) | L (um) | VG error at IF 1 (mV) | VG error at IF 40 (mV) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for row in ordered:
+        errors = " | ".join(f"{row.gate_errors[factor] * 1e3:+.1f}" for factor in IF_GATE_CHECK)
+        lines.append(f"| {row.device} | {row.corner} | {row.temp_c:g} | {row.l_um:g} | {errors} |")
+    return "\n".join(lines) + "\n"
+
+
+# thinned copy of one run for tests/cases
+def save_case(folder, destination, command, keep_every=2):
+    destination = Path(destination)
+    destination.mkdir(parents=True, exist_ok=True)
+    for name, every in (("sweep_vg.txt", keep_every), ("sweep_vd.txt", 1)):
+        lines = (Path(folder) / name).read_text().splitlines()
+        body = [line for index, line in enumerate(lines[1:]) if index % every == 0]
+        header = f"# Generated by volinv.fit ({command}) from ngspice's {name}, one row in {every} kept"
+        write_atomic(destination / name, "\n".join([header, lines[0], *body]) + "\n")
+
+
+def build_specs(devices, corners, temps, lengths, design):
+    by_device = design_lengths(design) if lengths is None else {device: sorted(lengths) for device in devices}
+    specs = []
+    for device in devices:
+        if device not in DEVICES:
+            raise FitError(f"unknown device {device}; the fit knows {', '.join(DEVICES)}")
+        if not by_device.get(device):
+            raise FitError(f"design record {design} uses no {device}; give --lengths")
+        for corner in corners:
+            for temp in temps:
+                for length in by_device[device]:
+                    specs.append(RunSpec(device, corner.lower(), float(temp), float(length)))
+    return specs
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m volinv.fit", description=__doc__)
+    parser.add_argument("--corners", nargs="+", default=["tt"])
+    parser.add_argument("--temps", nargs="+", type=float, default=[27.0])
+    parser.add_argument("--devices", nargs="+", default=list(DEVICES))
+    parser.add_argument("--lengths", nargs="+", type=float, help="L in um for every device, instead of the record's")
+    parser.add_argument("--design", type=Path, default=DESIGN)
+    parser.add_argument("--out", type=Path, default=ROOT / "data" / "ekv" / "sg13_hv.csv")
+    parser.add_argument("--report", type=Path, help="write the fit report in markdown")
+    parser.add_argument("--build", type=Path, default=BUILD)
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--save-case", type=Path, help="keep a thinned copy of the sweeps of a single run")
+    args = parser.parse_args(argv)
+    if args.workers < 1:
+        parser.error("--workers must be at least 1")
+
+    command = shlex.join(["python3", "-m", "volinv.fit", *(sys.argv[1:] if argv is None else argv)])
+    try:
+        check_corners([corner.lower() for corner in args.corners])
+        specs = build_specs(args.devices, args.corners, args.temps, args.lengths, args.design)
+        if args.save_case and len(specs) != 1:
+            raise FitError(f"--save-case needs exactly one run, not {len(specs)}")
+        print(f"fit: {len(specs)} runs on {args.workers} workers in {args.build}", flush=True)
+        start = time.monotonic()
+        rows = run_all(specs, args.build, args.workers)
+        write_atomic(args.out, table_text(rows, command))
+        if args.report:
+            write_atomic(args.report, report_text(rows, command))
+        if args.save_case:
+            save_case(args.build / specs[0].name, args.save_case, command)
+    except FitError as error:
+        print(f"fit: error: {error}", file=sys.stderr)
+        return 1
+    print(f"fit: wrote {args.out} with {len(rows)} rows in {time.monotonic() - start:.1f} s", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,66 @@
+"""Design records."""
+
+import tomllib
+from pathlib import Path
+
+MOS_FIELDS = {"name": str, "model": str, "w_um": float, "l_um": float, "ng": int, "units": int,
+              "d": str, "g": str, "s": str, "b": str}
+RES_FIELDS = {"name": str, "model": str, "w_um": float, "l_um": float, "units": int,
+              "plus": str, "minus": str}
+BLOCK_FIELDS = {"name": str, "ports": list, "ibias_a": float, "k": int, "vdd_v": float}
+MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+RES_MODELS = ("rppd", "rhigh", "rsil")
+
+
+class RecordError(ValueError):
+    """A design record that is missing or does not hold what the flow needs."""
+
+
+def _check(entry, fields, where):
+    for field, kind in fields.items():
+        if field not in entry:
+            raise RecordError(f"{where}: missing field {field}")
+        value = entry[field]
+        if kind is float and isinstance(value, int) and not isinstance(value, bool):
+            value = float(value)
+        if not isinstance(value, kind) or isinstance(value, bool):
+            raise RecordError(f"{where}: field {field} must be {kind.__name__}, not {value!r}")
+        if kind in (float, int) and value <= 0:
+            raise RecordError(f"{where}: field {field} must be positive, not {value!r}")
+
+
+def load(path):
+    """Read and check a design record."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"no design record at {path}")
+    try:
+        record = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise RecordError(f"{path}: not TOML: {error}") from None
+    if "block" not in record:
+        raise RecordError(f"{path}: no [block] table")
+    _check(record["block"], BLOCK_FIELDS, f"{path} [block]")
+    names = set()
+    for index, mos in enumerate(record.get("mos", [])):
+        _check(mos, MOS_FIELDS, f"{path} [[mos]] #{index + 1}")
+        if mos["model"] not in MOS_MODELS:
+            raise RecordError(f"{path} [[mos]] {mos['name']}: model {mos['model']} is not one of {MOS_MODELS}")
+        names.add(mos["name"])
+    for index, res in enumerate(record.get("res", [])):
+        _check(res, RES_FIELDS, f"{path} [[res]] #{index + 1}")
+        if res["model"] not in RES_MODELS:
+            raise RecordError(f"{path} [[res]] {res['name']}: model {res['model']} is not one of {RES_MODELS}")
+        names.add(res["name"])
+    if not record.get("mos") or not record.get("res"):
+        raise RecordError(f"{path}: a block needs [[mos]] and [[res]] entries")
+    if len(names) != len(record["mos"]) + len(record["res"]):
+        raise RecordError(f"{path}: device names repeat")
+    return record
+
+
+def device(record, name):
+    for entry in record["mos"] + record["res"]:
+        if entry["name"] == name:
+            return entry
+    raise RecordError(f"no device {name} in the record")

@@ -1,0 +1,279 @@
+"""Sizing of volinv_betaref"""
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass, asdict
+from pathlib import Path
+
+from scipy.optimize import brentq
+
+from volinv import ekv, fit
+
+NMOS = "sg13_hv_nmos"
+PMOS = "sg13_hv_pmos"
+PORTS = ["VDD", "VDD_START", "VSS", "IOUT", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4"]
+TRIM_BITS = 5
+
+# Resistor model cards of the kit (resistors_mod.lib, cornerRES.lib)
+RESISTORS = {
+    "rppd": {"rsh": {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}, "dw_um": 0.012, "end_ohm_um": 35.0,
+             "tc1": 170e-6, "tc2": 0.4e-6},
+    "rhigh": {"rsh": {"typ": 1360.0, "bcs": 1020.0, "wcs": 1700.0}, "dw_um": -0.08, "end_ohm_um": 80.0,
+              "tc1": -2300e-6, "tc2": 2.1e-6},
+}
+
+
+class SizingError(RuntimeError):
+    """Choices that no sizing can meet."""
+
+
+@dataclass(frozen=True)
+class Choices:
+    ibias_a: float = 10e-6
+    k: int = 4
+    s: float = 0.25
+    inversion: float = 10.0
+    vdd_v: float = 3.3
+    vdd_range_v: tuple = (3.0, 3.6)
+    temps_c: tuple = (-40.0, 27.0, 125.0)
+    l_nmos_um: float = 8.0
+    l_pmos_um: float = 8.0
+    finger_max_um: float = 10.0
+    mirror_units: int = 2
+    s3_w_um: float = 1.0
+    s3_l_um: float = 2.0
+    switch_l_um: float = 0.45
+    ron_share: float = 0.1
+    trim_margin: float = 0.03
+    segment_w_um: float = 2.0
+    fixed_w_um: float = 2.0
+    fixed_pieces: int = 4
+    startup_share: float = 0.01
+    rstar_w_um: float = 0.5
+    rstar_pieces: int = 12
+    rstar_margin: float = 1.3
+    load_w_um: float = 80.0
+    load_l_um: float = 8.0
+
+
+def resistance(model, w_um, l_um, corner="typ", temp_c=27.0):
+    """Value of one resistor piece from the kit's model card (sheet plus two heads)."""
+    card = RESISTORS[model]
+    delta = temp_c - 27.0
+    scale = 1.0 + card["tc1"] * delta + card["tc2"] * delta**2
+    body = card["rsh"][corner] * l_um / (w_um + card["dw_um"])
+    return (body + 2.0 * card["end_ohm_um"] / w_um) * scale
+
+
+def length_for(model, w_um, ohms):
+    """Drawn length of a piece of the given value at typ and 27 C, on a 10 nm grid."""
+    card = RESISTORS[model]
+    body = ohms - 2.0 * card["end_ohm_um"] / w_um
+    if body <= 0:
+        raise SizingError(f"{ohms:.1f} Ohm is below the heads of a {w_um} um {model}")
+    return round(body * (w_um + card["dw_um"]) / card["rsh"]["typ"], 2)
+
+
+def fingers(w_um, finger_max_um):
+    count = max(1, math.ceil(w_um / finger_max_um - 1e-9))
+    return count, round(w_um / count, 2) * count
+
+
+def bias_current(rs_ohm, ispec2, k, ut):
+    """Ibias that solves Rs*I = UT*(v(k*I/Ispec) - v(I/Ispec))."""
+    def mismatch(current):
+        return rs_ohm * current - ekv.rs_ekv(current, k, current / ispec2, ut) * current
+    return brentq(mismatch, 1e-9, 1e-3, xtol=1e-15)
+
+
+def size(table, choices=Choices()):
+    """Design record and sizing notes of volinv_betaref from a fitted EKV table."""
+    c = choices
+    ut = ekv.thermal_voltage(27.0)
+    notes = []
+    n_m = table.lookup(NMOS, "tt", 27.0, c.l_nmos_um)
+    p_m = table.lookup(PMOS, "tt", 27.0, c.l_pmos_um)
+
+    # mirror devices at the chosen IF
+    wl_n = ekv.aspect_ratio(c.ibias_a, c.inversion, n_m.n, n_m.kp_a_per_v2, ut)
+    wl_p = ekv.aspect_ratio(c.ibias_a, c.inversion, p_m.n, p_m.kp_a_per_v2, ut)
+    w_m12 = wl_n * c.l_nmos_um / c.mirror_units
+    w_m34 = wl_p * c.l_pmos_um
+    notes.append(("W/L of M1 and M2", f"{wl_n:.3f}", "W/L = Ibias/(2*n*kp*IF*UT^2), nMOS, IF 10 for M2, k*IF for M1"))
+    notes.append(("W/L of M4 (unit of M3)", f"{wl_p:.3f}", "W/L = Ibias/(2*n*kp*IF*UT^2), pMOS, IF 10"))
+    notes.append(("gm/ID of M2 at IF 10", f"{ekv.gm_over_id(c.inversion, n_m.n, ut):.2f} /V",
+                  "gm/ID = 2/(n*UT*(1 + sqrt(1 + 4*IF)))"))
+
+    # source resistor in both forms
+    rs = ekv.rs_ekv(c.ibias_a, c.k, c.inversion, ut)
+    rs_square = ekv.rs_square_law(c.ibias_a, c.k, n_m.kp_a_per_v2, wl_n)
+    notes.append(("Rs, EKV form (used)", f"{rs / 1e3:.3f} kOhm", "Rs*Ibias = UT*(v(k*IF) - v(IF)), v(i) = 2*ln(exp(sqrt(i)) - 1)"))
+    notes.append(("Rs, square-law form", f"{rs_square / 1e3:.3f} kOhm", "Ibias = 2*(sqrt(k) - 1)^2/(kp*(W/L)*Rs^2)"))
+
+    # trim ladder from the wcs to the bcs rppd sheet, with a margin at both ends
+    card = RESISTORS["rppd"]["rsh"]
+    lowest = rs * card["typ"] / card["wcs"] * (1 - c.trim_margin)
+    highest = rs * card["typ"] / card["bcs"] * (1 + c.trim_margin)
+    codes = 2**TRIM_BITS - 1
+    step_eff = (highest - lowest) / codes
+    notes.append(("trim range", f"{lowest / 1e3:.3f} to {highest / 1e3:.3f} kOhm",
+                  "Rs*rsh(typ)/rsh(wcs)*(1 - margin) to Rs*rsh(typ)/rsh(bcs)*(1 + margin)"))
+    notes.append(("effective LSB", f"{step_eff:.1f} Ohm", "(highest - lowest)/31"))
+    notes.append(("code at Rs", f"{codes - (rs - lowest) / step_eff:.1f}", "the tt code with typical resistors"))
+
+    # switch Ron as a share of the LSB piece, binary-weighted so Ron only offsets Rs
+    hot = table.lookup(NMOS, "tt", max(c.temps_c), c.switch_l_um)
+    ut_hot = ekv.thermal_voltage(max(c.temps_c))
+    unit = step_eff / (1 - c.ron_share)
+    ron0 = c.ron_share * unit
+    overdrive = min(c.vdd_range_v) - hot.vt0_v
+    wl_switch0 = 1.0 / (hot.kp_a_per_v2 * overdrive * ron0)
+    notes.append(("Ron of SW0", f"{ron0:.1f} Ohm", "Ron = 1/(kp*(W/L)*(VG - VT0)), tt 125 C, gate at 3.0 V; SWi has 2^i*Ron"))
+    segment_l = length_for("rppd", c.segment_w_um, unit)
+    unit_drawn = resistance("rppd", c.segment_w_um, segment_l)
+    fixed = lowest - codes * ron0
+    fixed_l = length_for("rppd", c.fixed_w_um, fixed / c.fixed_pieces)
+    notes.append(("LSB piece", f"{unit_drawn:.1f} Ohm", f"rppd w {c.segment_w_um} um l {segment_l} um, R = rsh*l/(w + 0.012) + 70/w"))
+    notes.append(("fixed part", f"{c.fixed_pieces * resistance('rppd', c.fixed_w_um, fixed_l) / 1e3:.3f} kOhm",
+                  "lowest Rs - 31*Ron0"))
+
+    # largest step between codes, at the fastest rppd corner
+    ispec2 = ekv.specific_current(n_m.n, n_m.kp_a_per_v2, wl_n, ut)
+    smallest = (fixed + codes * ron0) * card["bcs"] / card["typ"]
+    high = bias_current(smallest, ispec2, c.k, ut)
+    next_high = bias_current(smallest + step_eff * card["bcs"] / card["typ"], ispec2, c.k, ut)
+    step_pct = 100 * (high - next_high) / c.ibias_a
+    notes.append(("largest step (bcs, code 30 to 31)", f"{step_pct:.2f} % of Ibias", "EKV current at the two smallest Rs"))
+
+    # start-up resistor above the worst bound at the 27 C code
+    worst = 0.0
+    for temp in c.temps_c:
+        ut_t = ekv.thermal_voltage(temp)
+        n_t = table.lookup(NMOS, "tt", temp, c.l_nmos_um)
+        s3_t = table.lookup(NMOS, "tt", temp, c.s3_l_um)
+        rs_t = rs * (1 + card_tc("rppd", temp))
+        ispec_t = ekv.specific_current(n_t.n, n_t.kp_a_per_v2, wl_n, ut_t)
+        iout = bias_current(rs_t, ispec_t, c.k, ut_t)
+        vgs_m1 = n_t.vt0_v + n_t.n * ut_t * ekv.normalized_overdrive(c.k * iout / ispec_t)
+        for vdd in c.vdd_range_v:
+            bound = ekv.rstar_min_ekv(vdd, vgs_m1, c.s * iout, c.startup_share * iout, c.s3_w_um / c.s3_l_um,
+                                      s3_t.n, s3_t.kp_a_per_v2, s3_t.vt0_v, ut_t)
+            drawn = bound / (1 + card_tc("rhigh", temp)) * RESISTORS["rhigh"]["rsh"]["typ"] / RESISTORS["rhigh"]["rsh"]["bcs"]
+            notes.append((f"R* bound at {temp:g} C, {vdd} V", f"{bound / 1e3:.0f} kOhm",
+                          f"Iout {iout * 1e6:.2f} uA at the 27 C code, VGS(M1) {vgs_m1:.3f} V; drawn {drawn / 1e3:.0f} kOhm with bcs and TC"))
+            worst = max(worst, drawn)
+    rstar = worst * c.rstar_margin
+    rstar_l = length_for("rhigh", c.rstar_w_um, rstar / c.rstar_pieces)
+    notes.append(("R* drawn", f"{c.rstar_pieces * resistance('rhigh', c.rstar_w_um, rstar_l) / 1e3:.0f} kOhm",
+                  f"worst drawn bound times {c.rstar_margin}, rhigh w {c.rstar_w_um} um, {c.rstar_pieces} pieces of l {rstar_l} um"))
+
+    # devices
+    mos = []
+
+    def add(name, model, w_um, l_um, units, d, g, s, b):
+        ng, w_um = fingers(w_um, c.finger_max_um)
+        mos.append({"name": name, "model": model, "w_um": w_um, "l_um": l_um, "ng": ng, "units": units,
+                    "d": d, "g": g, "s": s, "b": b})
+
+    add("M4", PMOS, w_m34, c.l_pmos_um, 1, "VBP", "VBP", "VDD", "VDD")
+    add("M3", PMOS, w_m34, c.l_pmos_um, c.k, "VBN", "VBP", "VDD", "VDD")
+    add("M1", NMOS, w_m12, c.l_nmos_um, c.mirror_units, "VBN", "VBN", "VSS", "VSS")
+    add("M2", NMOS, w_m12, c.l_nmos_um, c.mirror_units, "VBP", "VBN", "VRS", "VSS")
+    add("MO", NMOS, w_m12 * c.mirror_units / c.k, c.l_nmos_um, 1, "IOUT", "VBN", "VSS", "VSS")
+    add("S1", NMOS, w_m12 * c.mirror_units * c.s / c.k, c.l_nmos_um, 1, "VX", "VBN", "VSS", "VSS")
+    add("S3", NMOS, c.s3_w_um, c.s3_l_um, 1, "VDD_START", "VX", "VBN", "VSS")
+    nodes = ["VSS"] + [f"RS{bit + 1}" for bit in range(TRIM_BITS)]
+    for bit in range(TRIM_BITS):
+        add(f"SW{bit}", NMOS, wl_switch0 * c.switch_l_um / 2**bit, c.switch_l_um, 1,
+            nodes[bit + 1], f"TRIM{bit}", nodes[bit], "VSS")
+
+    res = [{"name": "RFIX", "model": "rppd", "w_um": c.fixed_w_um, "l_um": fixed_l, "units": c.fixed_pieces,
+            "plus": "VRS", "minus": nodes[-1]}]
+    for bit in reversed(range(TRIM_BITS)):
+        res.append({"name": f"RSEG{bit}", "model": "rppd", "w_um": c.segment_w_um, "l_um": segment_l,
+                    "units": 2**bit, "plus": nodes[bit + 1], "minus": nodes[bit]})
+    res.append({"name": "RSTAR", "model": "rhigh", "w_um": c.rstar_w_um, "l_um": rstar_l, "units": c.rstar_pieces,
+                "plus": "VDD", "minus": "VX"})
+
+    block = {"name": "volinv_betaref", "ports": PORTS, "ibias_a": c.ibias_a, "k": c.k, "s": c.s,
+             "if_target": c.inversion, "vdd_v": c.vdd_v}
+    bench = {"load_model": PMOS, "load_w_um": c.load_w_um, "load_l_um": c.load_l_um,
+             "load_ng": fingers(c.load_w_um, c.finger_max_um)[0]}
+    figures = {"rs_ekv_ohm": rs, "rs_square_ohm": rs_square, "trim_lsb_ohm": step_eff, "ron0_ohm": ron0,
+               "rstar_bound_ohm": worst, "step_max_pct_predicted": step_pct}
+    return {"block": block, "bench": bench, "mos": mos, "res": res, "sizing": figures}, notes
+
+
+def card_tc(model, temp_c):
+    card = RESISTORS[model]
+    delta = temp_c - 27.0
+    return card["tc1"] * delta + card["tc2"] * delta**2
+
+
+def _value(value):
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float):
+        return f"{value:.6g}" if ("e" in f"{value:.6g}" or "." in f"{value:.6g}") else f"{value:.6g}.0"
+    if isinstance(value, list):
+        return "[" + ", ".join(_value(item) for item in value) + "]"
+    raise TypeError(value)
+
+
+def record_text(record, source):
+    lines = [f"# Generated by volinv.size from {source}; do not edit, run make size.",
+             "# The schematic, layout and benches of volinv_betaref read this record.", ""]
+    for table in ("block", "bench", "sizing"):
+        lines.append(f"[{table}]")
+        lines += [f"{key} = {_value(value)}" for key, value in record[table].items()]
+        lines.append("")
+    for kind in ("mos", "res"):
+        for entry in record[kind]:
+            lines.append(f"[[{kind}]]")
+            lines += [f"{key} = {_value(value)}" for key, value in entry.items()]
+            lines.append("")
+    return "\n".join(lines)
+
+
+def report_text(record, notes, source):
+    lines = [f"<!-- Generated by volinv.size from {source}; do not edit -->", "",
+             "# Sizing of volinv_betaref", "",
+             "Every number below comes from the EKV relations with the fitted tt parameters at 27 C "
+             f"({source}). The design record designs/betaref.toml holds the resulting devices.", "",
+             "| quantity | value | from |", "|---|---|---|"]
+    lines += [f"| {name} | {value} | {source_note} |" for name, value, source_note in notes]
+    lines += ["", "## Devices", "", "| device | model | W (um) | L (um) | fingers | units | D G S B |", "|---|---|---|---|---|---|---|"]
+    lines += [f"| {m['name']} | {m['model']} | {m['w_um']:g} | {m['l_um']:g} | {m['ng']} | {m['units']} | "
+              f"{m['d']} {m['g']} {m['s']} {m['b']} |" for m in record["mos"]]
+    lines += ["", "| resistor | model | W (um) | L (um) | pieces in series | value (typ, 27 C) |", "|---|---|---|---|---|---|"]
+    lines += [f"| {r['name']} | {r['model']} | {r['w_um']:g} | {r['l_um']:g} | {r['units']} | "
+              f"{r['units'] * resistance(r['model'], r['w_um'], r['l_um']) / 1e3:.3f} kOhm |" for r in record["res"]]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m volinv.size", description=__doc__)
+    parser.add_argument("--table", default="data/ekv/sg13_hv.csv")
+    parser.add_argument("--out", default="designs/betaref.toml")
+    parser.add_argument("--report", default="doc/sizing_report.md")
+    arguments = parser.parse_args(argv)
+    try:
+        table = fit.load_table(arguments.table)
+        record, notes = size(table)
+    except (fit.TableError, fit.MissingRowError, SizingError, ValueError) as error:
+        print(f"size: error: {error}", file=sys.stderr)
+        return 1
+    Path(arguments.out).write_text(record_text(record, arguments.table))
+    Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.report).write_text(report_text(record, notes, arguments.table))
+    print(f"size: wrote {arguments.out} and {arguments.report}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

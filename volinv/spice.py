@@ -1,0 +1,99 @@
+"""ngspice runs of the project's bench decks."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
+                   r"no such command|Undefined parameter|Unable to open input file|could not find a valid modelname")
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or printed an error."""
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, KIT).is_dir():
+        raise SimulationError(f"PDK_ROOT must name a folder holding {KIT}")
+    return Path(root)
+
+
+def environment():
+    env = dict(os.environ)
+    env["PDK"] = KIT
+    return env
+
+
+def prepare_folder(folder):
+    """Make a run folder with the kit's .spiceinit beside the deck."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(pdk_root() / KIT / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    return folder
+
+
+def corner_header(process, res, temp, mismatch=False):
+    suffix = "_mismatch" if mismatch else ""
+    return [f".lib cornerMOShv.lib mos_{process}{suffix}",
+            f".lib cornerRES.lib res_{res}{suffix}",
+            f".temp {temp}"]
+
+
+def wrap_deck(deck, process, res, temp, vdd):
+    """The deck with the corner's models, temperature and supply, its includes made absolute."""
+    deck = Path(deck).resolve()
+    lines = deck.read_text().splitlines()
+    if not lines:
+        raise SimulationError(f"{deck} is empty")
+
+    def absolute(match):
+        return f"{match[1]} {(deck.parent / match[2]).resolve()}"
+
+    body = [re.sub(r"^(\.include)\s+(?!/)(\S+)", absolute, line, flags=re.I) for line in lines[1:]]
+    body = [line for line in body if line.strip().lower() != ".end"]
+    if any(line.lower().startswith(".temp") for line in body):
+        raise SimulationError(f"{deck} sets its own temperature")
+    return "\n".join([f"* {deck.name} at {process} {res} {temp} C {vdd} V",
+                      *corner_header(process, res, temp), *body, f".param vdd={vdd}", ".end", ""])
+
+
+def run(text, folder):
+    """Run one deck in its own folder and return the log's text."""
+    folder = prepare_folder(folder)
+    deck = folder / "run.sp"
+    deck.write_text(text)
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment(),
+                          capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
+    if done.returncode != 0 or errors:
+        shown = "; ".join(errors[:3]) or f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice failed in {folder}: {shown}")
+    return log
+
+
+def figures(log):
+    """Every 'name = number' line of a log, the last value of each name."""
+    found = {}
+    for line in log.splitlines():
+        match = VALUE.match(line)
+        if not match:
+            continue
+        try:
+            found[match[1].lower()] = float(match[2])
+        except ValueError:
+            continue
+    return found
+
+
+def run_bench(deck, folder, process="tt", res="typ", temp=27, vdd=3.3):
+    """Run a bench deck at one corner and return its figures."""
+    return figures(run(wrap_deck(deck, process, res, temp, vdd), folder))
