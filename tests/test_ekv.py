@@ -25,7 +25,7 @@ def close(value, target, tolerance=0.03):
     return abs(value / target - 1.0) <= tolerance
 
 
-# sizing of circuit (b)
+# reproduce the sizing of circuit (b)
 def test_nmos_aspect_ratio():
     w_over_l = ekv.aspect_ratio(IBIAS, IF_BIAS, N_N, KP_N, UT)
     print(f"nMOS W/L {w_over_l:.4f} against 2.05")
@@ -63,7 +63,7 @@ def test_rs_ekv_matches_drain_current():
     assert math.isclose(ekv.drain_current(ispec, vp, vs, UT), IF_BIAS * ispec, rel_tol=1e-9)
 
 
-# sizing table of the OTA
+# reproduce the OTA sizing table
 def test_pair_inversion_factor_and_aspect_ratio():
     gm_id = 157e-6 / IBIAS
     inversion = ekv.inversion_factor(gm_id, N_P, UT)
@@ -79,7 +79,7 @@ def test_load_transconductance():
     assert close(gm, 86.6e-6)
 
 
-# start-up resistor of circuit (a)
+# bound the start-up resistor R*
 def test_rstar_rounded_chain():
     iref = K * IBIAS
     rstar = ekv.rstar_min_square_law(VDD, 0.77, VT0_N, iref)
@@ -135,7 +135,7 @@ def test_rstar_ekv_floor_at_zero():
     assert rstar == 0.0
 
 
-# relations
+# check the relations
 def test_round_trip_inversion_factor():
     factors = np.array([1e-3, 0.1, 1.0, 1.67, 10.0, 40.0, 100.0, 1e3])
     back = ekv.inversion_factor(ekv.gm_over_id(factors, N_N, UT), N_N, UT)
@@ -165,7 +165,7 @@ def test_thermal_voltage():
     assert ekv.thermal_voltage(125.0) > ekv.thermal_voltage(-40.0)
 
 
-# invalid inputs
+# reject invalid inputs
 @pytest.mark.parametrize("factor", [0.0, -1.0])
 def test_gm_over_id_rejects_inversion_factor(factor):
     with pytest.raises(ValueError, match="inversion factor"):

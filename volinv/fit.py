@@ -158,7 +158,7 @@ def design_lengths(path=DESIGN):
     return {device: sorted(values) for device, values in lengths.items() if values}
 
 
-# deck
+# render and run the deck
 def render_deck(spec, model=None):
     model = model or spec.device
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
@@ -189,9 +189,12 @@ def run_sweep(spec, build=BUILD, model=None):
     shutil.copy(ngspice_dir() / ".spiceinit", folder / ".spiceinit")
 
     environment = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    try:
+        with open(folder / "ngspice.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdout=log,
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    except OSError as error:
+        raise FitError(f"cannot start ngspice for {spec.name}: {error}") from error
 
     # ngspice can exit 0 after an error in the control block, so the log is read too
     text = (folder / "ngspice.log").read_text(errors="replace")
@@ -239,7 +242,7 @@ def read_sweep(path, columns, min_rows=50):
     return {name: data[:, index] for index, name in enumerate(expected)}
 
 
-# fit
+# fit gm/ID against ID
 def fit_gm_over_id(current, gm, ut, window=IF_WINDOW):
     """n from the gm/ID plateau, then Ispec by least squares of gm/ID(ID) over the IF window."""
     current = np.asarray(current, dtype=float)
@@ -253,14 +256,19 @@ def fit_gm_over_id(current, gm, ut, window=IF_WINDOW):
 
     # start from the point where gm/ID has fallen to its IF 10 value
     peak = int(np.argmax(measured))
-    falling = np.nonzero(measured[peak:] <= ekv.gm_over_id(IF_REFERENCE, n, ut))[0]
+    level = ekv.gm_over_id(IF_REFERENCE, n, ut)
+    falling = np.nonzero(measured[peak:] <= level)[0]
     if falling.size == 0:
         raise FitError("gm/ID never falls to its IF 10 value; the sweep does not reach moderate inversion")
-    ispec = current[peak + falling[0]] / IF_REFERENCE
+    after = peak + falling[0]
+    before = max(after - 1, peak)
+    log_current = np.interp(level, [measured[after], measured[before]],
+                            [math.log(current[after]), math.log(current[before])])
+    ispec = math.exp(log_current) / IF_REFERENCE
 
     for _ in range(MAX_ITERATIONS):
         selected = (current >= window[0] * ispec) & (current <= window[1] * ispec)
-        if selected.sum() < MIN_WINDOW_POINTS:
+        if selected.sum() < 3:
             raise FitError(f"only {selected.sum()} points within IF {window[0]:g} to {window[1]:g}")
         points, target = current[selected], measured[selected]
 
@@ -277,6 +285,9 @@ def fit_gm_over_id(current, gm, ut, window=IF_WINDOW):
 
         # A point at the window's edge can move in and out on alternate passes, so Ispec settles to a tolerance.
         if change <= ISPEC_TOLERANCE:
+            if selected.sum() < MIN_WINDOW_POINTS:
+                raise FitError(f"only {selected.sum()} points within IF {window[0]:g} to {window[1]:g}, "
+                               f"fewer than {MIN_WINDOW_POINTS}")
             residual = math.sqrt(result.fun / selected.sum()) * 100.0
             return CurveFit(n=n, ispec=ispec, residual_pct=residual, points=int(selected.sum()))
     raise FitError(f"Ispec did not settle to {ISPEC_TOLERANCE:.0e} within {MAX_ITERATIONS} iterations")
@@ -301,13 +312,11 @@ def derivative_gm_over_id(sweep_voltage, current, target):
     """gm/ID of the sweep's own numerical derivative at one current."""
     sweep_voltage = np.asarray(sweep_voltage, dtype=float)
     current = np.asarray(current, dtype=float)
-    slope = np.gradient(current, sweep_voltage)
-    voltage, rising = _rising_part(sweep_voltage, current, target / 100.0)
-    keep = current >= target / 100.0
-    ratio = slope[keep] / current[keep]
+    ratio = np.gradient(current, sweep_voltage) / current
+    _, rising = _rising_part(sweep_voltage, current, target / 100.0)
     if not rising[0] <= target <= rising[-1]:
         raise FitError(f"current {target:.3g} A lies outside the sweep")
-    return float(np.interp(math.log(target), np.log(rising), ratio))
+    return float(np.interp(math.log(target), np.log(rising), ratio[current >= target / 100.0]))
 
 
 def check_prediction(sweep_voltage, current, curve, ut, factors=IF_CHECK):
@@ -392,11 +401,7 @@ def run_all(specs, build=BUILD, workers=2):
             raise
 
 
-# table
-def _format(value):
-    return f"{value:.6g}"
-
-
+# write and read the table
 def write_atomic(path, text):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -415,7 +420,7 @@ def table_text(rows, command):
     lines = [f"# Generated by volinv.fit ({command}); do not edit", ",".join(COLUMNS)]
     for row in sorted(rows, key=lambda row: (row.device, row.corner, row.temp_c, row.l_um)):
         values = [row.device, row.corner, f"{row.temp_c:g}", f"{row.l_um:g}"]
-        values += [_format(getattr(row, name)) for name in COLUMNS[4:]]
+        values += [f"{getattr(row, name):.6g}" for name in COLUMNS[4:]]
         lines.append(",".join(values))
     return "\n".join(lines) + "\n"
 
@@ -478,7 +483,7 @@ def load_table(path):
     return EkvTable(path, rows)
 
 
-# report
+# write the report
 def report_text(rows, command):
     ordered = sorted(rows, key=lambda row: (row.device, row.corner, row.temp_c, row.l_um))
     lines = [
@@ -543,7 +548,7 @@ def report_text(rows, command):
     return "\n".join(lines) + "\n"
 
 
-# thinned copy of one run for tests/cases
+# keep a thinned case
 def save_case(folder, destination, command, keep_every=2):
     destination = Path(destination)
     destination.mkdir(parents=True, exist_ok=True)
@@ -566,7 +571,9 @@ def build_specs(devices, corners, temps, lengths, design):
             for temp in temps:
                 for length in by_device[device]:
                     specs.append(RunSpec(device, corner.lower(), float(temp), float(length)))
-    return specs
+
+    # drop repeats, which would share a run folder
+    return list(dict.fromkeys(specs))
 
 
 def main(argv=None):

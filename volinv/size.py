@@ -6,9 +6,11 @@ import sys
 from dataclasses import dataclass, asdict
 from pathlib import Path
 
+import jinja2
+import numpy as np
 from scipy.optimize import brentq
 
-from volinv import ekv, fit
+from volinv import ekv, fit, spice
 
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
@@ -45,7 +47,7 @@ class Choices:
     s3_l_um: float = 2.0
     switch_l_um: float = 0.45
     ron_share: float = 0.1
-    trim_margin: float = 0.03
+    trim_margin: float = 0.025
     segment_w_um: float = 2.0
     fixed_w_um: float = 2.0
     fixed_pieces: int = 4
@@ -87,13 +89,42 @@ def bias_current(rs_ohm, ispec2, k, ut):
     return brentq(mismatch, 1e-9, 1e-3, xtol=1e-15)
 
 
-def size(table, choices=Choices()):
+def centering(devices, bench, rs_guess, build, process="tt", temp=27.0, vdd=3.3, count=13):
+    """Simulated Rs for Ibias and the slope d ln(I)/d ln(Rs), with the sized core and an ideal resistor.
+
+    The ideal resistor lives only in this sizing deck; the block draws Rs in rppd.
+    """
+    values = [rs_guess * factor for factor in np.geomspace(0.7, 1.5, count)]
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+                                     undefined=jinja2.StrictUndefined)
+    text = environment.get_template("centering.sp.j2").render(
+        process=process, temp=temp, vdd=vdd, rs_start=f"{values[0]:.6g}", devices=devices,
+        values=" ".join(f"{value:.6g}" for value in values), load=bench)
+    log = spice.run(text, Path(build) / f"centering_{process}_{temp:g}")
+    found = [(float(rs), float(current)) for rs, current in
+             __import__("re").findall(r"centering rs = (\S+) iout = (\S+)", log)]
+    if len(found) != count:
+        raise SizingError(f"centering run gave {len(found)} of {count} points")
+    rs_values = np.log([rs for rs, _ in found])
+    currents = np.log([current for _, current in found])
+    if np.any(np.diff(currents) >= 0):
+        raise SizingError("centering run: Iout does not fall as Rs rises")
+    return found, rs_values, currents
+
+
+def size(table, choices=Choices(), build="build/size"):
     """Design record and sizing notes of volinv_betaref from a fitted EKV table."""
     c = choices
     ut = ekv.thermal_voltage(27.0)
     notes = []
     n_m = table.lookup(NMOS, "tt", 27.0, c.l_nmos_um)
     p_m = table.lookup(PMOS, "tt", 27.0, c.l_pmos_um)
+    mos = []
+
+    def add(name, model, w_um, l_um, units, d, g, s, b):
+        ng, w_um = fingers(w_um, c.finger_max_um)
+        mos.append({"name": name, "model": model, "w_um": w_um, "l_um": l_um, "ng": ng, "units": units,
+                    "d": d, "g": g, "s": s, "b": b})
 
     # mirror devices at the chosen IF
     wl_n = ekv.aspect_ratio(c.ibias_a, c.inversion, n_m.n, n_m.kp_a_per_v2, ut)
@@ -104,12 +135,29 @@ def size(table, choices=Choices()):
     notes.append(("W/L of M4 (unit of M3)", f"{wl_p:.3f}", "W/L = Ibias/(2*n*kp*IF*UT^2), pMOS, IF 10"))
     notes.append(("gm/ID of M2 at IF 10", f"{ekv.gm_over_id(c.inversion, n_m.n, ut):.2f} /V",
                   "gm/ID = 2/(n*UT*(1 + sqrt(1 + 4*IF)))"))
+    add("M4", PMOS, w_m34, c.l_pmos_um, 1, "VBP", "VBP", "VDD", "VDD")
+    add("M3", PMOS, w_m34, c.l_pmos_um, c.k, "VBN", "VBP", "VDD", "VDD")
+    add("M1", NMOS, w_m12, c.l_nmos_um, c.mirror_units, "VBN", "VBN", "VSS", "VSS")
+    add("M2", NMOS, w_m12, c.l_nmos_um, c.mirror_units, "VBP", "VBN", "VRS", "VSS")
+    add("MO", NMOS, w_m12 * c.mirror_units / c.k, c.l_nmos_um, 1, "IOUT", "VBN", "VSS", "VSS")
+    add("S1", NMOS, w_m12 * c.mirror_units * c.s / c.k, c.l_nmos_um, 1, "VX", "VBN", "VSS", "VSS")
+    add("S3", NMOS, c.s3_w_um, c.s3_l_um, 1, "VDD_START", "VX", "VBN", "VSS")
+    bench = {"load_model": PMOS, "load_w_um": c.load_w_um, "load_l_um": c.load_l_um,
+             "load_ng": fingers(c.load_w_um, c.finger_max_um)[0]}
 
-    # source resistor in both forms
-    rs = ekv.rs_ekv(c.ibias_a, c.k, c.inversion, ut)
+    # source resistor in both forms, then the simulated value with the sized core
+    rs_ekv = ekv.rs_ekv(c.ibias_a, c.k, c.inversion, ut)
     rs_square = ekv.rs_square_law(c.ibias_a, c.k, n_m.kp_a_per_v2, wl_n)
-    notes.append(("Rs, EKV form (used)", f"{rs / 1e3:.3f} kOhm", "Rs*Ibias = UT*(v(k*IF) - v(IF)), v(i) = 2*ln(exp(sqrt(i)) - 1)"))
+    notes.append(("Rs, EKV form", f"{rs_ekv / 1e3:.3f} kOhm", "Rs*Ibias = UT*(v(k*IF) - v(IF)), v(i) = 2*ln(exp(sqrt(i)) - 1)"))
     notes.append(("Rs, square-law form", f"{rs_square / 1e3:.3f} kOhm", "Ibias = 2*(sqrt(k) - 1)^2/(kp*(W/L)*Rs^2)"))
+    core = [device for device in mos if device["name"] in ("M1", "M2", "M3", "M4", "MO")]
+    load = {"model": bench["load_model"], "w": f"{c.load_w_um:g}", "l": f"{c.load_l_um:g}", "ng": bench["load_ng"]}
+    _, log_rs, log_current = centering(core, load, rs_ekv, build)
+    rs = float(np.exp(np.interp(np.log(c.ibias_a), log_current[::-1], log_rs[::-1])))
+    slope = float(-np.polyfit(log_rs, log_current, 1)[0])
+    notes.append(("Rs, simulated (used)", f"{rs / 1e3:.3f} kOhm",
+                  f"ngspice op, tt 27 C, sized core with an ideal Rs; {100 * (rs / rs_ekv - 1):+.1f} % against the EKV form"))
+    notes.append(("d ln(Iout)/d ln(Rs)", f"{slope:.2f}", "same run, over 0.7 to 1.5 times the EKV Rs"))
 
     # trim ladder from the wcs to the bcs rppd sheet, with a margin at both ends
     card = RESISTORS["rppd"]["rsh"]
@@ -121,10 +169,13 @@ def size(table, choices=Choices()):
                   "Rs*rsh(typ)/rsh(wcs)*(1 - margin) to Rs*rsh(typ)/rsh(bcs)*(1 + margin)"))
     notes.append(("effective LSB", f"{step_eff:.1f} Ohm", "(highest - lowest)/31"))
     notes.append(("code at Rs", f"{codes - (rs - lowest) / step_eff:.1f}", "the tt code with typical resistors"))
+    fastest = lowest * card["bcs"] / card["typ"]
+    step_pct = 100 * (fastest / rs) ** -slope * slope * step_eff / lowest
+    notes.append(("largest step (bcs, code 31)", f"{step_pct:.2f} % of Ibias",
+                  "Iout*slope*LSB/Rs at the smallest Rs with the bcs sheet"))
 
     # switch Ron as a share of the LSB piece, binary-weighted so Ron only offsets Rs
     hot = table.lookup(NMOS, "tt", max(c.temps_c), c.switch_l_um)
-    ut_hot = ekv.thermal_voltage(max(c.temps_c))
     unit = step_eff / (1 - c.ron_share)
     ron0 = c.ron_share * unit
     overdrive = min(c.vdd_range_v) - hot.vt0_v
@@ -137,22 +188,20 @@ def size(table, choices=Choices()):
     notes.append(("LSB piece", f"{unit_drawn:.1f} Ohm", f"rppd w {c.segment_w_um} um l {segment_l} um, R = rsh*l/(w + 0.012) + 70/w"))
     notes.append(("fixed part", f"{c.fixed_pieces * resistance('rppd', c.fixed_w_um, fixed_l) / 1e3:.3f} kOhm",
                   "lowest Rs - 31*Ron0"))
-
-    # largest step between codes, at the fastest rppd corner
-    ispec2 = ekv.specific_current(n_m.n, n_m.kp_a_per_v2, wl_n, ut)
-    smallest = (fixed + codes * ron0) * card["bcs"] / card["typ"]
-    high = bias_current(smallest, ispec2, c.k, ut)
-    next_high = bias_current(smallest + step_eff * card["bcs"] / card["typ"], ispec2, c.k, ut)
-    step_pct = 100 * (high - next_high) / c.ibias_a
-    notes.append(("largest step (bcs, code 30 to 31)", f"{step_pct:.2f} % of Ibias", "EKV current at the two smallest Rs"))
+    nodes = ["VSS"] + [f"RS{bit + 1}" for bit in range(TRIM_BITS)]
+    for bit in range(TRIM_BITS):
+        add(f"SW{bit}", NMOS, wl_switch0 * c.switch_l_um / 2**bit, c.switch_l_um, 1,
+            nodes[bit + 1], f"TRIM{bit}", nodes[bit], "VSS")
 
     # start-up resistor above the worst bound at the 27 C code
+    ispec27 = ekv.specific_current(n_m.n, n_m.kp_a_per_v2, wl_n, ut)
+    scale = rs / ekv.rs_ekv(c.ibias_a, c.k, c.ibias_a / ispec27, ut)
     worst = 0.0
     for temp in c.temps_c:
         ut_t = ekv.thermal_voltage(temp)
         n_t = table.lookup(NMOS, "tt", temp, c.l_nmos_um)
         s3_t = table.lookup(NMOS, "tt", temp, c.s3_l_um)
-        rs_t = rs * (1 + card_tc("rppd", temp))
+        rs_t = rs / scale * (1 + card_tc("rppd", temp))
         ispec_t = ekv.specific_current(n_t.n, n_t.kp_a_per_v2, wl_n, ut_t)
         iout = bias_current(rs_t, ispec_t, c.k, ut_t)
         vgs_m1 = n_t.vt0_v + n_t.n * ut_t * ekv.normalized_overdrive(c.k * iout / ispec_t)
@@ -168,26 +217,6 @@ def size(table, choices=Choices()):
     notes.append(("R* drawn", f"{c.rstar_pieces * resistance('rhigh', c.rstar_w_um, rstar_l) / 1e3:.0f} kOhm",
                   f"worst drawn bound times {c.rstar_margin}, rhigh w {c.rstar_w_um} um, {c.rstar_pieces} pieces of l {rstar_l} um"))
 
-    # devices
-    mos = []
-
-    def add(name, model, w_um, l_um, units, d, g, s, b):
-        ng, w_um = fingers(w_um, c.finger_max_um)
-        mos.append({"name": name, "model": model, "w_um": w_um, "l_um": l_um, "ng": ng, "units": units,
-                    "d": d, "g": g, "s": s, "b": b})
-
-    add("M4", PMOS, w_m34, c.l_pmos_um, 1, "VBP", "VBP", "VDD", "VDD")
-    add("M3", PMOS, w_m34, c.l_pmos_um, c.k, "VBN", "VBP", "VDD", "VDD")
-    add("M1", NMOS, w_m12, c.l_nmos_um, c.mirror_units, "VBN", "VBN", "VSS", "VSS")
-    add("M2", NMOS, w_m12, c.l_nmos_um, c.mirror_units, "VBP", "VBN", "VRS", "VSS")
-    add("MO", NMOS, w_m12 * c.mirror_units / c.k, c.l_nmos_um, 1, "IOUT", "VBN", "VSS", "VSS")
-    add("S1", NMOS, w_m12 * c.mirror_units * c.s / c.k, c.l_nmos_um, 1, "VX", "VBN", "VSS", "VSS")
-    add("S3", NMOS, c.s3_w_um, c.s3_l_um, 1, "VDD_START", "VX", "VBN", "VSS")
-    nodes = ["VSS"] + [f"RS{bit + 1}" for bit in range(TRIM_BITS)]
-    for bit in range(TRIM_BITS):
-        add(f"SW{bit}", NMOS, wl_switch0 * c.switch_l_um / 2**bit, c.switch_l_um, 1,
-            nodes[bit + 1], f"TRIM{bit}", nodes[bit], "VSS")
-
     res = [{"name": "RFIX", "model": "rppd", "w_um": c.fixed_w_um, "l_um": fixed_l, "units": c.fixed_pieces,
             "plus": "VRS", "minus": nodes[-1]}]
     for bit in reversed(range(TRIM_BITS)):
@@ -198,10 +227,9 @@ def size(table, choices=Choices()):
 
     block = {"name": "volinv_betaref", "ports": PORTS, "ibias_a": c.ibias_a, "k": c.k, "s": c.s,
              "if_target": c.inversion, "vdd_v": c.vdd_v}
-    bench = {"load_model": PMOS, "load_w_um": c.load_w_um, "load_l_um": c.load_l_um,
-             "load_ng": fingers(c.load_w_um, c.finger_max_um)[0]}
-    figures = {"rs_ekv_ohm": rs, "rs_square_ohm": rs_square, "trim_lsb_ohm": step_eff, "ron0_ohm": ron0,
-               "rstar_bound_ohm": worst, "step_max_pct_predicted": step_pct}
+    figures = {"rs_ekv_ohm": round(rs_ekv, 1), "rs_square_ohm": round(rs_square, 1), "rs_simulated_ohm": round(rs, 1),
+               "trim_lsb_ohm": round(step_eff, 2), "ron0_ohm": round(ron0, 2), "rstar_bound_ohm": round(worst, 0),
+               "step_max_pct_predicted": round(step_pct, 3)}
     return {"block": block, "bench": bench, "mos": mos, "res": res, "sizing": figures}, notes
 
 
