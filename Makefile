@@ -3,7 +3,7 @@ PYTHON ?= python3
 RECORD ?= designs/betaref.toml
 CELL ?= volinv_betaref
 WORKERS ?= 2
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH

@@ -293,18 +293,20 @@ def fit_gm_over_id(current, gm, ut, window=IF_WINDOW):
     raise FitError(f"Ispec did not settle to {ISPEC_TOLERANCE:.0e} within {MAX_ITERATIONS} iterations")
 
 
-def _rising_part(sweep_voltage, current, lowest):
-    keep = current >= lowest
-    voltage, current = sweep_voltage[keep], current[keep]
-    if current.size < 2 or np.any(np.diff(current) <= 0):
+def _rising_part(sweep_voltage, current, target):
+    if not current.min() <= target <= current.max():
+        raise FitError(f"current {target:.3g} A lies outside the sweep")
+
+    # Interpolation in log(ID) needs a rising current from two decades below the target upward.
+    keep = current >= target / 100.0
+    if keep.sum() < 2 or np.any(np.diff(current[keep]) <= 0):
         raise FitError("drain current does not rise steadily with the gate voltage above the plateau")
-    return voltage, current
+    return sweep_voltage[keep], current[keep], keep
 
 
 def gate_voltage_at(sweep_voltage, current, target):
-    voltage, rising = _rising_part(np.asarray(sweep_voltage), np.asarray(current), target / 100.0)
-    if not rising[0] <= target <= rising[-1]:
-        raise FitError(f"current {target:.3g} A lies outside the sweep")
+    voltage, rising, _ = _rising_part(np.asarray(sweep_voltage, dtype=float), np.asarray(current, dtype=float),
+                                      target)
     return float(np.interp(math.log(target), np.log(rising), voltage))
 
 
@@ -313,10 +315,8 @@ def derivative_gm_over_id(sweep_voltage, current, target):
     sweep_voltage = np.asarray(sweep_voltage, dtype=float)
     current = np.asarray(current, dtype=float)
     ratio = np.gradient(current, sweep_voltage) / current
-    _, rising = _rising_part(sweep_voltage, current, target / 100.0)
-    if not rising[0] <= target <= rising[-1]:
-        raise FitError(f"current {target:.3g} A lies outside the sweep")
-    return float(np.interp(math.log(target), np.log(rising), ratio[current >= target / 100.0]))
+    _, rising, keep = _rising_part(sweep_voltage, current, target)
+    return float(np.interp(math.log(target), np.log(rising), ratio[keep]))
 
 
 def check_prediction(sweep_voltage, current, curve, ut, factors=IF_CHECK):

@@ -1,0 +1,150 @@
+"""Bench decks and the trim search"""
+
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from volinv import benches, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+RECORD = "designs/betaref.toml"
+
+
+def test_committed_decks_are_what_the_writer_gives():
+    for relative, text in benches.render(RECORD, ROOT).items():
+        print(f"comparing {relative}")
+        assert (ROOT / relative).read_text() == text, f"{relative} is stale: run make benches"
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(Exception, match="no design record"):
+        benches.render("designs/none.toml", tmp_path)
+
+
+def test_record_without_bench_table_fails(tmp_path):
+    text = (ROOT / RECORD).read_text()
+    text = re.sub(r"(?ms)^\[bench\].*?(?=^\[)", "", text)
+    (tmp_path / "designs").mkdir()
+    (tmp_path / RECORD).write_text(text)
+    with pytest.raises(Exception, match="no \\[bench\\]"):
+        benches.render(RECORD, tmp_path)
+
+
+def stepped_decks(tmp_path, currents_ua):
+    """Copies of the trim and op decks around a stand-in block with the given Iout per code."""
+    points = ", ".join(f"{code}, {current}u" for code, current in enumerate(currents_ua))
+    block = (ROOT / "tests/cases/stepped_block.spice").read_text().replace("{table}", f"pwl(v(code), {points})")
+    folder = tmp_path / "benches"
+    folder.mkdir(parents=True)
+    (tmp_path / "netlist").mkdir()
+    (tmp_path / "netlist/volinv_betaref.spice").write_text(block)
+    for name in ("trim.sp", "op.sp", "trim_search.inc"):
+        shutil.copy(ROOT / "benches" / name, folder / name)
+    return folder
+
+
+def run_stepped(tmp_path, currents_ua, deck="trim.sp", temp=27):
+    folder = stepped_decks(tmp_path, currents_ua)
+    return spice.run_bench(folder / deck, tmp_path / "run", temp=temp)
+
+
+def ramp(values):
+    currents = [6.0 + 0.2 * code for code in range(32)]
+    for code, value in values.items():
+        currents[code] = value
+    return currents
+
+
+@pytest.mark.parametrize("above, below, expected", [(10.05, 9.9, 20), (10.1, 9.96, 21)])
+def test_search_keeps_the_nearest_code_in_both_orders(tmp_path, above, below, expected):
+    figures = run_stepped(tmp_path, ramp({20: above, 21: below}))
+    print(figures)
+    assert figures["trim_code"] == expected
+    assert figures["iout_err_pct"] == pytest.approx(100 * ((above if expected == 20 else below) - 10) / 10, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 0.3), (0.3, 0.5)])
+def test_search_reports_the_largest_step_in_both_orders(tmp_path, first, second):
+    currents = ramp({})
+    currents[5] = currents[4] + first
+    currents[6] = currents[5] + 0.2
+    currents[25] = currents[24] + second
+    figures = run_stepped(tmp_path, currents)
+    print(figures)
+    assert figures["step_max_pct"] == pytest.approx(100 * max(first, second, abs(currents[26] - currents[25])) / 10, rel=1e-4)
+
+
+def test_step_just_past_three_percent_is_reported(tmp_path):
+    currents = ramp({})
+    currents[11] = currents[10] + 0.301
+    figures = run_stepped(tmp_path, currents)
+    assert figures["step_max_pct"] > 3.0
+
+
+def test_search_runs_at_27_c_whatever_the_run_temperature(tmp_path):
+    cold = run_stepped(tmp_path / "cold", ramp({}), temp=-40)
+    hot = run_stepped(tmp_path / "hot", ramp({}), temp=125)
+    assert cold["trim_code"] == hot["trim_code"] == 20
+
+
+def test_garbled_deck_fails(tmp_path):
+    folder = stepped_decks(tmp_path, ramp({}))
+    deck = folder / "trim.sp"
+    deck.write_text(deck.read_text().replace("alter", "alterr", 1))
+    inc = folder / "trim_search.inc"
+    inc.write_text(inc.read_text().replace("alter vsupply", "alterr vsupply"))
+    with pytest.raises(spice.SimulationError):
+        spice.run_bench(deck, tmp_path / "run")
+
+
+@pytest.mark.parametrize("temp", [-40, 125])
+def test_op_keeps_the_27_c_code_of_the_trim_run(tmp_path, temp):
+    """Design review R2 and R3 on the schematic netlist at tt."""
+    trim = spice.run_bench(ROOT / "benches/trim.sp", tmp_path / "trim", temp=27)
+    op = spice.run_bench(ROOT / "benches/op.sp", tmp_path / "op", temp=temp)
+    print(f"trim at 27 C: code {trim['trim_code']:g}; op at {temp} C: code {op['trim_code']:g}, Iout {op['iout_ua']:.3f} uA")
+    assert op["trim_code"] == trim["trim_code"]
+    assert abs(op["iout_ua"] - trim["iout_ua"]) > 0.1, "the op run did not return to its own temperature"
+
+
+def test_mismatch_sample_keeps_its_draw_through_the_search(tmp_path):
+    """A code measured twice in one mismatch sample gives the same Iout, also after a reset with the seed set."""
+    folder = prepare_mismatch_deck(tmp_path)
+    log = spice.run(folder.read_text(), tmp_path / "run")
+    figures = spice.figures(log)
+    print(figures)
+    assert figures["again_ua"] == pytest.approx(figures["search_ua"], rel=1e-6)
+    assert figures["after_reset_ua"] == pytest.approx(figures["search_ua"], rel=1e-6)
+    other = spice.figures(spice.run(prepare_mismatch_deck(tmp_path, seed=8).read_text(), tmp_path / "other"))
+    print(other)
+    assert abs(other["search_ua"] - figures["search_ua"]) > 1e-3, "the mismatch models drew nothing"
+
+
+def prepare_mismatch_deck(tmp_path, seed=7):
+    deck = (ROOT / "benches/trim.sp").read_text().splitlines()
+    body = []
+    for line in deck[1:]:
+        if line.startswith(".lib"):
+            line = line.replace("mos_tt", "mos_tt_mismatch").replace("res_typ", "res_typ_mismatch")
+        line = re.sub(r"^\.include (\S+)", lambda match: f".include {(ROOT / 'benches' / match[1]).resolve()}", line)
+        if line.startswith("print iout_ua"):
+            line = "\n".join([
+                "let search_ua = $best_iout * 1e6",
+                "print search_ua",
+                "op",
+                "let again_ua = i(vout) * 1e6",
+                "print again_ua",
+                "reset",
+                "let bits = $best_code",
+                *[f"alter vtrim{bit} dc = 3.3 * (floor(bits / {2 ** bit}) % 2)" for bit in range(5)],
+                "op",
+                "let after_reset_ua = i(vout) * 1e6",
+                "print after_reset_ua",
+            ])
+        body.append(line)
+    text = f"* mismatch check of the trim search\n.option seed={seed}\n.param vdd=3.3\n.temp 27\n" + "\n".join(body) + "\n"
+    path = tmp_path / f"mismatch{seed}.sp"
+    path.write_text(text)
+    return path
