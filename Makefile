@@ -20,7 +20,7 @@ install:
 design: fit size views
 
 fit:
-	$(PYTHON) -m volinv.fit --corners tt --temps 27 --workers $(WORKERS) --out data/ekv/sg13_hv.csv
+	$(PYTHON) -m volinv.fit --corners tt --temps -40 27 125 --workers $(WORKERS) --out data/ekv/sg13_hv.csv --report doc/fit_report.md
 
 size:
 	$(PYTHON) -m volinv.size --table data/ekv/sg13_hv.csv --out $(RECORD) --report doc/sizing_report.md
