@@ -7,6 +7,7 @@ MOS_FIELDS = {"name": str, "model": str, "w_um": float, "l_um": float, "ng": int
               "d": str, "g": str, "s": str, "b": str}
 RES_FIELDS = {"name": str, "model": str, "w_um": float, "l_um": float, "units": int,
               "plus": str, "minus": str}
+BENCH_FIELDS = {"load_model": str, "load_w_um": float, "load_l_um": float, "load_ng": int}
 BLOCK_FIELDS = {"name": str, "ports": list, "ibias_a": float, "k": int, "vdd_v": float}
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 RES_MODELS = ("rppd", "rhigh", "rsil")
@@ -41,6 +42,8 @@ def load(path):
     if "block" not in record:
         raise RecordError(f"{path}: no [block] table")
     _check(record["block"], BLOCK_FIELDS, f"{path} [block]")
+    if "bench" in record:
+        _check(record["bench"], BENCH_FIELDS, f"{path} [bench]")
     names = set()
     for index, mos in enumerate(record.get("mos", [])):
         _check(mos, MOS_FIELDS, f"{path} [[mos]] #{index + 1}")

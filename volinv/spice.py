@@ -12,6 +12,9 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) abor
                    r"no such command|Undefined parameter|Unable to open input file|could not find a valid modelname")
 
 
+KIT_LIB = re.compile(r"^\s*\.lib\s+\S*corner(MOShv|MOSlv|RES|CAP|HBT|DIO)\.lib\b", re.I)
+
+
 class SimulationError(RuntimeError):
     """An ngspice run that failed or printed an error."""
 
@@ -54,7 +57,9 @@ def wrap_deck(deck, process, res, temp, vdd):
     def absolute(match):
         return f"{match[1]} {(deck.parent / match[2]).resolve()}"
 
-    body = [re.sub(r"^(\.include)\s+(?!/)(\S+)", absolute, line, flags=re.I) for line in lines[1:]]
+    # drop the deck's own kit models, as signoff does, so the corner's are the ones simulated
+    body = [re.sub(r"^(\.include)\s+(?!/)(\S+)", absolute, line, flags=re.I) for line in lines[1:]
+            if not KIT_LIB.match(line)]
     body = [line for line in body if line.strip().lower() != ".end"]
     if any(line.lower().startswith(".temp") for line in body):
         raise SimulationError(f"{deck} sets its own temperature")

@@ -1,0 +1,121 @@
+Design review findings
+======================
+
+This table follows the findings on the plan of volinv_betaref. Each row gives the failing case, how much
+it matters, the fix in the design or the reason for none, and the test or run that covers it. Where the
+covering part is not built yet, the row of ``signoff/pending`` that stands in for it is named.
+
+Severity is *high* where the finding would let a failing part pass sign-off, *medium* where it voids a
+run or a figure, and *low* where it costs time only.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - R1
+     - The op bench read I(S3) from a device probe, which is an ngspice error on the extracted netlist
+       because signoff renumbers its devices. The op run is then void, and startup_leg_off and
+       supply_current fail for the wrong reason.
+     - medium
+     - S3's drain is the port VDD_START. The op bench feeds it through the 0 V source ``vstart`` and reads
+       ``i(vstart)``. startup_leg_pct is listed in the bench's ``as_printed``.
+     - The CI signoff run prints startup_leg_pct for startup_leg_off at every corner on the extracted
+       netlist.
+   * - R2
+     - A bench that trims at its own temperature reads a part that does not exist, since the part keeps its
+       27 C code. The start-up leg, the line sensitivity and the supply current then look better than they
+       are at -40 C and 125 C.
+     - high
+     - Every deck takes its code from ``benches/trim_search.inc``, which searches at 27 C and 3.3 V and
+       then returns to the run's own temperature and supply. The R* bound in ``volinv.size`` uses Iout at
+       the 27 C code over -40 to 125 C.
+     - ``tests/test_benches.py::test_op_keeps_the_27_c_code_of_the_trim_run`` (op at -40 C and 125 C
+       against trim at 27 C, schematic netlist, tt) and
+       ``test_search_runs_at_27_c_whatever_the_run_temperature``.
+   * - R3
+     - ``reset`` restores the deck's temperature, so a search that resets before every code runs at the
+       run's temperature instead of 27 C.
+     - high
+     - The search never resets. It sets the codes with ``alter`` on the five trim sources, sets
+       ``option temp=27`` once, and restores the temperature it read from the bench-only ``temper``
+       source at the end.
+     - Same tests as R2.
+   * - R4
+     - A fit of log(ID) leaves the predicted gm/ID 8 % low at IF 10 and 14 % low at IF 40.
+     - medium
+     - ``volinv.fit`` fits gm/ID against ID: n from the weak-inversion plateau and Ispec over IF 1 to 100.
+     - ``tests/test_fit.py`` holds a saved tt sweep at L 4 um (tests/cases) to 5 % at IF 10 and 40. The
+       L 0.45 um fit misses 5 % at IF 10 (-7.8 %), which only the trim switches use, in triode. The
+       prediction check over corners is the pending row ``volinv:predict``.
+   * - R5
+     - The 15 % prediction check fails on every ON switch, OFF switch and on S3, none of which is in
+       saturation.
+     - medium
+     - The check covers devices in saturation only. ON switches are held to their predicted Ron and S3 to
+       its leakage bound.
+     - Not built yet: pending row ``volinv:predict``.
+   * - R6
+     - A trim switch cut to a tenth of its width leaves both trim rows passing.
+     - high
+     - The trim bench prints step_max_pct and the locked row trim_step holds it to 3 %. The switches are
+       binary-weighted (SWi has 2^i times the Ron of SW0), so Ron only offsets Rs and a wrong switch shows
+       as a step error.
+     - ``tests/test_benches.py`` checks the step figure on a stand-in block. The planted fault is the
+       pending row ``volinv:fault:switch_tenth``.
+   * - R7
+     - At a fixed code Iout moves by about -14 % at -40 C and +31 % at 125 C, and the supply current at
+       125 C exceeds 70 uA.
+     - medium
+     - No fix in this pass. trimmed_drift and supply_current_over_temp stay stretch rows and are printed.
+     - The CI signoff run prints supply_current_over_temp. The drift bench and the temperature study are
+       the pending rows ``betaref:spec:trimmed_drift`` and ``volinv:temperature_study``.
+   * - R8
+     - A fault that changes the design record was judged on a stale extracted netlist.
+     - high
+     - ``extracted`` will always name ``build/pex/volinv_betaref.spice``, and every fault's build remakes the
+       views it touches.
+     - Not built yet: pending rows ``volinv:pex`` and ``volinv:fault:*``. Until then signoff extracts the
+       layout with Magic on every run.
+   * - R9
+     - pytest running the planted faults a second time costs 8 to 10 minutes on 2 cores.
+     - low
+     - Faults are [[fault]] entries of the signoff configuration only.
+     - Not built yet: pending rows ``volinv:fault:*``.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - C1
+     - A mismatch trim search that resets before every code could measure a new random chip at each code
+       and keep the best of 32.
+     - high
+     - The search never resets, so all 32 codes see the same sample. With ``.option seed`` set, a reset
+       kept the same draw in ngspice 45 on the kit's mismatch models, so the case does not arise here
+       either way.
+     - ``tests/test_benches.py::test_mismatch_sample_keeps_its_draw_through_the_search`` measures the
+       chosen code again after the search and after a reset in one sample, and checks that another seed
+       gives another chip.
+   * - C2
+     - A startup bench that takes its final value from the end of the transient passes a reference that
+       never starts (Iout ends near 1 nA) or one still rising when the run stops.
+     - high
+     - The startup bench must take the final value from an op at the same code, temperature and supply,
+       and fail unless the transient ends within 1 % of it. A planted fault must hold S3 off.
+     - Not built yet: pending row ``betaref:spec:startup_time``, whose reason states the rule.

@@ -1,0 +1,66 @@
+"""Design records"""
+
+from pathlib import Path
+
+import pytest
+
+from volinv import records
+
+ROOT = Path(__file__).resolve().parents[1]
+RECORD = ROOT / "designs/betaref.toml"
+
+
+def variant(tmp_path, old, new):
+    text = RECORD.read_text()
+    assert old in text
+    path = tmp_path / "record.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_committed_record_loads():
+    record = records.load(RECORD)
+    assert record["block"]["ports"][:4] == ["VDD", "VDD_START", "VSS", "IOUT"]
+    assert records.device(record, "M3")["units"] == 4
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(records.RecordError, match="no design record"):
+        records.load(tmp_path / "none.toml")
+
+
+def test_garbled_record_fails(tmp_path):
+    path = tmp_path / "record.toml"
+    path.write_text("[block\nname = ")
+    with pytest.raises(records.RecordError, match="not TOML"):
+        records.load(path)
+
+
+def test_missing_field_is_named(tmp_path):
+    with pytest.raises(records.RecordError, match="missing field w_um"):
+        records.load(variant(tmp_path, 'name = "M4"\nmodel = "sg13_hv_pmos"\nw_um', 'name = "M4"\nmodel = "sg13_hv_pmos"\nwidth'))
+
+
+def test_unknown_model_fails(tmp_path):
+    with pytest.raises(records.RecordError, match="nokit_nmos"):
+        records.load(variant(tmp_path, 'model = "sg13_hv_nmos"', 'model = "nokit_nmos"'))
+
+
+def test_negative_size_fails(tmp_path):
+    with pytest.raises(records.RecordError, match="positive"):
+        records.load(variant(tmp_path, '\nl_um = 8.0', '\nl_um = -8.0'))
+
+
+def test_bad_bench_load_fails(tmp_path):
+    with pytest.raises(records.RecordError, match="bench"):
+        records.load(variant(tmp_path, 'load_l_um = 8.0', 'load_l_um = "long"'))
+
+
+def test_repeated_name_fails(tmp_path):
+    with pytest.raises(records.RecordError, match="repeat"):
+        records.load(variant(tmp_path, 'name = "M4"', 'name = "M3"'))
+
+
+def test_unknown_device_fails():
+    with pytest.raises(records.RecordError, match="no device"):
+        records.device(records.load(RECORD), "M9")

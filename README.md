@@ -1,0 +1,79 @@
+# Volinv
+
+Volinv sizes bias and amplifier blocks for the IHP SG13G2 process at 3.3 V with the EKV inversion-factor
+method, and carries them to views that the sign-off command judges. The first block is volinv_betaref, a
+trimmed 10 uA beta-multiplier reference built from sg13_hv devices. A PMOS-input five-transistor OTA that the
+reference biases comes next.
+
+## Set up and run
+
+You need a machine with the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, ngspice, xschem, KLayout and the
+sign-off command `signoff` on the PATH. Two commands set up a fresh machine and run the main job:
+
+```
+make install
+make design
+```
+
+`make install` installs the Python package and its dependencies with pip and checks that every tool is
+present. `make design` fits the EKV parameters to the kit's PSP models, sizes the block, writes the
+schematic, netlist and testbenches, and draws the layout into `build/gds/`.
+
+One command runs the tests:
+
+```
+make test
+```
+
+## Sign-off
+
+The project needs the sign-off command `signoff`. `make signoff` runs `signoff run signoff/betaref.toml`,
+which checks the layout (DRC and LVS), extracts it, and simulates every row of the specification on the
+extracted netlist. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed stands in `signoff/pending`, the list of rows and parts that are not met or not
+built yet, each with its reason. No release is cut while that list holds a row.
+
+The limits belong to the specification. They are locked in `signoff/betaref.limits.toml` and
+`signoff/ota5t.limits.toml`, which are copies of the project's shared lock, and are never edited here.
+
+## Flow
+
+| target | what it does | writes |
+|---|---|---|
+| `make fit` | ngspice sweeps of sg13_hv_nmos and sg13_hv_pmos at tt and -40, 27 and 125 C, fitted on gm/ID against ID | `data/ekv/sg13_hv.csv`, `doc/fit_report.md` |
+| `make size` | the sizing of volinv_betaref from the fitted table, with one ngspice run that centres Rs | `designs/betaref.toml`, `doc/sizing_report.md` |
+| `make write` | the xschem schematic and symbol from the design record, netlisted by xschem | `xschem/`, `netlist/volinv_betaref.spice` |
+| `make benches` | the ngspice testbenches from the design record | `benches/` |
+| `make layout` | the layout, drawn with klayout.db from the kit's PCells | `build/gds/volinv_betaref.gds` |
+| `make signoff` | the sign-off run | `build/signoff/` |
+
+Every generated file says so in its first line and names its generator. The tests regenerate the
+committed ones and compare. Edit the generators or the sizing choices in `volinv/size.py`, never the
+generated files.
+
+The design record `designs/betaref.toml` is the single source of the block. The schematic, the layout
+and the testbenches all read their sizes and connections from it.
+
+## Testbenches
+
+Each testbench is a plain ngspice deck that instantiates the block by port order, loads IOUT with a
+diode-connected sg13_hv_pmos from VDD, and prints its figures as `name = value`. The part keeps the trim
+code that it gets at 27 C and 3.3 V, so every deck finds that code first, in the same way, through
+`benches/trim_search.inc`. The search sets the codes with `alter` on the trim sources and never resets
+the circuit, because a reset would restore the deck's temperature. It then returns to the run's own
+temperature and supply.
+
+| deck | figures |
+|---|---|
+| `benches/trim.sp` | trim_code, iout_ua, iout_err_pct, step_max_pct |
+| `benches/op.sp` | trim_code, iout_ua, idd_ua, startup_leg_pct |
+
+To run a deck yourself at one corner, use `signoff sim signoff/betaref.toml op --schematic --corner tt_typ`.
+
+## Documents
+
+| document | subject |
+|---|---|
+| `doc/design_review.rst` | the findings on the plan and what covers each |
+| `doc/sizing_report.md` | every sized number with the equation it came from |
+| `doc/fit_report.md` | the fitted EKV parameters and their residuals |
