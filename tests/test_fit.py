@@ -346,3 +346,15 @@ def test_run_matches_saved_case(tmp_path):
           f"{saved.kp_a_per_v2 * 1e6:.2f} uA/V2")
     assert params.n == pytest.approx(saved.n, rel=0.005)
     assert params.kp_a_per_v2 == pytest.approx(saved.kp_a_per_v2, rel=0.01)
+
+
+def test_committed_table_and_report_are_what_the_fit_writes(tmp_path):
+    """Rerun the committed command into a temporary folder and compare all but the command line."""
+    table, report = tmp_path / "sg13_hv.csv", tmp_path / "fit_report.md"
+    status = fit.main(["--corners", "tt", "--temps", "-40", "27", "125", "--workers", "2",
+                       "--out", str(table), "--report", str(report), "--build", str(tmp_path / "build")])
+    assert status == 0
+    for fresh, committed in ((table, ROOT / "data/ekv/sg13_hv.csv"), (report, ROOT / "doc/fit_report.md")):
+        print(f"comparing {committed.name}")
+        assert fresh.read_text().splitlines()[1:] == committed.read_text().splitlines()[1:], \
+            f"{committed} is stale: run make fit"

@@ -53,6 +53,12 @@ def test_committed_record_is_what_the_sizer_writes(sized):
     assert (ROOT / "designs/betaref.toml").read_text() == text, "designs/betaref.toml is stale: run make size"
 
 
+def test_committed_report_is_what_the_sizer_writes(sized):
+    record, notes = sized
+    text = size.report_text(record, notes, "data/ekv/sg13_hv.csv")
+    assert (ROOT / "doc/sizing_report.md").read_text() == text, "doc/sizing_report.md is stale: run make size"
+
+
 def test_record_holds_the_circuit(sized, tmp_path):
     record, _ = sized
     path = tmp_path / "record.toml"
