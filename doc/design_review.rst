@@ -76,7 +76,7 @@ Findings on the plan
      - medium
      - No fix in this pass. trimmed_drift and supply_current_over_temp stay stretch rows and are printed.
      - The CI signoff run prints supply_current_over_temp. The drift bench and the temperature study are
-       the pending rows ``betaref:spec:trimmed_drift`` and ``volinv:temperature_study``.
+       the pending rows ``volinv:bench:drift`` and ``volinv:temperature_study``.
    * - R8
      - A fault that changes the design record was judged on a stale extracted netlist.
      - high
