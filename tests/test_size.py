@@ -1,6 +1,8 @@
 """Sizing of volinv_betaref"""
 
 import math
+import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -93,3 +95,40 @@ def test_missing_table_row_fails(tmp_path):
     rows = {key: value for key, value in table.rows.items() if key[0] != "sg13_hv_pmos"}
     with pytest.raises(fit.MissingRowError):
         size.size(fit.EkvTable(table.path, rows), build=tmp_path)
+
+
+def test_rstar_bound_holds_s3_near_its_share_in_ngspice(sized, tmp_path):
+    """Second calculation of the R* bound: R* set to the 27 C, 3.6 V bound leaves I(S3) near 1 % of Iout.
+
+    I(S3) moves about a decade for 36 kOhm of R* here, so a band of a decade each side of 1 % still
+    catches a bound off by 10 % or more. The EKV bound came out about 5 % low (6.5 % of Iout at the bound).
+    """
+    _, notes = sized
+    bound = float(dict((name, value) for name, value, _ in notes)["R* bound at 27 C, 3.6 V"].split()[0]) * 1e3
+    pieces = sum(1 for line in (ROOT / "netlist/volinv_betaref.spice").read_text().splitlines()
+                 if line.startswith("XRRSTAR_"))
+    length = size.length_for("rhigh", 0.5, bound / pieces)
+    folder = tmp_path / "benches"
+    folder.mkdir()
+    (tmp_path / "netlist").mkdir()
+    netlist = (ROOT / "netlist/volinv_betaref.spice").read_text()
+    netlist = "\n".join(re.sub(r" l=[\d.]+u", f" l={length}u", line) if line.startswith("XRRSTAR_") else line
+                        for line in netlist.splitlines())
+    (tmp_path / "netlist/volinv_betaref.spice").write_text(netlist)
+    for name in ("op.sp", "trim_search.inc"):
+        shutil.copy(ROOT / "benches" / name, folder / name)
+    at_bound = spice.run_bench(folder / "op.sp", tmp_path / "bound", vdd=3.6)
+    drawn = spice.run_bench(ROOT / "benches/op.sp", tmp_path / "drawn", vdd=3.6)
+    print(f"R* {bound / 1e3:.0f} kOhm: I(S3) {at_bound['startup_leg_pct']:.3g} % of Iout; "
+          f"drawn R*: {drawn['startup_leg_pct']:.3g} %")
+    assert 0.1 < at_bound["startup_leg_pct"] < 10.0
+    assert drawn["startup_leg_pct"] < 0.1
+
+
+def test_predicted_step_agrees_with_the_trim_bench(sized, tmp_path):
+    """Second calculation of the largest step: the trim bench at tt with the bcs sheet."""
+    record, _ = sized
+    predicted = record["sizing"]["step_max_pct_predicted"]
+    simulated = spice.run_bench(ROOT / "benches/trim.sp", tmp_path / "tt_bcs", process="tt", res="bcs")["step_max_pct"]
+    print(f"largest step: {predicted:.2f} % predicted, {simulated:.2f} % in the trim bench at tt_bcs")
+    assert simulated == pytest.approx(predicted, rel=0.2)
