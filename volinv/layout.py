@@ -2,10 +2,13 @@
 
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
+
+# KLayout's own Python runs this script, so the package is found beside it rather than installed
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from volinv import records  # noqa: E402
 
 LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
@@ -27,11 +30,6 @@ LAYERS = {
 
 MOS_PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 RES_PCELLS = {"rppd": "rppd", "rhigh": "rhigh", "rsil": "rsil"}
-
-MOS_FIELDS = {"name": str, "model": str, "w_um": float, "l_um": float, "ng": int, "units": int,
-              "d": str, "g": str, "s": str, "b": str}
-RES_FIELDS = {"name": str, "model": str, "w_um": float, "l_um": float, "units": int,
-              "plus": str, "minus": str}
 
 # Columns above and below the routing bus, each a stack of blocks (nearest the bus first)
 # whose tracks leave on the lane side of the column.
@@ -102,49 +100,14 @@ def um(value):
 # Design record
 
 def load_record(path):
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"no design record at {path}")
     try:
-        record = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise LayoutError(f"{path}: not TOML: {error}") from None
-    block = record.get("block")
-    if not isinstance(block, dict):
-        raise LayoutError(f"{path}: no [block] table")
-    if not isinstance(block.get("name"), str) or not block["name"]:
-        raise LayoutError(f"{path} [block]: name must be a string")
-    ports = block.get("ports")
-    if not isinstance(ports, list) or not ports or not all(isinstance(port, str) for port in ports):
-        raise LayoutError(f"{path} [block]: ports must be a list of net names")
-    for table, fields, models in (("mos", MOS_FIELDS, MOS_PCELLS), ("res", RES_FIELDS, RES_PCELLS)):
-        entries = record.get(table)
-        if not isinstance(entries, list) or not entries:
-            raise LayoutError(f"{path}: no [[{table}]] entries")
-        for index, entry in enumerate(entries):
-            where = f"{path} [[{table}]] #{index + 1}"
-            if not isinstance(entry, dict):
-                raise LayoutError(f"{where}: not a table")
-            if isinstance(entry.get("name"), str):
-                where += f" ({entry['name']})"
-            for field, kind in fields.items():
-                if field not in entry:
-                    raise LayoutError(f"{where}: missing field {field}")
-                value = entry[field]
-                if kind is float and isinstance(value, int) and not isinstance(value, bool):
-                    value = entry[field] = float(value)
-                if isinstance(value, bool) or not isinstance(value, kind):
-                    raise LayoutError(f"{where}: field {field} must be {kind.__name__}, not {value!r}")
-                if kind in (int, float) and value <= 0:
-                    raise LayoutError(f"{where}: field {field} must be positive, not {value!r}")
-                if kind is str and not value:
-                    raise LayoutError(f"{where}: field {field} is empty")
+        record = records.load(path)
+    except records.RecordError as error:
+        raise LayoutError(str(error)) from None
+    for table, models in (("mos", MOS_PCELLS), ("res", RES_PCELLS)):
+        for entry in record[table]:
             if entry["model"] not in models:
-                raise LayoutError(f"{where}: model {entry['model']} is not one of {sorted(models)}")
-    names = [entry["name"] for entry in record["mos"] + record["res"]]
-    repeated = sorted({name for name in names if names.count(name) > 1})
-    if repeated:
-        raise LayoutError(f"{path}: device names repeat: {', '.join(repeated)}")
+                raise LayoutError(f"{path} [[{table}]] {entry['name']}: model {entry['model']} has no PCell here")
     for mos in record["mos"]:
         finger = mos["w_um"] / mos["ng"]
         if finger < 0.3:

@@ -18,6 +18,10 @@ class RecordError(ValueError):
 
 
 def _check(entry, fields, where):
+    if not isinstance(entry, dict):
+        raise RecordError(f"{where}: not a table")
+    if isinstance(entry.get("name"), str):
+        where += f" ({entry['name']})"
     for field, kind in fields.items():
         if field not in entry:
             raise RecordError(f"{where}: missing field {field}")
