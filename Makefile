@@ -4,7 +4,9 @@ RECORD ?= designs/betaref.toml
 CELL ?= volinv_betaref
 WORKERS ?= 2
 export PDK := ihp-sg13g2
-export PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error set PDK_ROOT to the folder that holds ihp-sg13g2)
+endif
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 

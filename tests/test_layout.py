@@ -22,7 +22,7 @@ def generate(record, out):
     klayout = shutil.which("klayout")
     if klayout is None:
         pytest.fail("klayout is not on PATH, so the layout generator cannot run")
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "klayout"
     if not kit.is_dir():
         pytest.fail(f"no KLayout folder of the kit at {kit}")
     env = dict(os.environ, KLAYOUT_PATH=str(kit))

@@ -117,7 +117,7 @@ class EkvParams:
 
 
 def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return Path(os.environ.get("PDK_ROOT", ""))
 
 
 def ngspice_dir():

@@ -264,7 +264,7 @@ def symbol_layout(record, directions):
 
 
 def xschem_rcfile():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    root = Path(os.environ.get("PDK_ROOT", ""))
     rcfile = root / KIT / "libs.tech/xschem/xschemrc"
     if not rcfile.is_file():
         raise WriteError(f"no xschemrc of {KIT} at {rcfile}; set PDK_ROOT")
