@@ -27,8 +27,9 @@ Findings on the plan
      - medium
      - S3's drain is the port VDD_START. The op bench feeds it through the 0 V source ``vstart`` and reads
        ``i(vstart)``. startup_leg_pct is listed in the bench's ``as_printed``.
-     - The CI signoff run prints startup_leg_pct for startup_leg_off at every corner on the extracted
-       netlist.
+     - ``signoff run signoff/betaref.toml`` in .ci/run prints startup_leg_pct for all 135 runs of
+       startup_leg_off (15 corners, three temperatures, three supplies) on the netlist extracted from the
+       layout, with no bench error.
    * - R2
      - A bench that trims at its own temperature reads a part that does not exist, since the part keeps its
        27 C code. The start-up leg, the line sensitivity and the supply current then look better than they
@@ -53,7 +54,8 @@ Findings on the plan
      - medium
      - ``volinv.fit`` fits gm/ID against ID: n from the weak-inversion plateau and Ispec over IF 1 to 100.
      - ``tests/test_fit.py`` holds a saved tt sweep at L 4 um (tests/cases) to 5 % at IF 10 and 40. The
-       L 0.45 um fit misses 5 % at IF 10 (-7.8 %), which only the trim switches use, in triode. The
+       L 0.45 um fit misses 5 % at IF 10 (-7.8 % in ``doc/fit_report.md``, written by ``make fit``), a
+       length that only the trim switches use, in triode. The
        prediction check over corners is the pending row ``volinv:predict``.
    * - R5
      - The 15 % prediction check fails on every ON switch, OFF switch and on S3, none of which is in
