@@ -6,7 +6,6 @@ import math
 import os
 import shlex
 import shutil
-import subprocess
 import sys
 import tempfile
 import time
@@ -19,7 +18,7 @@ import jinja2
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from volinv import ekv
+from volinv import ekv, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "betaref.toml"
@@ -185,26 +184,13 @@ def run_sweep(spec, build=BUILD, model=None):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(render_deck(spec, model))
-    shutil.copy(ngspice_dir() / ".spiceinit", folder / ".spiceinit")
-
-    environment = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
-        with open(folder / "ngspice.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdout=log,
-                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    except OSError as error:
-        raise FitError(f"cannot start ngspice for {spec.name}: {error}") from error
-
-    # ngspice can exit 0 after an error in the control block, so the log is read too
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    errors = [line.strip() for line in text.splitlines() if line.strip().lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit status {result.returncode}"
-        raise FitError(f"ngspice failed for {spec.name} ({detail}); see {folder / 'ngspice.log'}")
+        spice.run(render_deck(spec, model), folder)
+    except spice.SimulationError as error:
+        raise FitError(f"{spec.name}: {error}") from error
     for name in ("sweep_vg.txt", "sweep_vd.txt"):
         if not (folder / name).is_file():
-            raise FitError(f"ngspice wrote no {name} for {spec.name}; see {folder / 'ngspice.log'}")
+            raise FitError(f"ngspice wrote no {name} for {spec.name}; see {folder / 'run.log'}")
     return folder
 
 

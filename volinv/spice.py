@@ -29,6 +29,7 @@ def pdk_root():
 def environment():
     env = dict(os.environ)
     env["PDK"] = KIT
+    env["OMP_NUM_THREADS"] = "1"
     return env
 
 
@@ -73,9 +74,9 @@ def run(text, folder):
     deck = folder / "run.sp"
     deck.write_text(text)
     if shutil.which("ngspice") is None:
-        raise SimulationError("ngspice is not on PATH")
+        raise SimulationError("cannot start ngspice: it is not on PATH")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment(),
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
