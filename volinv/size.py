@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass, asdict
 from pathlib import Path
@@ -102,7 +103,7 @@ def centering(devices, bench, rs_guess, build, process="tt", temp=27.0, vdd=3.3,
         values=" ".join(f"{value:.6g}" for value in values), load=bench)
     log = spice.run(text, Path(build) / f"centering_{process}_{temp:g}")
     found = [(float(rs), float(current)) for rs, current in
-             __import__("re").findall(r"centering rs = (\S+) iout = (\S+)", log)]
+             re.findall(r"centering rs = (\S+) iout = (\S+)", log)]
     if len(found) != count:
         raise SizingError(f"centering run gave {len(found)} of {count} points")
     rs_values = np.log([rs for rs, _ in found])
