@@ -1,6 +1,5 @@
 """Sizing of volinv_betaref"""
 
-import math
 import re
 import shutil
 from pathlib import Path

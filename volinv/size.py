@@ -4,7 +4,7 @@ import argparse
 import math
 import re
 import sys
-from dataclasses import dataclass, asdict
+from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
