@@ -45,14 +45,27 @@ def test_rs_square_law():
     assert close(rs, 18.3e3)
 
 
-def test_rs_ekv_below_square_law():
-    # The example rounds W/L to 2 before its Rs of 18.3 kOhm, so the comparison uses the same W/L.
-    # With the unrounded 2.055 the square-law Rs is 18.0 kOhm and the gap is 7.5 %.
+def test_rs_ekv_hand_value():
+    # q = (sqrt(1 + 4*IF) - 1)/2 is 2.70156 at IF 10 and 5.84436 at IF 40, so v(40) - v(10) = 7.0571
+    ut = ekv.thermal_voltage(27.0)
+    rs = ekv.rs_ekv(IBIAS, K, IF_BIAS, ut)
+    print(f"Rs EKV {rs:.1f} Ohm against 7.057*UT/Ibias = {7.057 * ut / IBIAS:.1f} Ohm")
+    assert rs == pytest.approx(7.057 * ut / IBIAS, rel=0.005)
+    assert rs == pytest.approx(18.25e3, rel=0.005)
+
+
+def test_rs_ekv_against_the_example():
+    # The example's 18.3 kOhm comes from the square-law form at W/L rounded to 2.
     square = ekv.rs_square_law(IBIAS, K, KP_N, 2.0)
     ekv_form = ekv.rs_ekv(IBIAS, K, IF_BIAS, UT)
-    below_pct = 100.0 * (1.0 - ekv_form / square)
-    print(f"Rs EKV {ekv_form:.1f} Ohm, square law {square:.1f} Ohm, {below_pct:.2f} % below")
-    assert 8.0 <= below_pct <= 10.0
+    print(f"Rs EKV {ekv_form:.1f} Ohm, square law {square:.1f} Ohm, {100 * (ekv_form / square - 1):+.2f} %")
+    assert close(ekv_form, 18.3e3)
+
+
+def test_rs_ekv_pair_needs_m1_above_m2():
+    assert ekv.rs_ekv_pair(IBIAS, 40.0, 10.0, UT) == pytest.approx(ekv.rs_ekv(IBIAS, K, IF_BIAS, UT), rel=1e-12)
+    with pytest.raises(ValueError, match="must exceed"):
+        ekv.rs_ekv_pair(IBIAS, 10.0, 40.0, UT)
 
 
 def test_rs_ekv_matches_drain_current():
@@ -150,8 +163,34 @@ def test_specific_current_and_aspect_ratio_agree():
 def test_drain_current_weak_and_strong_limits():
     ispec = 1e-6
     assert math.isclose(ekv.drain_current(ispec, -0.5, 0.0, UT), ispec * math.exp(-0.5 / UT), rel_tol=1e-3)
-    strong = ekv.drain_current(ispec, 2.0, 0.0, UT)
-    assert math.isclose(strong, ispec * (2.0 / (2 * UT)) ** 2, rel_tol=1e-3)
+
+    # in strong inversion q tends to v/2, so IF tends to (v/2)^2
+    overdrive = 1e5
+    strong = ekv.drain_current(ispec, overdrive * UT, 0.0, UT)
+    assert math.isclose(strong, ispec * (overdrive / 2) ** 2, rel_tol=1e-3)
+
+
+def test_charge_relations_by_hand():
+    for factor in (1e-4, 0.5, 10.0, 40.0, 1e4):
+        q = (math.sqrt(1.0 + 4.0 * factor) - 1.0) / 2.0
+        assert ekv.charge(factor) == pytest.approx(q, rel=1e-9)
+        assert ekv.inversion_factor_from_charge(q) == pytest.approx(factor, rel=1e-9)
+        assert ekv.normalized_overdrive(factor) == pytest.approx(2.0 * q + math.log(q), rel=1e-9)
+        assert ekv.gm_over_id(factor, N_N, UT) == pytest.approx(1.0 / (N_N * UT * (q + 1.0)), rel=1e-9)
+
+
+@pytest.mark.parametrize("overdrive", [-60.0, -3.0, 0.0, 6.39695, 13.4541, 1e4])
+def test_charge_from_overdrive_solves_the_relation(overdrive):
+    q = ekv.charge_from_overdrive(overdrive)
+    assert 2.0 * q + math.log(q) == pytest.approx(overdrive, abs=1e-9)
+
+
+def test_gate_voltage_inverts_drain_current():
+    ispec, n, vt0 = 2e-6, 1.37, 0.59
+    for current, vs in ((1e-9, 0.0), (20e-6, 0.0), (80e-6, 0.2)):
+        vg = ekv.gate_voltage(current, ispec, n, vt0, UT, vs=vs)
+        vp = ekv.pinch_off_voltage(vg, vt0, n)
+        assert ekv.drain_current(ispec, vp, vs, UT) == pytest.approx(current, rel=1e-9)
 
 
 def test_normalized_overdrive_inverts_drain_current():

@@ -19,8 +19,7 @@ UT = ekv.thermal_voltage(27.0)
 
 
 def synthetic_sweep(n=1.35, ispec=3e-6, vt0=0.6, leakage=0.0, step=1e-3):
-    # Charge-based EKV, IF = q^2 + q with VP/UT = 2q + ln(q), whose gm/ID is exactly ekv.gm_over_id.
-    # ekv.drain_current follows the ln^2 interpolation instead, which differs by 12 % in gm/ID at IF 10.
+    # Charge-based EKV written out here with Lambert W, apart from volinv.ekv: IF = q^2 + q, VP/UT = 2q + ln(q)
     voltage = np.arange(0.0, 3.3 + step / 2, step)
     overdrive = (voltage - vt0) / (n * UT)
     charge = lambertw(2.0 * np.exp(overdrive)).real / 2.0
@@ -77,11 +76,9 @@ def test_synthetic_sweeps_give_kp_and_vt0():
     row = fit.fit_sweeps(spec, vg_sweep, vd_sweep)
     print(f"synthetic kp {row.kp_a_per_v2 * 1e6:.2f} uA/V2 VT0 {row.vt0_v:.4f} V Ua {row.ua_v_per_um:.3f} V/um")
     assert abs(row.kp_a_per_v2 / kp - 1) < 0.02
-
-    # VT0 is read with the ln^2 relation, which puts it above the charge-based one by n*UT*0.159 at IF 10
-    offset = n * UT * (charge_overdrive(fit.IF_REFERENCE) - ekv.normalized_overdrive(fit.IF_REFERENCE))
-    print(f"VT0 offset of the ln^2 relation {offset * 1e3:.2f} mV")
-    assert abs(row.vt0_v - (vt0 + offset)) < 0.001
+    assert abs(row.n / n - 1) < 0.02
+    assert abs(row.vt0_v - vt0) < 0.001
+    assert all(abs(error) < 0.001 for error in row.gate_errors.values())
     assert math.isclose(row.ua_v_per_um, 30.0 / 2.0, rel_tol=1e-9)
     assert fit.check_passes(row.checks)
 
@@ -154,6 +151,29 @@ def test_case_prediction_within_limit():
         print(f"IF {factor:g}: gm/ID fit {predicted:.3f} /V, sweep {measured:.3f} /V, error {error:+.2f} %")
     assert set(row.checks) == {10.0, 40.0}
     assert fit.check_passes(row.checks)
+
+
+def test_case_gate_voltage_against_the_sweep():
+    """The model's VG at IF 10, worked out here, against the sweep's own VG at the same current."""
+    vg_sweep, vd_sweep = case_sweeps()
+    row = fit.fit_sweeps(CASE_SPEC, vg_sweep, vd_sweep)
+    ispec = row.ispec_sq_a * CASE_SPEC.w_um / CASE_SPEC.l_um
+    current = fit.IF_REFERENCE * ispec
+    predicted = row.vt0_v + row.n * UT * charge_overdrive(fit.IF_REFERENCE)
+    rising = vg_sweep["id"] >= current / 100
+    swept = float(np.interp(math.log(current), np.log(vg_sweep["id"][rising]), vg_sweep["v-sweep"][rising]))
+    print(f"VG at {current * 1e6:.3f} uA: model {predicted:.4f} V, sweep {swept:.4f} V, "
+          f"{(predicted - swept) * 1e3:+.1f} mV")
+    assert abs(predicted - swept) < 0.005
+    assert row.gate_errors[fit.IF_REFERENCE] == pytest.approx(predicted - swept, abs=1e-4)
+
+
+def test_threshold_needs_points_in_the_window():
+    voltage, current, gm = synthetic_sweep()
+    curve = fit.fit_gm_over_id(current, gm, UT)
+    assert fit.fit_threshold(voltage, current, curve, UT) == pytest.approx(0.6, abs=1e-3)
+    with pytest.raises(fit.FitError, match="gate-sweep points"):
+        fit.fit_threshold(voltage[::200], current[::200], curve, UT)
 
 
 def test_current_that_dips_is_refused():

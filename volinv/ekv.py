@@ -3,6 +3,7 @@
 import math
 
 import numpy as np
+from scipy.special import wrightomega
 
 BOLTZMANN = 1.380649e-23
 ELECTRON_CHARGE = 1.602176634e-19
@@ -29,6 +30,10 @@ def _ratio_above_one(k):
     return k
 
 
+def _scalar(value):
+    return float(value) if np.ndim(value) == 0 else value
+
+
 def thermal_voltage(temp_c):
     """kT/q in volts at temp_c degrees Celsius."""
     _finite("temperature", temp_c)
@@ -52,34 +57,48 @@ def pinch_off_voltage(vg, vt0, n):
     return (np.asarray(vg, dtype=float) - vt0) / n
 
 
-def drain_current(ispec, vp, vs, ut):
-    """Saturation current ID = Ispec*ln^2(1 + exp((VP - VS)/(2*UT)))."""
-    _positive("specific current", ispec)
-    _finite("VP", vp)
-    _finite("VS", vs)
-    _positive("UT", ut)
-    x = (np.asarray(vp, dtype=float) - np.asarray(vs, dtype=float)) / (2.0 * ut)
-    current = ispec * np.logaddexp(0.0, x) ** 2
-    return float(current) if np.ndim(current) == 0 else current
+# charge-based interpolation in saturation: IF = q^2 + q, (VP - VS)/UT = 2*q + ln(q)
+def charge(inversion_factor_value):
+    """Normalised inversion charge q at the source."""
+    _positive("inversion factor", inversion_factor_value)
+    factor = np.asarray(inversion_factor_value, dtype=float)
+
+    # 2*IF/(sqrt(1 + 4*IF) + 1) is (sqrt(1 + 4*IF) - 1)/2 without the cancellation at small IF
+    return _scalar(2.0 * factor / (np.sqrt(1.0 + 4.0 * factor) + 1.0))
 
 
-def normalized_overdrive(inversion_factor):
-    """(VP - VS)/UT in saturation, v(i) = 2*ln(exp(sqrt(i)) - 1)."""
-    _positive("inversion factor", inversion_factor)
-    root = np.sqrt(np.asarray(inversion_factor, dtype=float))
-
-    # ln(exp(x) - 1) rewritten so that large and small x neither overflow nor cancel
-    value = 2.0 * (root + np.log(-np.expm1(-root)))
-    return float(value) if np.ndim(value) == 0 else value
+def inversion_factor_from_charge(q):
+    _positive("inversion charge", q)
+    q = np.asarray(q, dtype=float)
+    return _scalar(q * q + q)
 
 
-def gm_over_id(inversion_factor, n, ut):
-    _positive("inversion factor", inversion_factor)
+def normalized_overdrive(inversion_factor_value):
+    """(VP - VS)/UT in saturation, v = 2*q + ln(q)."""
+    q = np.asarray(charge(inversion_factor_value), dtype=float)
+    return _scalar(2.0 * q + np.log(q))
+
+
+def charge_from_overdrive(overdrive):
+    """q that solves 2*q + ln(q) = (VP - VS)/UT.
+
+    With u = 2*q the relation is u + ln(u) = v + ln(2), whose root is the Wright omega function.
+    """
+    _finite("normalized overdrive", overdrive)
+    value = np.real(wrightomega(np.asarray(overdrive, dtype=float) + math.log(2.0))) / 2.0
+    return _scalar(value)
+
+
+def inversion_factor_from_overdrive(overdrive):
+    return inversion_factor_from_charge(charge_from_overdrive(overdrive))
+
+
+def gm_over_id(inversion_factor_value, n, ut):
+    """gm/ID = 1/(n*UT*(q + 1))."""
     _positive("slope factor n", n)
     _positive("UT", ut)
-    ratio = np.asarray(inversion_factor, dtype=float)
-    value = 2.0 / (n * ut * (1.0 + np.sqrt(1.0 + 4.0 * ratio)))
-    return float(value) if np.ndim(value) == 0 else value
+    q = np.asarray(charge(inversion_factor_value), dtype=float)
+    return _scalar(1.0 / (n * ut * (q + 1.0)))
 
 
 def inversion_factor(gm_id, n, ut):
@@ -92,8 +111,28 @@ def inversion_factor(gm_id, n, ut):
         raise ValueError(
             f"gm/ID {gm_id!r} is at or above the weak-inversion limit 1/(n*UT) = {1.0 / (n * ut):.4g} /V"
         )
-    value = (1.0 / normalized - 0.5) ** 2 - 0.25
-    return float(value) if np.ndim(value) == 0 else value
+    return _scalar((1.0 / normalized - 0.5) ** 2 - 0.25)
+
+
+def drain_current(ispec, vp, vs, ut):
+    """Saturation current Ispec*(q^2 + q) with q from (VP - VS)/UT."""
+    _positive("specific current", ispec)
+    _finite("VP", vp)
+    _finite("VS", vs)
+    _positive("UT", ut)
+    overdrive = (np.asarray(vp, dtype=float) - np.asarray(vs, dtype=float)) / ut
+    return _scalar(ispec * np.asarray(inversion_factor_from_overdrive(overdrive)))
+
+
+def gate_voltage(drain_current_a, ispec, n, vt0, ut, vs=0.0):
+    """VG = VT0 + n*(VS + UT*v(ID/Ispec)), all to the bulk."""
+    _positive("drain current", drain_current_a)
+    _positive("specific current", ispec)
+    _positive("slope factor n", n)
+    _finite("VT0", vt0)
+    _finite("VS", vs)
+    factor = np.asarray(drain_current_a, dtype=float) / ispec
+    return _scalar(vt0 + n * (vs + ut * np.asarray(normalized_overdrive(factor))))
 
 
 def aspect_ratio(drain_current_a, inversion_factor_value, n, kp, ut):
@@ -111,13 +150,13 @@ def transconductance(drain_current_a, inversion_factor_value, n, ut):
     return drain_current_a * gm_over_id(inversion_factor_value, n, ut)
 
 
-def rs_square_law(ibias, k, kp, w_over_l):
-    """Rs from Ibias = 2*(sqrt(k) - 1)^2/(kp*(W/L)*Rs^2)."""
+def rs_ekv_pair(ibias, if_m1, if_m2, ut):
+    """Rs from Rs*Ibias = UT*(v(IF of M1) - v(IF of M2)), M1 and M2 sharing gate and bulk."""
     _positive("bias current", ibias)
-    _ratio_above_one(k)
-    _positive("kp", kp)
-    _positive("W/L", w_over_l)
-    return math.sqrt(2.0) * (math.sqrt(k) - 1.0) / math.sqrt(kp * w_over_l * ibias)
+    _positive("UT", ut)
+    if if_m1 <= if_m2:
+        raise ValueError(f"IF of M1 ({if_m1!r}) must exceed IF of M2 ({if_m2!r})")
+    return ut * (normalized_overdrive(if_m1) - normalized_overdrive(if_m2)) / ibias
 
 
 def rs_ekv(ibias, k, inversion_factor_value, ut):
@@ -125,9 +164,17 @@ def rs_ekv(ibias, k, inversion_factor_value, ut):
     _positive("bias current", ibias)
     _ratio_above_one(k)
     _positive("inversion factor", inversion_factor_value)
-    _positive("UT", ut)
-    span = normalized_overdrive(k * inversion_factor_value) - normalized_overdrive(inversion_factor_value)
-    return ut * span / ibias
+    return rs_ekv_pair(ibias, k * inversion_factor_value, inversion_factor_value, ut)
+
+
+# square-law forms, kept as the cross-check of I/gm Design Methodology
+def rs_square_law(ibias, k, kp, w_over_l):
+    """Rs from Ibias = 2*(sqrt(k) - 1)^2/(kp*(W/L)*Rs^2)."""
+    _positive("bias current", ibias)
+    _ratio_above_one(k)
+    _positive("kp", kp)
+    _positive("W/L", w_over_l)
+    return math.sqrt(2.0) * (math.sqrt(k) - 1.0) / math.sqrt(kp * w_over_l * ibias)
 
 
 def gate_voltage_square_law(drain_current_a, kp, w_over_l, vt0):
@@ -158,7 +205,6 @@ def rstar_min_ekv(vdd, vgs_m1, i_s1, i_allowed, w_over_l_s3, n, kp, vt0, ut):
     _finite("VGS(M1)", vgs_m1)
     _positive("I(S1)", i_s1)
     _positive("allowed S3 current", i_allowed)
-    _finite("VT0", vt0)
     ispec = specific_current(n, kp, w_over_l_s3, ut)
-    vx_max = vt0 + n * (vgs_m1 + ut * normalized_overdrive(i_allowed / ispec))
+    vx_max = gate_voltage(i_allowed, ispec, n, vt0, ut, vs=vgs_m1)
     return max(0.0, (vdd - vx_max) / i_s1)

@@ -37,7 +37,7 @@ IF_WINDOW = (1.0, 100.0)
 IF_REFERENCE = 10.0
 IF_CHECK = (10.0, 40.0)
 CHECK_LIMIT_PCT = 5.0
-IF_GATE_CHECK = (1.0, 40.0)
+IF_GATE_CHECK = (1.0, 10.0, 40.0)
 IF_OUTPUT_RANGE = (3.0, 30.0)
 MIN_WINDOW_POINTS = 20
 MAX_ITERATIONS = 50
@@ -322,6 +322,17 @@ def check_passes(checks, limit=CHECK_LIMIT_PCT):
     return worst <= limit
 
 
+def fit_threshold(sweep_voltage, current, curve, ut, window=IF_WINDOW):
+    """VT0 by least squares of VG = VT0 + n*UT*v(ID/Ispec) over the IF window, with VS = 0."""
+    sweep_voltage = np.asarray(sweep_voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    selected = (current >= window[0] * curve.ispec) & (current <= window[1] * curve.ispec)
+    if selected.sum() < MIN_WINDOW_POINTS:
+        raise FitError(f"only {selected.sum()} gate-sweep points within IF {window[0]:g} to {window[1]:g}")
+    overdrive = ekv.normalized_overdrive(current[selected] / curve.ispec)
+    return float(np.mean(sweep_voltage[selected] - curve.n * ut * overdrive))
+
+
 def early_voltage_per_length(drain_voltage, current, gds, l_um):
     index = int(np.argmin(np.abs(drain_voltage - VD_HALF)))
     if abs(drain_voltage[index] - VD_HALF) > 1e-6:
@@ -337,9 +348,7 @@ def fit_sweeps(spec, vg_sweep, vd_sweep):
     curve = fit_gm_over_id(vg_sweep["id"], vg_sweep["gm"], ut)
     kp = curve.ispec / (2.0 * curve.n * w_over_l * ut**2)
 
-    # VT0 from VP at the reference IF, with VS = 0
-    vg_reference = gate_voltage_at(vg_sweep["v-sweep"], vg_sweep["id"], IF_REFERENCE * curve.ispec)
-    vt0 = vg_reference - curve.n * ut * ekv.normalized_overdrive(IF_REFERENCE)
+    vt0 = fit_threshold(vg_sweep["v-sweep"], vg_sweep["id"], curve, ut)
 
     ua, output_current = early_voltage_per_length(vd_sweep["v-sweep"], vd_sweep["id"], vd_sweep["gds"], spec.l_um)
     if_output = output_current / curve.ispec
@@ -350,7 +359,7 @@ def fit_sweeps(spec, vg_sweep, vd_sweep):
     checks = check_prediction(vg_sweep["v-sweep"], vg_sweep["id"], curve, ut)
     gate_errors = {}
     for factor in IF_GATE_CHECK:
-        predicted = vt0 + curve.n * ut * ekv.normalized_overdrive(factor)
+        predicted = ekv.gate_voltage(factor * curve.ispec, curve.ispec, curve.n, vt0, ut)
         gate_errors[factor] = predicted - gate_voltage_at(vg_sweep["v-sweep"], vg_sweep["id"], factor * curve.ispec)
     return FitRow(device=spec.device, corner=spec.corner, temp_c=spec.temp_c, l_um=spec.l_um, n=curve.n,
                   kp_a_per_v2=kp, ispec_sq_a=curve.ispec / w_over_l, vt0_v=vt0, ua_v_per_um=ua,
@@ -478,8 +487,10 @@ def report_text(rows, command):
         "",
         "Each device is swept at W = 10 L with one finger, VS = VB = 0 and VD at 1.65 V (the pMOS mirrored "
         "about 3.3 V). The slope factor n comes from the weak-inversion plateau of gm/ID, and Ispec from a "
-        "least-squares fit of gm/ID against ID over IF 1 to 100. kp follows from Ispec, VT0 from the gate "
-        "voltage at IF 10, and Ua from ID/gds/L at VD = 1.65 V in a drain sweep near IF 10. "
+        "least-squares fit of gm/ID against ID over IF 1 to 100. kp follows from Ispec, VT0 from a "
+        "least-squares fit of the gate voltage over the same IF range, and Ua from ID/gds/L at VD = 1.65 V in "
+        "a drain sweep near IF 10. Current, gate voltage and gm/ID all use the charge-based relations "
+        "IF = q^2 + q, (VP - VS)/UT = 2*q + ln(q) and gm/ID = 1/(n*UT*(q + 1)). "
         "UT is kT/q at the run's temperature. You regenerate the table and this report with the command in "
         "the first line.",
         "",
@@ -519,14 +530,13 @@ def report_text(rows, command):
         "",
         "## Gate voltage",
         "",
-        "The drain-current relation ID = Ispec*ln^2(1 + exp(VP/(2*UT))) and the gm/ID relation "
-        "2/(n*UT*(1 + sqrt(1 + 4*IF))) are different interpolations of the EKV model, and they part by about "
-        "12 % in gm/ID at IF 10. VT0 is fitted with the first at IF 10, so a gate voltage computed from it is "
-        "exact there and drifts away from IF 10. The table gives the error at IF 1 and 40. Note that the R* "
-        "bound takes VGS(M1) at IF 40.",
+        "The gate voltage VT0 + n*UT*(2*q + ln(q)) of the fitted parameters is compared with the sweep's own "
+        "gate voltage at the same drain current. A positive error means that the model needs more gate "
+        "voltage than the device. Note that the R* bound takes VGS(M1) at k*IF, which is IF 40.",
         "",
-        "| device | corner | T (C) | L (um) | VG error at IF 1 (mV) | VG error at IF 40 (mV) |",
-        "|---|---|---|---|---|---|",
+        "| device | corner | T (C) | L (um) | VG error at IF 1 (mV) | VG error at IF 10 (mV) "
+        "| VG error at IF 40 (mV) |",
+        "|---|---|---|---|---|---|---|",
     ]
     for row in ordered:
         errors = " | ".join(f"{row.gate_errors[factor] * 1e3:+.1f}" for factor in IF_GATE_CHECK)
