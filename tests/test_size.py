@@ -96,32 +96,52 @@ def test_missing_table_row_fails(tmp_path):
         size.size(fit.EkvTable(table.path, rows), build=tmp_path)
 
 
-def test_rstar_bound_holds_s3_near_its_share_in_ngspice(sized, tmp_path):
-    """Second calculation of the R* bound: R* set to the 27 C, 3.6 V bound leaves I(S3) near 1 % of Iout.
+@pytest.mark.parametrize("order", [1, -1])
+def test_setting_condition_is_the_greatest_drawn_bound(order):
+    bounds = [(780e3, 680e3, -40.0, 3.6), (820e3, 615e3, 27.0, 3.6), (500e3, 375e3, 27.0, 3.0)][::order]
+    assert size.setting_condition(bounds)[2:] == (27.0, 3.6)
 
-    I(S3) moves about a decade for 36 kOhm of R* here, so a band of a decade each side of 1 % still
-    catches a bound off by 10 % or more. The EKV bound came out about 5 % low (6.5 % of Iout at the bound).
-    """
-    _, notes = sized
-    bound = float(dict((name, value) for name, value, _ in notes)["R* bound at 27 C, 3.6 V"].split()[0]) * 1e3
+
+def test_setting_condition_needs_a_bound():
+    with pytest.raises(size.SizingError, match="not set"):
+        size.setting_condition([(0.0, 0.0, 27.0, 3.0)])
+    with pytest.raises(size.SizingError, match="not set"):
+        size.setting_condition([])
+
+
+def startup_leg_with_rstar(tmp_path, name, rstar):
+    """startup_leg_pct of the op bench at tt_typ, 27 C and 3.6 V with R* redrawn to the given value."""
     pieces = sum(1 for line in (ROOT / "netlist/volinv_betaref.spice").read_text().splitlines()
                  if line.startswith("XRRSTAR_"))
-    length = size.length_for("rhigh", 0.5, bound / pieces)
-    folder = tmp_path / "benches"
-    folder.mkdir()
-    (tmp_path / "netlist").mkdir()
+    length = size.length_for("rhigh", 0.5, rstar / pieces)
+    folder = tmp_path / name
+    (folder / "benches").mkdir(parents=True)
+    (folder / "netlist").mkdir()
     netlist = (ROOT / "netlist/volinv_betaref.spice").read_text()
     netlist = "\n".join(re.sub(r" l=[\d.]+u", f" l={length}u", line) if line.startswith("XRRSTAR_") else line
                         for line in netlist.splitlines())
-    (tmp_path / "netlist/volinv_betaref.spice").write_text(netlist)
-    for name in ("op.sp", "trim_search.inc"):
-        shutil.copy(ROOT / "benches" / name, folder / name)
-    at_bound = spice.run_bench(folder / "op.sp", tmp_path / "bound", vdd=3.6)
-    drawn = spice.run_bench(ROOT / "benches/op.sp", tmp_path / "drawn", vdd=3.6)
-    print(f"R* {bound / 1e3:.0f} kOhm: I(S3) {at_bound['startup_leg_pct']:.3g} % of Iout; "
-          f"drawn R*: {drawn['startup_leg_pct']:.3g} %")
-    assert 0.1 < at_bound["startup_leg_pct"] < 10.0
-    assert drawn["startup_leg_pct"] < 0.1
+    (folder / "netlist/volinv_betaref.spice").write_text(netlist)
+    for deck in ("op.sp", "trim_search.inc"):
+        shutil.copy(ROOT / "benches" / deck, folder / "benches" / deck)
+    return spice.run_bench(folder / "benches/op.sp", folder / "run", vdd=3.6)["startup_leg_pct"]
+
+
+def test_rstar_in_ngspice_holds_s3_at_its_share_in_the_block(sized, tmp_path):
+    """Second simulation of the ngspice R*: the drawn block, trimmed at tt_typ, with R* redrawn in rhigh.
+
+    The sizing finds that R* with an ideal Rs and R*. Near 1 % the share falls about a decade for 80 kOhm,
+    so a factor of 2 in either direction from 1 % is about 25 kOhm of R*.
+    """
+    record, _ = sized
+    figures = record["sizing"]
+    at_simulated = startup_leg_with_rstar(tmp_path, "simulated", figures["rstar_simulated_ohm"])
+    at_ekv = startup_leg_with_rstar(tmp_path, "ekv", figures["rstar_ekv_ohm"])
+    drawn = spice.run_bench(ROOT / "benches/op.sp", tmp_path / "drawn", vdd=3.6)["startup_leg_pct"]
+    print(f"I(S3) in % of Iout: {at_simulated:.3g} at the ngspice R* ({figures['rstar_simulated_ohm'] / 1e3:.0f} kOhm), "
+          f"{at_ekv:.3g} at the EKV bound ({figures['rstar_ekv_ohm'] / 1e3:.0f} kOhm), {drawn:.3g} as drawn")
+    assert 0.5 < at_simulated < 2.0
+    assert (at_ekv > 1.0) is (figures["rstar_ekv_ohm"] < figures["rstar_simulated_ohm"])
+    assert drawn < 0.1
 
 
 def test_predicted_step_agrees_with_the_trim_bench(sized, tmp_path):

@@ -2,16 +2,13 @@
 
 import argparse
 import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
-import numpy as np
 from scipy.optimize import brentq
 
-from volinv import ekv, fit, spice
+from volinv import ekv, fit, simcheck
 
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
@@ -90,29 +87,6 @@ def bias_current(rs_ohm, ispec2, k, ut):
     return brentq(mismatch, 1e-9, 1e-3, xtol=1e-15)
 
 
-def centering(devices, bench, rs_guess, build, process="tt", temp=27.0, vdd=3.3, count=13):
-    """Simulated Rs for Ibias and the slope d ln(I)/d ln(Rs), with the sized core and an ideal resistor.
-
-    The ideal resistor lives only in this sizing deck; the block draws Rs in rppd.
-    """
-    values = [rs_guess * factor for factor in np.geomspace(0.7, 1.5, count)]
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
-                                     undefined=jinja2.StrictUndefined)
-    text = environment.get_template("centering.sp.j2").render(
-        process=process, temp=temp, vdd=vdd, rs_start=f"{values[0]:.6g}", devices=devices,
-        values=" ".join(f"{value:.6g}" for value in values), load=bench)
-    log = spice.run(text, Path(build) / f"centering_{process}_{temp:g}")
-    found = [(float(rs), float(current)) for rs, current in
-             re.findall(r"centering rs = (\S+) iout = (\S+)", log)]
-    if len(found) != count:
-        raise SizingError(f"centering run gave {len(found)} of {count} points")
-    rs_values = np.log([rs for rs, _ in found])
-    currents = np.log([current for _, current in found])
-    if np.any(np.diff(currents) >= 0):
-        raise SizingError("centering run: Iout does not fall as Rs rises")
-    return found, rs_values, currents
-
-
 def size(table, choices=Choices(), build="build/size"):
     """Design record and sizing notes of volinv_betaref from a fitted EKV table."""
     c = choices
@@ -146,19 +120,44 @@ def size(table, choices=Choices(), build="build/size"):
     bench = {"load_model": PMOS, "load_w_um": c.load_w_um, "load_l_um": c.load_l_um,
              "load_ng": fingers(c.load_w_um, c.finger_max_um)[0]}
 
-    # source resistor in both forms, then the simulated value with the sized core
-    rs_ekv = ekv.rs_ekv(c.ibias_a, c.k, c.inversion, ut)
+    # source resistor from the fitted Ispec of M1 and M2, against the Rs that gives Iout in ngspice
+    m1, m2 = (next(device for device in mos if device["name"] == name) for name in ("M1", "M2"))
+    ispec_m1, ispec_m2 = (n_m.ispec_sq_a * device["w_um"] * device["units"] / device["l_um"] for device in (m1, m2))
+    rs_ekv = ekv.rs_ekv_pair(c.ibias_a, c.k * c.ibias_a / ispec_m1, c.ibias_a / ispec_m2, ut)
     rs_square = ekv.rs_square_law(c.ibias_a, c.k, n_m.kp_a_per_v2, wl_n)
-    notes.append(("Rs, EKV form", f"{rs_ekv / 1e3:.3f} kOhm", "Rs*Ibias = UT*(v(k*IF) - v(IF)), v(i) = 2*ln(exp(sqrt(i)) - 1)"))
+    notes.append(("Ispec of M1 and M2", f"{ispec_m1 * 1e6:.4f} and {ispec_m2 * 1e6:.4f} uA",
+                  "fitted Ispec at W/L 1 times the drawn W/L, tt 27 C"))
+    notes.append(("Rs, EKV form", f"{rs_ekv / 1e3:.3f} kOhm",
+                  "Rs*Ibias = UT*(v(k*Ibias/Ispec1) - v(Ibias/Ispec2)), v = 2*q + ln(q)"))
     notes.append(("Rs, square-law form", f"{rs_square / 1e3:.3f} kOhm", "Ibias = 2*(sqrt(k) - 1)^2/(kp*(W/L)*Rs^2)"))
     core = [device for device in mos if device["name"] in ("M1", "M2", "M3", "M4", "MO")]
     load = {"model": bench["load_model"], "w": f"{c.load_w_um:g}", "l": f"{c.load_l_um:g}", "ng": bench["load_ng"]}
-    _, log_rs, log_current = centering(core, load, rs_ekv, build)
-    rs = float(np.exp(np.interp(np.log(c.ibias_a), log_current[::-1], log_rs[::-1])))
-    slope = float(-np.polyfit(log_rs, log_current, 1)[0])
-    notes.append(("Rs, simulated (used)", f"{rs / 1e3:.3f} kOhm",
-                  f"ngspice op, tt 27 C, sized core with an ideal Rs; {100 * (rs / rs_ekv - 1):+.1f} % against the EKV form"))
+    points = simcheck.centring(core, load, rs_ekv, build)
+    rs_simulated, slope = simcheck.rs_for_current(points, c.ibias_a)
+    rs, rs_from_ekv, rs_gap = simcheck.choose_rs(rs_ekv, rs_simulated)
+    notes.append(("Rs, ngspice", f"{rs_simulated / 1e3:.3f} kOhm",
+                  f"op of the sized core with an ideal Rs, tt 27 C, Iout {c.ibias_a * 1e6:g} uA; "
+                  f"the EKV form lies {rs_gap:+.1f} % from it"))
     notes.append(("d ln(Iout)/d ln(Rs)", f"{slope:.2f}", "same run, over 0.7 to 1.5 times the EKV Rs"))
+
+    # split the gap, one term at a time from the operating point at the ngspice Rs
+    op = simcheck.rs_operating_point(core, load, rs_simulated, build)
+    early = n_m.ua_v_per_um * m2["l_um"]
+    base, terms = simcheck.split_rs_gap(op, ispec_m1, ispec_m2, n_m.n, early, c.ibias_a, c.k, ut)
+    split = []
+    for term in terms:
+        change = simcheck.gap_pct(term.rs_ohm, base)
+        split.append(change)
+        notes.append((f"Rs gap: {term.cause}", f"{term.rs_ohm / 1e3:.3f} kOhm ({change:+.1f} %)", term.note))
+    whole = simcheck.gap_pct(rs_simulated, rs_ekv)
+    notes.append(("Rs gap: sum of the terms", f"{sum(split):+.1f} %",
+                  f"against {whole:+.1f} % from the EKV form to ngspice; {whole - sum(split):+.1f} % is not split"))
+    if rs_from_ekv:
+        notes.append(("Rs used", f"{rs / 1e3:.3f} kOhm", f"the EKV form, within {simcheck.RS_LIMIT_PCT:g} % of ngspice"))
+    else:
+        notes.append(("Rs used", f"{rs / 1e3:.3f} kOhm",
+                      f"the ngspice centring run, because the EKV form lies more than {simcheck.RS_LIMIT_PCT:g} % "
+                      "from it"))
 
     # trim ladder from the wcs to the bcs rppd sheet, with a margin at both ends
     card = RESISTORS["rppd"]["rsh"]
@@ -197,7 +196,7 @@ def size(table, choices=Choices(), build="build/size"):
     # start-up resistor above the worst bound at the 27 C code
     ispec27 = ekv.specific_current(n_m.n, n_m.kp_a_per_v2, wl_n, ut)
     scale = rs / ekv.rs_ekv(c.ibias_a, c.k, c.ibias_a / ispec27, ut)
-    worst = 0.0
+    bounds = []
     for temp in c.temps_c:
         ut_t = ekv.thermal_voltage(temp)
         n_t = table.lookup(NMOS, "tt", temp, c.l_nmos_um)
@@ -205,15 +204,27 @@ def size(table, choices=Choices(), build="build/size"):
         rs_t = rs / scale * (1 + card_tc("rppd", temp))
         ispec_t = ekv.specific_current(n_t.n, n_t.kp_a_per_v2, wl_n, ut_t)
         iout = bias_current(rs_t, ispec_t, c.k, ut_t)
-        vgs_m1 = n_t.vt0_v + n_t.n * ut_t * ekv.normalized_overdrive(c.k * iout / ispec_t)
+        vgs_m1 = ekv.gate_voltage(c.k * iout, ispec_t, n_t.n, n_t.vt0_v, ut_t)
         for vdd in c.vdd_range_v:
             bound = ekv.rstar_min_ekv(vdd, vgs_m1, c.s * iout, c.startup_share * iout, c.s3_w_um / c.s3_l_um,
                                       s3_t.n, s3_t.kp_a_per_v2, s3_t.vt0_v, ut_t)
             drawn = bound / (1 + card_tc("rhigh", temp)) * RESISTORS["rhigh"]["rsh"]["typ"] / RESISTORS["rhigh"]["rsh"]["bcs"]
             notes.append((f"R* bound at {temp:g} C, {vdd} V", f"{bound / 1e3:.0f} kOhm",
                           f"Iout {iout * 1e6:.2f} uA at the 27 C code, VGS(M1) {vgs_m1:.3f} V; drawn {drawn / 1e3:.0f} kOhm with bcs and TC"))
-            worst = max(worst, drawn)
-    rstar = worst * c.rstar_margin
+            bounds.append((drawn, bound, temp, vdd))
+    drawn_bound, bound, bound_temp, bound_vdd = setting_condition(bounds)
+
+    # the same bound in ngspice, at the condition that sets it
+    startup = [device for device in mos if device["name"] in ("M1", "M2", "M3", "M4", "MO", "S1", "S3")]
+    sweep = simcheck.rstar_sweep(startup, load, rs * (1 + card_tc("rppd", bound_temp)), bound, build,
+                                 temp=bound_temp, vdd=bound_vdd)
+    rstar_simulated = simcheck.rstar_at_share(sweep, 100 * c.startup_share)
+    rstar_gap, rstar_within = simcheck.judge(bound, rstar_simulated, simcheck.RSTAR_LIMIT_PCT)
+    verdict = "within" if rstar_within else "a miss, over"
+    notes.append((f"R* bound in ngspice at {bound_temp:g} C, {bound_vdd} V", f"{rstar_simulated / 1e3:.0f} kOhm",
+                  f"ideal R* swept with the sized core, S1 and S3 until I(S3) is {100 * c.startup_share:g} % of "
+                  f"Iout; the EKV bound lies {rstar_gap:+.1f} % from it, {verdict} {simcheck.RSTAR_LIMIT_PCT:g} %"))
+    rstar = drawn_bound * c.rstar_margin
     rstar_l = length_for("rhigh", c.rstar_w_um, rstar / c.rstar_pieces)
     notes.append(("R* drawn", f"{c.rstar_pieces * resistance('rhigh', c.rstar_w_um, rstar_l) / 1e3:.0f} kOhm",
                   f"worst drawn bound times {c.rstar_margin}, rhigh w {c.rstar_w_um} um, {c.rstar_pieces} pieces of l {rstar_l} um"))
@@ -228,10 +239,22 @@ def size(table, choices=Choices(), build="build/size"):
 
     block = {"name": "volinv_betaref", "ports": PORTS, "ibias_a": c.ibias_a, "k": c.k, "s": c.s,
              "if_target": c.inversion, "vdd_v": c.vdd_v}
-    figures = {"rs_ekv_ohm": round(rs_ekv, 1), "rs_square_ohm": round(rs_square, 1), "rs_simulated_ohm": round(rs, 1),
-               "trim_lsb_ohm": round(step_eff, 2), "ron0_ohm": round(ron0, 2), "rstar_bound_ohm": round(worst, 0),
-               "step_max_pct_predicted": round(step_pct, 3)}
+    figures = {"rs_ekv_ohm": round(rs_ekv, 1), "rs_square_ohm": round(rs_square, 1),
+               "rs_simulated_ohm": round(rs_simulated, 1), "rs_gap_pct": round(rs_gap, 2),
+               "rs_source": "ekv" if rs_from_ekv else "centring", "rs_ohm": round(rs, 1),
+               "trim_lsb_ohm": round(step_eff, 2), "ron0_ohm": round(ron0, 2),
+               "rstar_bound_ohm": round(drawn_bound, 0), "rstar_ekv_ohm": round(bound, 0),
+               "rstar_simulated_ohm": round(rstar_simulated, 0), "rstar_gap_pct": round(rstar_gap, 2),
+               "rstar_within": rstar_within, "step_max_pct_predicted": round(step_pct, 3)}
     return {"block": block, "bench": bench, "mos": mos, "res": res, "sizing": figures}, notes
+
+
+def setting_condition(bounds):
+    """The (drawn, bound, temperature, supply) row with the greatest drawn R*."""
+    worst = max(bounds, key=lambda row: row[0], default=None)
+    if worst is None or worst[0] <= 0:
+        raise SizingError("S3 stays below its share with no R* at every condition, so the R* bound is not set")
+    return worst
 
 
 def card_tc(model, temp_c):
@@ -272,8 +295,12 @@ def record_text(record, source):
 def report_text(record, notes, source):
     lines = [f"<!-- Generated by volinv.size from {source}; do not edit -->", "",
              "# Sizing of volinv_betaref", "",
-             "Every number below comes from the EKV relations with the fitted tt parameters at 27 C "
-             f"({source}). The design record designs/betaref.toml holds the resulting devices.", "",
+             "Every number below comes from the charge-based EKV relations with the fitted tt parameters at 27 C "
+             f"({source}), except the rows that name ngspice. Those come from the sizing's own runs of the sized "
+             "devices with an ideal Rs or R*, which exist only in those decks (build/size). The design record "
+             "designs/betaref.toml holds the resulting devices.", "",
+             "The Rs gap rows recompute the EKV Rs with one term at a time taken from the operating point at the "
+             "ngspice Rs. Each gives its value and its change against the EKV form.", "",
              "| quantity | value | from |", "|---|---|---|"]
     lines += [f"| {name} | {value} | {source_note} |" for name, value, source_note in notes]
     lines += ["", "## Devices", "", "| device | model | W (um) | L (um) | fingers | units | D G S B |", "|---|---|---|---|---|---|---|"]
@@ -294,7 +321,7 @@ def main(argv=None):
     try:
         table = fit.load_table(arguments.table)
         record, notes = size(table)
-    except (fit.TableError, fit.MissingRowError, SizingError, ValueError) as error:
+    except (fit.TableError, fit.MissingRowError, SizingError, simcheck.CheckError, ValueError) as error:
         print(f"size: error: {error}", file=sys.stderr)
         return 1
     Path(arguments.out).write_text(record_text(record, arguments.table))

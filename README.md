@@ -41,7 +41,7 @@ The limits belong to the specification. They are locked in `signoff/betaref.limi
 | target | what it does | writes |
 |---|---|---|
 | `make fit` | ngspice sweeps of sg13_hv_nmos and sg13_hv_pmos at tt and -40, 27 and 125 C, fitted on gm/ID against ID | `data/ekv/sg13_hv.csv`, `doc/fit_report.md` |
-| `make size` | the sizing of volinv_betaref from the fitted table, with one ngspice run that centres Rs | `designs/betaref.toml`, `doc/sizing_report.md` |
+| `make size` | the sizing of volinv_betaref from the fitted table, with ngspice runs that find the Rs for 10 uA, split the gap between it and the EKV Rs, and sweep R* at the condition that sets its bound | `designs/betaref.toml`, `doc/sizing_report.md` |
 | `make write` | the xschem schematic and symbol from the design record, netlisted by xschem | `xschem/`, `netlist/volinv_betaref.spice` |
 | `make benches` | the ngspice testbenches from the design record | `benches/` |
 | `make layout` | the layout, drawn with klayout.db from the kit's PCells | `build/gds/volinv_betaref.gds` |

@@ -2,31 +2,41 @@
 
 # Sizing of volinv_betaref
 
-Every number below comes from the EKV relations with the fitted tt parameters at 27 C (data/ekv/sg13_hv.csv). The design record designs/betaref.toml holds the resulting devices.
+Every number below comes from the charge-based EKV relations with the fitted tt parameters at 27 C (data/ekv/sg13_hv.csv), except the rows that name ngspice. Those come from the sizing's own runs of the sized devices with an ideal Rs or R*, which exist only in those decks (build/size). The design record designs/betaref.toml holds the resulting devices.
+
+The Rs gap rows recompute the EKV Rs with one term at a time taken from the operating point at the ngspice Rs. Each gives its value and its change against the EKV form.
 
 | quantity | value | from |
 |---|---|---|
 | W/L of M1 and M2 | 3.499 | W/L = Ibias/(2*n*kp*IF*UT^2), nMOS, IF 10 for M2, k*IF for M1 |
 | W/L of M4 (unit of M3) | 10.540 | W/L = Ibias/(2*n*kp*IF*UT^2), pMOS, IF 10 |
 | gm/ID of M2 at IF 10 | 7.60 /V | gm/ID = 2/(n*UT*(1 + sqrt(1 + 4*IF))) |
-| Rs, EKV form | 16.573 kOhm | Rs*Ibias = UT*(v(k*IF) - v(IF)), v(i) = 2*ln(exp(sqrt(i)) - 1) |
+| Ispec of M1 and M2 | 1.0004 and 1.0004 uA | fitted Ispec at W/L 1 times the drawn W/L, tt 27 C |
+| Rs, EKV form | 18.250 kOhm | Rs*Ibias = UT*(v(k*Ibias/Ispec1) - v(Ibias/Ispec2)), v = 2*q + ln(q) |
 | Rs, square-law form | 19.180 kOhm | Ibias = 2*(sqrt(k) - 1)^2/(kp*(W/L)*Rs^2) |
-| Rs, simulated (used) | 19.753 kOhm | ngspice op, tt 27 C, sized core with an ideal Rs; +19.2 % against the EKV form |
-| d ln(Iout)/d ln(Rs) | 1.70 | same run, over 0.7 to 1.5 times the EKV Rs |
-| trim range | 17.509 to 22.497 kOhm | Rs*rsh(typ)/rsh(wcs)*(1 - margin) to Rs*rsh(typ)/rsh(bcs)*(1 + margin) |
+| Rs, ngspice | 19.753 kOhm | op of the sized core with an ideal Rs, tt 27 C, Iout 10 uA; the EKV form lies -7.6 % from it |
+| d ln(Iout)/d ln(Rs) | 1.69 | same run, over 0.7 to 1.5 times the EKV Rs |
+| Rs gap: IF of M1 and M2 from the operating point | 18.379 kOhm (+0.7 %) | IF 39.72 and 9.91, I(M1)/I(M2) 4.0088 |
+| Rs gap: n of M2 at its own VP | 19.393 kOhm (+6.3 %) | 1 + gmb/gm is 1.2937 for M2 and 1.3196 for M1, against 1.3748 fitted |
+| Rs gap: channel-length modulation of M2 against M1 | 18.328 kOhm (+0.4 %) | VDS 2.192 V against 1.076 V, VA 135.9 V |
+| Rs gap: mobility reduction at k*IF | 18.531 kOhm (+1.5 %) | gate step 254.3 mV in ngspice against 250.4 mV |
+| Rs gap: sum of the terms | +8.9 % | against +8.2 % from the EKV form to ngspice; -0.7 % is not split |
+| Rs used | 19.753 kOhm | the ngspice centring run, because the EKV form lies more than 5 % from it |
+| trim range | 17.508 to 22.496 kOhm | Rs*rsh(typ)/rsh(wcs)*(1 - margin) to Rs*rsh(typ)/rsh(bcs)*(1 + margin) |
 | effective LSB | 160.9 Ohm | (highest - lowest)/31 |
 | code at Rs | 17.0 | the tt code with typical resistors |
-| largest step (bcs, code 31) | 2.30 % of Ibias | Iout*slope*LSB/Rs at the smallest Rs with the bcs sheet |
+| largest step (bcs, code 31) | 2.27 % of Ibias | Iout*slope*LSB/Rs at the smallest Rs with the bcs sheet |
 | Ron of SW0 | 17.9 Ohm | Ron = 1/(kp*(W/L)*(VG - VT0)), tt 125 C, gate at 3.0 V; SWi has 2^i*Ron |
 | LSB piece | 178.4 Ohm | rppd w 2.0 um l 1.11 um, R = rsh*l/(w + 0.012) + 70/w |
 | fixed part | 16.955 kOhm | lowest Rs - 31*Ron0 |
-| R* bound at -40 C, 3.0 V | 412 kOhm | Iout 9.14 uA at the 27 C code, VGS(M1) 1.039 V; drawn 472 kOhm with bcs and TC |
-| R* bound at -40 C, 3.6 V | 674 kOhm | Iout 9.14 uA at the 27 C code, VGS(M1) 1.039 V; drawn 773 kOhm with bcs and TC |
-| R* bound at 27 C, 3.0 V | 378 kOhm | Iout 10.00 uA at the 27 C code, VGS(M1) 1.046 V; drawn 504 kOhm with bcs and TC |
-| R* bound at 27 C, 3.6 V | 618 kOhm | Iout 10.00 uA at the 27 C code, VGS(M1) 1.046 V; drawn 824 kOhm with bcs and TC |
-| R* bound at 125 C, 3.0 V | 285 kOhm | Iout 12.36 uA at the 27 C code, VGS(M1) 1.101 V; drawn 478 kOhm with bcs and TC |
-| R* bound at 125 C, 3.6 V | 479 kOhm | Iout 12.36 uA at the 27 C code, VGS(M1) 1.101 V; drawn 803 kOhm with bcs and TC |
-| R* drawn | 1071 kOhm | worst drawn bound times 1.3, rhigh w 0.5 um, 12 pieces of l 27.47 um |
+| R* bound at -40 C, 3.0 V | 417 kOhm | Iout 8.98 uA at the 27 C code, VGS(M1) 1.054 V; drawn 478 kOhm with bcs and TC |
+| R* bound at -40 C, 3.6 V | 684 kOhm | Iout 8.98 uA at the 27 C code, VGS(M1) 1.054 V; drawn 784 kOhm with bcs and TC |
+| R* bound at 27 C, 3.0 V | 375 kOhm | Iout 10.00 uA at the 27 C code, VGS(M1) 1.066 V; drawn 500 kOhm with bcs and TC |
+| R* bound at 27 C, 3.6 V | 615 kOhm | Iout 10.00 uA at the 27 C code, VGS(M1) 1.066 V; drawn 820 kOhm with bcs and TC |
+| R* bound at 125 C, 3.0 V | 278 kOhm | Iout 12.42 uA at the 27 C code, VGS(M1) 1.130 V; drawn 467 kOhm with bcs and TC |
+| R* bound at 125 C, 3.6 V | 471 kOhm | Iout 12.42 uA at the 27 C code, VGS(M1) 1.130 V; drawn 791 kOhm with bcs and TC |
+| R* bound in ngspice at 27 C, 3.6 V | 700 kOhm | ideal R* swept with the sized core, S1 and S3 until I(S3) is 1 % of Iout; the EKV bound lies -12.2 % from it, within 15 % |
+| R* drawn | 1065 kOhm | worst drawn bound times 1.3, rhigh w 0.5 um, 12 pieces of l 27.32 um |
 
 ## Devices
 
@@ -39,11 +49,11 @@ Every number below comes from the EKV relations with the fitted tt parameters at
 | MO | sg13_hv_nmos | 7 | 8 | 1 | 1 | IOUT VBN VSS VSS |
 | S1 | sg13_hv_nmos | 1.75 | 8 | 1 | 1 | VX VBN VSS VSS |
 | S3 | sg13_hv_nmos | 1 | 2 | 1 | 1 | VDD_START VX VBN VSS |
-| SW0 | sg13_hv_nmos | 75.84 | 0.45 | 8 | 1 | RS1 TRIM0 VSS VSS |
-| SW1 | sg13_hv_nmos | 37.92 | 0.45 | 4 | 1 | RS2 TRIM1 RS1 VSS |
-| SW2 | sg13_hv_nmos | 18.96 | 0.45 | 2 | 1 | RS3 TRIM2 RS2 VSS |
-| SW3 | sg13_hv_nmos | 9.48 | 0.45 | 1 | 1 | RS4 TRIM3 RS3 VSS |
-| SW4 | sg13_hv_nmos | 4.74 | 0.45 | 1 | 1 | RS5 TRIM4 RS4 VSS |
+| SW0 | sg13_hv_nmos | 75.44 | 0.45 | 8 | 1 | RS1 TRIM0 VSS VSS |
+| SW1 | sg13_hv_nmos | 37.72 | 0.45 | 4 | 1 | RS2 TRIM1 RS1 VSS |
+| SW2 | sg13_hv_nmos | 18.86 | 0.45 | 2 | 1 | RS3 TRIM2 RS2 VSS |
+| SW3 | sg13_hv_nmos | 9.43 | 0.45 | 1 | 1 | RS4 TRIM3 RS3 VSS |
+| SW4 | sg13_hv_nmos | 4.72 | 0.45 | 1 | 1 | RS5 TRIM4 RS4 VSS |
 
 | resistor | model | W (um) | L (um) | pieces in series | value (typ, 27 C) |
 |---|---|---|---|---|---|
@@ -53,4 +63,4 @@ Every number below comes from the EKV relations with the fitted tt parameters at
 | RSEG2 | rppd | 2 | 1.11 | 4 | 0.714 kOhm |
 | RSEG1 | rppd | 2 | 1.11 | 2 | 0.357 kOhm |
 | RSEG0 | rppd | 2 | 1.11 | 1 | 0.178 kOhm |
-| RSTAR | rhigh | 0.5 | 27.47 | 12 | 1071.246 kOhm |
+| RSTAR | rhigh | 0.5 | 27.32 | 12 | 1065.417 kOhm |
