@@ -121,3 +121,42 @@ Cases from the second review
      - The startup bench must take the final value from an op at the same code, temperature and supply,
        and fail unless the transient ends within 1 % of it. A planted fault must hold S3 off.
      - Not built yet: pending row ``betaref:spec:startup_time``, whose reason states the rule.
+
+Findings of the first review of the built block
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - R10
+     - The drain current used the ln^2(1 + exp(...)) interpolation and gm/ID the charge-based one. They
+       part by about 12 % in gm/ID at IF 10, so the EKV Rs came out 19 % below ngspice, and the gate
+       voltage of the fit drifted by up to 30 mV between IF 1 and 40.
+     - medium
+     - ``volinv.ekv`` uses the charge-based relations only (IF = q^2 + q, v = 2*q + ln(q),
+       gm/ID = 1/(n*UT*(q + 1)) and their inverses). The fit takes VT0 by least squares over IF 1 to 100
+       with the same relation. The sizing takes Rs from the fitted Ispec of M1 and M2 and uses it where it
+       lies within 5 % of the Rs that gives 10 uA in ngspice. Otherwise it keeps the centring run and splits
+       the gap into its causes, one term at a time from the operating point at the ngspice Rs. The R* bound is
+       swept in ngspice at the condition that sets it and held to 15 %.
+     - ``tests/test_ekv.py::test_rs_ekv_hand_value`` (7.057*UT/Ibias to 0.5 %),
+       ``tests/test_fit.py::test_synthetic_sweeps_give_kp_and_vt0`` (a synthetic curve fitted back),
+       ``tests/test_fit.py::test_case_gate_voltage_against_the_sweep`` (tt, L 4 um, IF 10), and in
+       ``tests/test_simcheck.py`` the R* limit on both sides, the garbled, short, missing and failed sweeps,
+       the Rs choice on both sides of 5 % and the hand checks of each term of the split. The runs are
+       ``make fit`` and ``make size``: the EKV Rs is 18.25 kOhm against 19.75 kOhm in ngspice (-7.6 %, so the
+       centring run stays, pending row ``volinv:sizing:rs_ekv``), and the EKV R* bound is 615 kOhm against
+       700 kOhm in ngspice at 27 C and 3.6 V (-12.2 %, within 15 %).
+   * - R11
+     - The block is a 410 x 32 um strip, because M3 and M4 are 45 fingers in one row. It cannot sit beside
+       the OTA without a long idle edge.
+     - low
+     - Not built yet. M3:M4 go into two or more rows with a common centroid in both axes, and width over
+       height is held to at most 2 by a goal of the signoff configuration.
+     - Pending row ``volinv:layout:floorplan``.
