@@ -180,7 +180,7 @@ def test_split_gate_step_by_hand():
     op = exact_op()
     step = op["vbn"] - op["replica_vg"]
     base, terms = split(exact_op(replica_vg=op["replica_vg"] - 0.004))
-    assert terms["mobility reduction at k*IF"] == pytest.approx(base * (step + 0.004) / step, rel=1e-9)
+    assert terms["gate step from IF to k*IF (mobility reduction)"] == pytest.approx(base * (step + 0.004) / step, rel=1e-9)
 
 
 def test_split_currents_by_hand():

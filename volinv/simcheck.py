@@ -159,7 +159,7 @@ def split_rs_gap(op, ispec_m1, ispec_m2, n_fit, early_m2, ibias, k, ut):
     # gate step from IF to k*IF with both sources on VSS, M1 against the replica of M2
     step_model = n_fit * ut * (ekv.normalized_overdrive(if_m1) - ekv.normalized_overdrive(if_m2))
     step_simulated = op["vbn"] - op["replica_vg"]
-    terms.append(GapTerm("mobility reduction at k*IF", base * step_simulated / step_model,
+    terms.append(GapTerm("gate step from IF to k*IF (mobility reduction)", base * step_simulated / step_model,
                          f"gate step {step_simulated * 1e3:.1f} mV in ngspice against {step_model * 1e3:.1f} mV"))
     return base, terms
 

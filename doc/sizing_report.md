@@ -19,7 +19,7 @@ The Rs gap rows recompute the EKV Rs with one term at a time taken from the oper
 | Rs gap: IF of M1 and M2 from the operating point | 18.379 kOhm (+0.7 %) | IF 39.72 and 9.91, I(M1)/I(M2) 4.0088 |
 | Rs gap: n of M2 at its own VP | 19.393 kOhm (+6.3 %) | 1 + gmb/gm is 1.2937 for M2 and 1.3196 for M1, against 1.3748 fitted |
 | Rs gap: channel-length modulation of M2 against M1 | 18.328 kOhm (+0.4 %) | VDS 2.192 V against 1.076 V, VA 135.9 V |
-| Rs gap: mobility reduction at k*IF | 18.531 kOhm (+1.5 %) | gate step 254.3 mV in ngspice against 250.4 mV |
+| Rs gap: gate step from IF to k*IF (mobility reduction) | 18.531 kOhm (+1.5 %) | gate step 254.3 mV in ngspice against 250.4 mV |
 | Rs gap: sum of the terms | +8.9 % | against +8.2 % from the EKV form to ngspice; -0.7 % is not split |
 | Rs used | 19.753 kOhm | the ngspice centring run, because the EKV form lies more than 5 % from it |
 | trim range | 17.508 to 22.496 kOhm | Rs*rsh(typ)/rsh(wcs)*(1 - margin) to Rs*rsh(typ)/rsh(bcs)*(1 + margin) |
