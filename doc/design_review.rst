@@ -149,7 +149,11 @@ Findings of the first review of the built block
        ``tests/test_fit.py::test_synthetic_sweeps_give_kp_and_vt0`` (a synthetic curve fitted back),
        ``tests/test_fit.py::test_case_gate_voltage_against_the_sweep`` (tt, L 4 um, IF 10), and in
        ``tests/test_simcheck.py`` the R* limit on both sides, the garbled, short, missing and failed sweeps,
-       the Rs choice on both sides of 5 % and the hand checks of each term of the split. The runs are
+       the Rs choice on both sides of 5 % and the hand checks of each term of the split. Two second
+       simulations hold the ngspice figures:
+       ``tests/test_simcheck.py::test_operating_point_at_the_ngspice_rs_gives_iout`` and
+       ``tests/test_size.py::test_rstar_in_ngspice_holds_s3_at_its_share_in_the_block`` (the drawn block,
+       trimmed at tt_typ, with R* redrawn in rhigh at the ngspice value, gives I(S3) at 1.0 % of Iout). The runs are
        ``make fit`` and ``make size``: the EKV Rs is 18.25 kOhm against 19.75 kOhm in ngspice (-7.6 %, so the
        centring run stays, pending row ``volinv:sizing:rs_ekv``), and the EKV R* bound is 615 kOhm against
        700 kOhm in ngspice at 27 C and 3.6 V (-12.2 %, within 15 %).

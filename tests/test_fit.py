@@ -168,12 +168,18 @@ def test_case_gate_voltage_against_the_sweep():
     assert row.gate_errors[fit.IF_REFERENCE] == pytest.approx(predicted - swept, abs=1e-4)
 
 
-def test_threshold_needs_points_in_the_window():
-    voltage, current, gm = synthetic_sweep()
-    curve = fit.fit_gm_over_id(current, gm, UT)
-    assert fit.fit_threshold(voltage, current, curve, UT) == pytest.approx(0.6, abs=1e-3)
-    with pytest.raises(fit.FitError, match="gate-sweep points"):
-        fit.fit_threshold(voltage[::200], current[::200], curve, UT)
+@pytest.mark.parametrize("inside, accepted", [(fit.MIN_WINDOW_POINTS, True), (fit.MIN_WINDOW_POINTS - 1, False)])
+def test_threshold_needs_points_in_the_window(inside, accepted):
+    n, ispec, vt0 = 1.35, 3e-6, 0.6
+    factors = np.concatenate([[0.5], np.geomspace(1.01, 99.0, inside), [150.0]])
+    q = (np.sqrt(1.0 + 4.0 * factors) - 1.0) / 2.0
+    voltage = vt0 + n * UT * (2.0 * q + np.log(q))
+    curve = fit.CurveFit(n=n, ispec=ispec, residual_pct=0.0, points=inside)
+    if accepted:
+        assert fit.fit_threshold(voltage, ispec * factors, curve, UT) == pytest.approx(vt0, abs=1e-9)
+    else:
+        with pytest.raises(fit.FitError, match=f"only {inside} gate-sweep points"):
+            fit.fit_threshold(voltage, ispec * factors, curve, UT)
 
 
 def test_current_that_dips_is_refused():

@@ -74,7 +74,10 @@ def inversion_factor_from_charge(q):
 
 
 def normalized_overdrive(inversion_factor_value):
-    """(VP - VS)/UT in saturation, v = 2*q + ln(q)."""
+    """(VP - VS)/UT in saturation, v = 2*q + ln(q).
+
+    The constant of the relation is zero here, so the fitted VT0 is the gate voltage at VP = VS = 0, IF 0.608.
+    """
     q = np.asarray(charge(inversion_factor_value), dtype=float)
     return _scalar(2.0 * q + np.log(q))
 

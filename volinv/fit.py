@@ -490,7 +490,8 @@ def report_text(rows, command):
         "least-squares fit of gm/ID against ID over IF 1 to 100. kp follows from Ispec, VT0 from a "
         "least-squares fit of the gate voltage over the same IF range, and Ua from ID/gds/L at VD = 1.65 V in "
         "a drain sweep near IF 10. Current, gate voltage and gm/ID all use the charge-based relations "
-        "IF = q^2 + q, (VP - VS)/UT = 2*q + ln(q) and gm/ID = 1/(n*UT*(q + 1)). "
+        "IF = q^2 + q, (VP - VS)/UT = 2*q + ln(q) and gm/ID = 1/(n*UT*(q + 1)), with VP = (VG - VT0)/n. "
+        "VT0 is therefore the gate voltage at which VP = VS = 0, where IF is 0.608. "
         "UT is kT/q at the run's temperature. You regenerate the table and this report with the command in "
         "the first line.",
         "",
