@@ -3,6 +3,8 @@ PYTHON ?= python3
 RECORD ?= designs/betaref.toml
 CELL ?= volinv_betaref
 WORKERS ?= 2
+CORES := $(shell nproc)
+FIT_CASES := --corners tt ss ff sf fs --temps -40 27 125
 export PDK := ihp-sg13g2
 ifndef PDK_ROOT
 $(error set PDK_ROOT to the folder that holds ihp-sg13g2)
@@ -10,7 +12,7 @@ endif
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: install design fit size write benches layout views pex characterize datasheet signoff test clean
+.PHONY: install design fit fit-timing predict size write benches layout views pex characterize datasheet signoff test clean
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
@@ -19,10 +21,21 @@ install:
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
 	@mkdir -p $(HOME)/.xschem
 
-design: fit size views
+design: fit size views predict
 
 fit:
-	$(PYTHON) -m volinv.fit --corners tt --temps -40 27 125 --workers $(WORKERS) --out data/ekv/sg13_hv.csv --report doc/fit_report.md
+	$(PYTHON) -m volinv.fit $(FIT_CASES) --workers $(WORKERS) --out data/ekv/sg13_hv.csv --report doc/fit_report.md
+
+fit-timing:
+	@mkdir -p build/fit-timing
+	@for workers in $(CORES) 1; do \
+	  $(PYTHON) -m volinv.fit $(FIT_CASES) --workers $$workers --out build/fit-timing/sg13_hv.csv \
+	    --build build/fit-timing/runs > build/fit-timing/workers_$$workers.log || exit 1; \
+	  tail -n 1 build/fit-timing/workers_$$workers.log | sed "s/\$$/ on $$workers workers/"; \
+	done
+
+predict:
+	$(PYTHON) -m volinv.predict --table data/ekv/sg13_hv.csv --record $(RECORD) --report doc/prediction_report.md --workers $(WORKERS)
 
 size:
 	$(PYTHON) -m volinv.size --table data/ekv/sg13_hv.csv --out $(RECORD) --report doc/sizing_report.md

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import html
 import math
 import os
 import shlex
@@ -33,6 +34,10 @@ VG_STEP = 1e-3
 VD_STEP = 10e-3
 W_OVER_L = 10.0
 
+# length grid of the designs, and the kit's least drawn L (Gat.a3 and Gat.a4 of the layout rules)
+LENGTH_GRID = (0.5, 1.0, 2.0, 4.0, 8.0)
+KIT_MIN_L = {"sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.4}
+
 IF_WINDOW = (1.0, 100.0)
 IF_REFERENCE = 10.0
 IF_CHECK = (10.0, 40.0)
@@ -40,6 +45,8 @@ CHECK_LIMIT_PCT = 5.0
 IF_GATE_CHECK = (1.0, 10.0, 40.0)
 IF_OUTPUT_RANGE = (3.0, 30.0)
 MIN_WINDOW_POINTS = 20
+PLOT_IF = (0.01, 1000.0)
+PLOT_POINTS = 121
 MAX_ITERATIONS = 50
 ISPEC_TOLERANCE = 1e-3
 
@@ -103,6 +110,7 @@ class FitRow:
     checks: dict = field(default_factory=dict)
     if_output: float = float("nan")
     gate_errors: dict = field(default_factory=dict)
+    curve: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -363,7 +371,22 @@ def fit_sweeps(spec, vg_sweep, vd_sweep):
         gate_errors[factor] = predicted - gate_voltage_at(vg_sweep["v-sweep"], vg_sweep["id"], factor * curve.ispec)
     return FitRow(device=spec.device, corner=spec.corner, temp_c=spec.temp_c, l_um=spec.l_um, n=curve.n,
                   kp_a_per_v2=kp, ispec_sq_a=curve.ispec / w_over_l, vt0_v=vt0, ua_v_per_um=ua,
-                  residual_pct=curve.residual_pct, checks=checks, if_output=if_output, gate_errors=gate_errors)
+                  residual_pct=curve.residual_pct, checks=checks, if_output=if_output, gate_errors=gate_errors,
+                  curve=simulated_curve(vg_sweep["id"], vg_sweep["gm"], curve.ispec))
+
+
+def simulated_curve(current, gm, ispec, low=PLOT_IF[0], high=PLOT_IF[1], points=PLOT_POINTS):
+    """The sweep's gm/ID at IF values spaced evenly in log over the plot's range."""
+    current = np.asarray(current, dtype=float)
+    gm = np.asarray(gm, dtype=float)
+    valid = (current > 0) & (gm > 0)
+    factor = current[valid] / ispec
+    ratio = gm[valid] / current[valid]
+    inside = (factor >= low) & (factor <= high)
+    if inside.sum() < 2 or np.any(np.diff(factor[inside]) <= 0):
+        return ()
+    grid = np.geomspace(max(low, factor[inside][0]), min(high, factor[inside][-1]), points)
+    return grid, np.interp(np.log(grid), np.log(factor[inside]), ratio[inside])
 
 
 def fit_folder(spec, folder):
@@ -386,14 +409,26 @@ def run_and_fit(spec, build=BUILD):
 
 
 def run_all(specs, build=BUILD, workers=2):
+    rows, failures = [], []
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run_and_fit, spec, build) for spec in specs]
         try:
-            return [future.result() for future in futures]
+            for future in futures:
+                try:
+                    rows.append(future.result())
+                except FitError as error:
+                    failures.append(str(error))
         except BaseException:
             for future in futures:
                 future.cancel()
             raise
+
+    # report every failed run, so one pass shows them all
+    if failures:
+        shown = "; ".join(failures[:5])
+        more = f" and {len(failures) - 5} more" if len(failures) > 5 else ""
+        raise FitError(f"{len(failures)} of {len(specs)} runs failed: {shown}{more}")
+    return rows
 
 
 # write and read the table
@@ -479,6 +514,31 @@ def load_table(path):
 
 
 # write the report
+def worst_check(row):
+    """The IF and error of the check with the largest error."""
+    factor = max(row.checks, key=lambda key: abs(row.checks[key][2]))
+    return factor, row.checks[factor][2]
+
+
+def check_misses(rows):
+    return [row for row in rows if not check_passes(row.checks)]
+
+
+def miss_summary(rows):
+    misses = check_misses(rows)
+    if not misses:
+        return [f"Every one of the {len(rows)} fits passes."]
+    lines = [f"{len(misses)} of the {len(rows)} fits miss. The worst miss at each length is:", ""]
+    for length in sorted({row.l_um for row in misses}):
+        at_length = [row for row in misses if row.l_um == length]
+        worst = max(at_length, key=lambda row: abs(worst_check(row)[1]))
+        factor, error = worst_check(worst)
+        count = f"{len(at_length)} miss" + ("es" if len(at_length) > 1 else "")
+        lines.append(f"- L {length:g} um: {count}, worst {error:+.2f} % at IF {factor:g} "
+                     f"({worst.device} {worst.corner} {worst.temp_c:g} C)")
+    return lines
+
+
 def report_text(rows, command):
     ordered = sorted(rows, key=lambda row: (row.device, row.corner, row.temp_c, row.l_um))
     lines = [
@@ -509,11 +569,19 @@ def report_text(rows, command):
         "",
         "The residual is the rms of the relative gm/ID error over IF 1 to 100.",
         "",
+        f"## gm/ID against IF at {PLOT_CORNER}, {PLOT_TEMP_C:g} C",
+        "",
+        "Each plot gives the gm/ID of the sweep (ngspice's gm over ID, solid) and of the fitted n and Ispec "
+        "(dashed) for every L, against IF = ID/Ispec with the fitted Ispec.",
+        "",
+        *[f"![gm/ID against IF of {device}]({plot_name(device)})\n" for device in sorted({row.device for row in rows})],
         "## Prediction check",
         "",
         "The predicted gm/ID at IF 10 and 40 is compared with the numerical derivative of the same sweep's "
         f"drain current. The check passes when both lie within {CHECK_LIMIT_PCT:g} %. Ua is taken at the IF "
         "given in the last column.",
+        "",
+        *miss_summary(ordered),
         "",
         "| device | corner | T (C) | L (um) | gm/ID at IF 10, fit / sweep (1/V) | error (%) "
         "| gm/ID at IF 40, fit / sweep (1/V) | error (%) | result | IF of the drain sweep |",
@@ -544,6 +612,76 @@ def report_text(rows, command):
         lines.append(f"| {row.device} | {row.corner} | {row.temp_c:g} | {row.l_um:g} | {errors} |")
     return "\n".join(lines) + "\n"
 
+# plot gm/ID against IF
+PLOT_COLOURS = ("#1f4e9c", "#c0392b", "#27864a", "#8e44ad", "#d35400", "#16808a", "#555555", "#b7950b")
+PLOT_CORNER = "tt"
+PLOT_TEMP_C = 27.0
+
+
+def plot_name(device):
+    return f"fit_gm_id_{device}.svg"
+
+
+def plot_svg(rows, device, command, corner=PLOT_CORNER, temp_c=PLOT_TEMP_C):
+    """gm/ID of the sweep (solid) and of the fit (dashed) against IF, one colour per L."""
+    chosen = sorted((row for row in rows if row.device == device and row.corner == corner
+                     and row.temp_c == temp_c and row.curve), key=lambda row: row.l_um)
+    if not chosen:
+        raise FitError(f"no {device} {corner} {temp_c:g} C run to plot")
+    width, height, left, right, top, bottom = 720, 440, 70, 150, 40, 60
+    decades = (math.log10(PLOT_IF[0]), math.log10(PLOT_IF[1]))
+    peak = max(float(np.max(row.curve[1])) for row in chosen)
+    y_top = 5.0 * math.ceil(peak / 5.0)
+
+    def x_of(factor):
+        return left + (math.log10(factor) - decades[0]) / (decades[1] - decades[0]) * (width - left - right)
+
+    def y_of(ratio):
+        return top + (1.0 - ratio / y_top) * (height - top - bottom)
+
+    def polyline(factors, ratios, colour, dashed):
+        points = " ".join(f"{x_of(x):.1f},{y_of(y):.1f}" for x, y in zip(factors, ratios))
+        dash = ' stroke-dasharray="6,4"' if dashed else ""
+        return f'<polyline fill="none" stroke="{colour}" stroke-width="1.5"{dash} points="{points}"/>'
+
+    lines = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
+             f'font-family="sans-serif" font-size="12">',
+             f"<desc>Generated by volinv.fit ({html.escape(command)}); do not edit</desc>",
+             f'<title>gm/ID against IF, {device} {corner} {temp_c:g} C</title>',
+             f'<rect width="{width}" height="{height}" fill="white"/>']
+
+    # draw the axes and the grid
+    for decade in range(int(decades[0]), int(decades[1]) + 1):
+        x = x_of(10.0**decade)
+        lines.append(f'<line x1="{x:.1f}" y1="{top}" x2="{x:.1f}" y2="{height - bottom}" stroke="#dddddd"/>')
+        lines.append(f'<text x="{x:.1f}" y="{height - bottom + 18}" text-anchor="middle">{10.0**decade:g}</text>')
+    for tick in range(0, int(y_top) + 1, 5):
+        y = y_of(tick)
+        lines.append(f'<line x1="{left}" y1="{y:.1f}" x2="{width - right}" y2="{y:.1f}" stroke="#dddddd"/>')
+        lines.append(f'<text x="{left - 8}" y="{y + 4:.1f}" text-anchor="end">{tick}</text>')
+    lines.append(f'<rect x="{left}" y="{top}" width="{width - left - right}" height="{height - top - bottom}" '
+                 'fill="none" stroke="black"/>')
+    lines.append(f'<text x="{(left + width - right) / 2:.1f}" y="{height - 15}" text-anchor="middle">'
+                 'inversion factor IF = ID/Ispec</text>')
+    lines.append(f'<text x="18" y="{(top + height - bottom) / 2:.1f}" text-anchor="middle" '
+                 f'transform="rotate(-90 18 {(top + height - bottom) / 2:.1f})">gm/ID (1/V)</text>')
+    lines.append(f'<text x="{left}" y="{top - 14}">{device}, {corner}, {temp_c:g} C: ngspice solid, '
+                 'EKV fit dashed</text>')
+
+    # draw one pair of curves per length
+    ut = ekv.thermal_voltage(temp_c)
+    for index, row in enumerate(chosen):
+        colour = PLOT_COLOURS[index % len(PLOT_COLOURS)]
+        factors, ratios = row.curve
+        lines.append(polyline(factors, ratios, colour, False))
+        lines.append(polyline(factors, ekv.gm_over_id(factors, row.n, ut), colour, True))
+        y = top + 10 + 18 * index
+        lines.append(f'<line x1="{width - right + 12}" y1="{y}" x2="{width - right + 40}" y2="{y}" '
+                     f'stroke="{colour}" stroke-width="2"/>')
+        lines.append(f'<text x="{width - right + 46}" y="{y + 4}">L {row.l_um:g} um</text>')
+    lines.append("</svg>")
+    return "\n".join(lines) + "\n"
+
 
 # keep a thinned case
 def save_case(folder, destination, command, keep_every=2):
@@ -556,14 +694,19 @@ def save_case(folder, destination, command, keep_every=2):
         write_atomic(destination / name, "\n".join([header, lines[0], *body]) + "\n")
 
 
+def grid_lengths(devices, design):
+    """The length grid, the kit's least L and every L of the design record, per device."""
+    drawn = design_lengths(design)
+    return {device: sorted({*LENGTH_GRID, KIT_MIN_L.get(device, LENGTH_GRID[0]), *drawn.get(device, [])})
+            for device in devices}
+
+
 def build_specs(devices, corners, temps, lengths, design):
-    by_device = design_lengths(design) if lengths is None else {device: sorted(lengths) for device in devices}
+    by_device = grid_lengths(devices, design) if lengths is None else {device: sorted(lengths) for device in devices}
     specs = []
     for device in devices:
         if device not in DEVICES:
             raise FitError(f"unknown device {device}; the fit knows {', '.join(DEVICES)}")
-        if not by_device.get(device):
-            raise FitError(f"design record {design} uses no {device}; give --lengths")
         for corner in corners:
             for temp in temps:
                 for length in by_device[device]:
@@ -578,7 +721,8 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", default=["tt"])
     parser.add_argument("--temps", nargs="+", type=float, default=[27.0])
     parser.add_argument("--devices", nargs="+", default=list(DEVICES))
-    parser.add_argument("--lengths", nargs="+", type=float, help="L in um for every device, instead of the record's")
+    parser.add_argument("--lengths", nargs="+", type=float,
+                        help="L in um for every device, instead of the grid and the record's")
     parser.add_argument("--design", type=Path, default=DESIGN)
     parser.add_argument("--out", type=Path, default=ROOT / "data" / "ekv" / "sg13_hv.csv")
     parser.add_argument("--report", type=Path, help="write the fit report in markdown")
@@ -600,6 +744,8 @@ def main(argv=None):
         rows = run_all(specs, args.build, args.workers)
         write_atomic(args.out, table_text(rows, command))
         if args.report:
+            for device in sorted({row.device for row in rows}):
+                write_atomic(args.report.parent / plot_name(device), plot_svg(rows, device, command))
             write_atomic(args.report, report_text(rows, command))
         if args.save_case:
             save_case(args.build / specs[0].name, args.save_case, command)

@@ -17,7 +17,8 @@ make design
 
 `make install` installs the Python package and its dependencies with pip and checks that every tool is
 present. `make design` fits the EKV parameters to the kit's PSP models, sizes the block, writes the
-schematic, netlist and testbenches, and draws the layout into `build/gds/`.
+schematic, netlist and testbenches, draws the layout into `build/gds/`, and checks the sizing equations
+against ngspice operating points of the schematic.
 
 One command runs the tests:
 
@@ -40,12 +41,18 @@ The limits belong to the specification. They are locked in `signoff/betaref.limi
 
 | target | what it does | writes |
 |---|---|---|
-| `make fit` | ngspice sweeps of sg13_hv_nmos and sg13_hv_pmos at tt and -40, 27 and 125 C, fitted on gm/ID against ID | `data/ekv/sg13_hv.csv`, `doc/fit_report.md` |
+| `make fit` | ngspice sweeps of sg13_hv_nmos and sg13_hv_pmos at tt, ss, ff, sf and fs, at -40, 27 and 125 C, over L 0.5 to 8 um, the kit's least L and every drawn L, fitted on gm/ID against ID | `data/ekv/sg13_hv.csv`, `doc/fit_report.md`, `doc/fit_gm_id_*.svg` |
+| `make fit-timing` | the whole fit on every core and then on one, with the time of each | `build/fit-timing/` |
 | `make size` | the sizing of volinv_betaref from the fitted table, with ngspice runs that find the Rs for 10 uA, split the gap between it and the EKV Rs, and sweep R* at the condition that sets its bound | `designs/betaref.toml`, `doc/sizing_report.md` |
 | `make write` | the xschem schematic and symbol from the design record, netlisted by xschem | `xschem/`, `netlist/volinv_betaref.spice` |
 | `make benches` | the ngspice testbenches from the design record | `benches/` |
 | `make layout` | the layout, drawn with klayout.db from the kit's PCells | `build/gds/volinv_betaref.gds` |
+| `make predict` | predicted IF, gm/ID and gm of every saturated device, Ron of the ON trim switches and the start-up leakage against the ngspice operating point of the schematic netlist at every MOS corner and -40, 27 and 125 C | `doc/prediction_report.md` |
 | `make signoff` | the sign-off run | `build/signoff/` |
+
+The Python steps also run as `volinv fit`, `volinv size`, `volinv predict`, `volinv write` and
+`volinv benches`, each with `--help` for its options. `WORKERS` sets how many ngspice runs go at once
+(`make fit WORKERS=8`). Every run has its own folder under `build/` and one ngspice thread.
 
 Every generated file says so in its first line and names its generator. The tests regenerate the
 committed ones and compare. Edit the generators or the sizing choices in `volinv/size.py`, never the
@@ -76,4 +83,5 @@ To run a deck yourself at one corner, use `signoff sim signoff/betaref.toml op -
 |---|---|
 | `doc/design_review.rst` | the findings on the plan and what covers each |
 | `doc/sizing_report.md` | every sized number with the equation it came from |
-| `doc/fit_report.md` | the fitted EKV parameters and their residuals |
+| `doc/fit_report.md` | the fitted EKV parameters, their residuals and the gm/ID check at IF 10 and 40 |
+| `doc/prediction_report.md` | the sizing equations against ngspice operating points, with every miss |
