@@ -53,17 +53,28 @@ Findings on the plan
      - A fit of log(ID) leaves the predicted gm/ID 8 % low at IF 10 and 14 % low at IF 40.
      - medium
      - ``volinv.fit`` fits gm/ID against ID: n from the weak-inversion plateau and Ispec over IF 1 to 100.
-     - ``tests/test_fit.py`` holds a saved tt sweep at L 4 um (tests/cases) to 5 % at IF 10 and 40. The
-       L 0.45 um fit misses 5 % at IF 10 (-7.8 % in ``doc/fit_report.md``, written by ``make fit``), a
-       length that only the trim switches use, in triode. The
-       prediction check over corners is the pending row ``volinv:predict``.
+     - ``tests/test_fit.py::test_case_prediction_within_limit`` holds a saved tt sweep at L 4 um
+       (tests/cases) to 5 % at IF 10 and 40. ``make fit`` runs the same check on all 180 fits (both devices,
+       five corners, three temperatures, L 0.4 or 0.45 to 8 um) and lists 28 misses in
+       ``doc/fit_report.md``. 27 lie at L 0.4 to 0.5 um (worst -8.84 % at IF 10, nMOS ss 125 C), where only
+       the trim switches are drawn and they run in triode. One lies at the drawn L 8 um, +5.03 % at IF 10 for
+       the nMOS at ff -40 C. Both stand in pending row ``volinv:fit:gm_id_check``, which
+       ``test_design_length_misses_have_pending_rows`` keeps in step with the report.
    * - R5
      - The 15 % prediction check fails on every ON switch, OFF switch and on S3, none of which is in
        saturation.
      - medium
      - The check covers devices in saturation only. ON switches are held to their predicted Ron and S3 to
        its leakage bound.
-     - Not built yet: pending row ``volinv:predict``.
+     - ``tests/test_predict.py::test_switch_with_a_few_millivolts_is_triode`` feeds a switch at VDS 3 mV
+       and gets the triode class. ``make predict`` (``doc/prediction_report.md``) runs the schematic netlist
+       at five corners and three temperatures. M1 to M4, MO and S1 are in saturation at all 15 and within
+       15 %. The worst is S1's IF at ff -40 C, +15.0 %, because S1 carries 7 to 9 % less than s times Iout
+       in ngspice and the predicted Ibias at -40 C is 5 % above ngspice's. S3 stays below 1e-6 % of Iout. Every ON switch misses its Ron, 30 to 43 % below
+       ngspice. ``test_ron_gap_grows_with_the_gate_voltage`` shows the cause on a 10u/0.45u switch at tt
+       27 C: the gap is -7 % at a 1.3 V gate and -37 % at 3.3 V, which the charge-based model without
+       mobility reduction or series resistance cannot follow. The 36 misses stand in ``signoff/pending`` as
+       ``volinv:predict:*`` rows, and the sizing's own Ron in ``volinv:sizing:switch_ron``.
    * - R6
      - A trim switch cut to a tenth of its width leaves both trim rows passing.
      - high

@@ -211,6 +211,27 @@ def test_garbled_sweep(tmp_path):
         fit.read_sweep(garbled, ["id", "gm"])
 
 
+def test_garbled_sweep_leaves_no_table(tmp_path, monkeypatch, capsys):
+    def garbled_run(spec, build=fit.BUILD, model=None):
+        folder = Path(build) / spec.name
+        folder.mkdir(parents=True, exist_ok=True)
+        lines = (CASE / "sweep_vg.txt").read_text().splitlines()
+        lines[40] = " 1.00000000e-01  abc  2.0e-05"
+        (folder / "sweep_vg.txt").write_text("\n".join(lines) + "\n")
+        shutil.copy(CASE / "sweep_vd.txt", folder / "sweep_vd.txt")
+        return folder
+
+    monkeypatch.setattr(fit, "run_sweep", garbled_run)
+    out = tmp_path / "table.csv"
+    status = fit.main(["--devices", "sg13_hv_nmos", "--lengths", "4", "--out", str(out), "--report",
+                       str(tmp_path / "report.md"), "--build", str(tmp_path / "build"), "--workers", "1"])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1
+    assert "line 41" in error
+    assert not out.exists() and not (tmp_path / "report.md").exists()
+
+
 def test_sweep_with_wrong_header(tmp_path):
     path = tmp_path / "sweep_vg.txt"
     path.write_text(" v-sweep id gds\n" + " 0 1 2\n" * 100)
