@@ -12,7 +12,7 @@ endif
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: install design fit fit-timing predict size write benches layout views pex characterize datasheet signoff test clean
+.PHONY: install design fit fit-timing predict trim size write benches layout views pex characterize datasheet signoff test clean
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
@@ -44,7 +44,10 @@ write:
 	@mkdir -p $(HOME)/.xschem
 	$(PYTHON) -m volinv.write betaref
 
-benches:
+trim:
+	$(PYTHON) -m volinv.trim --record $(RECORD) --out data/trim/codes.csv --workers $(WORKERS)
+
+benches: trim
 	$(PYTHON) -m volinv.benches $(RECORD)
 
 layout:

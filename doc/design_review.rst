@@ -39,8 +39,10 @@ Findings on the plan
        then returns to the run's own temperature and supply. The R* bound in ``volinv.size`` uses Iout at
        the 27 C code over -40 to 125 C.
      - ``tests/test_benches.py::test_op_keeps_the_27_c_code_of_the_trim_run`` (op at -40 C and 125 C
-       against trim at 27 C, schematic netlist, tt) and
-       ``test_search_runs_at_27_c_whatever_the_run_temperature``.
+       against trim at 27 C, schematic netlist, tt),
+       ``test_line_at_minus_40_c_keeps_the_27_c_code_of_the_trim_run`` and
+       ``test_search_runs_at_27_c_whatever_the_run_temperature``. The line, startup and drift benches take
+       their code from the same search.
    * - R3
      - ``reset`` restores the deck's temperature, so a search that resets before every code runs at the
        run's temperature instead of 27 C.
@@ -81,8 +83,9 @@ Findings on the plan
      - The trim bench prints step_max_pct and the locked row trim_step holds it to 3 %. The switches are
        binary-weighted (SWi has 2^i times the Ron of SW0), so Ron only offsets Rs and a wrong switch shows
        as a step error.
-     - ``tests/test_benches.py`` checks the step figure on a stand-in block. The planted fault is the
-       pending row ``volinv:fault:switch_tenth``.
+     - ``tests/test_benches.py`` checks the step figure on a stand-in block. The [[fault]] entry
+       ``tests/faults/switch_tenth.patch`` cuts SW0 to a tenth of its width and must fail spec trim_step
+       in signoff's faults check. The clean design's largest step is 2.877 % at ss_bcs after extraction.
    * - R7
      - At a fixed code Iout moves by about -14 % at -40 C and +31 % at 125 C, and the supply current at
        125 C exceeds 70 uA.
@@ -101,7 +104,9 @@ Findings on the plan
      - pytest running the planted faults a second time costs 8 to 10 minutes on 2 cores.
      - low
      - Faults are [[fault]] entries of the signoff configuration only.
-     - Not built yet: pending rows ``volinv:fault:*``.
+     - The three faults of the trim and the start-up leg (``tests/faults/m3_half.patch``,
+       ``rstar_half.patch``, ``switch_tenth.patch``) are [[fault]] entries run by signoff alone.
+       ``tests/test_faults.py`` only checks that each patch says what it is and still applies.
 
 Cases from the second review
 ----------------------------
@@ -131,7 +136,10 @@ Cases from the second review
      - high
      - The startup bench must take the final value from an op at the same code, temperature and supply,
        and fail unless the transient ends within 1 % of it. A planted fault must hold S3 off.
-     - Not built yet: pending row ``betaref:spec:startup_time``, whose reason states the rule.
+     - ``benches/startup.sp`` takes the final value from an op after the search and prints t90_us only
+       when the transient ends within 1 % of it. ``tests/test_benches.py::test_startup_prints_no_t90_past_its_settle_limit``
+       moves the limit to just below and just above the run's own settling error. The fault that holds S3
+       off is the pending row ``volinv:fault:startup_stuck``.
 
 Findings of the first review of the built block
 -----------------------------------------------

@@ -131,7 +131,7 @@ def prepare_mismatch_deck(tmp_path, seed=7):
         line = re.sub(r"^\.include (\S+)", lambda match: f".include {(ROOT / 'benches' / match[1]).resolve()}", line)
         if line.startswith("print iout_ua"):
             line = "\n".join([
-                "let search_ua = $best_iout * 1e6",
+                "let search_ua = (10u + $best_dev) * 1e6",
                 "print search_ua",
                 "op",
                 "let again_ua = i(vout) * 1e6",
@@ -148,3 +148,78 @@ def prepare_mismatch_deck(tmp_path, seed=7):
     path = tmp_path / f"mismatch{seed}.sp"
     path.write_text(text)
     return path
+
+
+# line, drift and startup decks
+def stand_in_decks(tmp_path, current):
+    """Copies of the decks around a stand-in block whose Iout is the given B-source current."""
+    block = (ROOT / "tests/cases/stepped_block.spice").read_text().replace("{table}", current)
+    folder = tmp_path / "benches"
+    folder.mkdir(parents=True)
+    (tmp_path / "netlist").mkdir()
+    (tmp_path / "netlist/volinv_betaref.spice").write_text(block)
+    for name in ("line.sp", "drift.sp", "trim_search.inc"):
+        shutil.copy(ROOT / "benches" / name, folder / name)
+    return folder
+
+
+@pytest.mark.parametrize("slope", [0.02, -0.07])
+def test_line_sensitivity_by_hand(tmp_path, slope):
+    """Iout = 10 uA*(1 + slope*(VDD - 3.3 V)) gives 100*slope %/V."""
+    folder = stand_in_decks(tmp_path, f"10u*(1 + {slope}*(v(VDD) - 3.3))")
+    figures = spice.run_bench(folder / "line.sp", tmp_path / "run", temp=27)
+    print(f"slope {slope}: {figures}")
+    assert figures["line_sens_pct_per_v"] == pytest.approx(100 * slope, rel=1e-6)
+    assert figures["iout_low_ua"] == pytest.approx(10 * (1 - 0.3 * slope), rel=1e-6)
+
+
+@pytest.mark.parametrize("coefficient", [1e-3, -1e-3])
+def test_drift_keeps_the_larger_change_in_both_orders(tmp_path, coefficient):
+    """Iout = 10 uA*(1 + a*(T - 27) + 4e-6*(T - 27)^2): +13.6 % hot against -4.9 % cold, or +8.5 % cold against
+    -6.0 % hot, each kept with its sign."""
+    folder = stand_in_decks(tmp_path, f"10u*(1 + {coefficient}*(temper - 27) + 4e-6*(temper - 27)^2)")
+    figures = spice.run_bench(folder / "drift.sp", tmp_path / "run", temp=27)
+    changes = {temp: 100 * (coefficient * (temp - 27) + 4e-6 * (temp - 27) ** 2) for temp in (-40, 125)}
+    expected = max(changes.values(), key=abs)
+    print(f"a {coefficient}: {figures}, by hand {changes}")
+    assert figures["iout_drift_pct"] == pytest.approx(expected, rel=1e-4)
+
+
+def test_line_at_minus_40_c_keeps_the_27_c_code_of_the_trim_run(tmp_path):
+    """Design review R2 and R3 for the line deck, schematic netlist, tt."""
+    trim = spice.run_bench(ROOT / "benches/trim.sp", tmp_path / "trim", temp=27)
+    line = spice.run_bench(ROOT / "benches/line.sp", tmp_path / "line", temp=-40)
+    print(f"trim at 27 C: code {trim['trim_code']:g}; line at -40 C: {line}")
+    assert line["trim_code"] == trim["trim_code"]
+    assert line["iout_low_ua"] < 0.95 * trim["iout_ua"], "the line run did not return to -40 C"
+
+
+def startup_run(tmp_path, limit=None):
+    deck = (ROOT / "benches/startup.sp").read_text()
+    if limit is not None:
+        deck, count = re.subn(r"^if abs\(settle_pct\) <= \S+$", f"if abs(settle_pct) <= {limit:.6g}", deck,
+                              flags=re.M)
+        assert count == 1
+    folder = tmp_path / "benches"
+    folder.mkdir(parents=True)
+    (folder / "startup.sp").write_text(deck)
+    shutil.copy(ROOT / "benches/trim_search.inc", folder / "trim_search.inc")
+    (tmp_path / "netlist").mkdir()
+    shutil.copy(ROOT / "netlist/volinv_betaref.spice", tmp_path / "netlist")
+    return spice.run_bench(folder / "startup.sp", tmp_path / "run", process="ss", res="wcs", temp=-40, vdd=3.0)
+
+
+def test_startup_settles_to_the_op_value(tmp_path):
+    figures = startup_run(tmp_path)
+    print(figures)
+    assert 0 < figures["t90_us"] < 60
+    assert abs(figures["settle_pct"]) <= benches.SETTLE_LIMIT_PCT
+
+
+@pytest.mark.parametrize("factor, printed", [(1.01, True), (0.99, False)])
+def test_startup_prints_no_t90_past_its_settle_limit(tmp_path, factor, printed):
+    """With the limit moved just below the run's own settling error, the deck must print no t90."""
+    settled = startup_run(tmp_path / "reference")
+    figures = startup_run(tmp_path / "edited", limit=factor * abs(settled["settle_pct"]))
+    print(f"settle {settled['settle_pct']:.3g} %, limit x{factor}: {figures}")
+    assert ("t90_us" in figures) is printed

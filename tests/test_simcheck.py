@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from volinv import ekv, fit, records, simcheck
+from volinv import ekv, fit, records, simcheck, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 SWEEP = ROOT / "tests" / "cases" / "rstar_sweep_tt_27C_3.6V.txt"
@@ -248,3 +248,40 @@ def test_committed_table_gives_the_record_ekv_rs():
     hand = UT * (overdrive_by_hand(K * factor) - overdrive_by_hand(factor)) / IBIAS
     print(f"IF of M2 {factor:.3f}, Rs by hand {hand / 1e3:.3f} kOhm, record {sizing()['rs_ekv_ohm'] / 1e3:.3f} kOhm")
     assert sizing()["rs_ekv_ohm"] == pytest.approx(hand, rel=1e-4)
+
+
+# mismatch spread and switch Ron
+@pytest.mark.parametrize("currents, expected", [((9.9e-6, 10.1e-6), 0.0141421356), ((10.1e-6, 9.9e-6), 0.0141421356)])
+def test_spread_by_hand(currents, expected):
+    assert simcheck.spread(list(currents)) == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("currents", [[10e-6], [10e-6, 0.0], []])
+def test_spread_needs_two_positive_samples(currents):
+    with pytest.raises(simcheck.CheckError, match="fewer than two samples"):
+        simcheck.spread(currents)
+
+
+def test_mismatch_samples_repeat_with_their_seeds(tmp_path):
+    record = records.load(ROOT / "designs/betaref.toml")
+    core = [device for device in record["mos"] if device["name"] in ("M1", "M2", "M3", "M4", "MO")]
+    bench = record["bench"]
+    load = {"model": bench["load_model"], "w": f"{bench['load_w_um']:g}", "l": f"{bench['load_l_um']:g}",
+            "ng": bench["load_ng"]}
+    first = simcheck.mismatch_samples(core, load, 19750.0, tmp_path / "first", samples=3)
+    again = simcheck.mismatch_samples(core, load, 19750.0, tmp_path / "again", samples=3)
+    print(f"samples {[f'{value * 1e6:.4f}' for value in first]} uA, again {[f'{value * 1e6:.4f}' for value in again]}")
+    assert first == again
+    assert len(set(first)) == 3
+
+
+def test_switch_ron_against_a_drain_sweep(tmp_path):
+    """The sizing's Ron run against a second deck that sweeps the drain and takes the slope at 0 V."""
+    ron = simcheck.switch_ron("sg13_hv_nmos", 10.0, 0.45, 1, tmp_path, process="tt", temp=27.0, vgate=3.3)
+    deck = "\n".join(["* drain sweep of one switch", ".lib cornerMOShv.lib mos_tt", ".temp 27", "vg g 0 3.3",
+                      "vd d 0 0", "xm d g 0 0 sg13_hv_nmos w=10u l=0.45u ng=1 m=1", ".control", "set num_threads=1",
+                      "dc vd -2m 2m 1m", "let slope = (i(vd)[0] - i(vd)[4]) / 4m", "let ron_sweep = 1 / slope",
+                      "print ron_sweep", ".endc", ".end", ""])
+    sweep = spice.figures(spice.run(deck, tmp_path / "sweep"))["ron_sweep"]
+    print(f"Ron {ron:.2f} Ohm at VDS 5 mV, {sweep:.2f} Ohm from the slope over -2 to 2 mV")
+    assert ron == pytest.approx(sweep, rel=0.01)

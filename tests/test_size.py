@@ -109,8 +109,13 @@ def test_setting_condition_needs_a_bound():
         size.setting_condition([])
 
 
-def startup_leg_with_rstar(tmp_path, name, rstar):
-    """startup_leg_pct of the op bench at tt_typ, 27 C and 3.6 V with R* redrawn to the given value."""
+def setting(figures):
+    process, temp, _, vdd, _ = figures["rstar_condition"].split()
+    return {"process": process, "res": "typ", "temp": float(temp), "vdd": float(vdd)}
+
+
+def startup_leg_with_rstar(tmp_path, name, rstar, condition):
+    """startup_leg_pct of the op bench at the setting condition, typical resistors, with R* redrawn."""
     pieces = sum(1 for line in (ROOT / "netlist/volinv_betaref.spice").read_text().splitlines()
                  if line.startswith("XRRSTAR_"))
     length = size.length_for("rhigh", 0.5, rstar / pieces)
@@ -123,21 +128,22 @@ def startup_leg_with_rstar(tmp_path, name, rstar):
     (folder / "netlist/volinv_betaref.spice").write_text(netlist)
     for deck in ("op.sp", "trim_search.inc"):
         shutil.copy(ROOT / "benches" / deck, folder / "benches" / deck)
-    return spice.run_bench(folder / "benches/op.sp", folder / "run", vdd=3.6)["startup_leg_pct"]
+    return spice.run_bench(folder / "benches/op.sp", folder / "run", **condition)["startup_leg_pct"]
 
 
 def test_rstar_in_ngspice_holds_s3_at_its_share_in_the_block(sized, tmp_path):
-    """Second simulation of the ngspice R*: the drawn block, trimmed at tt_typ, with R* redrawn in rhigh.
+    """Second simulation of the ngspice R*: the drawn block at the setting condition, with R* redrawn in rhigh.
 
     The sizing finds that R* with an ideal Rs and R*. Near 1 % the share falls about a decade for 80 kOhm,
     so a factor of 2 in either direction from 1 % is about 25 kOhm of R*.
     """
     record, _ = sized
     figures = record["sizing"]
-    at_simulated = startup_leg_with_rstar(tmp_path, "simulated", figures["rstar_simulated_ohm"])
-    at_ekv = startup_leg_with_rstar(tmp_path, "ekv", figures["rstar_ekv_ohm"])
-    drawn = spice.run_bench(ROOT / "benches/op.sp", tmp_path / "drawn", vdd=3.6)["startup_leg_pct"]
-    print(f"I(S3) in % of Iout: {at_simulated:.3g} at the ngspice R* ({figures['rstar_simulated_ohm'] / 1e3:.0f} kOhm), "
+    condition = setting(figures)
+    at_simulated = startup_leg_with_rstar(tmp_path, "simulated", figures["rstar_simulated_ohm"], condition)
+    at_ekv = startup_leg_with_rstar(tmp_path, "ekv", figures["rstar_ekv_ohm"], condition)
+    drawn = spice.run_bench(ROOT / "benches/op.sp", tmp_path / "drawn", **condition)["startup_leg_pct"]
+    print(f"at {figures['rstar_condition']}, I(S3) in % of Iout: {at_simulated:.3g} at the ngspice R* ({figures['rstar_simulated_ohm'] / 1e3:.0f} kOhm), "
           f"{at_ekv:.3g} at the EKV bound ({figures['rstar_ekv_ohm'] / 1e3:.0f} kOhm), {drawn:.3g} as drawn")
     assert 0.5 < at_simulated < 2.0
     assert (at_ekv > 1.0) is (figures["rstar_ekv_ohm"] < figures["rstar_simulated_ohm"])
@@ -151,3 +157,35 @@ def test_predicted_step_agrees_with_the_trim_bench(sized, tmp_path):
     simulated = spice.run_bench(ROOT / "benches/trim.sp", tmp_path / "tt_bcs", process="tt", res="bcs")["step_max_pct"]
     print(f"largest step: {predicted:.2f} % predicted, {simulated:.2f} % in the trim bench at tt_bcs")
     assert simulated == pytest.approx(predicted, rel=0.2)
+
+
+# trim over corners
+def test_trim_over_corners_by_hand():
+    needed = {"tt": (20000.0, 1.7), "ss": (20400.0, 1.75)}
+    lowest, highest = 17000.0, 23000.0
+    step = (highest - lowest) / 31
+    rows = {row["corner"]: row for row in size.trim_over_corners(needed, lowest, highest, step, 0.005, 10e-6)}
+    sheet = size.RESISTORS["rppd"]["rsh"]
+    scale = sheet["bcs"] / sheet["typ"]
+    code = (highest - 20400.0 / scale) / step
+    smallest = lowest * scale
+    step_pct = 100 * 1.75 * step * scale / smallest * (20400.0 / smallest) ** 1.75
+    print(f"ss_bcs: code {rows['ss_bcs']['code']:.3f} by hand {code:.3f}, step {rows['ss_bcs']['step_pct']:.4f} % "
+          f"by hand {step_pct:.4f} %")
+    assert len(rows) == 6
+    assert rows["ss_bcs"]["code"] == pytest.approx(code, rel=1e-12)
+    assert rows["ss_bcs"]["above"] == pytest.approx(31 - code, rel=1e-12)
+    assert rows["ss_bcs"]["step_pct"] == pytest.approx(step_pct, rel=1e-12)
+    assert rows["tt_typ"]["sigma_codes"] == pytest.approx(0.005 * 20000.0 / step, rel=1e-12)
+
+
+@pytest.mark.parametrize("needed_ohm", [16000.0, 26500.0])
+def test_corner_outside_the_ladder_fails(needed_ohm):
+    with pytest.raises(size.SizingError, match="outside 0 to 31"):
+        size.trim_over_corners({"ff": (needed_ohm, 1.7)}, 17000.0, 23000.0, 6000.0 / 31, 0.005, 10e-6)
+
+
+def test_committed_trim_margins_hold_three_sigma(sized):
+    record, _ = sized
+    for row in record["trim"]:
+        assert min(row["below"], row["above"]) > 3 * row["sigma_codes"], f"{row['corner']} has no margin"

@@ -6,13 +6,30 @@ from pathlib import Path
 
 import jinja2
 
-from volinv import records
+from volinv import records, trim
 
 TEMPLATES = Path(__file__).parent / "templates"
-DECKS = {"trim_search.inc": "trim_search.inc.j2", "trim.sp": "trim.sp.j2", "op.sp": "op.sp.j2"}
+SUPPLIES = (("low", 3.0), ("high", 3.6), ("middle", 3.3))
+RAMP = "10u"
+SETTLE_LIMIT_PCT = 1.0
+DRIFT_TEMPS = (-40, 125, 5)
+MC_CORNER = "tt_typ"
+
+# deck, template and the settings that only it needs
+DECKS = {
+    "trim_search.inc": ("trim_search.inc.j2", {}),
+    "trim.sp": ("trim.sp.j2", {}),
+    "op.sp": ("op.sp.j2", {}),
+    "line.sp": ("line.sp.j2", {"supplies": SUPPLIES, "span": f"{SUPPLIES[1][1] - SUPPLIES[0][1]:g}"}),
+    "startup.sp": ("startup.sp.j2", {"ramp": RAMP, "step": "20n", "stop": "60u",
+                                     "settle_limit": f"{SETTLE_LIMIT_PCT:g}"}),
+    "drift.sp": ("drift.sp.j2", {"temp_low": DRIFT_TEMPS[0], "temp_high": DRIFT_TEMPS[1],
+                                 "temp_step": DRIFT_TEMPS[2]}),
+    "mc.sp": ("mc.sp.j2", {"fixed_code": "mc"}),
+}
 
 
-def render(record_path, root="."):
+def render(record_path, root=".", codes=None):
     """Every bench file of the record's block, as {relative path: text}."""
     record = records.load(Path(root) / record_path)
     block, bench = record["block"], record.get("bench")
@@ -28,11 +45,20 @@ def render(record_path, root="."):
         "trim_vdd": f"{block['vdd_v']:g}",
         "load": {"model": bench["load_model"], "w": f"{bench['load_w_um']:g}",
                  "l": f"{bench['load_l_um']:g}", "ng": bench["load_ng"]},
+        "ramp": None,
+        "fixed_code": None,
     }
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    return {f"benches/{name}": environment.get_template(template).render(context)
-            for name, template in DECKS.items()}
+    decks = {}
+    for name, (template, settings) in DECKS.items():
+        settings = dict(settings)
+
+        # the mc deck keeps the code that trims the typical corner
+        if settings.get("fixed_code") == "mc":
+            settings["fixed_code"] = trim.code_for(MC_CORNER, Path(root) / (codes or trim.CODES))
+        decks[f"benches/{name}"] = environment.get_template(template).render({**context, **settings})
+    return decks
 
 
 def write(record_path, root="."):

@@ -7,6 +7,7 @@ COMMANDS = {
     "fit": ("volinv.fit", "fit EKV parameters of the sg13_hv devices to the PSP models"),
     "predict": ("volinv.predict", "check predicted IF, gm/ID and gm against ngspice operating points"),
     "size": ("volinv.size", "size volinv_betaref and write its design record"),
+    "trim": ("volinv.trim", "pick the 27 C trim code of every corner"),
     "write": ("volinv.write", "write the xschem schematic, symbol and netlist"),
     "benches": ("volinv.benches", "write the testbenches from the design record"),
 }

@@ -2,6 +2,7 @@
 
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,6 +16,8 @@ RS_LIMIT_PCT = 5.0
 RSTAR_LIMIT_PCT = 15.0
 RSTAR_SPAN = (0.25, 4.0)
 RSTAR_POINTS = 41
+MISMATCH_SAMPLES = 30
+SWITCH_VDS = 5e-3
 OP_FIGURES = ("m1_id", "m1_gm", "m1_gmb", "m1_vds", "m2_id", "m2_gm", "m2_gmb", "m2_vds", "vrs", "vbn",
               "replica_vg", "iout")
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
@@ -162,6 +165,40 @@ def split_rs_gap(op, ispec_m1, ispec_m2, n_fit, early_m2, ibias, k, ut):
     terms.append(GapTerm("gate step from IF to k*IF (mobility reduction)", base * step_simulated / step_model,
                          f"gate step {step_simulated * 1e3:.1f} mV in ngspice against {step_model * 1e3:.1f} mV"))
     return base, terms
+
+
+# untrimmed current under mismatch
+def mismatch_samples(devices, load, rs, build, samples=MISMATCH_SAMPLES, process="tt", temp=27.0, vdd=3.3,
+                     workers=4):
+    """Iout of the core with an ideal Rs in fixed-seed mismatch samples, seeds 1 to samples."""
+    def one(seed):
+        text = render("mismatch_op.sp.j2", process=process, temp=temp, vdd=vdd, rs=f"{rs:.6g}", seed=seed,
+                      devices=devices, load=load)
+        found = spice.figures(run(text, Path(build) / f"mismatch_{process}_{seed}"))
+        if not found.get("iout", 0.0) > 0:
+            raise CheckError(f"mismatch sample {seed}: no positive iout")
+        return found["iout"]
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, range(1, samples + 1)))
+
+
+def spread(currents):
+    """Sample sigma over mean of the currents."""
+    if len(currents) < 2 or any(not current > 0 for current in currents):
+        raise CheckError("mismatch run: fewer than two samples, or a current that is not positive")
+    return float(np.std(currents, ddof=1) / np.mean(currents))
+
+
+# switch resistance in ngspice
+def switch_ron(model, w_um, l_um, ng, build, process="ss", temp=125.0, vgate=3.0, vdrain=SWITCH_VDS):
+    """Ron = VDS/ID of one switch with its source on the bulk."""
+    text = render("switch_ron.sp.j2", model=model, w_um=f"{w_um:g}", l_um=f"{l_um:g}", ng=ng, process=process,
+                  temp=f"{temp:g}", vgate=f"{vgate:g}", vdrain=f"{vdrain:g}")
+    found = spice.figures(run(text, Path(build) / f"switch_ron_{process}_{temp:g}"))
+    if not found.get("ron", 0.0) > 0:
+        raise CheckError(f"switch Ron run gave {found.get('ron')!r}, not a positive resistance")
+    return found["ron"]
 
 
 # start-up resistor against ngspice

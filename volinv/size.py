@@ -14,6 +14,8 @@ NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
 PORTS = ["VDD", "VDD_START", "VSS", "IOUT", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4"]
 TRIM_BITS = 5
+MOS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+RES_CORNERS = ("typ", "wcs", "bcs")
 
 # Resistor model cards of the kit (resistors_mod.lib, cornerRES.lib)
 RESISTORS = {
@@ -45,7 +47,12 @@ class Choices:
     s3_l_um: float = 2.0
     switch_l_um: float = 0.45
     ron_share: float = 0.1
-    trim_margin: float = 0.025
+    ron_corner: str = "ss"
+    ron_passes: int = 2
+    # The range ends at three sigma of mismatch beyond the extreme corners, with no margin past that,
+    # because a 1 % margin put the largest step at 3.18 % (ss_bcs, trim bench), past the 3 % of trim_step.
+    trim_margin: float = 0.0
+    mismatch_samples: int = 30
     segment_w_um: float = 2.0
     fixed_w_um: float = 2.0
     fixed_pieces: int = 4
@@ -159,28 +166,55 @@ def size(table, choices=Choices(), build="build/size"):
                       f"the ngspice centring run, because the EKV form lies more than {simcheck.RS_LIMIT_PCT:g} % "
                       "from it"))
 
-    # trim ladder from the wcs to the bcs rppd sheet, with a margin at both ends
+    # Rs for Ibias at every MOS corner, and the untrimmed spread under mismatch
+    needed = {"tt": (rs_simulated, slope)}
+    for corner in MOS_CORNERS[1:]:
+        needed[corner] = simcheck.rs_for_current(
+            simcheck.centring(core, load, rs_simulated, build, process=corner), c.ibias_a)
+    samples = simcheck.mismatch_samples(core, load, rs, build, samples=c.mismatch_samples)
+    sigma_i = simcheck.spread(samples)
+    sigma_r = sigma_i / slope
+    notes.append(("Rs for Ibias at the MOS corners",
+                  ", ".join(f"{corner} {value / 1e3:.3f}" for corner, (value, _) in needed.items()) + " kOhm",
+                  "ngspice centring of the sized core at each corner, typical resistors, 27 C"))
+    notes.append(("untrimmed Iout spread under mismatch", f"{100 * sigma_i:.3f} % (sigma/mean)",
+                  f"{c.mismatch_samples} fixed-seed samples (seeds 1 to {c.mismatch_samples}) of the core with an "
+                  f"ideal Rs, tt 27 C; {100 * sigma_r:.3f} % of Rs after the slope"))
+
+    # trim ladder over every corner, three sigma of mismatch and a margin at both ends
     card = RESISTORS["rppd"]["rsh"]
-    lowest = rs * card["typ"] / card["wcs"] * (1 - c.trim_margin)
-    highest = rs * card["typ"] / card["bcs"] * (1 + c.trim_margin)
+    rs_low = min(value for value, _ in needed.values())
+    rs_high = max(value for value, _ in needed.values())
+    lowest = rs_low * card["typ"] / card["wcs"] * (1 - 3 * sigma_r) * (1 - c.trim_margin)
+    highest = rs_high * card["typ"] / card["bcs"] * (1 + 3 * sigma_r) * (1 + c.trim_margin)
     codes = 2**TRIM_BITS - 1
     step_eff = (highest - lowest) / codes
     notes.append(("trim range", f"{lowest / 1e3:.3f} to {highest / 1e3:.3f} kOhm",
-                  "Rs*rsh(typ)/rsh(wcs)*(1 - margin) to Rs*rsh(typ)/rsh(bcs)*(1 + margin)"))
+                  "least corner Rs*rsh(typ)/rsh(wcs)*(1 - 3 sigma)*(1 - margin) to greatest corner "
+                  f"Rs*rsh(typ)/rsh(bcs)*(1 + 3 sigma)*(1 + margin), margin {100 * c.trim_margin:g} %"))
     notes.append(("effective LSB", f"{step_eff:.1f} Ohm", "(highest - lowest)/31"))
-    notes.append(("code at Rs", f"{codes - (rs - lowest) / step_eff:.1f}", "the tt code with typical resistors"))
-    fastest = lowest * card["bcs"] / card["typ"]
-    step_pct = 100 * (fastest / rs) ** -slope * slope * step_eff / lowest
-    notes.append(("largest step (bcs, code 31)", f"{step_pct:.2f} % of Ibias",
-                  "Iout*slope*LSB/Rs at the smallest Rs with the bcs sheet"))
+    notes.append(("code at Rs", f"{(highest - rs) / step_eff:.1f}", "the tt code with typical resistors"))
+    trim_rows = trim_over_corners(needed, lowest, highest, step_eff, sigma_r, c.ibias_a)
+    step_pct = max(row["step_pct"] for row in trim_rows)
+    worst_step = max(trim_rows, key=lambda row: row["step_pct"])
+    notes.append(("largest step", f"{step_pct:.2f} % of Ibias",
+                  f"at {worst_step['corner']}, Iout*slope*LSB/Rs at code 31; the trim table below gives every corner"))
 
-    # switch Ron as a share of the LSB piece, binary-weighted so Ron only offsets Rs
-    hot = table.lookup(NMOS, "tt", max(c.temps_c), c.switch_l_um)
+    # switch Ron from ngspice at its worst, binary-weighted so Ron only offsets Rs
     unit = step_eff / (1 - c.ron_share)
     ron0 = c.ron_share * unit
-    overdrive = min(c.vdd_range_v) - hot.vt0_v
-    wl_switch0 = 1.0 / (hot.kp_a_per_v2 * overdrive * ron0)
-    notes.append(("Ron of SW0", f"{ron0:.1f} Ohm", "Ron = 1/(kp*(W/L)*(VG - VT0)), tt 125 C, gate at 3.0 V; SWi has 2^i*Ron"))
+    worst = table.lookup(NMOS, c.ron_corner, max(c.temps_c), c.switch_l_um)
+    overdrive = min(c.vdd_range_v) - worst.vt0_v
+    w_switch0 = c.switch_l_um / (worst.kp_a_per_v2 * overdrive * ron0)
+    for _ in range(c.ron_passes):
+        ng, w_drawn = fingers(w_switch0, c.finger_max_um)
+        ron_simulated = simcheck.switch_ron(NMOS, w_drawn, c.switch_l_um, ng, build, process=c.ron_corner,
+                                            temp=max(c.temps_c), vgate=min(c.vdd_range_v))
+        w_switch0 = w_drawn * ron_simulated / ron0
+    notes.append(("Ron of SW0", f"{ron0:.1f} Ohm",
+                  f"{100 * c.ron_share:g} % of the LSB piece, {c.ron_corner} {max(c.temps_c):g} C, gate at "
+                  f"{min(c.vdd_range_v):g} V; W from ngspice Ron = VDS/ID at VDS 5 mV, {c.ron_passes} passes, the "
+                  f"last giving {ron_simulated:.1f} Ohm at W {w_drawn:g} um; SWi has 2^i*Ron"))
     segment_l = length_for("rppd", c.segment_w_um, unit)
     unit_drawn = resistance("rppd", c.segment_w_um, segment_l)
     fixed = lowest - codes * ron0
@@ -190,38 +224,46 @@ def size(table, choices=Choices(), build="build/size"):
                   "lowest Rs - 31*Ron0"))
     nodes = ["VSS"] + [f"RS{bit + 1}" for bit in range(TRIM_BITS)]
     for bit in range(TRIM_BITS):
-        add(f"SW{bit}", NMOS, wl_switch0 * c.switch_l_um / 2**bit, c.switch_l_um, 1,
-            nodes[bit + 1], f"TRIM{bit}", nodes[bit], "VSS")
+        add(f"SW{bit}", NMOS, w_switch0 / 2**bit, c.switch_l_um, 1, nodes[bit + 1], f"TRIM{bit}", nodes[bit], "VSS")
 
-    # start-up resistor above the worst bound at the 27 C code
-    ispec27 = ekv.specific_current(n_m.n, n_m.kp_a_per_v2, wl_n, ut)
-    scale = rs / ekv.rs_ekv(c.ibias_a, c.k, c.ibias_a / ispec27, ut)
+    # start-up resistor above the worst bound at the 27 C code, every MOS corner
     bounds = []
-    for temp in c.temps_c:
-        ut_t = ekv.thermal_voltage(temp)
-        n_t = table.lookup(NMOS, "tt", temp, c.l_nmos_um)
-        s3_t = table.lookup(NMOS, "tt", temp, c.s3_l_um)
-        rs_t = rs / scale * (1 + card_tc("rppd", temp))
-        ispec_t = ekv.specific_current(n_t.n, n_t.kp_a_per_v2, wl_n, ut_t)
-        iout = bias_current(rs_t, ispec_t, c.k, ut_t)
-        vgs_m1 = ekv.gate_voltage(c.k * iout, ispec_t, n_t.n, n_t.vt0_v, ut_t)
-        for vdd in c.vdd_range_v:
-            bound = ekv.rstar_min_ekv(vdd, vgs_m1, c.s * iout, c.startup_share * iout, c.s3_w_um / c.s3_l_um,
-                                      s3_t.n, s3_t.kp_a_per_v2, s3_t.vt0_v, ut_t)
-            drawn = bound / (1 + card_tc("rhigh", temp)) * RESISTORS["rhigh"]["rsh"]["typ"] / RESISTORS["rhigh"]["rsh"]["bcs"]
-            notes.append((f"R* bound at {temp:g} C, {vdd} V", f"{bound / 1e3:.0f} kOhm",
-                          f"Iout {iout * 1e6:.2f} uA at the 27 C code, VGS(M1) {vgs_m1:.3f} V; drawn {drawn / 1e3:.0f} kOhm with bcs and TC"))
-            bounds.append((drawn, bound, temp, vdd))
-    drawn_bound, bound, bound_temp, bound_vdd = setting_condition(bounds)
+    for corner in MOS_CORNERS:
+        trimmed = table.lookup(NMOS, corner, 27.0, c.l_nmos_um)
+        ispec27 = ekv.specific_current(trimmed.n, trimmed.kp_a_per_v2, wl_n, ut)
+        rs_trim = ekv.rs_ekv(c.ibias_a, c.k, c.ibias_a / ispec27, ut)
+        for temp in c.temps_c:
+            ut_t = ekv.thermal_voltage(temp)
+            n_t = table.lookup(NMOS, corner, temp, c.l_nmos_um)
+            s3_t = table.lookup(NMOS, corner, temp, c.s3_l_um)
+            ispec_t = ekv.specific_current(n_t.n, n_t.kp_a_per_v2, wl_n, ut_t)
+            iout = bias_current(rs_trim * (1 + card_tc("rppd", temp)), ispec_t, c.k, ut_t)
+            vgs_m1 = ekv.gate_voltage(c.k * iout, ispec_t, n_t.n, n_t.vt0_v, ut_t)
+            for vdd in c.vdd_range_v:
+                bound = ekv.rstar_min_ekv(vdd, vgs_m1, c.s * iout, c.startup_share * iout, c.s3_w_um / c.s3_l_um,
+                                          s3_t.n, s3_t.kp_a_per_v2, s3_t.vt0_v, ut_t)
+                drawn = bound / (1 + card_tc("rhigh", temp)) * RESISTORS["rhigh"]["rsh"]["typ"] / RESISTORS["rhigh"]["rsh"]["bcs"]
+                bounds.append((drawn, bound, temp, vdd, corner, iout, vgs_m1))
+    for corner in MOS_CORNERS:
+        drawn, bound, temp, vdd, _, iout, vgs_m1 = max((row for row in bounds if row[4] == corner),
+                                                         key=lambda row: row[0])
+        notes.append((f"worst R* bound at {corner}", f"{bound / 1e3:.0f} kOhm",
+                      f"{temp:g} C, {vdd} V, Iout {iout * 1e6:.2f} uA at the 27 C code, VGS(M1) {vgs_m1:.3f} V; "
+                      f"drawn {drawn / 1e3:.0f} kOhm with bcs and TC"))
+    drawn_bound, bound, bound_temp, bound_vdd, bound_corner, _, _ = setting_condition(bounds)
+    notes.append(("R* bound, setting condition", f"{bound_corner}, {bound_temp:g} C, {bound_vdd} V",
+                  "the greatest drawn bound over every MOS corner, -40 to 125 C and 3.0 to 3.6 V"))
 
     # the same bound in ngspice, at the condition that sets it
     startup = [device for device in mos if device["name"] in ("M1", "M2", "M3", "M4", "MO", "S1", "S3")]
-    sweep = simcheck.rstar_sweep(startup, load, rs * (1 + card_tc("rppd", bound_temp)), bound, build,
-                                 temp=bound_temp, vdd=bound_vdd)
+    rs_corner = needed[bound_corner][0]
+    sweep = simcheck.rstar_sweep(startup, load, rs_corner * (1 + card_tc("rppd", bound_temp)), bound, build,
+                                 process=bound_corner, temp=bound_temp, vdd=bound_vdd)
     rstar_simulated = simcheck.rstar_at_share(sweep, 100 * c.startup_share)
     rstar_gap, rstar_within = simcheck.judge(bound, rstar_simulated, simcheck.RSTAR_LIMIT_PCT)
     verdict = "within" if rstar_within else "a miss, over"
-    notes.append((f"R* bound in ngspice at {bound_temp:g} C, {bound_vdd} V", f"{rstar_simulated / 1e3:.0f} kOhm",
+    notes.append((f"R* bound in ngspice at {bound_corner}, {bound_temp:g} C, {bound_vdd} V",
+                  f"{rstar_simulated / 1e3:.0f} kOhm",
                   f"ideal R* swept with the sized core, S1 and S3 until I(S3) is {100 * c.startup_share:g} % of "
                   f"Iout; the EKV bound lies {rstar_gap:+.1f} % from it, {verdict} {simcheck.RSTAR_LIMIT_PCT:g} %"))
     rstar = drawn_bound * c.rstar_margin
@@ -242,15 +284,42 @@ def size(table, choices=Choices(), build="build/size"):
     figures = {"rs_ekv_ohm": round(rs_ekv, 1), "rs_square_ohm": round(rs_square, 1),
                "rs_simulated_ohm": round(rs_simulated, 1), "rs_gap_pct": round(rs_gap, 2),
                "rs_source": "ekv" if rs_from_ekv else "centring", "rs_ohm": round(rs, 1),
-               "trim_lsb_ohm": round(step_eff, 2), "ron0_ohm": round(ron0, 2),
+               "trim_lsb_ohm": round(step_eff, 2), "trim_sigma_pct": round(100 * sigma_i, 3),
+               "trim_margin_low_codes": round(min(row["below"] for row in trim_rows), 2),
+               "trim_margin_high_codes": round(min(row["above"] for row in trim_rows), 2),
+               "ron0_ohm": round(ron0, 2), "ron0_simulated_ohm": round(ron_simulated, 2),
                "rstar_bound_ohm": round(drawn_bound, 0), "rstar_ekv_ohm": round(bound, 0),
+               "rstar_condition": f"{bound_corner} {bound_temp:g} C {bound_vdd:g} V",
                "rstar_simulated_ohm": round(rstar_simulated, 0), "rstar_gap_pct": round(rstar_gap, 2),
                "rstar_within": rstar_within, "step_max_pct_predicted": round(step_pct, 3)}
-    return {"block": block, "bench": bench, "mos": mos, "res": res, "sizing": figures}, notes
+    return {"block": block, "bench": bench, "mos": mos, "res": res, "sizing": figures, "trim": trim_rows}, notes
+
+
+def trim_over_corners(needed, lowest, highest, step, sigma_r, ibias):
+    """Code, margins and largest step of the ladder at each of the fifteen corners, at 27 C.
+
+    needed maps a MOS corner to (Rs for Ibias, -d ln(Iout)/d ln(Rs)) at typical resistors. A resistor corner
+    scales every drawn piece by its sheet resistance, so it needs the drawn value Rs*rsh(typ)/rsh(corner).
+    """
+    sheet = RESISTORS["rppd"]["rsh"]
+    codes = 2**TRIM_BITS - 1
+    rows = []
+    for corner, (rs_needed, slope) in needed.items():
+        for res in RES_CORNERS:
+            scale = sheet[res] / sheet["typ"]
+            code = (highest - rs_needed / scale) / step
+            smallest = lowest * scale
+            step_pct = 100 * slope * step * scale / smallest * (smallest / rs_needed) ** -slope
+            rows.append({"corner": f"{corner}_{res}", "code": code, "below": code, "above": codes - code,
+                         "sigma_codes": sigma_r * rs_needed / scale / step, "step_pct": step_pct})
+    for row in rows:
+        if not 0 <= row["code"] <= codes:
+            raise SizingError(f"{row['corner']} needs code {row['code']:.1f}, outside 0 to {codes}")
+    return rows
 
 
 def setting_condition(bounds):
-    """The (drawn, bound, temperature, supply) row with the greatest drawn R*."""
+    """The row (drawn, bound, temperature, supply, ...) with the greatest drawn R*."""
     worst = max(bounds, key=lambda row: row[0], default=None)
     if worst is None or worst[0] <= 0:
         raise SizingError("S3 stays below its share with no R* at every condition, so the R* bound is not set")
@@ -303,6 +372,15 @@ def report_text(record, notes, source):
              "ngspice Rs. Each gives its value and its change against the EKV form.", "",
              "| quantity | value | from |", "|---|---|---|"]
     lines += [f"| {name} | {value} | {source_note} |" for name, value, source_note in notes]
+    lines += ["", "## Trim over corners", "",
+              "The ladder must reach the Rs that gives Ibias at every corner at 27 C. The code below is where "
+              "each corner lands, the margins are the codes left below and above it, and three sigma of the "
+              "untrimmed mismatch spread is given in codes beside them. The step is the largest change of Iout "
+              "between adjacent codes, which is found at code 31, in % of Ibias.", "",
+              "| corner | code | margin below (codes) | margin above (codes) | 3 sigma of mismatch (codes) "
+              "| largest step (%) |", "|---|---|---|---|---|---|"]
+    lines += [f"| {row['corner']} | {row['code']:.1f} | {row['below']:.1f} | {row['above']:.1f} | "
+              f"{3 * row['sigma_codes']:.1f} | {row['step_pct']:.2f} |" for row in record["trim"]]
     lines += ["", "## Devices", "", "| device | model | W (um) | L (um) | fingers | units | D G S B |", "|---|---|---|---|---|---|---|"]
     lines += [f"| {m['name']} | {m['model']} | {m['w_um']:g} | {m['l_um']:g} | {m['ng']} | {m['units']} | "
               f"{m['d']} {m['g']} {m['s']} {m['b']} |" for m in record["mos"]]

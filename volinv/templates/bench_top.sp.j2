@@ -4,10 +4,20 @@
 .include ../netlist/{{ cell }}.spice
 
 * supply, start-up pin and trim pins
+{%- if ramp %}
+vsupply vdd 0 dc {vdd} pwl(0 0 {{ ramp }} {vdd})
+{%- else %}
 vsupply vdd 0 {vdd}
+{%- endif %}
 vstart vdd vdd_start 0
 {%- for bit in range(bits) %}
+{%- if fixed_code is not none %}
+vtrim{{ bit }} trim{{ bit }} 0 {{ "{vdd}" if (fixed_code // 2 ** bit) % 2 else "0" }}
+{%- elif ramp %}
+vtrim{{ bit }} trim{{ bit }} 0 dc 0 pwl(0 0 {{ ramp }} 0)
+{%- else %}
 vtrim{{ bit }} trim{{ bit }} 0 0
+{%- endif %}
 {%- endfor %}
 
 * block under test
@@ -16,6 +26,8 @@ xdut vdd vdd_start 0 iout {% for bit in range(bits) %}trim{{ bit }} {% endfor %}
 * OTA bias input as the load, Iout read through vout
 xload nload nload vdd vdd {{ load.model }} w={{ load.w }}u l={{ load.l }}u ng={{ load.ng }} m=1
 vout nload iout 0
+{%- if fixed_code is none %}
 
 * run temperature for the trim search
 btemp tsense 0 v=temper
+{%- endif %}

@@ -45,7 +45,8 @@ The limits belong to the specification. They are locked in `signoff/betaref.limi
 | `make fit-timing` | the whole fit on every core and then on one, with the time of each | `build/fit-timing/` |
 | `make size` | the sizing of volinv_betaref from the fitted table, with ngspice runs that find the Rs for 10 uA, split the gap between it and the EKV Rs, and sweep R* at the condition that sets its bound | `designs/betaref.toml`, `doc/sizing_report.md` |
 | `make write` | the xschem schematic and symbol from the design record, netlisted by xschem | `xschem/`, `netlist/volinv_betaref.spice` |
-| `make benches` | the ngspice testbenches from the design record | `benches/` |
+| `make trim` | the 27 C trim code of each of the fifteen corners, picked from ngspice runs of every code | `data/trim/codes.csv` |
+| `make benches` | the ngspice testbenches from the design record, with the mc deck at the code of tt_typ | `benches/` |
 | `make layout` | the layout, drawn with klayout.db from the kit's PCells | `build/gds/volinv_betaref.gds` |
 | `make predict` | predicted IF, gm/ID and gm of every saturated device, Ron of the ON trim switches and the start-up leakage against the ngspice operating point of the schematic netlist at every MOS corner and -40, 27 and 125 C | `doc/prediction_report.md` |
 | `make signoff` | the sign-off run | `build/signoff/` |
@@ -74,8 +75,24 @@ temperature and supply.
 |---|---|
 | `benches/trim.sp` | trim_code, iout_ua, iout_err_pct, step_max_pct |
 | `benches/op.sp` | trim_code, iout_ua, idd_ua, startup_leg_pct |
+| `benches/line.sp` | trim_code, iout_low_ua, iout_high_ua, line_sens_pct_per_v (VDD 3.0 and 3.6 V against 3.3 V, trim pins at the supply) |
+| `benches/startup.sp` | trim_code, t90_us, settle_pct (VDD and the high trim pins ramp from 0 V in 10 us; t90_us is printed only when the transient ends within 1 % of the op value) |
+| `benches/drift.sp` | trim_code, iout_cold_ua, iout_hot_ua, iout_drift_pct (temperature swept from -40 to 125 C at the 27 C code, the worst change with its sign) |
+| `benches/mc.sp` | iout_ua at the fixed code of tt_typ, for the mismatch samples of signoff |
 
 To run a deck yourself at one corner, use `signoff sim signoff/betaref.toml op --schematic --corner tt_typ`.
+
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/` that changes the design record. signoff applies it to a copy
+of the project, remakes the schematic, netlist and layout with `make write layout`, and must see the named
+row fail.
+
+| patch | change | row that must fail |
+|---|---|---|
+| `m3_half.patch` | M3 cut from four units to two, so k = 2 | spec trim_accuracy |
+| `rstar_half.patch` | R* cut to half its drawn bound | spec startup_leg_off |
+| `switch_tenth.patch` | SW0 cut to a tenth of its width | spec trim_step |
 
 ## Documents
 

@@ -22,21 +22,45 @@ The Rs gap rows recompute the EKV Rs with one term at a time taken from the oper
 | Rs gap: gate step from IF to k*IF (mobility reduction) | 18.531 kOhm (+1.5 %) | gate step 254.3 mV in ngspice against 250.4 mV |
 | Rs gap: sum of the terms | +8.9 % | against +8.2 % from the EKV form to ngspice; -0.7 % is not split |
 | Rs used | 19.753 kOhm | the ngspice centring run, because the EKV form lies more than 5 % from it |
-| trim range | 17.508 to 22.496 kOhm | Rs*rsh(typ)/rsh(wcs)*(1 - margin) to Rs*rsh(typ)/rsh(bcs)*(1 + margin) |
-| effective LSB | 160.9 Ohm | (highest - lowest)/31 |
-| code at Rs | 17.0 | the tt code with typical resistors |
-| largest step (bcs, code 31) | 2.27 % of Ibias | Iout*slope*LSB/Rs at the smallest Rs with the bcs sheet |
-| Ron of SW0 | 17.9 Ohm | Ron = 1/(kp*(W/L)*(VG - VT0)), tt 125 C, gate at 3.0 V; SWi has 2^i*Ron |
-| LSB piece | 178.4 Ohm | rppd w 2.0 um l 1.11 um, R = rsh*l/(w + 0.012) + 70/w |
-| fixed part | 16.955 kOhm | lowest Rs - 31*Ron0 |
-| R* bound at -40 C, 3.0 V | 417 kOhm | Iout 8.98 uA at the 27 C code, VGS(M1) 1.054 V; drawn 478 kOhm with bcs and TC |
-| R* bound at -40 C, 3.6 V | 684 kOhm | Iout 8.98 uA at the 27 C code, VGS(M1) 1.054 V; drawn 784 kOhm with bcs and TC |
-| R* bound at 27 C, 3.0 V | 375 kOhm | Iout 10.00 uA at the 27 C code, VGS(M1) 1.066 V; drawn 500 kOhm with bcs and TC |
-| R* bound at 27 C, 3.6 V | 615 kOhm | Iout 10.00 uA at the 27 C code, VGS(M1) 1.066 V; drawn 820 kOhm with bcs and TC |
-| R* bound at 125 C, 3.0 V | 278 kOhm | Iout 12.42 uA at the 27 C code, VGS(M1) 1.130 V; drawn 467 kOhm with bcs and TC |
-| R* bound at 125 C, 3.6 V | 471 kOhm | Iout 12.42 uA at the 27 C code, VGS(M1) 1.130 V; drawn 791 kOhm with bcs and TC |
-| R* bound in ngspice at 27 C, 3.6 V | 700 kOhm | ideal R* swept with the sized core, S1 and S3 until I(S3) is 1 % of Iout; the EKV bound lies -12.2 % from it, within 15 % |
-| R* drawn | 1065 kOhm | worst drawn bound times 1.3, rhigh w 0.5 um, 12 pieces of l 27.32 um |
+| Rs for Ibias at the MOS corners | tt 19.753, ss 20.135, ff 19.359, sf 19.956, fs 19.542 kOhm | ngspice centring of the sized core at each corner, typical resistors, 27 C |
+| untrimmed Iout spread under mismatch | 0.891 % (sigma/mean) | 30 fixed-seed samples (seeds 1 to 30) of the core with an ideal Rs, tt 27 C; 0.528 % of Rs after the slope |
+| trim range | 17.320 to 22.726 kOhm | least corner Rs*rsh(typ)/rsh(wcs)*(1 - 3 sigma)*(1 - margin) to greatest corner Rs*rsh(typ)/rsh(bcs)*(1 + 3 sigma)*(1 + margin), margin 0 % |
+| effective LSB | 174.4 Ohm | (highest - lowest)/31 |
+| code at Rs | 17.1 | the tt code with typical resistors |
+| largest step | 2.62 % of Ibias | at ss_bcs, Iout*slope*LSB/Rs at code 31; the trim table below gives every corner |
+| Ron of SW0 | 19.4 Ohm | 10 % of the LSB piece, ss 125 C, gate at 3 V; W from ngspice Ron = VDS/ID at VDS 5 mV, 2 passes, the last giving 19.4 Ohm at W 111.36 um; SWi has 2^i*Ron |
+| LSB piece | 193.9 Ohm | rppd w 2.0 um l 1.23 um, R = rsh*l/(w + 0.012) + 70/w |
+| fixed part | 16.722 kOhm | lowest Rs - 31*Ron0 |
+| worst R* bound at tt | 615 kOhm | 27 C, 3.6 V, Iout 10.00 uA at the 27 C code, VGS(M1) 1.066 V; drawn 820 kOhm with bcs and TC |
+| worst R* bound at ss | 562 kOhm | 27 C, 3.6 V, Iout 10.00 uA at the 27 C code, VGS(M1) 1.125 V; drawn 749 kOhm with bcs and TC |
+| worst R* bound at ff | 669 kOhm | 27 C, 3.6 V, Iout 10.00 uA at the 27 C code, VGS(M1) 1.006 V; drawn 893 kOhm with bcs and TC |
+| worst R* bound at sf | 588 kOhm | 27 C, 3.6 V, Iout 10.00 uA at the 27 C code, VGS(M1) 1.095 V; drawn 784 kOhm with bcs and TC |
+| worst R* bound at fs | 642 kOhm | 27 C, 3.6 V, Iout 10.00 uA at the 27 C code, VGS(M1) 1.036 V; drawn 856 kOhm with bcs and TC |
+| R* bound, setting condition | ff, 27 C, 3.6 V | the greatest drawn bound over every MOS corner, -40 to 125 C and 3.0 to 3.6 V |
+| R* bound in ngspice at ff, 27 C, 3.6 V | 754 kOhm | ideal R* swept with the sized core, S1 and S3 until I(S3) is 1 % of Iout; the EKV bound lies -11.2 % from it, within 15 % |
+| R* drawn | 1160 kOhm | worst drawn bound times 1.3, rhigh w 0.5 um, 12 pieces of l 29.76 um |
+
+## Trim over corners
+
+The ladder must reach the Rs that gives Ibias at every corner at 27 C. The code below is where each corner lands, the margins are the codes left below and above it, and three sigma of the untrimmed mismatch spread is given in codes beside them. The step is the largest change of Iout between adjacent codes, which is found at code 31, in % of Ibias.
+
+| corner | code | margin below (codes) | margin above (codes) | 3 sigma of mismatch (codes) | largest step (%) |
+|---|---|---|---|---|---|
+| tt_typ | 17.1 | 17.1 | 13.9 | 1.8 | 2.12 |
+| tt_wcs | 27.3 | 27.3 | 3.7 | 1.6 | 1.81 |
+| tt_bcs | 4.5 | 4.5 | 26.5 | 2.0 | 2.53 |
+| ss_typ | 14.9 | 14.9 | 16.1 | 1.8 | 2.19 |
+| ss_wcs | 25.4 | 25.4 | 5.6 | 1.7 | 1.87 |
+| ss_bcs | 2.0 | 2.0 | 29.0 | 2.0 | 2.62 |
+| ff_typ | 19.3 | 19.3 | 11.7 | 1.8 | 2.02 |
+| ff_wcs | 29.4 | 29.4 | 1.6 | 1.6 | 1.72 |
+| ff_bcs | 7.0 | 7.0 | 24.0 | 2.0 | 2.40 |
+| sf_typ | 15.9 | 15.9 | 15.1 | 1.8 | 2.15 |
+| sf_wcs | 26.3 | 26.3 | 4.7 | 1.6 | 1.83 |
+| sf_bcs | 3.2 | 3.2 | 27.8 | 2.0 | 2.57 |
+| fs_typ | 18.3 | 18.3 | 12.7 | 1.8 | 2.06 |
+| fs_wcs | 28.4 | 28.4 | 2.6 | 1.6 | 1.75 |
+| fs_bcs | 5.8 | 5.8 | 25.2 | 2.0 | 2.45 |
 
 ## Devices
 
@@ -49,18 +73,18 @@ The Rs gap rows recompute the EKV Rs with one term at a time taken from the oper
 | MO | sg13_hv_nmos | 7 | 8 | 1 | 1 | IOUT VBN VSS VSS |
 | S1 | sg13_hv_nmos | 1.75 | 8 | 1 | 1 | VX VBN VSS VSS |
 | S3 | sg13_hv_nmos | 1 | 2 | 1 | 1 | VDD_START VX VBN VSS |
-| SW0 | sg13_hv_nmos | 75.44 | 0.45 | 8 | 1 | RS1 TRIM0 VSS VSS |
-| SW1 | sg13_hv_nmos | 37.72 | 0.45 | 4 | 1 | RS2 TRIM1 RS1 VSS |
-| SW2 | sg13_hv_nmos | 18.86 | 0.45 | 2 | 1 | RS3 TRIM2 RS2 VSS |
-| SW3 | sg13_hv_nmos | 9.43 | 0.45 | 1 | 1 | RS4 TRIM3 RS3 VSS |
-| SW4 | sg13_hv_nmos | 4.72 | 0.45 | 1 | 1 | RS5 TRIM4 RS4 VSS |
+| SW0 | sg13_hv_nmos | 111.48 | 0.45 | 12 | 1 | RS1 TRIM0 VSS VSS |
+| SW1 | sg13_hv_nmos | 55.74 | 0.45 | 6 | 1 | RS2 TRIM1 RS1 VSS |
+| SW2 | sg13_hv_nmos | 27.87 | 0.45 | 3 | 1 | RS3 TRIM2 RS2 VSS |
+| SW3 | sg13_hv_nmos | 13.94 | 0.45 | 2 | 1 | RS4 TRIM3 RS3 VSS |
+| SW4 | sg13_hv_nmos | 6.97 | 0.45 | 1 | 1 | RS5 TRIM4 RS4 VSS |
 
 | resistor | model | W (um) | L (um) | pieces in series | value (typ, 27 C) |
 |---|---|---|---|---|---|
-| RFIX | rppd | 2 | 32.53 | 4 | 16.955 kOhm |
-| RSEG4 | rppd | 2 | 1.11 | 16 | 2.855 kOhm |
-| RSEG3 | rppd | 2 | 1.11 | 8 | 1.428 kOhm |
-| RSEG2 | rppd | 2 | 1.11 | 4 | 0.714 kOhm |
-| RSEG1 | rppd | 2 | 1.11 | 2 | 0.357 kOhm |
-| RSEG0 | rppd | 2 | 1.11 | 1 | 0.178 kOhm |
-| RSTAR | rhigh | 0.5 | 27.32 | 12 | 1065.417 kOhm |
+| RFIX | rppd | 2 | 32.08 | 4 | 16.722 kOhm |
+| RSEG4 | rppd | 2 | 1.23 | 16 | 3.103 kOhm |
+| RSEG3 | rppd | 2 | 1.23 | 8 | 1.552 kOhm |
+| RSEG2 | rppd | 2 | 1.23 | 4 | 0.776 kOhm |
+| RSEG1 | rppd | 2 | 1.23 | 2 | 0.388 kOhm |
+| RSEG0 | rppd | 2 | 1.23 | 1 | 0.194 kOhm |
+| RSTAR | rhigh | 0.5 | 29.76 | 12 | 1160.229 kOhm |
