@@ -12,7 +12,7 @@ endif
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: install design fit fit-timing predict trim size write benches layout views pex characterize datasheet signoff test clean
+.PHONY: install design fit fit-timing predict trim crossings temperature-study size write benches layout views pex characterize datasheet signoff test clean
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
@@ -58,6 +58,12 @@ views: write benches layout
 
 pex characterize datasheet:
 	@echo "$@ is not built yet; see signoff/pending"; exit 1
+
+crossings:
+	$(PYTHON) -m volinv.crossings
+
+temperature-study:
+	$(PYTHON) -m volinv.study --workers $(WORKERS)
 
 signoff:
 	signoff run signoff/betaref.toml

@@ -90,9 +90,12 @@ Findings on the plan
      - At a fixed code Iout moves by about -14 % at -40 C and +31 % at 125 C, and the supply current at
        125 C exceeds 70 uA.
      - medium
-     - No fix in this pass. trimmed_drift and supply_current_over_temp stay stretch rows and are printed.
-     - The CI signoff run prints supply_current_over_temp. The drift bench and the temperature study are
-       the pending rows ``volinv:bench:drift`` and ``volinv:temperature_study``.
+     - No fix in the design yet. trimmed_drift and supply_current_over_temp stay stretch rows and are
+       printed. ``make temperature-study`` (``doc/temperature_study.md``) records the first attempt: 52 % of
+       Rs in rsil takes the worst drift at typical resistors from +31.4 % to +3.7 %, but the trim range
+       then needs a 3.09 % step and ss_bcs trims at code 0, so the design keeps rppd.
+     - The CI signoff run prints both stretch rows at every corner (trimmed_drift +29.8 to +32.4 %). The
+       two further attempts stand in pending row ``volinv:temperature_study``.
    * - R8
      - A fault that changes the design record was judged on a stale extracted netlist.
      - high

@@ -284,6 +284,7 @@ def size(table, choices=Choices(), build="build/size"):
     figures = {"rs_ekv_ohm": round(rs_ekv, 1), "rs_square_ohm": round(rs_square, 1),
                "rs_simulated_ohm": round(rs_simulated, 1), "rs_gap_pct": round(rs_gap, 2),
                "rs_source": "ekv" if rs_from_ekv else "centring", "rs_ohm": round(rs, 1),
+               "centring_slope": round(slope, 4),
                "trim_lsb_ohm": round(step_eff, 2), "trim_sigma_pct": round(100 * sigma_i, 3),
                "trim_margin_low_codes": round(min(row["below"] for row in trim_rows), 2),
                "trim_margin_high_codes": round(min(row["above"] for row in trim_rows), 2),

@@ -50,6 +50,8 @@ The limits belong to the specification. They are locked in `signoff/betaref.limi
 | `make layout` | the layout, drawn with klayout.db from the kit's PCells | `build/gds/volinv_betaref.gds` |
 | `make predict` | predicted IF, gm/ID and gm of every saturated device, Ron of the ON trim switches and the start-up leakage against the ngspice operating point of the schematic netlist at every MOS corner and -40, 27 and 125 C | `doc/prediction_report.md` |
 | `make signoff` | the sign-off run | `build/signoff/` |
+| `make crossings` | the op bench on the extracted netlist at the crossings of the corner ranges (ss -40 C 3.0 V, ff 125 C 3.0 V, ss_bcs and ff_wcs at both temperature extremes), run outside CI | `doc/crossings.md` |
+| `make temperature-study` | the drift and trim benches on the design and on a variant with part of Rs in rsil, run outside CI | `doc/temperature_study.md` |
 
 The Python steps also run as `volinv fit`, `volinv size`, `volinv predict`, `volinv write` and
 `volinv benches`, each with `--help` for its options. `WORKERS` sets how many ngspice runs go at once
@@ -77,7 +79,7 @@ temperature and supply.
 | `benches/op.sp` | trim_code, iout_ua, idd_ua, startup_leg_pct |
 | `benches/line.sp` | trim_code, iout_low_ua, iout_high_ua, line_sens_pct_per_v (VDD 3.0 and 3.6 V against 3.3 V, trim pins at the supply) |
 | `benches/startup.sp` | trim_code, t90_us, settle_pct (VDD and the high trim pins ramp from 0 V in 10 us; t90_us is printed only when the transient ends within 1 % of the op value) |
-| `benches/drift.sp` | trim_code, iout_cold_ua, iout_hot_ua, iout_drift_pct (temperature swept from -40 to 125 C at the 27 C code, the worst change with its sign) |
+| `benches/drift.sp` | trim_code, iout_ua, iout_cold_ua, iout_hot_ua, iout_drift_pct (temperature swept from -40 to 125 C at the 27 C code, the worst change against the 27 C value, with its sign) |
 | `benches/mc.sp` | iout_ua at the fixed code of tt_typ, for the mismatch samples of signoff |
 
 To run a deck yourself at one corner, use `signoff sim signoff/betaref.toml op --schematic --corner tt_typ`.
@@ -102,3 +104,5 @@ row fail.
 | `doc/sizing_report.md` | every sized number with the equation it came from |
 | `doc/fit_report.md` | the fitted EKV parameters, their residuals and the gm/ID check at IF 10 and 40 |
 | `doc/prediction_report.md` | the sizing equations against ngspice operating points, with every miss |
+| `doc/crossings.md` | the op bench at the crossings of the corner ranges |
+| `doc/temperature_study.md` | the drift at a fixed code and the attempts to reduce it |
