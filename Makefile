@@ -5,6 +5,9 @@ CELL ?= volinv_betaref
 WORKERS ?= 2
 CORES := $(shell nproc)
 FIT_CASES := --corners tt ss ff sf fs --temps -40 27 125
+PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
+CACE_VENV := .venv-cace
+CACE_VERSION := 2.13.0
 export PDK := ihp-sg13g2
 ifndef PDK_ROOT
 $(error set PDK_ROOT to the folder that holds ihp-sg13g2)
@@ -12,7 +15,7 @@ endif
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: install design fit fit-timing predict trim crossings temperature-study size write benches layout views pex characterize datasheet signoff test clean
+.PHONY: install design fit fit-timing predict trim cace crossings temperature-study size write benches layout views pex characterize datasheet signoff test clean
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
@@ -20,6 +23,11 @@ install:
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
 	@mkdir -p $(HOME)/.xschem
+	@if [ -x $(CACE_VENV)/bin/cace ]; then :; \
+	elif [ -x $(PYTHON312) ]; then \
+	  { $(PYTHON312) -m venv $(CACE_VENV) && $(CACE_VENV)/bin/pip install --quiet cace==$(CACE_VERSION); } \
+	    || echo "CACE $(CACE_VERSION) could not be installed; make characterize will run plain ngspice"; \
+	else echo "no Python 3.12 at $(PYTHON312); make characterize will run plain ngspice"; fi
 
 design: fit size views predict
 
@@ -54,9 +62,15 @@ layout:
 	@mkdir -p build/gds
 	klayout -zz -r volinv/layout.py -rd record=$(RECORD) -rd out=build/gds/$(CELL).gds
 
-views: write benches layout
+views: write benches cace layout
 
-pex characterize datasheet:
+cace: trim
+	$(PYTHON) -m volinv.characterize --write-cace
+
+characterize:
+	$(PYTHON) -m volinv.characterize --workers $(WORKERS) $(CHARACTERIZE_FLAGS)
+
+pex datasheet:
 	@echo "$@ is not built yet; see signoff/pending"; exit 1
 
 crossings:

@@ -187,3 +187,14 @@ Findings of the first review of the built block
      - Not built yet. M3:M4 go into two or more rows with a common centroid in both axes, and width over
        height is held to at most 2 by a goal of the signoff configuration.
      - Pending row ``volinv:layout:floorplan``.
+
+Characterisation paths
+----------------------
+
+The characterisation runs through CACE, or through plain ngspice where CACE cannot start, and its report
+names the path. ``tests/test_characterize.py::test_cace_and_plain_ngspice_agree_at_tt_typ`` runs both
+paths on the trim and op decks at tt_typ, 27 C and 3.3 V and holds them to 0.1 %.
+``test_plain_path_runs_when_cace_is_unavailable`` runs the plain path with CACE removed and checks that the
+report says so. In .ci/run the CACE path is required, and its trim_accuracy figure at tt_typ is held to
+0.02 of signoff's figure on the extracted netlist (``--compare-signoff``), because extraction adds
+capacitance only and a DC figure then moves by the solver's tolerance alone.

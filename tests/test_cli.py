@@ -9,7 +9,7 @@ def test_help_lists_every_command(capsys):
     assert cli.main(["--help"]) == 0
     text = capsys.readouterr().out
     print(text)
-    for name in ("fit", "predict", "size", "trim", "write", "benches"):
+    for name in ("fit", "predict", "size", "trim", "characterize", "write", "benches"):
         assert f"  {name} " in text
 
 

@@ -24,6 +24,10 @@ def edited(pattern, replacement):
 
 
 def record_copy(tmp_path, text=None):
+    """The record, and the limits and trim table that the CACE datasheet and testbenches read, in tmp_path."""
+    for relative in ("signoff/betaref.limits.toml", "data/trim/codes.csv"):
+        (tmp_path / relative).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / relative, tmp_path / relative)
     designs = tmp_path / "designs"
     designs.mkdir(exist_ok=True)
     path = designs / "betaref.toml"
@@ -54,7 +58,8 @@ def loaded():
 def test_regenerates_byte_for_byte(tmp_path):
     print("write: regenerating into", tmp_path)
     write.write_betaref(record_copy(tmp_path), tmp_path)
-    for name in GENERATED:
+    cace = [str(path.relative_to(ROOT)) for path in sorted((ROOT / "cace").rglob("*")) if path.is_file()]
+    for name in GENERATED + cace:
         print("write: comparing", name)
         assert (tmp_path / name).read_bytes() == (ROOT / name).read_bytes(), f"{name} is stale, rerun the writer"
 

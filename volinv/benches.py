@@ -26,17 +26,22 @@ DECKS = {
     "drift.sp": ("drift.sp.j2", {"temp_low": DRIFT_TEMPS[0], "temp_high": DRIFT_TEMPS[1],
                                  "temp_step": DRIFT_TEMPS[2]}),
     "mc.sp": ("mc.sp.j2", {"fixed_code": "mc"}),
+    "codes.sp": ("codes.sp.j2", {"code_sweep": True}),
 }
 
 
-def render(record_path, root=".", codes=None):
-    """Every bench file of the record's block, as {relative path: text}."""
-    record = records.load(Path(root) / record_path)
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
+def context(record, record_path, extra=None):
+    """The settings that every deck shares."""
     block, bench = record["block"], record.get("bench")
     if not bench:
         raise records.RecordError(f"{record_path}: no [bench] table")
     bits = sum(1 for port in block["ports"] if port.startswith("TRIM"))
-    context = {
+    return {
         "cell": block["name"],
         "record_path": record_path,
         "bits": bits,
@@ -47,18 +52,36 @@ def render(record_path, root=".", codes=None):
                  "l": f"{bench['load_l_um']:g}", "ng": bench["load_ng"]},
         "ramp": None,
         "fixed_code": None,
+        "code_sweep": False,
+        "results": None,
+        "sweep": None,
+        **(extra or {}),
     }
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    decks = {}
+
+
+def deck_settings(root=".", codes=None):
+    """The settings of each deck, the mc deck's code read from the trim table."""
+    found = {}
     for name, (template, settings) in DECKS.items():
         settings = dict(settings)
 
         # the mc deck keeps the code that trims the typical corner
         if settings.get("fixed_code") == "mc":
             settings["fixed_code"] = trim.code_for(MC_CORNER, Path(root) / (codes or trim.CODES))
-        decks[f"benches/{name}"] = environment.get_template(template).render({**context, **settings})
-    return decks
+        found[name] = (template, settings)
+    return found
+
+
+def render(record_path, root=".", codes=None, extra=None):
+    """Every bench file of the record's block, as {relative path: text}.
+
+    extra adds settings to every deck, such as the result file that a characterisation run writes.
+    """
+    record = records.load(Path(root) / record_path)
+    shared = context(record, record_path, extra)
+    templates = environment()
+    return {f"benches/{name}": templates.get_template(template).render({**shared, **settings})
+            for name, (template, settings) in deck_settings(root, codes).items()}
 
 
 def write(record_path, root="."):

@@ -8,6 +8,7 @@ COMMANDS = {
     "predict": ("volinv.predict", "check predicted IF, gm/ID and gm against ngspice operating points"),
     "size": ("volinv.size", "size volinv_betaref and write its design record"),
     "trim": ("volinv.trim", "pick the 27 C trim code of every corner"),
+    "characterize": ("volinv.characterize", "run every row of the specification through CACE or plain ngspice"),
     "write": ("volinv.write", "write the xschem schematic, symbol and netlist"),
     "benches": ("volinv.benches", "write the testbenches from the design record"),
 }

@@ -41,7 +41,7 @@ def prepare(record, name, build):
     path = root / "designs" / "betaref.toml"
     path.write_text(size.record_text(record, "the temperature study of volinv.study"))
     try:
-        write.write_betaref(path, root)
+        write.write_block(path, root, write.BETAREF_DIRECTIONS)
     except (records.RecordError, write.WriteError) as error:
         raise StudyError(f"{name}: {error}") from error
     shutil.copytree(ROOT / "benches", root / "benches")

@@ -383,7 +383,16 @@ def write_block(record_path, root, directions):
 
 
 def write_betaref(record_path, root):
-    return write_block(record_path, root, BETAREF_DIRECTIONS)
+    views = write_block(record_path, root, BETAREF_DIRECTIONS)
+
+    # the CACE datasheet and testbenches follow the same record and the locked limits
+    from volinv import characterize
+    relative = os.path.relpath(Path(record_path).resolve(), Path(root).resolve())
+    try:
+        characterize.write_cace(relative, root)
+    except characterize.CharacterizeError as error:
+        raise WriteError(str(error)) from error
+    return views
 
 
 BLOCKS = {"betaref": write_betaref}

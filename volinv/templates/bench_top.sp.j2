@@ -10,8 +10,13 @@ vsupply vdd 0 dc {vdd} pwl(0 0 {{ ramp }} {vdd})
 vsupply vdd 0 {vdd}
 {%- endif %}
 vstart vdd vdd_start 0
+{%- if code_sweep %}
+vcode code 0 0
+{%- endif %}
 {%- for bit in range(bits) %}
-{%- if fixed_code is not none %}
+{%- if code_sweep %}
+btrim{{ bit }} trim{{ bit }} 0 v = {vdd} * (floor(v(code) / {{ 2 ** bit }} + 1e-6) - 2 * floor(v(code) / {{ 2 ** (bit + 1) }} + 1e-6))
+{%- elif fixed_code is not none %}
 vtrim{{ bit }} trim{{ bit }} 0 {{ "{vdd}" if (fixed_code // 2 ** bit) % 2 else "0" }}
 {%- elif ramp %}
 vtrim{{ bit }} trim{{ bit }} 0 dc 0 pwl(0 0 {{ ramp }} 0)

@@ -15,8 +15,9 @@ make install
 make design
 ```
 
-`make install` installs the Python package and its dependencies with pip and checks that every tool is
-present. `make design` fits the EKV parameters to the kit's PSP models, sizes the block, writes the
+`make install` installs the Python package and its dependencies with pip, checks that every tool is
+present, and makes a Python 3.12 virtual environment `.venv-cace` with CACE 2.13.0 for the characterisation
+(set `PYTHON312` if Python 3.12 lies elsewhere than `/root/.pyenv/versions/3.12.1/bin/python`). `make design` fits the EKV parameters to the kit's PSP models, sizes the block, writes the
 schematic, netlist and testbenches, draws the layout into `build/gds/`, and checks the sizing equations
 against ngspice operating points of the schematic.
 
@@ -44,17 +45,18 @@ The limits belong to the specification. They are locked in `signoff/betaref.limi
 | `make fit` | ngspice sweeps of sg13_hv_nmos and sg13_hv_pmos at tt, ss, ff, sf and fs, at -40, 27 and 125 C, over L 0.5 to 8 um, the kit's least L and every drawn L, fitted on gm/ID against ID | `data/ekv/sg13_hv.csv`, `doc/fit_report.md`, `doc/fit_gm_id_*.svg` |
 | `make fit-timing` | the whole fit on every core and then on one, with the time of each | `build/fit-timing/` |
 | `make size` | the sizing of volinv_betaref from the fitted table, with ngspice runs that find the Rs for 10 uA, split the gap between it and the EKV Rs, and sweep R* at the condition that sets its bound | `designs/betaref.toml`, `doc/sizing_report.md` |
-| `make write` | the xschem schematic and symbol from the design record, netlisted by xschem | `xschem/`, `netlist/volinv_betaref.spice` |
+| `make write` | the xschem schematic and symbol from the design record, netlisted by xschem, and the CACE datasheet and testbenches | `xschem/`, `netlist/volinv_betaref.spice`, `cace/` |
 | `make trim` | the 27 C trim code of each of the fifteen corners, picked from ngspice runs of every code | `data/trim/codes.csv` |
 | `make benches` | the ngspice testbenches from the design record, with the mc deck at the code of tt_typ | `benches/` |
 | `make layout` | the layout, drawn with klayout.db from the kit's PCells | `build/gds/volinv_betaref.gds` |
 | `make predict` | predicted IF, gm/ID and gm of every saturated device, Ron of the ON trim switches and the start-up leakage against the ngspice operating point of the schematic netlist at every MOS corner and -40, 27 and 125 C | `doc/prediction_report.md` |
 | `make signoff` | the sign-off run | `build/signoff/` |
+| `make characterize` | every simulated row of the specification through CACE from `cace/volinv_betaref.yaml`, or through plain ngspice where CACE cannot start; the report names the path | `doc/characterization.md`, `doc/characterization_*.svg` |
 | `make crossings` | the op bench on the extracted netlist at the crossings of the corner ranges (ss -40 C 3.0 V, ff 125 C 3.0 V, ss_bcs and ff_wcs at both temperature extremes), run outside CI | `doc/crossings.md` |
 | `make temperature-study` | the drift and trim benches on the design and on a variant with part of Rs in rsil, run outside CI | `doc/temperature_study.md` |
 
-The Python steps also run as `volinv fit`, `volinv size`, `volinv predict`, `volinv write` and
-`volinv benches`, each with `--help` for its options. `WORKERS` sets how many ngspice runs go at once
+The Python steps also run as `volinv fit`, `volinv size`, `volinv predict`, `volinv trim`,
+`volinv write`, `volinv benches` and `volinv characterize`, each with `--help` for its options. `WORKERS` sets how many ngspice runs go at once
 (`make fit WORKERS=8`). Every run has its own folder under `build/` and one ngspice thread.
 
 Every generated file says so in its first line and names its generator. The tests regenerate the
@@ -81,8 +83,21 @@ temperature and supply.
 | `benches/startup.sp` | trim_code, t90_us, settle_pct (VDD and the high trim pins ramp from 0 V in 10 us; t90_us is printed only when the transient ends within 1 % of the op value) |
 | `benches/drift.sp` | trim_code, iout_ua, iout_cold_ua, iout_hot_ua, iout_drift_pct (temperature swept from -40 to 125 C at the 27 C code, the worst change against the 27 C value, with its sign) |
 | `benches/mc.sp` | iout_ua at the fixed code of tt_typ, for the mismatch samples of signoff |
+| `benches/codes.sp` | iout_min_ua, iout_max_ua over every code at 27 C, the trim pins decoded from one swept source (characterisation only) |
 
 To run a deck yourself at one corner, use `signoff sim signoff/betaref.toml op --schematic --corner tt_typ`.
+
+## Characterisation
+
+`make characterize` runs every simulated row of the specification over its corners, temperatures and
+supplies on the schematic netlist, and writes `doc/characterization.md`. The datasheet
+`cace/volinv_betaref.yaml` and the xschem testbenches in `cace/templates/` are generated from the design
+record, the locked limits and the same deck templates as `benches/`, so you never edit them. The run goes
+through CACE in `.venv-cace`. Where CACE is missing or cannot start, the same decks run in plain ngspice
+over the conditions of the same datasheet, and the first lines of the report say which path ran and why.
+CACE's exit status 2 means a limit of the datasheet failed, which the report shows row by row (the
+stretch rows fail today). Any other failure, a missing result or a garbled line stops the target. The
+report gates nothing, because signoff's spec check on the extracted netlist is the gate.
 
 ## Planted faults
 
@@ -105,4 +120,5 @@ row fail.
 | `doc/fit_report.md` | the fitted EKV parameters, their residuals and the gm/ID check at IF 10 and 40 |
 | `doc/prediction_report.md` | the sizing equations against ngspice operating points, with every miss |
 | `doc/crossings.md` | the op bench at the crossings of the corner ranges |
+| `doc/characterization.md` | minimum, typical and maximum of every simulated row, with plots of Iout against trim code and temperature |
 | `doc/temperature_study.md` | the drift at a fixed code and the attempts to reduce it |
