@@ -8,14 +8,20 @@ FIT_CASES := --corners tt ss ff sf fs --temps -40 27 125
 PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
 CACE_VENV := .venv-cace
 CACE_VERSION := 2.13.0
+PEX_VENV := .venv-pex
+KPEX_VERSION := 0.11.1
+KPEX ?= $(PEX_VENV)/bin/kpex
+GDS ?= build/gds/$(CELL).gds
+LVS_DIR ?= build/lvs
 export PDK := ihp-sg13g2
 ifndef PDK_ROOT
 $(error set PDK_ROOT to the folder that holds ihp-sg13g2)
 endif
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
+KIT_LVS := $(KLAYOUT_PATH)/tech/lvs/run_lvs.py
 
-.PHONY: install design fit fit-timing predict trim cace crossings temperature-study size write benches layout views pex characterize datasheet signoff test clean
+.PHONY: install design fit fit-timing predict trim cace crossings temperature-study size write benches layout views pex extraction-report lvs-klayout characterize datasheet signoff test clean
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
@@ -28,6 +34,11 @@ install:
 	  { $(PYTHON312) -m venv $(CACE_VENV) && $(CACE_VENV)/bin/pip install --quiet cace==$(CACE_VERSION); } \
 	    || echo "CACE $(CACE_VERSION) could not be installed; make characterize will run plain ngspice"; \
 	else echo "no Python 3.12 at $(PYTHON312); make characterize will run plain ngspice"; fi
+	@if [ -x $(PEX_VENV)/bin/kpex ]; then :; \
+	elif [ -x $(PYTHON312) ]; then \
+	  { $(PYTHON312) -m venv $(PEX_VENV) && $(PEX_VENV)/bin/pip install --quiet klayout-pex==$(KPEX_VERSION); } \
+	    || echo "klayout-pex $(KPEX_VERSION) could not be installed; make pex will extract with Magic"; \
+	else echo "no Python 3.12 at $(PYTHON312); make pex will extract with Magic"; fi
 
 design: fit size views predict
 
@@ -62,7 +73,7 @@ layout:
 	@mkdir -p build/gds
 	klayout -zz -r volinv/layout.py -rd record=$(RECORD) -rd out=build/gds/$(CELL).gds
 
-views: write benches cace layout
+views: write benches cace layout pex
 
 cace: trim
 	$(PYTHON) -m volinv.characterize --write-cace
@@ -70,7 +81,27 @@ cace: trim
 characterize:
 	$(PYTHON) -m volinv.characterize --workers $(WORKERS) $(CHARACTERIZE_FLAGS)
 
-pex datasheet:
+# pex remakes the schematic and layout first, so that signoff and every planted fault see one build
+pex: write layout
+	$(PYTHON) -m volinv.pex extract --gds $(GDS) --schematic netlist/$(CELL).spice --cell $(CELL) \
+	  --out-dir build/pex --kpex $(KPEX) --threads $(WORKERS)
+
+extraction-report:
+	$(PYTHON) -m volinv.pex report --gds $(GDS) --schematic netlist/$(CELL).spice --cell $(CELL) \
+	  --out-dir build/pex --signoff build/signoff/betaref/report.json --out doc/extraction.md
+
+# run_lvs.py exits with 0 on a mismatch, so the verdict is read from its log
+lvs-klayout:
+	@test -f $(GDS) || { echo "lvs-klayout: no layout at $(GDS); run make layout"; exit 1; }
+	@mkdir -p $(LVS_DIR)
+	$(PYTHON) -m volinv.cdl --record $(RECORD) --out $(LVS_DIR)/$(CELL).cdl
+	python3 $(KIT_LVS) --layout=$(GDS) --netlist=$(LVS_DIR)/$(CELL).cdl --run_dir=$(LVS_DIR)/run \
+	  --topcell=$(CELL) > $(LVS_DIR)/lvs.log 2>&1 || { tail -n 20 $(LVS_DIR)/lvs.log; exit 1; }
+	@grep -o 'Comparison mode: [^|]*[^| ]' $(LVS_DIR)/lvs.log | tee $(LVS_DIR)/match.txt | sed 's/^/lvs-klayout: /'
+	@grep -q '^Comparison mode: PASS (netlists match)' $(LVS_DIR)/match.txt || \
+	  { echo "lvs-klayout: $(GDS) does not match $(LVS_DIR)/$(CELL).cdl, see $(LVS_DIR)/run"; exit 1; }
+
+datasheet:
 	@echo "$@ is not built yet; see signoff/pending"; exit 1
 
 crossings:

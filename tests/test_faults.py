@@ -27,5 +27,5 @@ def test_patch_says_what_it_is_and_applies(fault):
     print(done.stdout + done.stderr)
     assert done.returncode == 0 and "FAILED" not in done.stdout and "fuzz" not in done.stdout, \
         f"{path.name} no longer applies cleanly to the design record"
-    assert fault["build"] == "make write layout"
+    assert fault["build"] == "make pex"
     assert fault["fails"].startswith("spec:")

@@ -16,8 +16,10 @@ make design
 ```
 
 `make install` installs the Python package and its dependencies with pip, checks that every tool is
-present, and makes a Python 3.12 virtual environment `.venv-cace` with CACE 2.13.0 for the characterisation
-(set `PYTHON312` if Python 3.12 lies elsewhere than `/root/.pyenv/versions/3.12.1/bin/python`). `make design` fits the EKV parameters to the kit's PSP models, sizes the block, writes the
+present, and makes two Python 3.12 virtual environments: `.venv-cace` with CACE 2.13.0 for the
+characterisation and `.venv-pex` with klayout-pex 0.11.1 for the extraction (set `PYTHON312` if Python 3.12
+lies elsewhere than `/root/.pyenv/versions/3.12.1/bin/python`). Where either cannot be made, the install goes
+on and the target that needs it takes its stand-in path. `make design` fits the EKV parameters to the kit's PSP models, sizes the block, writes the
 schematic, netlist and testbenches, draws the layout into `build/gds/`, and checks the sizing equations
 against ngspice operating points of the schematic.
 
@@ -30,8 +32,8 @@ make test
 ## Sign-off
 
 The project needs the sign-off command `signoff`. `make signoff` runs `signoff run signoff/betaref.toml`,
-which checks the layout (DRC and LVS), extracts it, and simulates every row of the specification on the
-extracted netlist. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+which checks the layout (DRC and LVS) and simulates every row of the specification on the extracted netlist
+`build/pex/volinv_betaref.spice`, so run `make pex` first. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`, the list of rows and parts that are not met or not
 built yet, each with its reason. No release is cut while that list holds a row.
 
@@ -50,7 +52,10 @@ The limits belong to the specification. They are locked in `signoff/betaref.limi
 | `make benches` | the ngspice testbenches from the design record, with the mc deck at the code of tt_typ | `benches/` |
 | `make layout` | the layout, drawn with klayout.db from the kit's PCells | `build/gds/volinv_betaref.gds` |
 | `make predict` | predicted IF, gm/ID and gm of every saturated device, Ron of the ON trim switches and the start-up leakage against the ngspice operating point of the schematic netlist at every MOS corner and -40, 27 and 125 C | `doc/prediction_report.md` |
+| `make pex` | `make write` and `make layout`, then the extraction with klayout-pex in 2.5D mode and with the project's Magic script `pex/extract.tcl`; the klayout-pex netlist is kept unless klayout-pex cannot run, loses a device or holds under half of Magic's wiring capacitance, which signoff refuses | `build/pex/volinv_betaref.spice`, `build/pex/extractor.txt`, `build/pex/nets.csv` |
+| `make lvs-klayout` | the kit's KLayout LVS deck on the layout against a CDL netlist written from the design record; it prints the deck's match line and fails on a mismatch | `build/lvs/` |
 | `make signoff` | the sign-off run | `build/signoff/` |
+| `make extraction-report` | the capacitance of the ten largest nets from both extractors and signoff's wiring_fF, after a sign-off run on the same layout | `doc/extraction.md` |
 | `make characterize` | every simulated row of the specification through CACE from `cace/volinv_betaref.yaml`, or through plain ngspice where CACE cannot start; the report names the path | `doc/characterization.md`, `doc/characterization_*.svg` |
 | `make crossings` | the op bench on the extracted netlist at the crossings of the corner ranges (ss -40 C 3.0 V, ff 125 C 3.0 V, ss_bcs and ff_wcs at both temperature extremes), run outside CI | `doc/crossings.md` |
 | `make temperature-study` | the drift and trim benches on the design and on a variant with part of Rs in rsil, run outside CI | `doc/temperature_study.md` |
@@ -102,8 +107,8 @@ report gates nothing, because signoff's spec check on the extracted netlist is t
 ## Planted faults
 
 Each planted fault is a patch in `tests/faults/` that changes the design record. signoff applies it to a copy
-of the project, remakes the schematic, netlist and layout with `make write layout`, and must see the named
-row fail.
+of the project, remakes the schematic, netlist, layout and extraction with `make pex`, and must see the named
+row fail. A failed extraction leaves no netlist behind, so a fault is never judged on the clean one.
 
 | patch | change | row that must fail |
 |---|---|---|
@@ -120,5 +125,6 @@ row fail.
 | `doc/fit_report.md` | the fitted EKV parameters, their residuals and the gm/ID check at IF 10 and 40 |
 | `doc/prediction_report.md` | the sizing equations against ngspice operating points, with every miss |
 | `doc/crossings.md` | the op bench at the crossings of the corner ranges |
+| `doc/extraction.md` | the net capacitance from klayout-pex and Magic side by side, with the causes of the larger gaps |
 | `doc/characterization.md` | minimum, typical and maximum of every simulated row, with plots of Iout against trim code and temperature |
 | `doc/temperature_study.md` | the drift at a fixed code and the attempts to reduce it |
