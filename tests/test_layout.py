@@ -9,6 +9,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from volinv.layout import GRID, LayoutError, check_centroid
+
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "designs" / "betaref.toml"
 GENERATOR = ROOT / "volinv" / "layout.py"
@@ -37,18 +39,54 @@ def read(path):
     return layout
 
 
-def row(layout, first, second):
-    """Units of a matched pair and its dummies in x order: role, height and orientation of each."""
+def units(layout, first, second):
+    """Units of a matched pair and its dummies: role, device, box and orientation of each."""
     names = {first, second, f"{first}:{second}"}
-    units = []
+    found = []
     for instance in layout.top_cell().each_inst():
         label = instance.property(UNIT_PROPERTY)
         if label and label.split()[1] in names:
-            box = instance.dbbox()
             trans = instance.dcplx_trans
-            units.append({"x": box.left, "role": label.split()[0], "height": round(box.height(), 3),
+            found.append({"role": label.split()[0], "name": label.split()[1], "box": instance.dbbox(),
                           "orientation": (trans.angle, trans.is_mirror())})
-    return sorted(units, key=lambda unit: unit["x"])
+    return found
+
+
+def rows(layout, first, second):
+    """Units of a matched pair in rows from the bottom, each in x order."""
+    by_y = {}
+    for unit in units(layout, first, second):
+        by_y.setdefault(round(unit["box"].bottom, 3), []).append(unit)
+    return [sorted(by_y[y], key=lambda unit: unit["box"].left) for y in sorted(by_y)]
+
+
+def row(layout, first, second):
+    """Units of a single-row pair in x order: role, height and orientation of each."""
+    (units_in_row,) = rows(layout, first, second)
+    return [dict(unit, height=round(unit["box"].height(), 3)) for unit in units_in_row]
+
+
+def pair_boxes(layout, first, second):
+    groups = {first: [], second: []}
+    for unit in units(layout, first, second):
+        if unit["role"] in ("A", "B"):
+            groups[unit["name"]].append(unit["box"])
+    return groups
+
+
+def placement(*lines):
+    """Unit boxes of a synthetic placement, one string per row from the bottom: A, B or a space per slot.
+
+    A row is a string of roles and a unit size (width, height); rows stack with a 1 um gap.
+    """
+    groups = {"A": [], "B": []}
+    y = 0.0
+    for roles, (width, height) in lines:
+        for index, role in enumerate(roles):
+            if role in groups:
+                groups[role].append(db.DBox(index * width, y, (index + 1) * width, y + height))
+        y += height + 1.0
+    return groups
 
 
 def edited(pattern, replacement):
@@ -82,8 +120,16 @@ def test_port_labels_on_metal(layout):
         assert labels[port] & METAL_TEXT, f"label {port} is on {labels[port]}, not on a metal text layer"
 
 
-def test_pmos_row_order(layout):
-    assert "".join(unit["role"] for unit in row(layout, "M3", "M4")) == "DAABAAD"
+def test_pmos_rows(layout):
+    orders = ["".join(unit["role"] for unit in units_in_row) for units_in_row in rows(layout, "M3", "M4")]
+    print(f"M3:M4 rows from the bottom: {orders}")
+    assert orders == ["DAABAAAABAAD"] * 2
+
+
+def test_pmos_dummies_are_unit_sized(layout):
+    sizes = {(unit["role"] == "D", round(unit["box"].width(), 3), round(unit["box"].height(), 3))
+             for unit in units(layout, "M3", "M4")}
+    assert {size[1:] for size in sizes if size[0]} == {size[1:] for size in sizes if not size[0]}
 
 
 def test_nmos_row_order(layout):
@@ -92,8 +138,43 @@ def test_nmos_row_order(layout):
 
 def test_units_share_orientation(layout):
     for first, second in (("M3", "M4"), ("M1", "M2")):
-        orientations = {unit["orientation"] for unit in row(layout, first, second)}
+        orientations = {unit["orientation"] for unit in units(layout, first, second)}
         assert len(orientations) == 1, orientations
+
+
+def test_pair_centroids_agree(layout):
+    for first, second in (("M3", "M4"), ("M1", "M2")):
+        (xa, ya), (xb, yb) = check_centroid(pair_boxes(layout, first, second))
+        print(f"{first} at ({xa:.3f}, {ya:.3f}) um, {second} at ({xb:.3f}, {yb:.3f}) um")
+        assert abs(xa - xb) <= GRID and abs(ya - yb) <= GRID
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["short_row_first", "tall_row_first"])
+def test_centroid_of_unequal_rows(order):
+    lines = [("ABBA", (2.0, 1.0)), (" BAAB ", (3.0, 4.5))][::order]
+    (xa, ya), (xb, yb) = check_centroid(placement(*lines))
+    print(f"rows {[roles for roles, _ in lines]}: A at ({xa:.3f}, {ya:.3f}), B at ({xb:.3f}, {yb:.3f})")
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["short_row_first", "tall_row_first"])
+def test_centroid_miss_fails(order):
+    lines = [("ABBA", (2.0, 1.0)), ("AABAA", (2.0, 4.5))][::order]
+    with pytest.raises(LayoutError, match="centroids of A .* and B .* differ"):
+        check_centroid(placement(*lines))
+    print(f"rows {[roles for roles, _ in lines]} are refused")
+
+
+def test_centroid_one_grid_step():
+    groups = placement(("AABBAA", (2.0, 1.0)))
+    check_centroid(groups)
+    # one of two B units moved by two grid steps moves B's centroid by one step, which is allowed
+    inside = dict(groups, B=[groups["B"][0].moved(2 * GRID, 0), groups["B"][1]])
+    check_centroid(inside)
+    # three grid steps move it by one and a half, just past the limit
+    past = dict(groups, B=[groups["B"][0].moved(0, 3 * GRID), groups["B"][1]])
+    with pytest.raises(LayoutError):
+        check_centroid(past)
+    print("B's centroid one grid step off passes, one and a half steps off is refused")
 
 
 def test_layout_follows_record(tmp_path, layout):
@@ -103,10 +184,11 @@ def test_layout_follows_record(tmp_path, layout):
     out = tmp_path / f"{CELL}.gds"
     result = generate(record, out)
     assert result.returncode == 0, result.stderr
+    assert "warning: block M3_M4: centroids of M3" in result.stdout
     heights = {}
-    for units, name in ((row(layout, "M3", "M4"), "clean"), (row(read(out), "M3", "M4"), "half")):
-        for unit in units:
-            heights.setdefault(name, {}).setdefault(unit["role"], set()).add(unit["height"])
+    for found, name in ((units(layout, "M3", "M4"), "clean"), (units(read(out), "M3", "M4"), "half")):
+        for unit in found:
+            heights.setdefault(name, {}).setdefault(unit["role"], set()).add(round(unit["box"].height(), 3))
     assert heights["clean"]["A"] == heights["clean"]["B"]
     assert heights["half"]["B"] == heights["clean"]["B"]
     assert max(heights["half"]["A"]) < min(heights["clean"]["A"])

@@ -161,21 +161,22 @@ def test_case_by_hand(design, table):
     assert m2.values["gm/ID"][0] == pytest.approx(gm_id_pred, rel=1e-6)
 
     # solve 2*q + ln(q) = v by bisection on ln(q)
-    sw0 = next(check for check in result.switches if check.name == "SW0")
-    entry = records.device(design.record, "SW0")
+    sw_on = next(check for check in result.switches if check.state == "triode")
+    entry = records.device(design.record, sw_on.name)
     switch = table.lookup(entry["model"], "tt", 27.0, entry["l_um"])
-    vgs, vsb = case_value(log, "xmsw0_vgs"), case_value(log, "xmsw0_vsb")
+    probe = f"xm{sw_on.name.lower()}"
+    vgs, vsb = case_value(log, f"{probe}_vgs"), case_value(log, f"{probe}_vsb")
     overdrive = ((vgs + vsb - switch.vt0_v) / switch.n - vsb) / UT
     low, high = -50.0, 10.0
     for _ in range(200):
         middle = (low + high) / 2.0
         low, high = (middle, high) if 2.0 * math.exp(middle) + middle < overdrive else (low, middle)
     ron = UT / (switch.ispec_sq_a * entry["w_um"] / entry["l_um"] * math.exp(low))
-    ron_op = case_value(log, "xmsw0_vds") / case_value(log, "xmsw0_ids")
-    print(f"SW0: Ron {sw0.ron_pred:.3f} Ohm by hand {ron:.3f} Ohm, ngspice {sw0.ron_op:.3f} by hand {ron_op:.3f}")
-    assert sw0.state == "triode"
-    assert sw0.ron_pred == pytest.approx(ron, rel=1e-9)
-    assert sw0.ron_op == pytest.approx(ron_op, rel=1e-12)
+    ron_op = case_value(log, f"{probe}_vds") / case_value(log, f"{probe}_ids")
+    print(f"{sw_on.name}: Ron {sw_on.ron_pred:.3f} Ohm by hand {ron:.3f} Ohm, "
+          f"ngspice {sw_on.ron_op:.3f} by hand {ron_op:.3f}")
+    assert sw_on.ron_pred == pytest.approx(ron, rel=1e-9)
+    assert sw_on.ron_op == pytest.approx(ron_op, rel=1e-12)
 
 
 @pytest.mark.xfail(strict=True, reason="the predicted Ron of the on trim switches lies 30 to 43 % below ngspice's, "

@@ -21,7 +21,7 @@ def variant(tmp_path, old, new):
 def test_committed_record_loads():
     record = records.load(RECORD)
     assert record["block"]["ports"][:4] == ["VDD", "VDD_START", "VSS", "IOUT"]
-    assert records.device(record, "M3")["units"] == 4
+    assert records.device(record, "M3")["units"] == record["block"]["k"] * records.device(record, "M4")["units"]
 
 
 def test_missing_record_fails(tmp_path):

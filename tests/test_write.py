@@ -141,7 +141,7 @@ def test_finish_accepts_matching_netlist():
 
 @pytest.mark.parametrize("change, message", [
     (lambda lines: lines.remove(next(line for line in lines if line.startswith("XMM3_3"))), "missing"),
-    (lambda lines: lines.insert(3, "XMM3_4 VBN VBP VDD VDD sg13_hv_pmos w=80.0u l=8.0u ng=4 m=1"), "unexpected"),
+    (lambda lines: lines.insert(3, "XMM3_99 VBN VBP VDD VDD sg13_hv_pmos w=80.0u l=8.0u ng=4 m=1"), "unexpected"),
     (lambda lines: lines.__setitem__(2, lines[2].replace("m=1", "m=2")), "record asks for"),
     (lambda lines: lines.__setitem__(2, re.sub(r"w=([\d.]+)u", lambda m: f"w={float(m[1]) + 0.1:g}u", lines[2])),
      "record asks for"),

@@ -32,17 +32,18 @@ MOS_PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 RES_PCELLS = {"rppd": "rppd", "rhigh": "rhigh", "rsil": "rsil"}
 
 # Columns above and below the routing bus, each a stack of blocks (nearest the bus first)
-# whose tracks leave on the lane side of the column.
+# whose tracks leave on the lane side of the column. A pair block may fold into rows and take
+# dummies of a whole unit; a chain block folds its pieces within a height.
 FLOORPLAN = {
     "top": [
-        ("left", [("pair", "M3", "M4")]),
+        ("left", [{"kind": "pair", "devices": ["M3", "M4"], "rows": 2, "dummy": "unit"}]),
+        ("left", [{"kind": "chains", "devices": ["RSTAR"], "height": 32.0}]),
     ],
     "bottom": [
-        ("right", [("chains", "RSTAR")]),
-        ("right", [("pair", "M1", "M2")]),
-        ("right", [("row", "MO", "S1", "S3")]),
-        ("right", [("chains", "RFIX", "RSEG4", "RSEG3", "RSEG2", "RSEG1", "RSEG0")]),
-        ("right", [("row", "SW0", "SW1", "SW2", "SW3", "SW4")]),
+        ("right", [{"kind": "pair", "devices": ["M1", "M2"]},
+                   {"kind": "chains", "devices": ["RFIX", "RSEG4", "RSEG3", "RSEG2", "RSEG1", "RSEG0"]}]),
+        ("right", [{"kind": "row", "devices": ["MO", "S1", "S3"]},
+                   {"kind": "row", "devices": ["SW0", "SW1", "SW2", "SW3", "SW4"]}]),
     ],
 }
 
@@ -231,48 +232,79 @@ def finish_exits(block, nets, track_y, pins, edge, far):
 
 # MOS rows
 
-def interleave(count_a, count_b):
-    half = count_a // 2
-    return ["A"] * half + ["B"] * count_b + ["A"] * (count_a - half)
+def centroid_order(count_a, count_b):
+    """Roles of one row that read the same from either end, so that A and B share the row's centre."""
+    if count_a % 2 and count_b % 2:
+        raise LayoutError(f"{count_a} A and {count_b} B units cannot share a centre in one row")
+    if count_b % 2:
+        return ["A"] * (count_a // 2) + ["B"] * count_b + ["A"] * (count_a // 2)
+    if count_a % 2:
+        return ["B"] * (count_b // 2) + ["A"] * count_a + ["B"] * (count_b // 2)
+    outer = math.ceil(count_a / 4)
+    half = ["A"] * outer + ["B"] * (count_b // 2) + ["A"] * (count_a // 2 - outer)
+    return half + half[::-1]
 
 
-def mos_block(name, kind, names, devices, cells, side):
-    """A row of MOS units inside a guard ring, gates above, tracks below."""
-    block = Block(name, side)
-    slots = []
-    if kind == "pair":
-        first, second = devices[names[0]], devices[names[1]]
-        if first["model"] != second["model"]:
-            raise LayoutError(f"{names[0]} and {names[1]} must share a model to be matched")
-        counters = {"A": 0, "B": 0}
-        dummy = (first["model"], first["w_um"] / first["ng"], first["l_um"], 1)
-        slots.append({"role": "D", "device": None, "size": dummy, "unit": 0})
-        for role in interleave(first["units"], second["units"]):
-            entry = first if role == "A" else second
-            slots.append({"role": role, "device": entry, "unit": counters[role],
-                          "size": (entry["model"], entry["w_um"], entry["l_um"], entry["ng"])})
-            counters[role] += 1
-        slots.append({"role": "D", "device": None, "size": dummy, "unit": 1})
+def unit_size(entry):
+    return (entry["model"], entry["w_um"], entry["l_um"], entry["ng"])
+
+
+def pair_rows(names, devices, count, dummy):
+    """Matched units in rows of equal make-up, a dummy at each row end."""
+    first, second = devices[names[0]], devices[names[1]]
+    if first["model"] != second["model"]:
+        raise LayoutError(f"{names[0]} and {names[1]} must share a model to be matched")
+    if first["units"] % count or second["units"] % count:
+        raise LayoutError(f"{names[0]} ({first['units']} units) and {names[1]} ({second['units']} units) "
+                          f"do not split evenly over {count} rows")
+    if dummy == "unit":
+        dummy_size = unit_size(first)
     else:
-        for device_name in names:
-            entry = devices[device_name]
-            for unit in range(entry["units"]):
-                slots.append({"role": "U", "device": entry, "unit": unit,
-                              "size": (entry["model"], entry["w_um"], entry["l_um"], entry["ng"])})
+        dummy_size = (first["model"], first["w_um"] / first["ng"], first["l_um"], 1)
+    counters = {"A": 0, "B": 0}
+    rows = []
+    for index in range(count):
+        row = [{"role": "D", "device": None, "size": dummy_size, "unit": 2 * index}]
+        for role in centroid_order(first["units"] // count, second["units"] // count):
+            entry = first if role == "A" else second
+            row.append({"role": role, "device": entry, "unit": counters[role], "size": unit_size(entry)})
+            counters[role] += 1
+        row.append({"role": "D", "device": None, "size": dummy_size, "unit": 2 * index + 1})
+        rows.append(row)
+    return rows
 
-    placed = [slot for slot in slots if slot["device"] is not None]
+
+def unit_rows(plan, devices):
+    names = plan["devices"]
+    if plan["kind"] == "pair":
+        return pair_rows(names, devices, plan.get("rows", 1), plan.get("dummy", "finger"))
+    row = []
+    for name in names:
+        entry = devices[name]
+        row += [{"role": "U", "device": entry, "unit": unit, "size": unit_size(entry)}
+                for unit in range(entry["units"])]
+    return [row]
+
+
+def block_model(name, rows):
+    """The one model and bulk net of a block's units."""
+    slots = [slot for row in rows for slot in row]
     models = {slot["size"][0] for slot in slots}
-    rails = {slot["device"]["b"] for slot in placed}
+    rails = {slot["device"]["b"] for slot in slots if slot["device"] is not None}
     if len(models) != 1 or len(rails) != 1:
         raise LayoutError(f"block {name}: devices must share one model and one bulk net, "
                           f"found {sorted(models)} and {sorted(rails)}")
-    model = models.pop()
-    block.rail = rails.pop()
-    pmos = model == "sg13_hv_pmos"
+    return models.pop(), rails.pop()
 
-    # place units
+
+def row_width(row, cells):
+    return UNIT_GAP + sum(cells.mos(*slot["size"]).active.width() + UNIT_GAP for slot in row)
+
+
+def place_units(block, row, cells, names):
+    """Place the units of a row left to right in one orientation, the active areas on y = 0."""
     x = UNIT_GAP
-    for slot in slots:
+    for slot in row:
         cell = cells.mos(*slot["size"])
         dx, dy = x - cell.active.left, -cell.active.bottom
         move = db.DTrans(dx, dy)
@@ -285,14 +317,14 @@ def mos_block(name, kind, names, devices, cells, side):
             label = f"{slot['role']} {slot['device']['name']} {slot['unit']}"
         block.instance(cell.cell, db.DCplxTrans(1, 0, False, dx, dy), label)
         x += cell.active.width() + UNIT_GAP
-    row_right = x
-    ring_left, ring_right = -RING_CLEARANCE, row_right + RING_CLEARANCE
 
-    # group gates of adjacent units that share a gate net
+
+def gate_groups(row, kind, rail):
+    """Runs of adjacent units whose gates share one strap; a pair joins neighbours on the same gate net."""
     groups = []
-    for index, slot in enumerate(slots):
+    for index, slot in enumerate(row):
         if slot["device"] is None:
-            groups.append({"slots": [slot], "net": block.rail, "dummy": index})
+            groups.append({"slots": [slot], "net": rail, "dummy": "left" if index == 0 else "right"})
             continue
         gate = slot["device"]["g"]
         last = groups[-1] if groups else None
@@ -300,62 +332,131 @@ def mos_block(name, kind, names, devices, cells, side):
             last["slots"].append(slot)
         else:
             groups.append({"slots": [slot], "net": gate, "dummy": None})
+    return groups
 
-    # draw gate bars, straps and drops
+
+def gate_bar(block, slot, top):
+    """Join the fingers of a unit with a poly bar at height top and contact it."""
+    fingers = slot["fingers"]
+    bar_top = top + BAR_HEIGHT
+    block.box("GatPoly", fingers[0].left, max(finger.top for finger in fingers), fingers[-1].right, bar_top)
+    for finger in fingers:
+        if finger.top < top:
+            block.box("GatPoly", finger.left, finger.top, finger.right, bar_top)
+        for cx in contact_row(finger.left + 0.1, finger.right - 0.1):
+            block.box("Cont", cx, top + 0.15, cx + CONTACT, top + 0.15 + CONTACT)
+
+
+def draw_gates(block, groups, kind, ring_left, ring_right):
+    """Draw gate bars and straps; dummies strap to the ring, others drop to their track at both ends of a pair."""
     pins = []
     strap_top = 0.0
     for group in groups:
         top = max(finger.top for slot in group["slots"] for finger in slot["fingers"])
-        bar_top = top + BAR_HEIGHT
-        contact_y = top + 0.15
         for slot in group["slots"]:
-            fingers = slot["fingers"]
-            block.box("GatPoly", fingers[0].left, max(f.top for f in fingers), fingers[-1].right, bar_top)
-            for lower in fingers:
-                if lower.top < top:
-                    block.box("GatPoly", lower.left, lower.top, lower.right, bar_top)
-                for cx in contact_row(lower.left + 0.1, lower.right - 0.1):
-                    block.box("Cont", cx, contact_y, cx + CONTACT, contact_y + CONTACT)
+            gate_bar(block, slot, top)
         first, last = group["slots"][0], group["slots"][-1]
-        strap_left = first["fingers"][0].left
-        strap_right = last["fingers"][-1].right
+        left, right = first["fingers"][0].left, last["fingers"][-1].right
         drops = []
-        if group["dummy"] is not None:
-            if group["dummy"] == 0:
-                strap_left = ring_left
-            else:
-                strap_right = ring_right
+        if group["dummy"] == "left":
+            left = ring_left
+        elif group["dummy"] == "right":
+            right = ring_right
         else:
             drops.append(snap(first["active"].left - UNIT_GAP / 2))
             if kind == "pair":
                 drops.append(snap(last["active"].right + UNIT_GAP / 2))
         for drop in drops:
-            strap_left = min(strap_left, drop - LANE_WIDTH / 2)
-            strap_right = max(strap_right, drop + LANE_WIDTH / 2)
-        block.box("Metal1", strap_left, top + 0.07, strap_right, top + 0.39)
+            left = min(left, drop - LANE_WIDTH / 2)
+            right = max(right, drop + LANE_WIDTH / 2)
+        block.box("Metal1", left, top + 0.07, right, top + 0.39)
         strap_top = max(strap_top, top + 0.39)
-        for drop in drops:
-            pins.append({"net": group["net"], "x": drop, "top": top + 0.39, "width": LANE_WIDTH})
+        pins += [{"net": group["net"], "x": drop, "top": top + 0.39, "width": LANE_WIDTH} for drop in drops]
+    return pins, strap_top
 
-    # drop source and drain strips
-    for slot in slots:
+
+def strip_pins(row, rail):
+    """Source and drain strips, alternating from the source on the left; dummy strips go to the rail."""
+    pins = []
+    for slot in row:
         entry = slot["device"]
         for index, strip in enumerate(slot["strips"]):
             if entry is None:
-                net = block.rail
+                net = rail
             else:
                 net = entry["s"] if index % 2 == 0 else entry["d"]
             pins.append({"net": net, "x": snap(strip.center().x), "top": 0.25, "width": STRIP_WIDTH})
+    return pins
 
-    # Run tracks over the active area that every unit of the row reaches, then below the row.
-    inside = min(slot["active"].height() for slot in slots) - 0.45
-    start = snap(inside if inside >= 0.3 else -TRACK_FIRST)
-    nets, track_y = channel(block, pins, block.rail, start)
 
-    # Draw the taps of the ring instead of ntap1 or ptap1 cells, whose nBuLay and substrate marks
-    # do not suit a ring (NBL.a).
-    inner = db.DBox(ring_left, min(min(track_y.values()) - TRACK_WIDTH / 2, -0.4) - RING_CLEARANCE - 0.05,
-                    ring_right, strap_top + RING_CLEARANCE + 0.05)
+def mos_row(row, plan, rail, ring_left, ring_right, cells):
+    """One row of units with its gates and tracks, the active areas on y = 0."""
+    part = Block(plan["name"], None)
+    place_units(part, row, cells, plan["devices"])
+    pins, strap_top = draw_gates(part, gate_groups(row, plan["kind"], rail), plan["kind"], ring_left, ring_right)
+    pins += strip_pins(row, rail)
+
+    # Run tracks over the active area that every unit of the row reaches, else below the row.
+    inside = min(slot["active"].height() for slot in row) - 0.45
+    nets, track_y = channel(part, pins, rail, snap(inside if inside >= 0.3 else -TRACK_FIRST))
+    bottom = min(min(track_y.values()) - TRACK_WIDTH / 2, -0.4)
+    return {"part": part, "pins": pins, "nets": nets, "tracks": track_y, "bottom": bottom, "top": strap_top}
+
+
+def stack_rows(block, rows):
+    """Move the rows into the block one above the other, a tap bar apart, and return the bars."""
+    bars = []
+    y = None
+    for row in rows:
+        if y is None:
+            shift = 0.0
+        else:
+            bar_bottom = snap(y + RING_CLEARANCE + 0.05)
+            bars.append((bar_bottom, bar_bottom + RING_WIDTH))
+            shift = snap(bar_bottom + RING_WIDTH + RING_CLEARANCE + 0.05 - row["bottom"])
+        move = db.DCplxTrans(1, 0, False, 0, shift)
+        block.boxes += [(layer, box.transformed(move)) for layer, box in row["part"].boxes]
+        block.instances += [(cell, move * trans, label) for cell, trans, label in row["part"].instances]
+        row["tracks"] = {net: snap(value + shift) for net, value in row["tracks"].items()}
+        row["bottom"] = snap(row["bottom"] + shift)
+        row["top"] = y = snap(row["top"] + shift)
+    return bars
+
+
+def centroid(boxes):
+    """Area-weighted centre of a group of unit boxes."""
+    area = sum(box.area() for box in boxes)
+    if area <= 0:
+        raise LayoutError("no unit boxes to take a centroid of")
+    return (sum(box.center().x * box.area() for box in boxes) / area,
+            sum(box.center().y * box.area() for box in boxes) / area)
+
+
+def check_centroid(groups):
+    """Raise unless the unit boxes of both devices share one centroid within a grid step."""
+    (name_a, boxes_a), (name_b, boxes_b) = groups.items()
+    (xa, ya), (xb, yb) = centroid(boxes_a), centroid(boxes_b)
+    if abs(xa - xb) > GRID + 1e-9 or abs(ya - yb) > GRID + 1e-9:
+        raise LayoutError(f"centroids of {name_a} ({xa:.3f}, {ya:.3f}) and {name_b} ({xb:.3f}, {yb:.3f}) "
+                          f"differ by more than {GRID} um")
+    return (xa, ya), (xb, yb)
+
+
+def unit_boxes(block, names):
+    groups = {name: [] for name in names}
+    for cell, trans, label in block.instances:
+        role, name, _ = label.split()
+        if role in ("A", "B"):
+            groups[name].append(cell.dbbox().transformed(trans))
+    return groups
+
+
+def guard_ring(block, inner, bars, pmos):
+    """Draw the ring and the tap bars across it, and return the ring's outer box.
+
+    The taps are drawn here instead of ntap1 or ptap1 cells, whose nBuLay and substrate marks do not
+    suit a ring (NBL.a). The bars between rows keep every p+ active within 20 um of an n-tap (LU.a).
+    """
     outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
     sides = [
         db.DBox(outer.left, outer.bottom, outer.right, inner.bottom),
@@ -363,33 +464,65 @@ def mos_block(name, kind, names, devices, cells, side):
         db.DBox(outer.left, inner.bottom, inner.left, inner.top),
         db.DBox(inner.right, inner.bottom, outer.right, inner.top),
     ]
-    for side_box in sides:
-        block.box("Activ", side_box.left, side_box.bottom, side_box.right, side_box.top)
-        block.box("Metal1", side_box.left, side_box.bottom, side_box.right, side_box.top)
+    sides += [db.DBox(inner.left, bottom, inner.right, top) for bottom, top in bars]
+    for side in sides:
+        block.box("Activ", side.left, side.bottom, side.right, side.top)
+        block.box("Metal1", side.left, side.bottom, side.right, side.top)
         if not pmos:
-            grown = side_box.enlarged(PSD_MARGIN, PSD_MARGIN)
+            grown = side.enlarged(PSD_MARGIN, PSD_MARGIN)
             block.box("pSD", grown.left, grown.bottom, grown.right, grown.top)
+
+    # place contacts along every strip
     half = RING_WIDTH / 2
-    for y in (outer.bottom + half, outer.top - half):
-        for cx in contact_row(outer.left + 0.1, outer.right - 0.1, RING_CONTACT_PITCH):
+    rows = [(outer.bottom + half, outer), (outer.top - half, outer)] + [(bottom + half, inner) for bottom, _ in bars]
+    for y, span in rows:
+        for cx in contact_row(span.left + 0.1, span.right - 0.1, RING_CONTACT_PITCH):
             block.box("Cont", cx, y - CONTACT / 2, cx + CONTACT, y + CONTACT / 2)
     for x in (outer.left + half, outer.right - half):
         for cy in contact_row(inner.bottom + 0.1, inner.top - 0.1, RING_CONTACT_PITCH):
             block.box("Cont", x - CONTACT / 2, cy, x + CONTACT / 2, cy + CONTACT)
+
+    # cover with oxide and well
     oxide = outer.enlarged(OXIDE_MARGIN, OXIDE_MARGIN)
     block.box("ThickGateOx", oxide.left, oxide.bottom, oxide.right, oxide.top)
     if pmos:
         well = outer.enlarged(WELL_MARGIN, WELL_MARGIN)
         block.box("NWell", well.left, well.bottom, well.right, well.top)
+    return outer
 
-    # tie the rail track to the ring and run the tracks to the exit edge
-    rail_y = track_y[block.rail]
+
+def mos_block(plan, devices, cells, side):
+    """Rows of MOS units inside one guard ring, gates above each row, its tracks over or below it."""
+    block = Block(plan["name"], side)
+    rows = unit_rows(plan, devices)
+    model, block.rail = block_model(plan["name"], rows)
+    ring_left = -RING_CLEARANCE
+    ring_right = max(row_width(row, cells) for row in rows) + RING_CLEARANCE
+    drawn = [mos_row(row, plan, block.rail, ring_left, ring_right, cells) for row in rows]
+    bars = stack_rows(block, drawn)
+
+    # A record whose pair units differ in size is still drawn, so that the tests and checks see the miss.
+    if plan["kind"] == "pair":
+        try:
+            check_centroid(unit_boxes(block, plan["devices"]))
+        except LayoutError as error:
+            say(f"warning: block {plan['name']}: {error}")
+
+    # draw one ring around every row
+    inner = db.DBox(ring_left, drawn[0]["bottom"] - RING_CLEARANCE - 0.05,
+                    ring_right, drawn[-1]["top"] + RING_CLEARANCE + 0.05)
+    outer = guard_ring(block, inner, bars, model == "sg13_hv_pmos")
+
+    # tie each rail track to the ring and run every track to the exit edge
+    half = RING_WIDTH / 2
     near = outer.right - half if side == "right" else outer.left + half
     far = outer.left + half if side == "right" else outer.right - half
-    block.via(near, rail_y)
-    block.via(far, rail_y)
     edge = block.bbox().right if side == "right" else block.bbox().left
-    finish_exits(block, nets, track_y, pins, edge, far)
+    for row in drawn:
+        block.via(near, row["tracks"][block.rail])
+        block.via(far, row["tracks"][block.rail])
+    for row in drawn:
+        finish_exits(block, row["nets"], row["tracks"], row["pins"], edge, far)
     return block
 
 
@@ -403,13 +536,13 @@ def contact_row(left, right, pitch=CONTACT + CONTACT_SPACE):
 
 # Resistor chains
 
-def chain_vertical(block, entry, cell, pins):
+def chain_vertical(block, entry, cell, pins, height):
     """Pieces standing upright, folded into rows of an odd count so that rows join end to end."""
     count = entry["units"]
     box = cell.bbox
     pitch_x = box.width() + PIECE_SPACE
     pitch_y = box.height() + PIECE_ROW_SPACE
-    rows_max = max(1, int((CHAIN_HEIGHT + PIECE_ROW_SPACE) // pitch_y))
+    rows_max = max(1, int((height + PIECE_ROW_SPACE) // pitch_y))
     columns = math.ceil(count / rows_max)
     if math.ceil(count / columns) > 1 and columns % 2 == 0:
         columns += 1
@@ -443,13 +576,13 @@ def chain_vertical(block, entry, cell, pins):
     return side_lanes(block, side_pins, 0.0, right, pins)
 
 
-def chain_horizontal(block, entry, cell, pins):
+def chain_horizontal(block, entry, cell, pins, height):
     """Pieces lying down in stacks of an odd count, joined at alternate ends, the stacks side by side."""
     count = entry["units"]
     box = cell.bbox.transformed(db.DCplxTrans(1, 90, False, 0, 0))
     pitch_x = box.width() + PIECE_SPACE
     pitch_y = box.height() + PIECE_SPACE
-    per_stack = min(count, max(1, int((CHAIN_HEIGHT + PIECE_SPACE) // pitch_y)))
+    per_stack = min(count, max(1, int((height + PIECE_SPACE) // pitch_y)))
     if per_stack < count and per_stack % 2 == 0:
         per_stack = max(1, per_stack - 1)
 
@@ -502,19 +635,20 @@ def side_lanes(block, side_pins, left, right, pins):
     return extent
 
 
-def res_block(name, names, devices, cells, side):
+def res_block(plan, devices, cells, side):
     """Resistor chains side by side, tracks below."""
-    block = Block(name, side)
+    block = Block(plan["name"], side)
     block.rail = None
+    height = plan.get("height", CHAIN_HEIGHT)
     pins = []
     x = 0.0
-    for chain_name in names:
+    for chain_name in plan["devices"]:
         entry = devices[chain_name]
         cell = cells.res(entry["model"], entry["w_um"], entry["l_um"])
         part = Block(chain_name, side)
         part_pins = []
-        draw = chain_vertical if cell.bbox.height() <= CHAIN_HEIGHT else chain_horizontal
-        left, right = draw(part, entry, cell, part_pins)
+        draw = chain_vertical if cell.bbox.height() <= height else chain_horizontal
+        left, right = draw(part, entry, cell, part_pins, height)
         shift = x - left
         move = db.DCplxTrans(1, 0, False, shift, 0)
         block.boxes += [(layer, box.transformed(move)) for layer, box in part.boxes]
@@ -592,22 +726,10 @@ def column_placement(blocks, side, row):
     return result, lanes, total
 
 
-def build(record, out):
-    layout = db.Layout()
-    layout.technology_name = TECHNOLOGY
-    layout.dbu = 0.001
-    if db.Library.library_by_name(LIBRARY, TECHNOLOGY) is None:
-        raise LayoutError(f"PCell library {LIBRARY} is not loaded: set "
-                          "KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")
-    layers = {name: layout.layer(db.LayerInfo(*pair)) for name, pair in LAYERS.items()}
-    name = record["block"]["name"]
-    top = layout.create_cell(name)
-    cells = Cells(layout, layers)
-    devices = {entry["name"]: entry for entry in record["mos"] + record["res"]}
-
-    # check the floorplan against the record
-    planned = [device for row in FLOORPLAN.values() for _, blocks in row
-               for _, *names in blocks for device in names]
+def check_floorplan(devices):
+    """Raise unless the floorplan places every device of the record and no other."""
+    planned = [device for row in FLOORPLAN.values() for _, plans in row
+               for plan in plans for device in plan["devices"]]
     missing = [device for device in planned if device not in devices]
     if missing:
         raise LayoutError(f"the record has no device {', '.join(missing)}, which the floorplan places")
@@ -615,22 +737,27 @@ def build(record, out):
     if unplaced:
         raise LayoutError(f"the floorplan has no place for {', '.join(unplaced)}")
 
-    # build blocks and stack them into columns
+
+def build_columns(devices, cells):
+    """Draw every block of the floorplan and stack each side's blocks into a column."""
     columns = {}
     for row, entries in FLOORPLAN.items():
         columns[row] = []
-        for side, blocks in entries:
+        for side, plans in entries:
             built = []
-            for kind, *names in blocks:
-                label = "_".join(names)
-                if kind == "chains":
-                    built.append(res_block(label, names, devices, cells, side))
-                else:
-                    built.append(mos_block(label, kind, names, devices, cells, side))
-                say(f"block {label}: {len(built[-1].instances)} instances, {len(built[-1].exits)} exits")
+            for plan in plans:
+                plan = dict(plan, name="_".join(plan["devices"]))
+                draw = res_block if plan["kind"] == "chains" else mos_block
+                built.append(draw(plan, devices, cells, side))
+                box = built[-1].bbox()
+                say(f"block {plan['name']}: {len(built[-1].instances)} instances, {len(built[-1].exits)} exits, "
+                    f"{box.width():.2f} x {box.height():.2f} um")
             columns[row].append(column_placement(built, side, row))
+    return columns
 
-    # place columns side by side
+
+def column_offsets(columns):
+    """The x of each column, placed side by side in its row."""
     offsets = {}
     for row, placed in columns.items():
         x = 0.0
@@ -638,9 +765,11 @@ def build(record, out):
         for _, _, width in placed:
             offsets[row].append(x)
             x += width + COLUMN_GAP
+    return offsets
 
-    # gather lanes in layout coordinates
-    ports = record["block"]["ports"]
+
+def gather_lanes(columns, offsets, ports):
+    """Lanes of every column in layout coordinates, grouped by net, with one lane of each port marked."""
     lanes = []
     for row, placed in columns.items():
         for (_, column_lanes, _), x0 in zip(placed, offsets[row]):
@@ -652,13 +781,18 @@ def build(record, out):
     absent = [port for port in ports if port not in by_net]
     if absent:
         raise LayoutError(f"ports {', '.join(absent)} reach no device")
-
     # run one lane of every port on to the outer edge of its row
     for port in ports:
         outward = [lane for lane in by_net[port] if lane["row"] == "bottom"] or by_net[port]
         outward[0]["port"] = True
+    return lanes, by_net
 
-    # pack trunks of nets with more than one lane into bus tracks by left end
+
+def pack_trunks(by_net):
+    """Pack the trunks of nets with more than one lane into bus tracks by left end.
+
+    Returns each such net's span, the y of its trunk and the height of the bus.
+    """
     spans = {net: (min(lane["x"] for lane in group), max(lane["x"] for lane in group))
              for net, group in by_net.items() if len(group) > 1}
     tracks = []
@@ -676,8 +810,11 @@ def build(record, out):
     bus_height = snap(2 * BUS_MARGIN + max(len(tracks) - 1, 0) * BUS_PITCH)
     trunk_y = {net: snap(bus_height - BUS_MARGIN - index * BUS_PITCH) for net, index in trunk.items()}
     say(f"bus: {len(spans)} nets on {len(tracks)} tracks, {bus_height:.2f} um high")
+    return spans, trunk_y, bus_height
 
-    # emit blocks
+
+def emit_columns(top, layers, columns, offsets, bus_height):
+    """Place every block, the top row above the bus, and return the outer edge of each row."""
     extent = {"top": db.DBox(), "bottom": db.DBox()}
     for row, placed in columns.items():
         for (blocks, _, _), x0 in zip(placed, offsets[row]):
@@ -686,52 +823,92 @@ def build(record, out):
                 place = db.DCplxTrans(1, 0, False, x0, dy) * trans
                 block.emit(top, layers, place)
                 extent[row] += block.bbox().transformed(place)
-    outer_edge = {"top": snap(extent["top"].top), "bottom": snap(extent["bottom"].bottom)}
+    return {"top": snap(extent["top"].top), "bottom": snap(extent["bottom"].bottom)}
 
-    def box(layer, x1, y1, x2, y2):
-        top.shapes(layers[layer]).insert(db.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
-                                                 snap(max(x1, x2)), snap(max(y1, y2))))
 
-    def via(x, y):
-        box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        box("Metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-        box("Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+class TopShapes:
+    """Boxes and Via1 stacks drawn in the top cell on the grid."""
 
-    # draw stubs from block edges, lanes to the trunks and port pins
+    def __init__(self, top, layers):
+        self.top = top
+        self.layers = layers
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.layers[layer]).insert(db.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
+                                                           snap(max(x1, x2)), snap(max(y1, y2))))
+
+    def via(self, x, y):
+        self.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box("Metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        self.box("Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+    def pin(self, net, x, edge, inward):
+        self.box("Metal1.pin", x - LANE_WIDTH / 2, edge, x + LANE_WIDTH / 2, edge + inward * PIN_LENGTH)
+        text = db.DText(net, db.DTrans(x, snap(edge + inward * PIN_LENGTH / 2)))
+        self.top.shapes(self.layers["Metal1.text"]).insert(text)
+
+
+def draw_lanes(shapes, lanes, trunk_y, bus_height, outer_edge):
+    """Draw the stubs from block edges, the lanes to their trunks and the port pins; return the lanes drawn."""
     vertical = []
     for lane in lanes:
         net, x = lane["net"], lane["x"]
         y = snap(lane["y"] + bus_height) if lane["row"] == "top" else lane["y"]
-        if net not in trunk and not lane.get("port"):
+        if net not in trunk_y and not lane.get("port"):
             continue
-        box("Metal2", lane["edge"], y - TRACK_WIDTH / 2, x + (0.15 if x > lane["edge"] else -0.15),
-            y + TRACK_WIDTH / 2)
-        via(x, y)
+        shapes.box("Metal2", lane["edge"], y - TRACK_WIDTH / 2, x + (0.15 if x > lane["edge"] else -0.15),
+                   y + TRACK_WIDTH / 2)
+        shapes.via(x, y)
         ends = [y]
-        if net in trunk:
-            via(x, trunk_y[net])
+        if net in trunk_y:
+            shapes.via(x, trunk_y[net])
             ends.append(trunk_y[net])
         if lane.get("port"):
             edge = outer_edge[lane["row"]]
             ends.append(edge)
-            inward = 1.0 if lane["row"] == "bottom" else -1.0
-            box("Metal1.pin", x - LANE_WIDTH / 2, edge, x + LANE_WIDTH / 2, edge + inward * PIN_LENGTH)
-            text = db.DText(net, db.DTrans(x, snap(edge + inward * PIN_LENGTH / 2)))
-            top.shapes(layers["Metal1.text"]).insert(text)
+            shapes.pin(net, x, edge, 1.0 if lane["row"] == "bottom" else -1.0)
         low = min(ends) - (0.0 if lane.get("port") and lane["row"] == "bottom" else 0.145)
         high = max(ends) + (0.0 if lane.get("port") and lane["row"] == "top" else 0.145)
-        box("Metal1", x - LANE_WIDTH / 2, low, x + LANE_WIDTH / 2, high)
+        shapes.box("Metal1", x - LANE_WIDTH / 2, low, x + LANE_WIDTH / 2, high)
         vertical.append((net, x, low, high))
+    return vertical
+
+
+def check_lanes(vertical):
+    """Raise where two vertical lanes of different nets come closer than a lane pitch."""
     for index, (net, x, low, high) in enumerate(vertical):
         for other, x2, low2, high2 in vertical[index + 1:]:
             if net != other and abs(x - x2) < LANE_PITCH - 1e-6 and low < high2 + 0.5 and low2 < high + 0.5:
                 raise LayoutError(f"lanes of {net} and {other} collide at x = {x:.2f} um")
 
-    # draw the trunks
+
+def draw_trunks(shapes, spans, trunk_y):
     for net, (low, high) in spans.items():
         y = trunk_y[net]
-        box("Metal2", low - 0.3, y - BUS_WIDTH / 2, high + 0.3, y + BUS_WIDTH / 2)
+        shapes.box("Metal2", low - 0.3, y - BUS_WIDTH / 2, high + 0.3, y + BUS_WIDTH / 2)
 
+
+def build(record, out):
+    """Draw the block of the record in a new layout and write it to out."""
+    layout = db.Layout()
+    layout.technology_name = TECHNOLOGY
+    layout.dbu = 0.001
+    if db.Library.library_by_name(LIBRARY, TECHNOLOGY) is None:
+        raise LayoutError(f"PCell library {LIBRARY} is not loaded: set "
+                          "KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")
+    layers = {name: layout.layer(db.LayerInfo(*pair)) for name, pair in LAYERS.items()}
+    name = record["block"]["name"]
+    top = layout.create_cell(name)
+    devices = {entry["name"]: entry for entry in record["mos"] + record["res"]}
+    check_floorplan(devices)
+    columns = build_columns(devices, Cells(layout, layers))
+    offsets = column_offsets(columns)
+    lanes, by_net = gather_lanes(columns, offsets, record["block"]["ports"])
+    spans, trunk_y, bus_height = pack_trunks(by_net)
+    outer_edge = emit_columns(top, layers, columns, offsets, bus_height)
+    shapes = TopShapes(top, layers)
+    check_lanes(draw_lanes(shapes, lanes, trunk_y, bus_height, outer_edge))
+    draw_trunks(shapes, spans, trunk_y)
     bbox = top.dbbox()
     say(f"top cell {name}: {bbox.width():.2f} x {bbox.height():.2f} um = {bbox.area():.0f} um2")
     Path(out).parent.mkdir(parents=True, exist_ok=True)

@@ -43,6 +43,10 @@ class Choices:
     l_pmos_um: float = 8.0
     finger_max_um: float = 10.0
     mirror_units: int = 2
+    # M4 is split into units of one tall finger, and M3 has k times as many, so that the pMOS mirror
+    # folds into two common-centroid rows with a unit-sized dummy at each row end.
+    pmos_mirror_units: int = 4
+    pmos_mirror_ng: int = 1
     s3_w_um: float = 1.0
     s3_l_um: float = 2.0
     switch_l_um: float = 0.45
@@ -103,8 +107,11 @@ def size(table, choices=Choices(), build="build/size"):
     p_m = table.lookup(PMOS, "tt", 27.0, c.l_pmos_um)
     mos = []
 
-    def add(name, model, w_um, l_um, units, d, g, s, b):
-        ng, w_um = fingers(w_um, c.finger_max_um)
+    def add(name, model, w_um, l_um, units, d, g, s, b, ng=None):
+        if ng is None:
+            ng, w_um = fingers(w_um, c.finger_max_um)
+        else:
+            w_um = round(w_um / ng, 2) * ng
         mos.append({"name": name, "model": model, "w_um": w_um, "l_um": l_um, "ng": ng, "units": units,
                     "d": d, "g": g, "s": s, "b": b})
 
@@ -114,11 +121,12 @@ def size(table, choices=Choices(), build="build/size"):
     w_m12 = wl_n * c.l_nmos_um / c.mirror_units
     w_m34 = wl_p * c.l_pmos_um
     notes.append(("W/L of M1 and M2", f"{wl_n:.3f}", "W/L = Ibias/(2*n*kp*IF*UT^2), nMOS, IF 10 for M2, k*IF for M1"))
-    notes.append(("W/L of M4 (unit of M3)", f"{wl_p:.3f}", "W/L = Ibias/(2*n*kp*IF*UT^2), pMOS, IF 10"))
+    notes.append(("W/L of M4 (M3 has k times its units)", f"{wl_p:.3f}", "W/L = Ibias/(2*n*kp*IF*UT^2), pMOS, IF 10"))
     notes.append(("gm/ID of M2 at IF 10", f"{ekv.gm_over_id(c.inversion, n_m.n, ut):.2f} /V",
                   "gm/ID = 2/(n*UT*(1 + sqrt(1 + 4*IF)))"))
-    add("M4", PMOS, w_m34, c.l_pmos_um, 1, "VBP", "VBP", "VDD", "VDD")
-    add("M3", PMOS, w_m34, c.l_pmos_um, c.k, "VBN", "VBP", "VDD", "VDD")
+    w_m4 = w_m34 / c.pmos_mirror_units
+    add("M4", PMOS, w_m4, c.l_pmos_um, c.pmos_mirror_units, "VBP", "VBP", "VDD", "VDD", c.pmos_mirror_ng)
+    add("M3", PMOS, w_m4, c.l_pmos_um, c.k * c.pmos_mirror_units, "VBN", "VBP", "VDD", "VDD", c.pmos_mirror_ng)
     add("M1", NMOS, w_m12, c.l_nmos_um, c.mirror_units, "VBN", "VBN", "VSS", "VSS")
     add("M2", NMOS, w_m12, c.l_nmos_um, c.mirror_units, "VBP", "VBN", "VRS", "VSS")
     add("MO", NMOS, w_m12 * c.mirror_units / c.k, c.l_nmos_um, 1, "IOUT", "VBN", "VSS", "VSS")

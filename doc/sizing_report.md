@@ -9,28 +9,28 @@ The Rs gap rows recompute the EKV Rs with one term at a time taken from the oper
 | quantity | value | from |
 |---|---|---|
 | W/L of M1 and M2 | 3.499 | W/L = Ibias/(2*n*kp*IF*UT^2), nMOS, IF 10 for M2, k*IF for M1 |
-| W/L of M4 (unit of M3) | 10.540 | W/L = Ibias/(2*n*kp*IF*UT^2), pMOS, IF 10 |
+| W/L of M4 (M3 has k times its units) | 10.540 | W/L = Ibias/(2*n*kp*IF*UT^2), pMOS, IF 10 |
 | gm/ID of M2 at IF 10 | 7.60 /V | gm/ID = 2/(n*UT*(1 + sqrt(1 + 4*IF))) |
 | Ispec of M1 and M2 | 1.0004 and 1.0004 uA | fitted Ispec at W/L 1 times the drawn W/L, tt 27 C |
 | Rs, EKV form | 18.250 kOhm | Rs*Ibias = UT*(v(k*Ibias/Ispec1) - v(Ibias/Ispec2)), v = 2*q + ln(q) |
 | Rs, square-law form | 19.180 kOhm | Ibias = 2*(sqrt(k) - 1)^2/(kp*(W/L)*Rs^2) |
 | Rs, ngspice | 19.753 kOhm | op of the sized core with an ideal Rs, tt 27 C, Iout 10 uA; the EKV form lies -7.6 % from it |
 | d ln(Iout)/d ln(Rs) | 1.69 | same run, over 0.7 to 1.5 times the EKV Rs |
-| Rs gap: IF of M1 and M2 from the operating point | 18.379 kOhm (+0.7 %) | IF 39.72 and 9.91, I(M1)/I(M2) 4.0088 |
+| Rs gap: IF of M1 and M2 from the operating point | 18.380 kOhm (+0.7 %) | IF 39.72 and 9.91, I(M1)/I(M2) 4.0089 |
 | Rs gap: n of M2 at its own VP | 19.393 kOhm (+6.3 %) | 1 + gmb/gm is 1.2937 for M2 and 1.3196 for M1, against 1.3748 fitted |
 | Rs gap: channel-length modulation of M2 against M1 | 18.328 kOhm (+0.4 %) | VDS 2.192 V against 1.076 V, VA 135.9 V |
 | Rs gap: gate step from IF to k*IF (mobility reduction) | 18.531 kOhm (+1.5 %) | gate step 254.3 mV in ngspice against 250.4 mV |
 | Rs gap: sum of the terms | +8.9 % | against +8.2 % from the EKV form to ngspice; -0.7 % is not split |
 | Rs used | 19.753 kOhm | the ngspice centring run, because the EKV form lies more than 5 % from it |
 | Rs for Ibias at the MOS corners | tt 19.753, ss 20.135, ff 19.359, sf 19.956, fs 19.542 kOhm | ngspice centring of the sized core at each corner, typical resistors, 27 C |
-| untrimmed Iout spread under mismatch | 0.891 % (sigma/mean) | 30 fixed-seed samples (seeds 1 to 30) of the core with an ideal Rs, tt 27 C; 0.528 % of Rs after the slope |
-| trim range | 17.320 to 22.726 kOhm | least corner Rs*rsh(typ)/rsh(wcs)*(1 - 3 sigma)*(1 - margin) to greatest corner Rs*rsh(typ)/rsh(bcs)*(1 + 3 sigma)*(1 + margin), margin 0 % |
-| effective LSB | 174.4 Ohm | (highest - lowest)/31 |
-| code at Rs | 17.1 | the tt code with typical resistors |
-| largest step | 2.62 % of Ibias | at ss_bcs, Iout*slope*LSB/Rs at code 31; the trim table below gives every corner |
-| Ron of SW0 | 19.4 Ohm | 10 % of the LSB piece, ss 125 C, gate at 3 V; W from ngspice Ron = VDS/ID at VDS 5 mV, 2 passes, the last giving 19.4 Ohm at W 111.36 um; SWi has 2^i*Ron |
-| LSB piece | 193.9 Ohm | rppd w 2.0 um l 1.23 um, R = rsh*l/(w + 0.012) + 70/w |
-| fixed part | 16.722 kOhm | lowest Rs - 31*Ron0 |
+| untrimmed Iout spread under mismatch | 0.820 % (sigma/mean) | 30 fixed-seed samples (seeds 1 to 30) of the core with an ideal Rs, tt 27 C; 0.485 % of Rs after the slope |
+| trim range | 17.343 to 22.698 kOhm | least corner Rs*rsh(typ)/rsh(wcs)*(1 - 3 sigma)*(1 - margin) to greatest corner Rs*rsh(typ)/rsh(bcs)*(1 + 3 sigma)*(1 + margin), margin 0 % |
+| effective LSB | 172.7 Ohm | (highest - lowest)/31 |
+| code at Rs | 17.0 | the tt code with typical resistors |
+| largest step | 2.59 % of Ibias | at ss_bcs, Iout*slope*LSB/Rs at code 31; the trim table below gives every corner |
+| Ron of SW0 | 19.2 Ohm | 10 % of the LSB piece, ss 125 C, gate at 3 V; W from ngspice Ron = VDS/ID at VDS 5 mV, 2 passes, the last giving 19.2 Ohm at W 112.44 um; SWi has 2^i*Ron |
+| LSB piece | 191.4 Ohm | rppd w 2.0 um l 1.21 um, R = rsh*l/(w + 0.012) + 70/w |
+| fixed part | 16.748 kOhm | lowest Rs - 31*Ron0 |
 | worst R* bound at tt | 615 kOhm | 27 C, 3.6 V, Iout 10.00 uA at the 27 C code, VGS(M1) 1.066 V; drawn 820 kOhm with bcs and TC |
 | worst R* bound at ss | 562 kOhm | 27 C, 3.6 V, Iout 10.00 uA at the 27 C code, VGS(M1) 1.125 V; drawn 749 kOhm with bcs and TC |
 | worst R* bound at ff | 669 kOhm | 27 C, 3.6 V, Iout 10.00 uA at the 27 C code, VGS(M1) 1.006 V; drawn 893 kOhm with bcs and TC |
@@ -46,45 +46,45 @@ The ladder must reach the Rs that gives Ibias at every corner at 27 C. The code 
 
 | corner | code | margin below (codes) | margin above (codes) | 3 sigma of mismatch (codes) | largest step (%) |
 |---|---|---|---|---|---|
-| tt_typ | 17.1 | 17.1 | 13.9 | 1.8 | 2.12 |
-| tt_wcs | 27.3 | 27.3 | 3.7 | 1.6 | 1.81 |
-| tt_bcs | 4.5 | 4.5 | 26.5 | 2.0 | 2.53 |
-| ss_typ | 14.9 | 14.9 | 16.1 | 1.8 | 2.19 |
-| ss_wcs | 25.4 | 25.4 | 5.6 | 1.7 | 1.87 |
-| ss_bcs | 2.0 | 2.0 | 29.0 | 2.0 | 2.62 |
-| ff_typ | 19.3 | 19.3 | 11.7 | 1.8 | 2.02 |
-| ff_wcs | 29.4 | 29.4 | 1.6 | 1.6 | 1.72 |
-| ff_bcs | 7.0 | 7.0 | 24.0 | 2.0 | 2.40 |
-| sf_typ | 15.9 | 15.9 | 15.1 | 1.8 | 2.15 |
-| sf_wcs | 26.3 | 26.3 | 4.7 | 1.6 | 1.83 |
-| sf_bcs | 3.2 | 3.2 | 27.8 | 2.0 | 2.57 |
-| fs_typ | 18.3 | 18.3 | 12.7 | 1.8 | 2.06 |
-| fs_wcs | 28.4 | 28.4 | 2.6 | 1.6 | 1.75 |
-| fs_bcs | 5.8 | 5.8 | 25.2 | 2.0 | 2.45 |
+| tt_typ | 17.0 | 17.0 | 14.0 | 1.7 | 2.09 |
+| tt_wcs | 27.4 | 27.4 | 3.6 | 1.5 | 1.78 |
+| tt_bcs | 4.3 | 4.3 | 26.7 | 1.9 | 2.50 |
+| ss_typ | 14.8 | 14.8 | 16.2 | 1.7 | 2.17 |
+| ss_wcs | 25.4 | 25.4 | 5.6 | 1.5 | 1.84 |
+| ss_bcs | 1.9 | 1.9 | 29.1 | 1.9 | 2.59 |
+| ff_typ | 19.3 | 19.3 | 11.7 | 1.6 | 1.99 |
+| ff_wcs | 29.5 | 29.5 | 1.5 | 1.5 | 1.70 |
+| ff_bcs | 6.9 | 6.9 | 24.1 | 1.8 | 2.37 |
+| sf_typ | 15.9 | 15.9 | 15.1 | 1.7 | 2.12 |
+| sf_wcs | 26.4 | 26.4 | 4.6 | 1.5 | 1.81 |
+| sf_bcs | 3.0 | 3.0 | 28.0 | 1.9 | 2.53 |
+| fs_typ | 18.3 | 18.3 | 12.7 | 1.6 | 2.03 |
+| fs_wcs | 28.6 | 28.6 | 2.4 | 1.5 | 1.73 |
+| fs_bcs | 5.7 | 5.7 | 25.3 | 1.8 | 2.42 |
 
 ## Devices
 
 | device | model | W (um) | L (um) | fingers | units | D G S B |
 |---|---|---|---|---|---|---|
-| M4 | sg13_hv_pmos | 84.33 | 8 | 9 | 1 | VBP VBP VDD VDD |
-| M3 | sg13_hv_pmos | 84.33 | 8 | 9 | 4 | VBN VBP VDD VDD |
+| M4 | sg13_hv_pmos | 21.08 | 8 | 1 | 4 | VBP VBP VDD VDD |
+| M3 | sg13_hv_pmos | 21.08 | 8 | 1 | 16 | VBN VBP VDD VDD |
 | M1 | sg13_hv_nmos | 14 | 8 | 2 | 2 | VBN VBN VSS VSS |
 | M2 | sg13_hv_nmos | 14 | 8 | 2 | 2 | VBP VBN VRS VSS |
 | MO | sg13_hv_nmos | 7 | 8 | 1 | 1 | IOUT VBN VSS VSS |
 | S1 | sg13_hv_nmos | 1.75 | 8 | 1 | 1 | VX VBN VSS VSS |
 | S3 | sg13_hv_nmos | 1 | 2 | 1 | 1 | VDD_START VX VBN VSS |
-| SW0 | sg13_hv_nmos | 111.48 | 0.45 | 12 | 1 | RS1 TRIM0 VSS VSS |
-| SW1 | sg13_hv_nmos | 55.74 | 0.45 | 6 | 1 | RS2 TRIM1 RS1 VSS |
-| SW2 | sg13_hv_nmos | 27.87 | 0.45 | 3 | 1 | RS3 TRIM2 RS2 VSS |
-| SW3 | sg13_hv_nmos | 13.94 | 0.45 | 2 | 1 | RS4 TRIM3 RS3 VSS |
-| SW4 | sg13_hv_nmos | 6.97 | 0.45 | 1 | 1 | RS5 TRIM4 RS4 VSS |
+| SW0 | sg13_hv_nmos | 112.44 | 0.45 | 12 | 1 | RS1 TRIM0 VSS VSS |
+| SW1 | sg13_hv_nmos | 56.22 | 0.45 | 6 | 1 | RS2 TRIM1 RS1 VSS |
+| SW2 | sg13_hv_nmos | 28.11 | 0.45 | 3 | 1 | RS3 TRIM2 RS2 VSS |
+| SW3 | sg13_hv_nmos | 14.06 | 0.45 | 2 | 1 | RS4 TRIM3 RS3 VSS |
+| SW4 | sg13_hv_nmos | 7.03 | 0.45 | 1 | 1 | RS5 TRIM4 RS4 VSS |
 
 | resistor | model | W (um) | L (um) | pieces in series | value (typ, 27 C) |
 |---|---|---|---|---|---|
-| RFIX | rppd | 2 | 32.08 | 4 | 16.722 kOhm |
-| RSEG4 | rppd | 2 | 1.23 | 16 | 3.103 kOhm |
-| RSEG3 | rppd | 2 | 1.23 | 8 | 1.552 kOhm |
-| RSEG2 | rppd | 2 | 1.23 | 4 | 0.776 kOhm |
-| RSEG1 | rppd | 2 | 1.23 | 2 | 0.388 kOhm |
-| RSEG0 | rppd | 2 | 1.23 | 1 | 0.194 kOhm |
+| RFIX | rppd | 2 | 32.13 | 4 | 16.748 kOhm |
+| RSEG4 | rppd | 2 | 1.21 | 16 | 3.062 kOhm |
+| RSEG3 | rppd | 2 | 1.21 | 8 | 1.531 kOhm |
+| RSEG2 | rppd | 2 | 1.21 | 4 | 0.765 kOhm |
+| RSEG1 | rppd | 2 | 1.21 | 2 | 0.383 kOhm |
+| RSEG0 | rppd | 2 | 1.21 | 1 | 0.191 kOhm |
 | RSTAR | rhigh | 0.5 | 29.76 | 12 | 1160.229 kOhm |
