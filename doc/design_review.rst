@@ -101,8 +101,14 @@ Findings on the plan
      - high
      - ``extracted`` will always name ``build/pex/volinv_betaref.spice``, and every fault's build remakes the
        views it touches.
-     - Not built yet: pending rows ``volinv:pex`` and ``volinv:fault:*``. Until then signoff extracts the
-       layout with Magic on every run.
+     - ``make pex`` remakes write and layout, then extracts with klayout-pex (2.5D) and with
+       ``pex/extract.tcl`` in Magic, and writes ``build/pex/volinv_betaref.spice`` and
+       ``build/pex/extractor.txt``; every [[fault]] entry builds with ``make pex``. Tests:
+       ``tests/test_faults.py::test_patch_says_what_it_is_and_applies`` (each fault's build is ``make pex``),
+       ``tests/test_pex.py::test_a_failed_extraction_leaves_no_stale_netlist``,
+       ``test_magic_extracts_when_klayout_pex_is_unavailable`` (the Magic path with every device of the
+       schematic), ``test_klayout_pex_needs_half_of_magic`` and ``test_a_lost_finger_or_device_is_found``.
+       The faults still to be planted stand in pending rows ``volinv:fault:*``.
    * - R9
      - pytest running the planted faults a second time costs 8 to 10 minutes on 2 cores.
      - low
@@ -181,12 +187,19 @@ Findings of the first review of the built block
        centring run stays, pending row ``volinv:sizing:rs_ekv``), and the EKV R* bound is 615 kOhm against
        700 kOhm in ngspice at 27 C and 3.6 V (-12.2 %, within 15 %).
    * - R11
-     - The block is a 410 x 32 um strip, because M3 and M4 are 45 fingers in one row. It cannot sit beside
-       the OTA without a long idle edge.
+     - The block was a 410 x 32 um strip, because M3 and M4 were 45 fingers in one row. It could not sit
+       beside the OTA without a long idle edge, and M3:M4 were matched along one axis only.
      - low
-     - Not built yet. M3:M4 go into two or more rows with a common centroid in both axes, and width over
-       height is held to at most 2 by a goal of the signoff configuration.
-     - Pending row ``volinv:layout:floorplan``.
+     - M3 and M4 are 20 units of one finger (W 21.08 um, L 8 um) in two rows of ten, DAABAAAABAAD in
+       each, so both share one centroid in x and y; M1:M2 are A B B A with dummies; the nMOS devices sit in
+       p-tap rings and M3:M4 in an n-well with an n-tap ring; Rs and R* are folded beside the devices. The
+       layout is 144.32 x 81.18 um (11716 um2, width over height 1.78). A goal of the signoff configuration
+       holds width over height at 2, from two stretch rows that record the width and the height.
+     - ``tests/test_layout.py::test_pmos_rows``, ``test_pair_centroids_agree`` (M3:M4 and M1:M2 read
+       from the GDS, within one grid step), ``test_centroid_of_unequal_rows`` and
+       ``test_centroid_miss_fails`` (unequal rows in both orders), ``test_centroid_one_grid_step`` (one
+       step passes, one and a half fail), ``test_pmos_dummies_are_unit_sized`` and
+       ``test_units_share_orientation``; signoff's goal ``aspect``.
 
 Characterisation paths
 ----------------------

@@ -155,3 +155,13 @@ def test_report_names_the_cause_of_a_wide_gap(tmp_path):
     gds.write_bytes(b"another layout")
     with pytest.raises(pex.PexError, match="was not made from the present"):
         pex.report(out_dir, CASES / "pex_schematic.spice", "blk", signoff, gds, out, "test")
+
+
+@pytest.mark.parametrize("kpex_fF, taken", [(499.9, False), (500.0, True), (500.1, True)],
+                         ids=["just_under_half", "half", "just_over_half"])
+def test_klayout_pex_needs_half_of_magic(kpex_fF, taken):
+    reason = pex.too_little_wiring(kpex_fF, 1000.0)
+    print(f"klayout-pex {kpex_fF} fF against Magic 1000 fF: {reason or 'taken'}")
+    assert (reason is None) == taken
+    if not taken:
+        assert "under half of Magic's 1000.0 fF" in reason

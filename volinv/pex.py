@@ -319,6 +319,18 @@ def magic_version():
 
 # The flow
 
+def too_little_wiring(kpex_fF, magic_fF):
+    """Why klayout-pex's netlist can't be signed off on, or None.
+
+    signoff takes a project's own extraction only if it holds at least half of Magic's capacitance.
+    """
+    if kpex_fF < magic_fF / 2:
+        return (f"klayout-pex found {kpex_fF:.1f} fF of wiring, under half of Magic's {magic_fF:.1f} fF, "
+                "which signoff refuses")
+    return None
+
+
+
 def extract(gds, schematic_path, cell, out_dir, kpex, threads):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -353,10 +365,8 @@ def extract(gds, schematic_path, cell, out_dir, kpex, threads):
         say(f"klayout-pex can't serve: {reason}")
 
     # Choose the netlist
-    magic_fF = wiring(results["magic"][0])
-    if "klayout-pex" in results and wiring(results["klayout-pex"][0]) < magic_fF / 2:
-        reason = (f"klayout-pex found {wiring(results['klayout-pex'][0]):.1f} fF of wiring, under half of "
-                  f"Magic's {magic_fF:.1f} fF, which signoff refuses")
+    if "klayout-pex" in results:
+        reason = too_little_wiring(wiring(results["klayout-pex"][0]), wiring(results["magic"][0]))
     if reason is None:
         chosen = "klayout-pex"
         line = (f"klayout-pex {KPEX_VERSION} (2.5D, the kit's KLayout technology) wrote {cell}.spice, "
