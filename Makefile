@@ -21,7 +21,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 KIT_LVS := $(KLAYOUT_PATH)/tech/lvs/run_lvs.py
 
-.PHONY: install design fit fit-timing predict trim cace crossings temperature-study size write benches layout views pex extraction-report lvs-klayout characterize datasheet signoff test clean
+.PHONY: install design fit fit-timing predict trim cace crossings temperature-study size write benches layout views pex extraction-report lvs-klayout layout-rules characterize datasheet signoff test clean
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
@@ -100,6 +100,9 @@ lvs-klayout:
 	@grep -o 'Comparison mode: [^|]*[^| ]' $(LVS_DIR)/lvs.log | tee $(LVS_DIR)/match.txt | sed 's/^/lvs-klayout: /'
 	@grep -q '^Comparison mode: PASS (netlists match)' $(LVS_DIR)/match.txt || \
 	  { echo "lvs-klayout: $(GDS) does not match $(LVS_DIR)/$(CELL).cdl, see $(LVS_DIR)/run"; exit 1; }
+
+layout-rules:
+	klayout -zz -r volinv/layout_rules.py -rd gds=$(GDS) -rd record=$(RECORD)
 
 datasheet:
 	@echo "$@ is not built yet; see signoff/pending"; exit 1

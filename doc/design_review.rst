@@ -103,8 +103,11 @@ Findings on the plan
        views it touches.
      - ``make pex`` remakes write and layout, then extracts with klayout-pex (2.5D) and with
        ``pex/extract.tcl`` in Magic, and writes ``build/pex/volinv_betaref.spice`` and
-       ``build/pex/extractor.txt``; every [[fault]] entry builds with ``make pex``. Tests:
-       ``tests/test_faults.py::test_patch_says_what_it_is_and_applies`` (each fault's build is ``make pex``),
+       ``build/pex/extractor.txt``. Every fault that patches the design record builds with ``make pex``. The
+       two layout faults build with ``make layout``, because ``make pex`` stops on the shorted segment
+       and both lvs and the rule script read the layout alone. Tests:
+       ``tests/test_faults.py::test_patch_kind_sets_build_and_check`` (the build and the catching check
+       of each kind of patch),
        ``tests/test_pex.py::test_a_failed_extraction_leaves_no_stale_netlist``,
        ``test_magic_extracts_when_klayout_pex_is_unavailable`` (the Magic path with every device of the
        schematic), ``test_klayout_pex_needs_half_of_magic`` and ``test_a_lost_finger_or_device_is_found``.
@@ -113,10 +116,11 @@ Findings on the plan
      - pytest running the planted faults a second time costs 8 to 10 minutes on 2 cores.
      - low
      - Faults are [[fault]] entries of the signoff configuration only.
-     - The three faults of the trim and the start-up leg (``tests/faults/m3_half.patch``,
-       ``rstar_half.patch``, ``switch_tenth.patch``) are [[fault]] entries run by signoff alone.
-       ``tests/test_faults.py`` only checks that each patch says what it is and still applies. In .ci/run
-       signoff's faults check catches all three in 72 s on 8 cores.
+     - The five planted faults (``tests/faults/m3_half.patch``, ``rstar_half.patch``,
+       ``switch_tenth.patch``, ``rs_segment_short.patch`` and ``guard_ring_deleted.patch``) are [[fault]]
+       entries run by signoff alone. ``tests/test_faults.py`` only checks that each patch says what it is,
+       still applies, and names the build and check that suit it. The fault that holds S3 off is still to
+       be planted (pending row ``volinv:fault:startup_stuck``).
 
 Cases from the second review
 ----------------------------
@@ -211,3 +215,53 @@ paths on the trim and op decks at tt_typ, 27 C and 3.3 V and holds them to 0.1 %
 report says so. In .ci/run the CACE path is required, and its trim_accuracy figure at tt_typ is held to
 0.02 of signoff's figure on the extracted netlist (``--compare-signoff``), because extraction adds
 capacitance only and a DC figure then moves by the solver's tolerance alone.
+
+Layout rules
+------------
+
+``make layout-rules`` runs ``volinv/layout_rules.py`` in KLayout on the built GDS and the design record.
+It prints one line per rule with the worst value and its place, and exits with 1 on a violation and 2 on
+an input it cannot read (a missing or garbled GDS, a missing cell, a required layer with no shape, or a
+record field missing). The table gives the rules and the worst values on volinv_betaref.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 14
+
+   * - rule
+     - what is measured
+     - volinv_betaref
+   * - guard ring
+     - every MOS device, and each matched pair with its dummies, lies in the holes of one closed ring of
+       its own tap (p+ active outside the n-well for nMOS, n+ active inside it for pMOS); the value is
+       the narrowest ring
+     - 0.500 um, all 10 groups closed
+   * - common centroid
+     - the area centroids of M1 and M2, and of M3 and M4, within 0.005 um in x and in y
+     - 0.000 um
+   * - dummies
+     - a dummy at both ends of every row of a pair, of the unit's size for M3:M4 and of the finger's
+       height for M1:M2, within 0.005 um
+     - 6 row ends, 0.000 um
+   * - LU.b
+     - the largest distance of any N+ active outside the n-well from a substrate tie, at most 20 um,
+       found by growing the ties in 64-gons
+     - 5.620 um
+   * - wide-line space
+     - M1.e (Metal1 wider than 0.3 um, any run, 0.22 um), Mn.e (Metal2 to Metal5 wider than 0.39 um, run
+       above 1 um, 0.24 um), Mn.f (Metal1 to Metal5, width and run above 10 um, 0.6 um) and TM2.bR
+       (TopMetal2 wider than 5 um, run above 50 um, 5 um)
+     - M1.e 0.250 um, no line meets the others
+
+The rule tests in ``tests/test_layout_rules.py`` draw small layouts with ``tests/cases/rule_layouts.py``.
+For each rule there is a case that passes and one just past its limit: a ring with a 0.2 um gap, a ring
+of the other tap, a centroid 0.006 um off in x and in y, a missing dummy and one 0.006 um short, N+ at
+20.1 um from a tie, and a space 0.01 um under each wide-line limit. Where the script reports a worst,
+two unequal cases are given in both orders (``test_narrowest_ring_is_reported``,
+``test_worst_centroid_is_reported``, ``test_worst_dummy_is_reported``,
+``test_farthest_n_plus_is_reported``, ``test_closest_wide_line_is_reported``).
+``test_latch_up_against_a_hand_measurement`` holds the LU.b figure of a diagonal case to 0.2 % of the
+hand value, and ``test_wide_line_against_a_hand_measurement`` the space to the drawn 0.235 um. Missing,
+garbled and incomplete inputs each exit with 2 (``test_missing_layout_fails``,
+``test_garbled_layout_fails``, ``test_missing_cell_fails``, ``test_missing_layer_fails``,
+``test_missing_record_field_fails`` and ``test_device_without_units_fails``).

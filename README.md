@@ -53,6 +53,7 @@ The limits belong to the specification. They are locked in `signoff/betaref.limi
 | `make layout` | the layout, drawn with klayout.db from the kit's PCells | `build/gds/volinv_betaref.gds` |
 | `make predict` | predicted IF, gm/ID and gm of every saturated device, Ron of the ON trim switches and the start-up leakage against the ngspice operating point of the schematic netlist at every MOS corner and -40, 27 and 125 C | `doc/prediction_report.md` |
 | `make pex` | `make write` and `make layout`, then the extraction with klayout-pex in 2.5D mode and with the project's Magic script `pex/extract.tcl`; the klayout-pex netlist is kept unless klayout-pex cannot run, loses a device or holds under half of Magic's wiring capacitance, which signoff refuses | `build/pex/volinv_betaref.spice`, `build/pex/extractor.txt`, `build/pex/nets.csv` |
+| `make layout-rules` | the project's layout rules on the built layout: a closed tap ring around every device group, the common centroids of M1:M2 and M3:M4, a dummy at each row end, LU.b and the wide-line spaces; one line per rule with its worst value and place, and a non-zero exit on a violation or a missing input | (prints only) |
 | `make lvs-klayout` | the kit's KLayout LVS deck on the layout against a CDL netlist written from the design record; it prints the deck's match line and fails on a mismatch | `build/lvs/` |
 | `make signoff` | the sign-off run | `build/signoff/` |
 | `make extraction-report` | the capacitance of the ten largest nets from both extractors and signoff's wiring_fF, after a sign-off run on the same layout | `doc/extraction.md` |
