@@ -197,8 +197,9 @@ Findings of the first review of the built block
      - M3 and M4 are 20 units of one finger (W 21.08 um, L 8 um) in two rows of ten, DAABAAAABAAD in
        each, so both share one centroid in x and y; M1:M2 are A B B A with dummies; the nMOS devices sit in
        p-tap rings and M3:M4 in an n-well with an n-tap ring; Rs and R* are folded beside the devices. The
-       layout is 144.32 x 81.18 um (11716 um2, width over height 1.78). A goal of the signoff configuration
-       holds width over height at 2, from two stretch rows that record the width and the height.
+       layout is 144.32 x 81.18 um (11716 um2, width over height 1.78, in the signoff run of .ci/run at
+       commit 292c4e5). A goal of the signoff configuration holds width over height at 2, from two stretch
+       rows that record the width and the height.
      - ``tests/test_layout.py::test_pmos_rows``, ``test_pair_centroids_agree`` (M3:M4 and M1:M2 read
        from the GDS, within one grid step), ``test_centroid_of_unequal_rows`` and
        ``test_centroid_miss_fails`` (unequal rows in both orders), ``test_centroid_one_grid_step`` (one
@@ -222,7 +223,8 @@ Layout rules
 ``make layout-rules`` runs ``volinv/layout_rules.py`` in KLayout on the built GDS and the design record.
 It prints one line per rule with the worst value and its place, and exits with 1 on a violation and 2 on
 an input it cannot read (a missing or garbled GDS, a missing cell, a required layer with no shape, or a
-record field missing). The table gives the rules and the worst values on volinv_betaref.
+record field missing). The table gives the rules and the worst values that the script printed on
+volinv_betaref in the .ci/run of commit 9dac5a0, on a fresh clone.
 
 .. list-table::
    :header-rows: 1
