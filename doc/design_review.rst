@@ -69,14 +69,18 @@ Findings on the plan
      - The check covers devices in saturation only. ON switches are held to their predicted Ron and S3 to
        its leakage bound.
      - ``tests/test_predict.py::test_switch_with_a_few_millivolts_is_triode`` feeds a switch at VDS 3 mV
-       and gets the triode class. ``make predict`` (``doc/prediction_report.md``) runs the schematic netlist
-       at five corners and three temperatures. M1 to M4, MO and S1 are in saturation at all 15 and within
-       15 %. The worst is S1's IF at ff -40 C, +15.0 %, because S1 carries 7 to 9 % less than s times Iout
-       in ngspice and the predicted Ibias at -40 C is 5 % above ngspice's. S3 stays below 1e-6 % of Iout. Every ON switch misses its Ron, 30 to 43 % below
-       ngspice. ``test_ron_gap_grows_with_the_gate_voltage`` shows the cause on a 10u/0.45u switch at tt
-       27 C: the gap is -7 % at a 1.3 V gate and -37 % at 3.3 V, which the charge-based model without
-       mobility reduction or series resistance cannot follow. The 36 misses stand in ``signoff/pending`` as
-       ``volinv:predict:*`` rows, and the sizing's own Ron in ``volinv:sizing:switch_ron``.
+       and gets the triode class. ``make predict`` (``doc/prediction_report.md``, regenerated at commit
+       61cb0e7 for the compact floorplan's design record) runs the schematic netlist at five corners and
+       three temperatures. M1 to M4, MO and S1 are in saturation at all 15. M1 to M4 and MO lie within
+       15 % (worst +9.2 %, gm of M2 at ff -40 C). S1 misses its IF at -40 C at all five corners, +15.3 to
+       +15.9 % (worst at ff), because S1 carries 8 to 9 % less than s times Iout in ngspice and the
+       predicted Ibias at -40 C is 5 % above ngspice's. S3 stays below 1e-6 % of Iout. Every ON switch
+       misses its Ron, 30 to 43 % below ngspice. ``test_ron_gap_grows_with_the_gate_voltage`` shows the
+       cause on a 10u/0.45u switch at tt 27 C: the gap is -7 % at a 1.3 V gate and -37 % at 3.3 V, which
+       the charge-based model without mobility reduction or series resistance cannot follow. The sizing
+       therefore takes the switch width from an ngspice Ron
+       (``tests/test_simcheck.py::test_switch_ron_against_a_drain_sweep``). The 41 misses (5 of S1, 36 of the switches) stand in
+       ``signoff/pending`` as ``volinv:predict:*`` rows.
    * - R6
      - A trim switch cut to a tenth of its width leaves both trim rows passing.
      - high
@@ -85,15 +89,17 @@ Findings on the plan
        as a step error.
      - ``tests/test_benches.py`` checks the step figure on a stand-in block. The [[fault]] entry
        ``tests/faults/switch_tenth.patch`` cuts SW0 to a tenth of its width and must fail spec trim_step
-       in signoff's faults check. The clean design's largest step is 2.877 % at ss_bcs after extraction.
+       in signoff's faults check. The clean design's largest step is 2.829 % at ss_bcs after extraction
+       (.ci/run of commit 65c5efb).
    * - R7
      - At a fixed code Iout moves by about -14 % at -40 C and +31 % at 125 C, and the supply current at
        125 C exceeds 70 uA.
      - medium
      - No fix in the design yet. trimmed_drift and supply_current_over_temp stay stretch rows and are
-       printed. ``make temperature-study`` (``doc/temperature_study.md``) records the first attempt: 52 % of
-       Rs in rsil takes the worst drift at typical resistors from +31.4 % to +3.7 %, but the trim range
-       then needs a 3.09 % step and ss_bcs trims at code 0, so the design keeps rppd.
+       printed. ``make temperature-study`` (``doc/temperature_study.md``) records the first attempt, run again
+       on the compact floorplan's design record: 52 % of Rs in rsil takes the worst drift at typical
+       resistors from +31.4 % to +3.6 %, but the trim range then needs a 3.04 % step and ss_bcs trims at
+       code 0, so the design keeps rppd.
      - The CI signoff run prints both stretch rows at every corner (trimmed_drift +29.8 to +32.4 %). The
        two further attempts stand in pending row ``volinv:temperature_study``.
    * - R8
@@ -188,8 +194,9 @@ Findings of the first review of the built block
        ``tests/test_size.py::test_rstar_in_ngspice_holds_s3_at_its_share_in_the_block`` (the drawn block,
        trimmed at tt_typ, with R* redrawn in rhigh at the ngspice value, gives I(S3) at 1.0 % of Iout). The runs are
        ``make fit`` and ``make size``: the EKV Rs is 18.25 kOhm against 19.75 kOhm in ngspice (-7.6 %, so the
-       centring run stays, pending row ``volinv:sizing:rs_ekv``), and the EKV R* bound is 615 kOhm against
-       700 kOhm in ngspice at 27 C and 3.6 V (-12.2 %, within 15 %).
+       centring run stays, pending row ``volinv:sizing:rs_ekv``), and the EKV R* bound is 669 kOhm against
+       754 kOhm in ngspice at ff, 27 C and 3.6 V, the condition that sets it over every MOS corner
+       (-11.2 %, within 15 %; ``doc/sizing_report.md`` as committed at commit 61cb0e7).
    * - R11
      - The block was a 410 x 32 um strip, because M3 and M4 were 45 fingers in one row. It could not sit
        beside the OTA without a long idle edge, and M3:M4 were matched along one axis only.

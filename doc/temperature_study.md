@@ -7,44 +7,44 @@ The part keeps the code that trims it at 27 C and 3.3 V, so its drift is that of
 
 | corner | code | Iout at 27 C (uA) | change at -40 C (%) | change at 125 C (%) | worst (%) |
 |---|---|---|---|---|---|
-| tt_typ | 16 | 9.942 | -14.4 | +31.0 | +31.0 |
-| ss_typ | 14 | 9.950 | -14.5 | +31.4 | +31.4 |
-| ff_typ | 18 | 9.927 | -14.3 | +30.6 | +30.6 |
-| sf_typ | 15 | 9.957 | -14.4 | +31.2 | +31.2 |
-| fs_typ | 17 | 9.922 | -14.4 | +30.8 | +30.8 |
+| tt_typ | 16 | 9.954 | -14.4 | +31.0 | +31.0 |
+| ss_typ | 14 | 9.967 | -14.5 | +31.4 | +31.4 |
+| ff_typ | 18 | 9.935 | -14.3 | +30.6 | +30.6 |
+| sf_typ | 15 | 9.971 | -14.5 | +31.2 | +31.2 |
+| fs_typ | 17 | 9.933 | -14.4 | +30.8 | +30.8 |
 
-The worst change is +31.4 %, against the 10 % of the stretch row trimmed_drift. Over -40 to 125 C, ln(Iout) rises by 2578 ppm/K on average over the five corners. Iout follows Rs^-1.69 at a fixed temperature (the sizing's centring slope), so an Rs whose temperature coefficient is 1697 ppm/K cancels this first-order drift. rppd gives 170 ppm/K, so no Rs of rppd alone can, and the supply current at 125 C follows the same +30 %.
+The worst change is +31.4 %, against the 10 % of the stretch row trimmed_drift. Over -40 to 125 C, ln(Iout) rises by 2579 ppm/K on average over the five corners. Iout follows Rs^-1.69 at a fixed temperature (the sizing's centring slope), so an Rs whose temperature coefficient is 1698 ppm/K cancels this first-order drift. rppd gives 170 ppm/K, so no Rs of rppd alone can, and the supply current at 125 C follows the same +30 %.
 
 ## Attempt 1: part of Rs in rsil
 
-rsil has a TC1 of 3100 ppm/K. Moving a share x of Rs into rsil gives (1 - x)*170 + x*3100 ppm/K, which is 1697 ppm/K at x = 0.521. The variant moves 10.29 kOhm (x times the Rs of the tt code) out of the fixed rppd part into 8 rsil pieces 0.5 um wide at the top of the chain, and keeps the trim segments in rppd.
+rsil has a TC1 of 3100 ppm/K. Moving a share x of Rs into rsil gives (1 - x)*170 + x*3100 ppm/K, which is 1698 ppm/K at x = 0.521. The variant moves 10.30 kOhm (x times the Rs of the tt code) out of the fixed rppd part into 8 rsil pieces 0.5 um wide at the top of the chain, and keeps the trim segments in rppd.
 
 | corner | code | Iout at 27 C (uA) | change at -40 C (%) | change at 125 C (%) | worst (%) |
 |---|---|---|---|---|---|
-| tt_typ | 16 | 9.940 | +2.2 | +3.1 | +3.1 |
-| ss_typ | 14 | 9.949 | +1.8 | +3.7 | +3.7 |
-| ff_typ | 18 | 9.926 | +2.6 | +2.6 | +2.6 |
-| sf_typ | 15 | 9.955 | +2.0 | +3.4 | +3.4 |
-| fs_typ | 18 | 10.077 | +2.6 | +2.6 | +2.6 |
+| tt_typ | 16 | 9.953 | +2.2 | +3.1 | +3.1 |
+| ss_typ | 14 | 9.965 | +1.8 | +3.6 | +3.6 |
+| ff_typ | 18 | 9.934 | +2.6 | +2.6 | +2.6 |
+| sf_typ | 15 | 9.970 | +2.0 | +3.4 | +3.4 |
+| fs_typ | 17 | 9.931 | +2.4 | +2.8 | +2.8 |
 
-The worst change is +3.7 %.
+The worst change is +3.6 %.
 
 The trim of the variant at the corners that set the ends of the range:
 
 | corner | code | error (%) | largest step (%) |
 |---|---|---|---|
-| tt_typ | 16 | -0.597 | 2.283 |
-| ss_bcs | 0 | -0.493 | 3.092 |
-| ff_wcs | 30 | +0.361 | 1.750 |
+| tt_typ | 16 | -0.474 | 2.244 |
+| ss_bcs | 0 | -0.083 | 3.040 |
+| ff_wcs | 30 | +0.163 | 1.720 |
 
 The design's own trim at the same corners:
 
 | corner | code | error (%) | largest step (%) |
 |---|---|---|---|
-| tt_typ | 16 | -0.584 | 2.283 |
-| ss_bcs | 3 | +0.402 | 2.877 |
-| ff_wcs | 28 | +0.321 | 1.852 |
+| tt_typ | 16 | -0.460 | 2.245 |
+| ss_bcs | 2 | -0.612 | 2.829 |
+| ff_wcs | 28 | +0.174 | 1.820 |
 
 ## Result
 
-The design keeps Rs in rppd, because in the variant the largest trim step grows to 3.09 %, past the 3 % of the binding row trim_step and a corner trims at the end of the code range. trimmed_drift and supply_current_over_temp stay stretch rows. A second attempt must leave the trim range untouched, for example by a ladder whose segments follow the same share of rsil, or by a trim step that does not grow with the range.
+The design keeps Rs in rppd, because in the variant the largest trim step grows to 3.04 %, past the 3 % of the binding row trim_step and a corner trims at the end of the code range. trimmed_drift and supply_current_over_temp stay stretch rows. A second attempt must leave the trim range untouched, for example by a ladder whose segments follow the same share of rsil, or by a trim step that does not grow with the range.
