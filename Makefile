@@ -21,6 +21,10 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 KIT_LVS := $(KLAYOUT_PATH)/tech/lvs/run_lvs.py
 
+# The kit's PCell library writes one fixed file in the temp folder and deletes it as it loads, so two
+# KLayout runs that start together (signoff builds its faults side by side) each need a temp folder.
+OWN_TMP = mkdir -p $(CURDIR)/build/tmp && TMPDIR=$$(mktemp -d $(CURDIR)/build/tmp/klayout.XXXXXX)
+
 .PHONY: install design fit fit-timing predict trim cace crossings temperature-study size write benches layout views pex extraction-report lvs-klayout layout-rules characterize datasheet signoff test clean
 
 install:
@@ -71,7 +75,7 @@ benches: trim
 
 layout:
 	@mkdir -p build/gds
-	klayout -zz -r volinv/layout.py -rd record=$(RECORD) -rd out=build/gds/$(CELL).gds
+	$(OWN_TMP) klayout -zz -r volinv/layout.py -rd record=$(RECORD) -rd out=build/gds/$(CELL).gds
 
 views: write benches cace layout pex
 
@@ -95,14 +99,14 @@ lvs-klayout:
 	@test -f $(GDS) || { echo "lvs-klayout: no layout at $(GDS); run make layout"; exit 1; }
 	@mkdir -p $(LVS_DIR)
 	$(PYTHON) -m volinv.cdl --record $(RECORD) --out $(LVS_DIR)/$(CELL).cdl
-	python3 $(KIT_LVS) --layout=$(GDS) --netlist=$(LVS_DIR)/$(CELL).cdl --run_dir=$(LVS_DIR)/run \
+	$(OWN_TMP) python3 $(KIT_LVS) --layout=$(GDS) --netlist=$(LVS_DIR)/$(CELL).cdl --run_dir=$(LVS_DIR)/run \
 	  --topcell=$(CELL) > $(LVS_DIR)/lvs.log 2>&1 || { tail -n 20 $(LVS_DIR)/lvs.log; exit 1; }
 	@grep -o 'Comparison mode: [^|]*[^| ]' $(LVS_DIR)/lvs.log | tee $(LVS_DIR)/match.txt | sed 's/^/lvs-klayout: /'
 	@grep -q '^Comparison mode: PASS (netlists match)' $(LVS_DIR)/match.txt || \
 	  { echo "lvs-klayout: $(GDS) does not match $(LVS_DIR)/$(CELL).cdl, see $(LVS_DIR)/run"; exit 1; }
 
 layout-rules:
-	klayout -zz -r volinv/layout_rules.py -rd gds=$(GDS) -rd record=$(RECORD)
+	$(OWN_TMP) klayout -zz -r volinv/layout_rules.py -rd gds=$(GDS) -rd record=$(RECORD)
 
 datasheet:
 	@echo "$@ is not built yet; see signoff/pending"; exit 1

@@ -24,3 +24,17 @@ def test_ci_stops_without_the_kit(tmp_path, pdk_root, message):
     assert done.returncode == 1
     assert message in done.stderr
     assert "== install" not in done.stdout
+
+
+# the kit's PCell library loads through one fixed file in the temp folder, which two KLayout runs that start
+# together (two fault builds in signoff) can delete under each other
+@pytest.mark.parametrize("target", ["layout", "layout-rules", "lvs-klayout"])
+def test_every_klayout_run_has_a_temp_folder_of_its_own(target):
+    print(f"reading the commands of make {target}")
+    env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/nokit"))
+    done = subprocess.run(["make", "-n", target], cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    runs = [line for line in done.stdout.splitlines() if "klayout -zz" in line or "run_lvs.py" in line]
+    assert runs, f"make {target} runs no KLayout"
+    for line in runs:
+        assert f"TMPDIR=$(mktemp -d {ROOT}/build/tmp/klayout." in line, line

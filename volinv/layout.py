@@ -894,8 +894,8 @@ def build(record, out):
     layout.technology_name = TECHNOLOGY
     layout.dbu = 0.001
     if db.Library.library_by_name(LIBRARY, TECHNOLOGY) is None:
-        raise LayoutError(f"PCell library {LIBRARY} is not loaded: set "
-                          "KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")
+        raise LayoutError(f"PCell library {LIBRARY} is not loaded: check that KLAYOUT_PATH is "
+                          "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout and read the kit's start-up messages above")
     layers = {name: layout.layer(db.LayerInfo(*pair)) for name, pair in LAYERS.items()}
     name = record["block"]["name"]
     top = layout.create_cell(name)
