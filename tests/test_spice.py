@@ -1,5 +1,7 @@
 """ngspice runner"""
 
+import threading
+import time
 from pathlib import Path
 
 import pytest
@@ -54,3 +56,28 @@ def test_missing_kit_fails(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nonexistent")
     with pytest.raises(spice.SimulationError, match="PDK_ROOT"):
         spice.pdk_root()
+
+
+def test_parallel_results_keep_the_order_of_the_items():
+    print("running three items that finish in the reverse order")
+    done = spice.run_parallel(lambda delay: time.sleep(delay) or delay, [0.2, 0.1, 0.0], workers=3)
+    assert done == [0.2, 0.1, 0.0]
+
+
+def test_parallel_error_stops_the_runs_not_yet_started():
+    started = []
+    first_failed = threading.Event()
+
+    def one(item):
+        started.append(item)
+        if item == 0:
+            first_failed.set()
+            raise spice.SimulationError("run 0 failed")
+        first_failed.wait(timeout=5)
+        time.sleep(0.05)
+        return item
+
+    print("running ten items on one worker with the first failing")
+    with pytest.raises(spice.SimulationError, match="run 0 failed"):
+        spice.run_parallel(one, range(10), workers=1)
+    assert started == [0]

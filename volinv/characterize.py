@@ -13,7 +13,6 @@ import subprocess
 import sys
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -490,9 +489,8 @@ def run_plain(found, workers, build=BUILD, record_path=RECORD, root=ROOT):
 
     start = time.monotonic()
     results = {parameter.name: [] for parameter in found}
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        for name, run in pool.map(one, jobs):
-            results[name].append(run)
+    for name, run in spice.run_parallel(one, jobs, workers):
+        results[name].append(run)
     return results, f"volinv.spice over {len(jobs)} runs", time.monotonic() - start, 0
 
 

@@ -7,7 +7,6 @@ import shlex
 import shutil
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -431,14 +430,7 @@ def run_condition(condition, design, table, build=BUILD):
 
 
 def run_all(conditions, design, table, build=BUILD, workers=2):
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_condition, condition, design, table, build) for condition in conditions]
-        try:
-            return [future.result() for future in futures]
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
+    return spice.run_parallel(lambda condition: run_condition(condition, design, table, build), conditions, workers)
 
 
 # collect the misses

@@ -2,7 +2,6 @@
 
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -179,8 +178,7 @@ def mismatch_samples(devices, load, rs, build, samples=MISMATCH_SAMPLES, process
             raise CheckError(f"mismatch sample {seed}: no positive iout")
         return found["iout"]
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(one, range(1, samples + 1)))
+    return spice.run_parallel(one, range(1, samples + 1), workers)
 
 
 def spread(currents):

@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -103,3 +104,16 @@ def figures(log):
 def run_bench(deck, folder, process="tt", res="typ", temp=27, vdd=3.3):
     """Run a bench deck at one corner and return its figures."""
     return figures(run(wrap_deck(deck, process, res, temp, vdd), folder))
+
+
+# spread runs over workers
+def run_parallel(function, items, workers):
+    """Results of function over items, in their order. The first error cancels the runs not yet started."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(function, item) for item in items]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise

@@ -6,7 +6,6 @@ import math
 import shlex
 import shutil
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -57,8 +56,7 @@ def run_benches(root, corners, deck, workers):
         except spice.SimulationError as error:
             raise StudyError(f"{root.name} {deck} at {corner}: {error}") from error
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return dict(pool.map(one, corners))
+    return dict(spice.run_parallel(one, corners, workers))
 
 
 def measure(root, workers):

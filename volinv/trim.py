@@ -8,7 +8,6 @@ import shutil
 import sys
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, fields
 from pathlib import Path
 
@@ -308,14 +307,7 @@ def run_corner(corner, design, limits, build=BUILD):
 
 
 def run_all(corners, design, limits, build=BUILD, workers=2):
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_corner, corner, design, limits, build) for corner in corners]
-        try:
-            return [future.result() for future in futures]
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
+    return spice.run_parallel(lambda corner: run_corner(corner, design, limits, build), corners, workers)
 
 
 # write and read the table
