@@ -646,7 +646,7 @@ def main(argv=None):
     parser.add_argument("--compare-signoff", type=Path, metavar="VALUES_CSV",
                         help="compare the tt_typ trim figure with signoff's spec/values.csv")
     args = parser.parse_args(argv)
-    generator = shlex.join(["python3", "-m", "volinv.characterize", *(sys.argv[1:] if argv is None else argv)])
+    generator = spice.command_line("volinv.characterize", argv)
     if args.write_cace:
         try:
             write_cace()

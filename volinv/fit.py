@@ -5,7 +5,6 @@ import csv
 import html
 import math
 import os
-import shlex
 import shutil
 import sys
 import tempfile
@@ -733,7 +732,7 @@ def main(argv=None):
     if args.workers < 1:
         parser.error("--workers must be at least 1")
 
-    command = shlex.join(["python3", "-m", "volinv.fit", *(sys.argv[1:] if argv is None else argv)])
+    command = spice.command_line("volinv.fit", argv)
     try:
         check_corners([corner.lower() for corner in args.corners])
         specs = build_specs(args.devices, args.corners, args.temps, args.lengths, args.design)

@@ -3,7 +3,6 @@
 import argparse
 import math
 import re
-import shlex
 import shutil
 import sys
 import time
@@ -615,7 +614,7 @@ def main(argv=None):
     if args.workers < 1:
         parser.error("--workers must be at least 1")
 
-    command = shlex.join(["python3", "-m", "volinv.predict", *(sys.argv[1:] if argv is None else argv)])
+    command = spice.command_line("volinv.predict", argv)
     conditions = list(dict.fromkeys(Condition(corner.lower(), float(temp))
                                     for corner in args.corners for temp in args.temps))
     try:

@@ -2,8 +2,10 @@
 
 import os
 import re
+import shlex
 import shutil
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -117,3 +119,22 @@ def run_parallel(function, items, workers):
             for future in futures:
                 future.cancel()
             raise
+
+
+# name the command behind a generated file
+def command_line(module, argv=None):
+    """The command that wrote a file, less its worker count.
+
+    The count changes nothing in the file, and dropping it keeps a file regenerated on a machine with other
+    cores byte for byte equal.
+    """
+    words = list(sys.argv[1:] if argv is None else argv)
+    kept, skip = [], False
+    for word in words:
+        if skip:
+            skip = False
+        elif word == "--workers":
+            skip = True
+        elif not word.startswith("--workers="):
+            kept.append(word)
+    return shlex.join(["python3", "-m", module, *kept])

@@ -3,7 +3,6 @@
 import argparse
 import copy
 import math
-import shlex
 import shutil
 import sys
 from pathlib import Path
@@ -225,7 +224,7 @@ def main(argv=None):
     parser.add_argument("--build", type=Path, default=BUILD)
     parser.add_argument("--workers", type=int, default=2)
     args = parser.parse_args(argv)
-    generator = shlex.join(["python3", "-m", "volinv.study", *(sys.argv[1:] if argv is None else argv)])
+    generator = spice.command_line("volinv.study", argv)
     try:
         record = records.load(args.record)
         sizing = record.get("sizing", {})

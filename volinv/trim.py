@@ -3,7 +3,6 @@
 import argparse
 import math
 import re
-import shlex
 import shutil
 import sys
 import time
@@ -401,7 +400,7 @@ def main(argv=None):
     if args.workers < 1:
         parser.error("--workers must be at least 1")
 
-    command = shlex.join(["python3", "-m", "volinv.trim", *(sys.argv[1:] if argv is None else argv)])
+    command = spice.command_line("volinv.trim", argv)
     try:
         check_corners(args.corners)
         if args.save_case and len(args.corners) != 1:
