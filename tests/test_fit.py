@@ -274,6 +274,211 @@ def test_table_missing_row(tmp_path):
         table.lookup("sg13_hv_nmos", "tt", 27, 4.0)
 
 
+# read between the fitted rows
+def two_row_table(path, first, second):
+    fit.write_atomic(path, fit.table_text([first, second], "python3 -m volinv.fit --corners tt"))
+    return fit.load_table(path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lookup_between_lengths_is_log_l(tmp_path, order):
+    rows = [sample_row(l_um=1.0, n=1.30, ispec_sq_a=2e-7, vt0_v=0.60, ua_v_per_um=10.0, residual_pct=2.0),
+            sample_row(l_um=4.0, n=1.40, ispec_sq_a=8e-7, vt0_v=0.50, ua_v_per_um=40.0, residual_pct=5.0)][::order]
+    table = two_row_table(tmp_path / "table.csv", *rows)
+
+    # L 2 um is halfway in log L, so the linear ones average and Ispec and Ua take the geometric mean
+    params = table.lookup("sg13_hv_nmos", "tt", 27, 2.0)
+    print(f"at L 2 um: {params}")
+    assert params.n == pytest.approx(1.35)
+    assert params.vt0_v == pytest.approx(0.55)
+    assert params.ispec_sq_a == pytest.approx(4e-7)
+    assert params.ua_v_per_um == pytest.approx(20.0)
+    assert params.residual_pct == 5.0
+    assert params.kp_a_per_v2 == pytest.approx(4e-7 / (2 * 1.35 * UT**2))
+
+    # a quarter of the way in log L
+    assert table.lookup("sg13_hv_nmos", "tt", 27, math.sqrt(2.0)).n == pytest.approx(1.325)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lookup_between_temperatures_is_linear(tmp_path, order):
+    rows = [sample_row(temp_c=-40.0, n=1.30, ispec_sq_a=2e-7, vt0_v=0.65),
+            sample_row(temp_c=125.0, n=1.46, ispec_sq_a=4e-7, vt0_v=0.49)][::order]
+    table = two_row_table(tmp_path / "table.csv", *rows)
+    params = table.lookup("sg13_hv_nmos", "tt", 83.75, 8.0)
+    print(f"at 83.75 C, three quarters of the way: {params}")
+    assert params.n == pytest.approx(1.30 + 0.75 * 0.16)
+    assert params.vt0_v == pytest.approx(0.65 - 0.75 * 0.16)
+    assert params.ispec_sq_a == pytest.approx(2e-7 * 2**0.75)
+    assert params.kp_a_per_v2 == pytest.approx(params.ispec_sq_a / (2 * params.n * ekv.thermal_voltage(83.75)**2))
+
+
+def test_lookup_on_a_fitted_row_is_the_row():
+    table = fit.load_table(TABLE)
+    for key, params in list(table.rows.items())[::17]:
+        assert table.lookup(*key) is params
+
+
+@pytest.mark.parametrize("device, inside, outside, message", [
+    ("sg13_hv_nmos", (27.0, 0.4501), (27.0, 0.449), "L 0.449 um lies outside the fitted 0.45 to 8 um at 27 C"),
+    ("sg13_hv_nmos", (27.0, 7.999), (27.0, 8.001), "L 8.001 um lies outside the fitted 0.45 to 8 um at 27 C"),
+    ("sg13_hv_pmos", (27.0, 0.4001), (27.0, 0.399), "L 0.399 um lies outside the fitted 0.4 to 8 um at 27 C"),
+    ("sg13_hv_pmos", (27.0, 7.999), (27.0, 8.001), "L 8.001 um lies outside the fitted 0.4 to 8 um at 27 C"),
+    ("sg13_hv_nmos", (-39.9, 2.0), (-40.1, 2.0), "-40.1 C lies outside the fitted -40 to 125 C"),
+    ("sg13_hv_nmos", (124.9, 2.0), (125.1, 2.0), "125.1 C lies outside the fitted -40 to 125 C"),
+])
+def test_lookup_past_each_end_fails(device, inside, outside, message):
+    table = fit.load_table(TABLE)
+    table.lookup(device, "tt", *inside)
+    with pytest.raises(fit.MissingRowError) as error:
+        table.lookup(device, "tt", *outside)
+    print(error.value)
+    temp, length = outside
+    assert str(error.value).startswith(f"{TABLE} has no row for {device} tt {temp:g} C L {length:g} um: {message}; ")
+    assert f"--out {TABLE}, which adds its rows to the table and keeps the others" in str(error.value)
+
+
+def test_lookup_without_the_corner_or_device_fails():
+    table = fit.load_table(TABLE)
+    rows = {key: value for key, value in table.rows.items() if key[1] != "ss"}
+    without_ss = fit.EkvTable(table.path, rows)
+    without_ss.lookup("sg13_hv_nmos", "tt", 75.0, 3.0)
+    with pytest.raises(fit.MissingRowError, match="holds no corner ss of sg13_hv_nmos, only ff, fs, sf, tt"):
+        without_ss.lookup("sg13_hv_nmos", "ss", 75.0, 3.0)
+    with pytest.raises(fit.MissingRowError, match="holds no device sg13_hv_nfet, only sg13_hv_nmos, sg13_hv_pmos"):
+        table.lookup("sg13_hv_nfet", "tt", 27.0, 8.0)
+
+
+def test_lookup_with_a_length_missing_at_one_temperature_fails(tmp_path):
+    rows = [sample_row(temp_c=27.0, l_um=1.0), sample_row(temp_c=27.0, l_um=4.0), sample_row(temp_c=125.0, l_um=1.0),
+            sample_row(temp_c=125.0, l_um=2.0)]
+    path = tmp_path / "table.csv"
+    fit.write_atomic(path, fit.table_text(rows, "test"))
+    table = fit.load_table(path)
+    table.lookup("sg13_hv_nmos", "tt", 60.0, 1.5)
+    with pytest.raises(fit.MissingRowError, match="L 3 um lies outside the fitted 1 to 2 um at 125 C"):
+        table.lookup("sg13_hv_nmos", "tt", 60.0, 3.0)
+
+
+@pytest.mark.parametrize("device, length", [("sg13_hv_nmos", 0.7), ("sg13_hv_nmos", 3.0),
+                                            ("sg13_hv_pmos", 0.7), ("sg13_hv_pmos", 3.0)])
+def test_lookup_between_rows_against_ngspice(device, length):
+    """VGS and gm/ID at IF 10 and 40 from the interpolated row against a sweep of the same device at 75 C."""
+    temp = 75.0
+    table = fit.load_table(TABLE)
+    assert fit.EkvTable.key(device, "tt", temp, length) not in table.rows
+    params = table.lookup(device, "tt", temp, length)
+    spec = fit.RunSpec(device, "tt", temp, length)
+    folder = fit.run_sweep(spec, BUILD / "between")
+    sweep = fit.read_sweep(folder / "sweep_vg.txt", ["id", "gm"])
+    ut = ekv.thermal_voltage(temp)
+    ispec = params.ispec_sq_a * spec.w_um / spec.l_um
+    for factor in (10.0, 40.0):
+        current = factor * ispec
+        vgs = ekv.gate_voltage(current, ispec, params.n, params.vt0_v, ut)
+        vgs_sweep = fit.gate_voltage_at(sweep["v-sweep"], sweep["id"], current)
+        ratio = ekv.gm_over_id(factor, params.n, ut)
+        ratio_sweep = fit.derivative_gm_over_id(sweep["v-sweep"], sweep["id"], current)
+        vgs_error, ratio_error = 100 * (vgs / vgs_sweep - 1), 100 * (ratio / ratio_sweep - 1)
+        print(f"{device} tt {temp:g} C L {length:g} um, IF {factor:g}: VGS {vgs:.4f} V against {vgs_sweep:.4f} V "
+              f"({vgs_error:+.2f} %), gm/ID {ratio:.3f} /V against {ratio_sweep:.3f} /V ({ratio_error:+.2f} %)")
+        assert abs(vgs_error) <= 15.0
+        assert abs(ratio_error) <= 15.0
+
+
+# merge into the table
+def committed_copy(tmp_path):
+    copy = tmp_path / "sg13_hv.csv"
+    shutil.copy(TABLE, copy)
+    return copy
+
+
+def test_one_case_fit_keeps_every_other_row(tmp_path):
+    copy = committed_copy(tmp_path)
+    before = copy.read_text().splitlines()
+    print("fitting sg13_hv_pmos ss 27 C L 8 um into a copy of the committed table")
+    status = fit.main(["--devices", "sg13_hv_pmos", "--corners", "ss", "--lengths", "8", "--out", str(copy),
+                       "--build", str(BUILD / "merge"), "--workers", "1"])
+    assert status == 0
+    after = copy.read_text().splitlines()
+    assert after[0] == before[0]
+    assert after[1].startswith("# volinv.fit (python3 -m volinv.fit --devices sg13_hv_pmos --corners ss")
+    assert after[1].endswith(") replaced 1 and added 0 rows")
+    assert len(after) == len(before) + 1
+    changed = [index for index, (old, new) in enumerate(zip(before[1:], after[2:])) if old != new]
+    print(f"{len(before) - 2} rows, lines that differ: {changed}")
+    assert all(before[1:][index].startswith("sg13_hv_pmos,ss,27,8,") for index in changed)
+    assert fit.load_table(copy).lookup("sg13_hv_pmos", "ss", 27, 8).n == pytest.approx(
+        fit.load_table(TABLE).lookup("sg13_hv_pmos", "ss", 27, 8).n, rel=1e-3)
+
+
+def test_new_case_is_added_in_order(tmp_path, monkeypatch):
+    copy = committed_copy(tmp_path)
+    before = copy.read_text().splitlines()
+    monkeypatch.setattr(fit, "run_and_fit", lambda spec, build: sample_row(temp_c=spec.temp_c, l_um=spec.l_um))
+    status = fit.main(["--devices", "sg13_hv_nmos", "--temps", "75", "--lengths", "3", "--out", str(copy)])
+    assert status == 0
+    after = copy.read_text().splitlines()
+    added = [line for line in after if line not in before]
+    print(f"added {added}")
+    assert added[0].endswith(") replaced 0 and added 1 rows")
+    assert added[1] == fit.row_line(sample_row(temp_c=75.0, l_um=3.0))
+    assert [line for line in after if line not in added] == before
+    keys = [fit.EkvTable.key(*line.split(",")[:4]) for line in after if line.startswith("sg13_hv")]
+    assert keys == sorted(keys)
+    assert fit.load_table(copy).lookup("sg13_hv_nmos", "tt", 75, 3).n == 1.37
+
+
+def test_fit_that_fails_midway_leaves_the_table(tmp_path, monkeypatch):
+    copy = committed_copy(tmp_path)
+    before = copy.read_bytes()
+
+    def fail_second(spec, build):
+        if spec.l_um == 3.0:
+            raise fit.FitError(f"{spec.name}: planted failure")
+        return sample_row(l_um=spec.l_um)
+
+    monkeypatch.setattr(fit, "run_and_fit", fail_second)
+    status = fit.main(["--devices", "sg13_hv_nmos", "--lengths", "2.5", "3", "--out", str(copy), "--workers", "1"])
+    assert status == 1
+    assert copy.read_bytes() == before
+
+
+def test_interrupted_write_leaves_the_table(tmp_path, monkeypatch):
+    copy = committed_copy(tmp_path)
+    before = copy.read_bytes()
+    monkeypatch.setattr(fit, "run_and_fit", lambda spec, build: sample_row(l_um=spec.l_um))
+
+    def interrupt(source, destination):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(fit.os, "replace", interrupt)
+    with pytest.raises(KeyboardInterrupt):
+        fit.main(["--devices", "sg13_hv_nmos", "--lengths", "3", "--out", str(copy), "--workers", "1"])
+    assert copy.read_bytes() == before
+    assert [path.name for path in tmp_path.iterdir()] == [copy.name]
+
+
+def test_fit_into_a_garbled_table_fails(tmp_path, monkeypatch, capsys):
+    copy = committed_copy(tmp_path)
+    text = copy.read_text().replace("sg13_hv_nmos,tt,27,8,", "sg13_hv_nmos,tt,27,8x,", 1)
+    copy.write_text(text)
+    monkeypatch.setattr(fit, "run_and_fit", lambda spec, build: sample_row(l_um=spec.l_um))
+    status = fit.main(["--devices", "sg13_hv_nmos", "--lengths", "3", "--out", str(copy), "--workers", "1"])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1
+    assert f"EKV table {copy} line" in error
+    assert copy.read_text() == text
+
+
+def test_full_fit_writes_the_table_afresh(tmp_path):
+    path = tmp_path / "table.csv"
+    fit.write_atomic(path, fit.table_text([sample_row(l_um=1.0), sample_row(l_um=8.0)], "python3 -m volinv.fit old"))
+    text = fit.merged_text(path, [sample_row(l_um=1.0, n=1.2), sample_row(l_um=8.0, n=1.3)], "python3 -m volinv.fit new")
+    assert text == fit.table_text([sample_row(l_um=1.0, n=1.2), sample_row(l_um=8.0, n=1.3)], "python3 -m volinv.fit new")
+
+
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("kp_a_per_v2", "kp"), "header"),
     (lambda text: text.replace(",1.37,", ",1.3x,"), "line 3"),
