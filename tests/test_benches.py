@@ -2,11 +2,13 @@
 
 import re
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from volinv import benches, spice
+from volinv import benches, cli, spice, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = "designs/betaref.toml"
@@ -30,6 +32,93 @@ def test_record_without_bench_table_fails(tmp_path):
     (tmp_path / RECORD).write_text(text)
     with pytest.raises(Exception, match="no \\[bench\\]"):
         benches.render(RECORD, tmp_path)
+
+
+# trim codes that reach the mc deck
+BAD_CODES = {
+    "32": ({"code": 32, "codes_below": 32}, "line 3: trim code 32 is outside 0 to 31"),
+    "minus_1": ({"code": -1, "codes_below": -1}, "line 3: trim code -1 is outside 0 to 31"),
+    "garbled": ({"code": "1x"}, "line 3 is garbled: code '1x' is not a whole number"),
+    "codes_above": ({"codes_above": 1}, "line 3: code 31 and codes_above 1 add to 32, not the largest code 31"),
+}
+
+
+def project_copy(root, picked, cells=None):
+    """The record and decks under root, with a synthetic table whose tt_typ row picks the given code."""
+    (root / "designs").mkdir(parents=True)
+    shutil.copy(ROOT / RECORD, root / RECORD)
+    shutil.copytree(ROOT / "benches", root / "benches")
+    limits = trim.load_limits()
+    rows = [trim.assess(corner, [(10.0 + 0.2 * (code - (picked if corner == "tt_typ" else 15))) * 1e-6
+                                 for code in range(32)], 10e-6, limits) for corner in trim.CORNERS]
+    lines = trim.table_text(rows, "python3 -m volinv.trim --out test").splitlines()
+    values = lines[2].split(",")
+    for column, cell in (cells or {}).items():
+        values[trim.COLUMNS.index(column)] = str(cell)
+    lines[2] = ",".join(values)
+    table = root / trim.CODES
+    table.parent.mkdir(parents=True)
+    table.write_text("\n".join(lines) + "\n")
+    print(f"table line 3: {lines[2]}")
+    return table
+
+
+def snapshot(root):
+    return {path.relative_to(root): path.read_bytes() for path in sorted(root.rglob("*")) if path.is_file()}
+
+
+def one_error_line(error, table, message):
+    print(error, end="")
+    assert "Traceback" not in error
+    assert error.count("\n") == 1 and error.endswith("\n")
+    assert f"{table.resolve()} {message}" in error
+
+
+@pytest.mark.parametrize("picked", [31, 0])
+def test_codes_at_the_ends_reach_the_mc_deck(tmp_path, capsys, picked):
+    project_copy(tmp_path, picked)
+    assert benches.main([RECORD, "--root", str(tmp_path)]) == 0
+    deck = (tmp_path / "benches/mc.sp").read_text()
+    print(capsys.readouterr().out + deck.splitlines()[0])
+    assert deck.startswith(f"* volinv_betaref mc bench at the fixed code {picked},")
+    levels = re.findall(r"^vtrim(\d) trim\d 0 (\S+)$", deck, flags=re.M)
+    assert levels == [(str(bit), "{vdd}" if (picked >> bit) & 1 else "0") for bit in range(5)]
+
+
+@pytest.mark.parametrize("name", BAD_CODES)
+def test_bad_trim_code_fails_and_writes_no_deck(tmp_path, capsys, name):
+    cells, message = BAD_CODES[name]
+    table = project_copy(tmp_path, 31, cells)
+    before = snapshot(tmp_path)
+    for run in (benches.main, lambda arguments: cli.main(["benches", *arguments])):
+        assert run([RECORD, "--root", str(tmp_path)]) == 1
+        captured = capsys.readouterr()
+        one_error_line(captured.err, table, message)
+        assert "wrote" not in captured.out
+    assert snapshot(tmp_path) == before
+
+
+@pytest.mark.parametrize("name", BAD_CODES)
+def test_bad_trim_code_fails_as_a_command(tmp_path, name):
+    cells, message = BAD_CODES[name]
+    table = project_copy(tmp_path, 31, cells)
+    before = snapshot(tmp_path)
+    done = subprocess.run([sys.executable, "-m", "volinv.benches", RECORD, "--root", str(tmp_path)],
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    one_error_line(done.stderr, table, message)
+    assert snapshot(tmp_path) == before
+
+
+def test_code_count_comes_from_the_record(tmp_path, capsys):
+    """With TRIM4 dropped from the record, code 31 is past the last of 16 codes."""
+    table = project_copy(tmp_path, 31)
+    record = tmp_path / RECORD
+    text = record.read_text()
+    assert ', "TRIM4"]' in text
+    record.write_text(text.replace(', "TRIM4"]', "]"))
+    assert benches.main([RECORD, "--root", str(tmp_path)]) == 1
+    one_error_line(capsys.readouterr().err, table, "line 3: trim code 31 is outside 0 to 15")
 
 
 def stepped_decks(tmp_path, currents_ua):

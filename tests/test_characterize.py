@@ -2,6 +2,7 @@
 
 import copy
 import math
+import re
 import shutil
 from pathlib import Path
 from xml.etree import ElementTree
@@ -9,7 +10,7 @@ from xml.etree import ElementTree
 import pytest
 import yaml
 
-from volinv import characterize, plot, records
+from volinv import characterize, cli, plot, records, spice, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "tests" / "characterize"
@@ -85,6 +86,90 @@ def test_row_whose_figure_no_deck_writes_fails(monkeypatch):
     monkeypatch.setattr(characterize, "load_limits", lambda root=ROOT: broken)
     with pytest.raises(characterize.CharacterizeError, match="the trim deck writes no step_pct"):
         characterize.cace_files()
+
+
+# trim codes that reach the mc template
+BAD_CODES = {
+    "32": ({"code": 32, "codes_below": 32}, "line 3: trim code 32 is outside 0 to 31"),
+    "minus_1": ({"code": -1, "codes_below": -1}, "line 3: trim code -1 is outside 0 to 31"),
+    "garbled": ({"code": "1x"}, "line 3 is garbled: code '1x' is not a whole number"),
+    "codes_above": ({"codes_above": 1}, "line 3: code 31 and codes_above 1 add to 32, not the largest code 31"),
+}
+
+
+def project_copy(root, picked, cells=None):
+    """The record, limits and CACE files under root, with a synthetic table whose tt_typ row picks the given code."""
+    for relative in (characterize.RECORD, characterize.LIMITS):
+        (root / relative).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / relative, root / relative)
+    shutil.copytree(ROOT / "cace", root / "cace")
+    rows = [trim.assess(corner, [(10.0 + 0.2 * (code - (picked if corner == "tt_typ" else 15))) * 1e-6
+                                 for code in range(32)], 10e-6, trim.load_limits()) for corner in trim.CORNERS]
+    lines = trim.table_text(rows, "python3 -m volinv.trim --out test").splitlines()
+    values = lines[2].split(",")
+    for column, cell in (cells or {}).items():
+        values[trim.COLUMNS.index(column)] = str(cell)
+    lines[2] = ",".join(values)
+    table = root / trim.CODES
+    table.parent.mkdir(parents=True)
+    table.write_text("\n".join(lines) + "\n")
+    print(f"table line 3: {lines[2]}")
+    return table
+
+
+def snapshot(root):
+    return {path.relative_to(root): path.read_bytes() for path in sorted(root.rglob("*")) if path.is_file()}
+
+
+def one_error_line(error, table, message):
+    print(error, end="")
+    assert "Traceback" not in error
+    assert error.count("\n") == 1 and error.endswith("\n")
+    assert f"{table.resolve()} {message}" in error
+
+
+@pytest.mark.parametrize("picked", [31, 0])
+def test_codes_at_the_ends_reach_the_mc_template(tmp_path, picked):
+    project_copy(tmp_path, picked)
+    characterize.write_cace(characterize.RECORD, tmp_path)
+    levels = re.findall(r"name=vtrim(\d) value=\"(\S+)\"", (tmp_path / "cace/templates/mc_tb.sch").read_text())
+    print(levels)
+    assert levels == [(str(bit), "\\{vdd\\}" if (picked >> bit) & 1 else "0") for bit in range(5)]
+
+
+@pytest.mark.parametrize("name", BAD_CODES)
+def test_bad_trim_code_fails_and_writes_no_cace_files(tmp_path, monkeypatch, capsys, name):
+    cells, message = BAD_CODES[name]
+    table = project_copy(tmp_path, 31, cells)
+    before = snapshot(tmp_path)
+    with pytest.raises(characterize.CharacterizeError, match=re.escape(message)):
+        characterize.cace_files(characterize.RECORD, tmp_path)
+
+    # the command and volinv characterize on the copy
+    monkeypatch.setattr(characterize, "ROOT", tmp_path)
+    for run in (characterize.main, lambda arguments: cli.main(["characterize", *arguments])):
+        assert run(["--write-cace"]) == 1
+        captured = capsys.readouterr()
+        one_error_line(captured.err, table, message)
+        assert "write:" not in captured.out
+    assert snapshot(tmp_path) == before
+
+
+@pytest.mark.parametrize("name", BAD_CODES)
+def test_bad_trim_code_fails_before_any_run(tmp_path, monkeypatch, capsys, name):
+    cells, message = BAD_CODES[name]
+    table = project_copy(tmp_path, 31, cells)
+    before = snapshot(tmp_path)
+    monkeypatch.setattr(characterize, "ROOT", tmp_path)
+    monkeypatch.setattr(characterize, "cace_version", lambda: pytest.fail("CACE must not be started"))
+    monkeypatch.setattr(spice, "run", lambda text, folder: pytest.fail("ngspice must not be started"))
+    output = tmp_path.parent / f"{tmp_path.name}_output"
+    arguments = ["--report", str(output / "report.md"), "--build", str(output / "build")]
+    for run in (characterize.main, lambda arguments: cli.main(["characterize", *arguments])):
+        assert run(arguments) == 1
+        one_error_line(capsys.readouterr().err, table, message)
+    assert not output.exists()
+    assert snapshot(tmp_path) == before
 
 
 # pick the extremes

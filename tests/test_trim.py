@@ -20,6 +20,11 @@ def limits():
 
 
 @pytest.fixture(scope="module")
+def largest():
+    return trim.load_design().codes - 1
+
+
+@pytest.fixture(scope="module")
 def fresh(tmp_path_factory):
     """The committed table's rows next to those of a fresh run of the command in its first line."""
     committed = (ROOT / trim.CODES).read_text().splitlines()
@@ -78,10 +83,10 @@ def case_log():
 
 # the picker against the trim bench's own search
 @pytest.mark.parametrize("corner", ["tt_typ", "ss_bcs"])
-def test_picker_matches_the_trim_bench(corner, fresh, tmp_path):
+def test_picker_matches_the_trim_bench(corner, fresh, tmp_path, largest):
     process, res = trim.split_corner(corner)
     bench = spice.run_bench(ROOT / "benches/trim.sp", tmp_path / corner, process=process, res=res, temp=27, vdd=3.3)
-    row = trim.load_codes(fresh[2])[corner]
+    row = trim.load_codes(fresh[2], largest=largest)[corner]
     print(f"{corner}: picker code {row.code}, {row.iout_ua:.6f} uA, step {row.step_max_pct:.4f} %; bench code "
           f"{bench['trim_code']:g}, {bench['iout_ua']:.6f} uA, step {bench['step_max_pct']:.6f} %")
     assert row.code == bench["trim_code"]
@@ -151,16 +156,16 @@ def test_limits_file_without_step_row_fails(tmp_path):
 
 
 # reading the table
-def test_code_for_reads_the_table(tmp_path, limits):
+def test_code_for_reads_the_table(tmp_path, limits, largest):
     rows = synthetic_table(tmp_path / "codes.csv", limits)
-    loaded = trim.load_codes(tmp_path / "codes.csv")
+    loaded = trim.load_codes(tmp_path / "codes.csv", largest=largest)
     assert {corner: (row.code, row.result) for corner, row in loaded.items()} == \
         {corner: (row.code, row.result) for corner, row in rows.items()}
     for corner in ("tt_typ", "ss_bcs"):
-        assert trim.code_for(corner, tmp_path / "codes.csv") == rows[corner].code
-    committed = trim.code_for("tt_typ")
-    print(f"committed tt_typ code {committed}")
-    assert committed == trim.load_codes()["tt_typ"].code
+        assert trim.code_for(corner, tmp_path / "codes.csv", largest=largest) == rows[corner].code
+    committed = trim.code_for("tt_typ", largest=largest)
+    print(f"committed tt_typ code {committed} of 0 to {largest}")
+    assert committed == trim.load_codes(largest=largest)["tt_typ"].code
 
 
 def edited_table(tmp_path, limits, edit):
@@ -173,11 +178,11 @@ def edited_table(tmp_path, limits, edit):
 def test_missing_corner_fails(tmp_path, limits):
     path = edited_table(tmp_path, limits, lambda lines: [line for line in lines if not line.startswith("ss_bcs,")])
     with pytest.raises(trim.TrimError, match="no row for corner ss_bcs"):
-        trim.load_codes(path)
+        trim.load_codes(path, largest=31)
     with pytest.raises(trim.TrimError, match="no row for corner ss_bcs"):
-        trim.code_for("tt_typ", path)
+        trim.code_for("tt_typ", path, largest=31)
     with pytest.raises(trim.TrimError, match="is not <process>_<res>"):
-        trim.code_for("tt_hot", path)
+        trim.code_for("tt_hot", path, largest=31)
 
 
 @pytest.mark.parametrize("line", ["tt_typ,tt,typ,17,ten,+0.08,1.9,17,14,-19,+22,pass",
@@ -190,32 +195,110 @@ def test_garbled_line_fails(tmp_path, limits, line):
     path = edited_table(tmp_path, limits, lambda lines: [line if text.startswith("tt_typ,") else text
                                                          for text in lines])
     with pytest.raises(trim.TrimError, match="line 3 is garbled"):
-        trim.load_codes(path)
+        trim.load_codes(path, largest=31)
+
+
+# codes at and past the ends of the trim range
+def table_at(path, limits, picked, corner="tt_typ", cells=None):
+    """A synthetic table whose corner picks the given code of 32, with some of that row's cells then replaced."""
+    rows = [trim.assess(name, ramp(10.0 - 0.2 * picked if name == corner else 7.0), TARGET, limits)
+            for name in trim.CORNERS]
+    lines = trim.table_text(rows, "python3 -m volinv.trim --out test").splitlines()
+    for index, line in enumerate(lines):
+        values = line.split(",")
+        if values[0] == corner:
+            for column, cell in (cells or {}).items():
+                values[trim.COLUMNS.index(column)] = str(cell)
+            lines[index] = ",".join(values)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+BAD_CODES = {
+    "32": ({"code": 32, "codes_below": 32}, "line 3: trim code 32 is outside 0 to 31"),
+    "minus_1": ({"code": -1, "codes_below": -1}, "line 3: trim code -1 is outside 0 to 31"),
+    "garbled": ({"code": "1x"}, "line 3 is garbled: code '1x' is not a whole number"),
+    "plus_sign": ({"code": "+31"}, "line 3 is garbled: code '+31' is not a whole number"),
+    "codes_above": ({"codes_above": 1}, "line 3: code 31 and codes_above 1 add to 32, not the largest code 31"),
+    "codes_below": ({"codes_below": 30}, "line 3: codes_below 30 differs from code 31"),
+}
+
+
+@pytest.mark.parametrize("code", [31, 0])
+def test_codes_at_the_ends_of_the_range_load(tmp_path, limits, code):
+    path = table_at(tmp_path / "codes.csv", limits, code)
+    row = trim.load_codes(path, largest=31)["tt_typ"]
+    print(f"tt_typ: code {row.code}, codes_above {row.codes_above}, {row.result}")
+    assert (row.code, row.codes_below, row.codes_above, row.result) == (code, code, 31 - code, "edge")
+    assert trim.code_for("tt_typ", path, largest=31) == code
+
+
+@pytest.mark.parametrize("name", BAD_CODES)
+def test_bad_code_fails_with_one_line(tmp_path, limits, name):
+    cells, message = BAD_CODES[name]
+    path = table_at(tmp_path / "codes.csv", limits, 31, cells=cells)
+    for read in (lambda: trim.load_codes(path, largest=31), lambda: trim.code_for("tt_typ", path, largest=31)):
+        with pytest.raises(trim.TrimError) as caught:
+            read()
+        print(caught.value)
+        assert str(caught.value) == f"{path.resolve()} {message}"
+
+
+def test_bad_code_of_another_corner_fails(tmp_path, limits):
+    path = table_at(tmp_path / "codes.csv", limits, 31, corner="ss_bcs", cells={"code": 40, "codes_below": 40})
+    with pytest.raises(trim.TrimError, match="line 8: trim code 40 is outside 0 to 31$") as caught:
+        trim.code_for("tt_typ", path, largest=31)
+    print(caught.value)
+
+
+@pytest.mark.parametrize("largest, message", [(15, None), (31, "code 15 and codes_above 0 add to 15, not the "
+                                                                 "largest code 31"),
+                                              (14, "trim code 15 is outside 0 to 14")])
+def test_largest_code_is_the_callers(tmp_path, limits, largest, message):
+    rows = [trim.assess(corner, ramp(7.0 + 0.2 * index, count=16), TARGET, limits)
+            for index, corner in enumerate(trim.CORNERS)]
+    path = tmp_path / "codes.csv"
+    path.write_text(trim.table_text(rows, "python3 -m volinv.trim --out test"))
+    print(f"16 codes, tt_typ code {rows[0].code}, read with the largest code {largest}")
+    if message is None:
+        assert trim.code_for("tt_typ", path, largest=largest) == rows[0].code
+    else:
+        with pytest.raises(trim.TrimError, match=message):
+            trim.load_codes(path, largest=largest)
+
+
+def test_unreadable_table_fails(tmp_path):
+    path = tmp_path / "codes.csv"
+    path.write_bytes(b"# Generated by volinv.trim (x); do not edit\n\xff\xfe\x00code\n")
+    with pytest.raises(trim.TrimError, match="codes.csv cannot be read") as caught:
+        trim.load_codes(path, largest=31)
+    print(caught.value)
+    assert "\n" not in str(caught.value)
 
 
 def test_wrong_header_fails(tmp_path, limits):
     path = edited_table(tmp_path, limits, lambda lines: [lines[0], lines[1].replace("code,", "trim,"), *lines[2:]])
     with pytest.raises(trim.TrimError, match="wrong header"):
-        trim.load_codes(path)
+        trim.load_codes(path, largest=31)
 
 
 def test_missing_title_fails(tmp_path, limits):
     path = edited_table(tmp_path, limits, lambda lines: lines[1:])
     with pytest.raises(trim.TrimError, match="title line"):
-        trim.load_codes(path)
+        trim.load_codes(path, largest=31)
 
 
 def test_missing_table_fails(tmp_path):
     with pytest.raises(trim.TrimError, match="no trim table"):
-        trim.load_codes(tmp_path / "codes.csv")
+        trim.load_codes(tmp_path / "codes.csv", largest=31)
     with pytest.raises(trim.TrimError, match="no trim table"):
-        trim.code_for("tt_typ", tmp_path / "codes.csv")
+        trim.code_for("tt_typ", tmp_path / "codes.csv", largest=31)
 
 
 # runs that fail leave no table
 def test_case_log_gives_a_table(tmp_path, monkeypatch, capsys):
     code, out = run_main(tmp_path, monkeypatch, log=case_log())
-    rows = trim.load_codes(out, corners=("tt_typ", "ss_bcs"))
+    rows = trim.load_codes(out, corners=("tt_typ", "ss_bcs"), largest=31)
     currents = trim.read_currents(case_log(), 32)
     print(capsys.readouterr().out)
     assert code == 0

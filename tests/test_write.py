@@ -206,3 +206,20 @@ def test_missing_xschem_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(shutil, "which", lambda name: None)
     with pytest.raises(write.WriteError, match="xschem is not on PATH"):
         write.write_betaref(record_copy(tmp_path), tmp_path)
+
+
+def test_bad_trim_table_leaves_every_view(tmp_path, capsys):
+    record = record_copy(tmp_path)
+    for relative in GENERATED:
+        (tmp_path / relative).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / relative).write_text("earlier view\n")
+    table = tmp_path / "data/trim/codes.csv"
+    table.write_text(table.read_text().replace("\ntt_typ,tt,typ,16,", "\ntt_typ,tt,typ,40,"))
+    status = write.main(["betaref", "--record", str(record), "--root", str(tmp_path)])
+    error = capsys.readouterr().err
+    print(error, end="")
+    assert status == 1
+    assert "trim code 40 is outside 0 to 31" in error and error.count("\n") == 1
+    for relative in GENERATED:
+        assert (tmp_path / relative).read_text() == "earlier view\n", f"{relative} was written"
+    assert not (tmp_path / "cace").exists()

@@ -35,12 +35,16 @@ def environment():
                               keep_trailing_newline=True)
 
 
+def trim_bits(record):
+    return sum(1 for port in record["block"]["ports"] if port.startswith("TRIM"))
+
+
 def context(record, record_path, extra=None):
     """The settings that every deck shares."""
     block, bench = record["block"], record.get("bench")
     if not bench:
         raise records.RecordError(f"{record_path}: no [bench] table")
-    bits = sum(1 for port in block["ports"] if port.startswith("TRIM"))
+    bits = trim_bits(record)
     return {
         "cell": block["name"],
         "record_path": record_path,
@@ -59,15 +63,16 @@ def context(record, record_path, extra=None):
     }
 
 
-def deck_settings(root=".", codes=None):
-    """The settings of each deck, the mc deck's code read from the trim table."""
+def deck_settings(root, bits, codes=None):
+    """The settings of each deck, the mc deck's code read from the trim table of a block with bits trim pins."""
     found = {}
     for name, (template, settings) in DECKS.items():
         settings = dict(settings)
 
         # the mc deck keeps the code that trims the typical corner
         if settings.get("fixed_code") == "mc":
-            settings["fixed_code"] = trim.code_for(MC_CORNER, Path(root) / (codes or trim.CODES))
+            settings["fixed_code"] = trim.code_for(MC_CORNER, Path(root) / (codes or trim.CODES),
+                                                   largest=2 ** bits - 1)
         found[name] = (template, settings)
     return found
 
@@ -81,7 +86,7 @@ def render(record_path, root=".", codes=None, extra=None):
     shared = context(record, record_path, extra)
     templates = environment()
     return {f"benches/{name}": templates.get_template(template).render({**shared, **settings})
-            for name, (template, settings) in deck_settings(root, codes).items()}
+            for name, (template, settings) in deck_settings(root, shared["bits"], codes).items()}
 
 
 def write(record_path, root="."):
@@ -99,7 +104,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         write(arguments.record, arguments.root)
-    except records.RecordError as error:
+    except (records.RecordError, trim.TrimError) as error:
         print(f"volinv.benches: {error}", file=sys.stderr)
         return 1
     return 0

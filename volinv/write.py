@@ -383,15 +383,16 @@ def write_block(record_path, root, directions):
 
 
 def write_betaref(record_path, root):
-    views = write_block(record_path, root, BETAREF_DIRECTIONS)
-
-    # the CACE datasheet and testbenches follow the same record and the locked limits
+    # Render the CACE datasheet and testbenches first, so that a bad trim table or limit leaves every view as it was
     from volinv import characterize
+    check_connections(records.load(record_path), BETAREF_DIRECTIONS)
     relative = os.path.relpath(Path(record_path).resolve(), Path(root).resolve())
     try:
-        characterize.write_cace(relative, root)
+        cace = characterize.cace_files(relative, root)
     except characterize.CharacterizeError as error:
         raise WriteError(str(error)) from error
+    views = write_block(record_path, root, BETAREF_DIRECTIONS)
+    characterize.write_files(cace, root)
     return views
 
 
