@@ -2,10 +2,10 @@
 PYTHON ?= python3
 RECORD ?= designs/betaref.toml
 CELL ?= volinv_betaref
-WORKERS ?= 2
 CORES := $(shell nproc)
+WORKERS ?= $(CORES)
 FIT_CASES := --corners tt ss ff sf fs --temps -40 27 125
-PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
+PYTHON312 ?=
 CACE_VENV := .venv-cace
 CACE_VERSION := 2.13.0
 PEX_VENV := .venv-pex
@@ -13,6 +13,8 @@ KPEX_VERSION := 0.11.1
 KPEX ?= $(PEX_VENV)/bin/kpex
 GDS ?= build/gds/$(CELL).gds
 LVS_DIR ?= build/lvs
+SUMMARY = $(PYTHON) -m volinv.summary --record $(RECORD) --codes data/trim/codes.csv --gds $(GDS) \
+  --prediction doc/prediction_report.md
 export PDK := ihp-sg13g2
 ifndef PDK_ROOT
 $(error set PDK_ROOT to the folder that holds ihp-sg13g2)
@@ -20,40 +22,45 @@ endif
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 KIT_LVS := $(KLAYOUT_PATH)/tech/lvs/run_lvs.py
+TOOLS := ngspice xschem klayout magic signoff patch
+KIT_FOLDERS := ngspice xschem klayout magic
 
 # The kit's PCell library writes one fixed file in the temp folder and deletes it as it loads, so two
 # KLayout runs that start together (signoff builds its faults side by side) each need a temp folder.
 OWN_TMP = mkdir -p $(CURDIR)/build/tmp && TMPDIR=$$(mktemp -d $(CURDIR)/build/tmp/klayout.XXXXXX)
 
-.PHONY: install design fit fit-timing predict trim cace crossings temperature-study size write benches layout views pex extraction-report lvs-klayout layout-rules characterize datasheet signoff test clean
+.PHONY: install design summary fit fit-timing predict trim cace crossings temperature-study size write benches layout views pex extraction-report lvs-klayout layout-rules characterize datasheet signoff test clean
 
+# install checks the tools and the kit before pip touches anything
 install:
+	@missing=""; for tool in $(TOOLS); do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
+	  test -z "$$missing" || { echo "install: missing tools:$$missing" >&2; exit 1; }
+	@for folder in $(KIT_FOLDERS); do test -d $(PDK_ROOT)/ihp-sg13g2/libs.tech/$$folder || \
+	  { echo "install: no kit at $(PDK_ROOT)/ihp-sg13g2 (libs.tech/$$folder is missing)" >&2; exit 1; }; done
+	@$(PYTHON) -c 'import sys; print(f"install: volinv goes into {sys.executable}, Python {sys.version.split()[0]}")'
+	@$(PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11) and "install: volinv needs Python 3.11 or newer")'
 	$(PYTHON) -m pip install --quiet -e .
-	@for tool in ngspice xschem klayout signoff; do \
-	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
-	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
 	@mkdir -p $(HOME)/.xschem
-	@if [ -x $(CACE_VENV)/bin/cace ]; then :; \
-	elif [ -x $(PYTHON312) ]; then \
-	  { $(PYTHON312) -m venv $(CACE_VENV) && $(CACE_VENV)/bin/pip install --quiet cace==$(CACE_VERSION); } \
-	    || echo "CACE $(CACE_VERSION) could not be installed; make characterize will run plain ngspice"; \
-	else echo "no Python 3.12 at $(PYTHON312); make characterize will run plain ngspice"; fi
-	@if [ -x $(PEX_VENV)/bin/kpex ]; then :; \
-	elif [ -x $(PYTHON312) ]; then \
-	  { $(PYTHON312) -m venv $(PEX_VENV) && $(PEX_VENV)/bin/pip install --quiet klayout-pex==$(KPEX_VERSION); } \
-	    || echo "klayout-pex $(KPEX_VERSION) could not be installed; make pex will extract with Magic"; \
-	else echo "no Python 3.12 at $(PYTHON312); make pex will extract with Magic"; fi
+	@PYTHON312="$(PYTHON312)" sh scripts/venvs.sh \
+	  $(CACE_VENV) cace $(CACE_VERSION) cace "make characterize will run plain ngspice" \
+	  $(PEX_VENV) klayout-pex $(KPEX_VERSION) kpex "make pex will extract with Magic"
 
 design: fit size views predict
+	$(SUMMARY)
+
+summary:
+	$(SUMMARY)
 
 fit:
-	$(PYTHON) -m volinv.fit $(FIT_CASES) --workers $(WORKERS) --out data/ekv/sg13_hv.csv --report doc/fit_report.md
+	$(PYTHON) -m volinv.fit $(FIT_CASES) --design $(RECORD) --workers $(WORKERS) --out data/ekv/sg13_hv.csv \
+	  --report doc/fit_report.md
 
 fit-timing:
 	@mkdir -p build/fit-timing
 	@for workers in $(CORES) 1; do \
-	  $(PYTHON) -m volinv.fit $(FIT_CASES) --workers $$workers --out build/fit-timing/sg13_hv.csv \
-	    --build build/fit-timing/runs > build/fit-timing/workers_$$workers.log || exit 1; \
+	  $(PYTHON) -m volinv.fit $(FIT_CASES) --design $(RECORD) --workers $$workers \
+	    --out build/fit-timing/sg13_hv.csv --build build/fit-timing/runs > build/fit-timing/workers_$$workers.log \
+	    || exit 1; \
 	  tail -n 1 build/fit-timing/workers_$$workers.log | sed "s/\$$/ on $$workers workers/"; \
 	done
 
@@ -65,7 +72,7 @@ size:
 
 write:
 	@mkdir -p $(HOME)/.xschem
-	$(PYTHON) -m volinv.write betaref
+	$(PYTHON) -m volinv.write betaref --record $(RECORD)
 
 trim:
 	$(PYTHON) -m volinv.trim --record $(RECORD) --out data/trim/codes.csv --workers $(WORKERS)
@@ -80,10 +87,10 @@ layout:
 views: write benches cace layout pex
 
 cace: trim
-	$(PYTHON) -m volinv.characterize --write-cace
+	$(PYTHON) -m volinv.characterize --write-cace --record $(RECORD)
 
 characterize:
-	$(PYTHON) -m volinv.characterize --workers $(WORKERS) $(CHARACTERIZE_FLAGS)
+	$(PYTHON) -m volinv.characterize --record $(RECORD) --workers $(WORKERS) $(CHARACTERIZE_FLAGS)
 
 # pex remakes the schematic and layout first, so that signoff and every planted fault see one build
 pex: write layout
@@ -115,7 +122,7 @@ crossings:
 	$(PYTHON) -m volinv.crossings
 
 temperature-study:
-	$(PYTHON) -m volinv.study --workers $(WORKERS)
+	$(PYTHON) -m volinv.study --record $(RECORD) --workers $(WORKERS)
 
 signoff:
 	signoff run signoff/betaref.toml

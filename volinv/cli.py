@@ -11,6 +11,7 @@ COMMANDS = {
     "characterize": ("volinv.characterize", "run every row of the specification through CACE or plain ngspice"),
     "write": ("volinv.write", "write the xschem schematic, symbol and netlist"),
     "benches": ("volinv.benches", "write the testbenches from the design record"),
+    "summary": ("volinv.summary", "print the figures and reports of a finished make design"),
 }
 
 
