@@ -213,6 +213,94 @@ Findings of the first review of the built block
        step passes, one and a half fail), ``test_pmos_dummies_are_unit_sized`` and
        ``test_units_share_orientation``; signoff's goal ``aspect``.
 
+Findings of the repair review
+-----------------------------
+
+Found by running the flow as a new user would, on a fresh clone with an empty HOME.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - R16
+     - The EKV table was read only at a fitted (device, corner, temperature, L), so no length or
+       temperature between the fitted rows could be sized or predicted. The OTA's lengths come from Rout
+       and Ua and fall between rows.
+     - medium
+     - ``EkvTable.lookup`` returns a fitted row where there is one and otherwise interpolates between the
+       neighbouring rows, linearly in temperature and in log L. n, VT0 and the residual are interpolated
+       linearly, Ispec and Ua in log, and kp follows from Ispec, n and UT at the point. A point outside the
+       fitted ranges, a missing corner or a missing device stops with the table, the point and the fit
+       command that adds it. The sizing and the prediction check both call this lookup.
+     - ``tests/test_fit.py::test_lookup_between_rows_against_ngspice`` (sg13_hv_nmos and sg13_hv_pmos at
+       tt, 75 C, L 0.7 and 3 um, none of them a fitted row: VGS and gm/ID at IF 10 and 40 against an
+       ngspice sweep of the same device, within 15 %), ``test_lookup_between_lengths_is_log_l`` and
+       ``test_lookup_between_temperatures_is_linear`` (hand values, rows in both orders),
+       ``test_lookup_on_a_fitted_row_is_the_row``, ``test_lookup_past_each_end_fails`` (L just below and
+       above the fitted range of each device, and 0.1 C past each temperature end),
+       ``test_lookup_without_the_corner_or_device_fails`` and
+       ``test_lookup_with_a_length_missing_at_one_temperature_fails``.
+   * - R17
+     - ``volinv fit`` with its default options (tt, 27 C) wrote its 12 rows over the 180-row table and
+       exited 0. The lookup's own error advised the same command, and ``make size`` failed next.
+     - medium
+     - A fit merges its rows into the table named by ``--out``. Only rows of the same key are replaced,
+       every other line is kept as it was, and a comment line names the merging command. The table is
+       written to a temporary file and renamed. A garbled table is refused rather than rewritten. The
+       lookup's error names a fit command, which can no longer lose rows.
+     - ``tests/test_fit.py::test_one_case_fit_keeps_every_other_row`` (an ngspice fit of one case into a
+       copy of the committed table), ``test_new_case_is_added_in_order``,
+       ``test_fit_that_fails_midway_leaves_the_table``, ``test_interrupted_write_leaves_the_table``,
+       ``test_fit_into_a_garbled_table_fails`` and ``test_full_fit_writes_the_table_afresh``.
+   * - R18
+     - A trim code above 31 in ``data/trim/codes.csv`` was accepted. Code 40 became code 8 in
+       ``benches/mc.sp``, whose header still said 40, and the CACE template was rewritten with it. A code
+       of -1 or a garbled one ended in a Python traceback from ``volinv benches`` and
+       ``volinv characterize``.
+     - medium
+     - Every reader of the table takes the largest code from the TRIM pins of the design record and checks
+       each row (the code from 0 to the largest, codes_below equal to the code, and the code plus
+       codes_above equal to the largest). A bad row stops the bench writer, the CACE writer, the xschem
+       writer, the characterisation and the summary with one line that names the file, the line and the
+       value, and nothing is written.
+     - ``tests/test_trim.py::test_codes_at_the_ends_of_the_range_load`` (31 and 0),
+       ``test_bad_code_fails_with_one_line`` (32, -1, a garbled code and wrong counts),
+       ``test_bad_code_of_another_corner_fails``, ``test_largest_code_is_the_callers``;
+       ``tests/test_benches.py::test_bad_trim_code_fails_and_writes_no_deck`` and
+       ``test_bad_trim_code_fails_as_a_command`` (no traceback, one line, files unchanged),
+       ``test_code_count_comes_from_the_record``;
+       ``tests/test_characterize.py::test_bad_trim_code_fails_and_writes_no_cace_files`` and
+       ``test_bad_trim_code_fails_before_any_run``; ``tests/test_write.py::test_bad_trim_table_leaves_every_view``.
+   * - R19
+     - ``make write RECORD=...`` ignored RECORD and rewrote the views from ``designs/betaref.toml``.
+     - medium
+     - Every target that reads a record passes ``RECORD`` on (write, fit, size, predict, trim, benches,
+       cace, characterize, layout, layout-rules, lvs-klayout, temperature-study and the summary).
+     - ``tests/test_make.py::test_every_step_reads_the_record_given`` (``make -n`` of each target with
+       ``RECORD=x.toml`` names x.toml and not the default).
+   * - R20
+     - ``make design`` ended on the prediction check's last line with no summary. ``make install``
+       installed into whichever python3 came first, ran pip before it checked the tools and the kit, and
+       said nothing of its two venvs. The Makefile and README named one machine's own Python 3.12 folder,
+       and WORKERS was 2 whatever the machine had.
+     - low
+     - ``make design`` ends with ``volinv summary``: Iout at tt_typ, Rs, the R* bound and the drawn R*,
+       the area, the number of prediction misses and the path of every report. ``make install`` checks the
+       tools and the kit first, names the Python it installs into, finds Python 3.12 from ``PYTHON312``,
+       then ``python3.12`` on the PATH, then pyenv, and ends with a line for each venv. WORKERS and every
+       ``--workers`` default to the core count, and generated files name their command without it.
+     - ``tests/test_make.py::test_design_ends_with_the_summary``,
+       ``test_install_checks_tools_and_kit_before_pip``, ``test_install_stops_on_a_missing_tool_before_pip``,
+       ``test_install_goes_on_without_python312``, the finder cases from ``test_python312_set_wins`` to
+       ``test_no_python312_is_said``, ``test_workers_default_to_the_core_count`` and
+       ``test_no_file_names_a_machine_folder``; ``tests/test_summary.py::test_figures_of_the_committed_files``
+       (figures worked out in the test from the same files) and ``test_missing_or_garbled_input_fails``.
+
 Characterisation paths
 ----------------------
 

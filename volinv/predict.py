@@ -608,7 +608,7 @@ def main(argv=None):
     parser.add_argument("--build", type=Path, default=BUILD)
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--temps", nargs="+", type=float, default=list(TEMPS_C))
-    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--workers", type=int, default=spice.cores(), help="ngspice runs at once (default: every core)")
     parser.add_argument("--save-case", type=Path, help="keep the ngspice log of a single run as a test case")
     args = parser.parse_args(argv)
     if args.workers < 1:

@@ -109,6 +109,11 @@ def run_bench(deck, folder, process="tt", res="typ", temp=27, vdd=3.3):
 
 
 # spread runs over workers
+def cores():
+    """The cores this process may run on, the default worker count."""
+    return len(os.sched_getaffinity(0))
+
+
 def run_parallel(function, items, workers):
     """Results of function over items, in their order. The first error cancels the runs not yet started."""
     with ThreadPoolExecutor(max_workers=workers) as pool:

@@ -222,7 +222,7 @@ def main(argv=None):
     parser.add_argument("--record", type=Path, default=RECORD)
     parser.add_argument("--report", type=Path, default=REPORT)
     parser.add_argument("--build", type=Path, default=BUILD)
-    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--workers", type=int, default=spice.cores(), help="ngspice runs at once (default: every core)")
     args = parser.parse_args(argv)
     generator = spice.command_line("volinv.study", argv)
     try:

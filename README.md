@@ -7,21 +7,42 @@ reference biases comes next.
 
 ## Set up and run
 
-You need a machine with the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, ngspice, xschem, KLayout and the
-sign-off command `signoff` on the PATH. Two commands set up a fresh machine and run the main job:
+You need a machine with the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, ngspice, xschem, KLayout, Magic, patch
+and the sign-off command `signoff` on the PATH. Two commands set up a fresh machine and run the main job:
 
 ```
 make install
 make design
 ```
 
-`make install` installs the Python package and its dependencies with pip, checks that every tool is
-present, and makes two Python 3.12 virtual environments: `.venv-cace` with CACE 2.13.0 for the
-characterisation and `.venv-pex` with klayout-pex 0.11.1 for the extraction (set `PYTHON312` if Python 3.12
-lies elsewhere than `/root/.pyenv/versions/3.12.1/bin/python`). Where either cannot be made, the install goes
-on and the target that needs it takes its stand-in path. `make design` fits the EKV parameters to the kit's PSP models, sizes the block, writes the
-schematic, netlist and testbenches, draws the layout into `build/gds/`, and checks the sizing equations
-against ngspice operating points of the schematic.
+`make install` checks the tools and the kit first and stops before pip when one is missing. It then names
+the Python that it installs the package into (`python3`, or the one set in `PYTHON`), installs the package
+and its dependencies with pip, and makes two Python 3.12 virtual environments: `.venv-cace` with CACE 2.13.0
+for the characterisation and `.venv-pex` with klayout-pex 0.11.1 for the extraction. Python 3.12 is taken
+from `PYTHON312` when you set it, else from `python3.12` on the PATH, else the newest 3.12 that pyenv holds,
+and `scripts/python312.sh` prints the one that it finds. A `PYTHON312` that is not a working 3.12 is
+reported and no other is tried. The last lines say of each environment whether it was built, was already
+present, or could not be built and why. Where either cannot be made, the install goes on and the target
+that needs it takes its stand-in path.
+
+`make design` fits the EKV parameters to the kit's PSP models, sizes the block, writes the schematic,
+netlist and testbenches, draws the layout into `build/gds/`, extracts it, and checks the sizing equations
+against ngspice operating points of the schematic. It ends with a summary of the block and the path of
+every report that it wrote. `make summary` prints the summary again.
+
+| figure | source |
+|---|---|
+| Iout at tt_typ, with its trim code and error | the trim table `data/trim/codes.csv` |
+| Rs and how it was chosen | `[sizing]` of the design record |
+| R* bound, the condition that sets it, and the drawn R* | `[sizing]` and the RSTAR entry of the design record |
+| area, width times height | the bounding box of the top cell of `build/gds/volinv_betaref.gds` |
+| prediction misses | the pending rows of `doc/prediction_report.md` |
+
+The summary fails on a missing or unreadable input rather than print a figure without it.
+
+Every step that reads the design record takes it from `RECORD` (default `designs/betaref.toml`), as in
+`make write RECORD=designs/other.toml`. `WORKERS` sets how many ngspice runs go at once and defaults to the
+number of cores.
 
 One command runs the tests:
 
@@ -44,7 +65,7 @@ The limits belong to the specification. They are locked in `signoff/betaref.limi
 
 | target | what it does | writes |
 |---|---|---|
-| `make fit` | ngspice sweeps of sg13_hv_nmos and sg13_hv_pmos at tt, ss, ff, sf and fs, at -40, 27 and 125 C, over L 0.5 to 8 um, the kit's least L and every drawn L, fitted on gm/ID against ID | `data/ekv/sg13_hv.csv`, `doc/fit_report.md`, `doc/fit_gm_id_*.svg` |
+| `make fit` | ngspice sweeps of sg13_hv_nmos and sg13_hv_pmos at tt, ss, ff, sf and fs, at -40, 27 and 125 C, over L 0.5 to 8 um, the kit's least L and every drawn L, fitted on gm/ID against ID and merged into the table | `data/ekv/sg13_hv.csv`, `doc/fit_report.md`, `doc/fit_gm_id_*.svg` |
 | `make fit-timing` | the whole fit on every core and then on one, with the time of each | `build/fit-timing/` |
 | `make size` | the sizing of volinv_betaref from the fitted table, with ngspice runs that find the Rs for 10 uA, split the gap between it and the EKV Rs, and sweep R* at the condition that sets its bound | `designs/betaref.toml`, `doc/sizing_report.md` |
 | `make write` | the xschem schematic and symbol from the design record, netlisted by xschem, and the CACE datasheet and testbenches | `xschem/`, `netlist/volinv_betaref.spice`, `cace/` |
@@ -52,6 +73,7 @@ The limits belong to the specification. They are locked in `signoff/betaref.limi
 | `make benches` | the ngspice testbenches from the design record, with the mc deck at the code of tt_typ | `benches/` |
 | `make layout` | the layout, drawn with klayout.db from the kit's PCells | `build/gds/volinv_betaref.gds` |
 | `make predict` | predicted IF, gm/ID and gm of every saturated device, Ron of the ON trim switches and the start-up leakage against the ngspice operating point of the schematic netlist at every MOS corner and -40, 27 and 125 C | `doc/prediction_report.md` |
+| `make summary` | the summary that ends `make design`, read from the files that it wrote; it fails on a missing or garbled input | (prints only) |
 | `make pex` | `make write` and `make layout`, then the extraction with klayout-pex in 2.5D mode and with the project's Magic script `pex/extract.tcl`; the klayout-pex netlist is kept unless klayout-pex cannot run, loses a device or holds under half of Magic's wiring capacitance, which signoff refuses | `build/pex/volinv_betaref.spice`, `build/pex/extractor.txt`, `build/pex/nets.csv` |
 | `make layout-rules` | the project's layout rules on the built layout: a closed tap ring around every device group, the common centroids of M1:M2 and M3:M4, a dummy at each row end, LU.b and the wide-line spaces; one line per rule with its worst value and place, and a non-zero exit on a violation or a missing input | (prints only) |
 | `make lvs-klayout` | the kit's KLayout LVS deck on the layout against a CDL netlist written from the design record; it prints the deck's match line and fails on a mismatch | `build/lvs/` |
@@ -62,8 +84,26 @@ The limits belong to the specification. They are locked in `signoff/betaref.limi
 | `make temperature-study` | the drift and trim benches on the design and on a variant with part of Rs in rsil, run outside CI | `doc/temperature_study.md` |
 
 The Python steps also run as `volinv fit`, `volinv size`, `volinv predict`, `volinv trim`,
-`volinv write`, `volinv benches` and `volinv characterize`, each with `--help` for its options. `WORKERS` sets how many ngspice runs go at once
-(`make fit WORKERS=8`). Every run has its own folder under `build/` and one ngspice thread.
+`volinv write`, `volinv benches`, `volinv characterize` and `volinv summary`, each with `--help` for its
+options. Their `--workers`, like `WORKERS` in the Makefile, defaults to the number of cores (`make fit
+WORKERS=2`). Every run has its own folder under `build/` and one ngspice thread. The first line of a
+generated file names the command that wrote it without the worker count, which changes nothing in the file.
+
+## EKV table
+
+The sizing and the prediction check read the fitted parameters from `data/ekv/sg13_hv.csv` at any length
+and temperature inside the fitted ranges. A point between the fitted rows is interpolated from its
+neighbours, linearly in temperature and in log L for the length. n, VT0 and the residual are interpolated
+linearly, Ispec and Ua in log, and kp follows from Ispec, n and UT at the point. A point outside the
+ranges, or a corner or device that the table does not hold, stops the step with a message that names the
+table and the point, and the fit command that adds it.
+
+A fit merges its rows into the table named by `--out`. It replaces only the rows of the cases that it ran,
+keeps every other line as it was, and adds a comment line that names its command. For example,
+`volinv fit --corners ss --temps 75 --lengths 3` adds one case per device to the committed table. The
+table is written to a temporary file and renamed, so a run that fails or is interrupted leaves the old
+table whole. A run that covers every row of the table writes it afresh under its own command, as
+`make fit` does. The fit report (`--report`) covers only the cases of the run that writes it.
 
 Every generated file says so in its first line and names its generator. The tests regenerate the
 committed ones and compare. Edit the generators or the sizing choices in `volinv/size.py`, never the
@@ -80,6 +120,11 @@ code that it gets at 27 C and 3.3 V, so every deck finds that code first, in the
 `benches/trim_search.inc`. The search sets the codes with `alter` on the trim sources and never resets
 the circuit, because a reset would restore the deck's temperature. It then returns to the run's own
 temperature and supply.
+
+The mc deck and its CACE template keep the code of tt_typ from the trim table `data/trim/codes.csv`. Every
+reader of that table (the bench and CACE writers, the characterisation and the summary) takes the code
+count from the TRIM pins of the design record and stops, with one line that names the file, the line and
+the value, on a code outside 0 to 31 or a garbled row. Nothing is written in that case.
 
 | deck | figures |
 |---|---|
