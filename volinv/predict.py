@@ -332,11 +332,8 @@ def read_probes(log, names):
     values = {}
     for name in names:
         number, text = found[name]
-        try:
-            value = float(text)
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
+        value = spice.finite(text)
+        if value is None:
             raise PredictError(f"log line {number} is garbled: {name} = {text!r}")
         values[name] = value
     return values

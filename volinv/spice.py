@@ -1,5 +1,6 @@
 """ngspice runs of the project's bench decks."""
 
+import math
 import os
 import re
 import shlex
@@ -87,6 +88,15 @@ def run(text, folder):
         shown = "; ".join(errors[:3]) or f"exit code {done.returncode}"
         raise SimulationError(f"ngspice failed in {folder}: {shown}")
     return log
+
+
+def finite(text):
+    """The number a text reads as, or None where it is not a finite number."""
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
 
 
 def figures(log):

@@ -280,11 +280,8 @@ def read_currents(log, count):
 
 
 def _number(line, text, name):
-    try:
-        value = float(text)
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
+    value = spice.finite(text)
+    if value is None:
         raise TrimError(f"log line {line} is garbled: {name} = {text!r}")
     return value
 
@@ -330,11 +327,8 @@ def _value(column, cell, where):
             raise TrimError(f"{where} is garbled: {column.name} {cell!r} is not a whole number")
         return int(cell)
     if column.type is float:
-        try:
-            value = float(cell)
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
+        value = spice.finite(cell)
+        if value is None:
             raise TrimError(f"{where} is garbled: {column.name} {cell!r} is not a number")
         return value
     return cell
