@@ -15,9 +15,12 @@ UTILITIES = ("sh", "sort", "dirname", "mkdir", "tail", "chmod", "cat", "touch")
 
 def make(*arguments, env=None):
     env = env or dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/nokit"))
+
+    # Under make test the outer make's flags would make this one print the folders that it enters and leaves
+    env = {key: value for key, value in env.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     print("make", " ".join(arguments))
-    return subprocess.run([shutil.which("make"), *arguments], cwd=ROOT, env=env, capture_output=True, text=True,
-                          timeout=120, stdin=subprocess.DEVNULL)
+    return subprocess.run([shutil.which("make"), "--no-print-directory", *arguments], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
 
 
 def dry_run(*arguments):
