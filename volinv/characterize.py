@@ -179,7 +179,7 @@ def source(name, x, plus, minus, value, counter, symbol="vsource.sym", kind="val
 def schematic(bench, block, record, settings):
     """An xschem testbench: the DUT symbol, the sources and the load drawn, the deck in one code block."""
     cell = record["block"]["name"]
-    bits = sum(1 for port in record["block"]["ports"] if port.startswith("TRIM"))
+    bits = benches.trim_bits(record)
     bench_table = record["bench"]
     counter = [0]
     lines = [f"v {{xschem {write.XSCHEM_VERSION}}}", "G {}", "K {}", "V {}", "S {}", "E {}",
