@@ -1,7 +1,10 @@
-# volinv_betaref flow
+# volinv flow, one block at a time
 PYTHON ?= python3
-RECORD ?= designs/betaref.toml
-CELL ?= volinv_betaref
+BLOCK ?= betaref
+RECORD ?= designs/$(BLOCK).toml
+CELL ?= volinv_$(BLOCK)
+CONFIG ?= signoff/$(BLOCK).toml
+VOLINV = $(PYTHON) -m volinv
 CORES := $(shell nproc)
 WORKERS ?= $(CORES)
 FIT_CASES := --corners tt ss ff sf fs --temps -40 27 125
@@ -13,7 +16,7 @@ KPEX_VERSION := 0.11.1
 KPEX ?= $(PEX_VENV)/bin/kpex
 GDS ?= build/gds/$(CELL).gds
 LVS_DIR ?= build/lvs
-SUMMARY = $(PYTHON) -m volinv.summary --record $(RECORD) --codes data/trim/codes.csv --gds $(GDS) \
+SUMMARY = $(VOLINV) summary --block $(BLOCK) --record $(RECORD) --codes data/trim/codes.csv --gds $(GDS) \
   --prediction doc/prediction_report.md
 export PDK := ihp-sg13g2
 ifndef PDK_ROOT
@@ -52,60 +55,62 @@ summary:
 	$(SUMMARY)
 
 fit:
-	$(PYTHON) -m volinv.fit $(FIT_CASES) --design $(RECORD) --workers $(WORKERS) --out data/ekv/sg13_hv.csv \
+	$(VOLINV) fit $(FIT_CASES) --workers $(WORKERS) --out data/ekv/sg13_hv.csv \
 	  --report doc/fit_report.md
 
 fit-timing:
 	@mkdir -p build/fit-timing
 	@for workers in $(CORES) 1; do \
-	  $(PYTHON) -m volinv.fit $(FIT_CASES) --design $(RECORD) --workers $$workers \
+	  $(VOLINV) fit $(FIT_CASES) --workers $$workers \
 	    --out build/fit-timing/sg13_hv.csv --build build/fit-timing/runs > build/fit-timing/workers_$$workers.log \
 	    || exit 1; \
 	  tail -n 1 build/fit-timing/workers_$$workers.log | sed "s/\$$/ on $$workers workers/"; \
 	done
 
 predict:
-	$(PYTHON) -m volinv.predict --table data/ekv/sg13_hv.csv --record $(RECORD) --report doc/prediction_report.md --workers $(WORKERS)
+	$(VOLINV) predict --block $(BLOCK) --record $(RECORD) --table data/ekv/sg13_hv.csv --report doc/prediction_report.md \
+	  --workers $(WORKERS)
 
 size:
-	$(PYTHON) -m volinv.size --table data/ekv/sg13_hv.csv --out $(RECORD) --report doc/sizing_report.md
+	$(VOLINV) size --block $(BLOCK) --table data/ekv/sg13_hv.csv --out $(RECORD) --report doc/sizing_report.md
 
 write:
 	@mkdir -p $(HOME)/.xschem
-	$(PYTHON) -m volinv.write betaref --record $(RECORD)
+	$(VOLINV) cace --block $(BLOCK) --record $(RECORD)
+	$(VOLINV) write --block $(BLOCK) --record $(RECORD)
 
 trim:
-	$(PYTHON) -m volinv.trim --record $(RECORD) --out data/trim/codes.csv --workers $(WORKERS)
+	$(VOLINV) trim --block $(BLOCK) --record $(RECORD) --out data/trim/codes.csv --workers $(WORKERS)
 
 benches: trim
-	$(PYTHON) -m volinv.benches $(RECORD)
+	$(VOLINV) benches --block $(BLOCK) $(RECORD)
 
 layout:
 	@mkdir -p build/gds
-	$(OWN_TMP) klayout -zz -r volinv/layout.py -rd record=$(RECORD) -rd out=build/gds/$(CELL).gds
+	$(OWN_TMP) $(VOLINV) layout --block $(BLOCK) --record $(RECORD) --gds $(GDS)
 
 views: write benches cace layout pex
 
 cace: trim
-	$(PYTHON) -m volinv.characterize --write-cace --record $(RECORD)
+	$(VOLINV) cace --block $(BLOCK) --record $(RECORD)
 
 characterize:
-	$(PYTHON) -m volinv.characterize --record $(RECORD) --workers $(WORKERS) $(CHARACTERIZE_FLAGS)
+	$(VOLINV) characterize --block $(BLOCK) --record $(RECORD) --workers $(WORKERS) $(CHARACTERIZE_FLAGS)
 
 # pex remakes the schematic and layout first, so that signoff and every planted fault see one build
 pex: write layout
-	$(PYTHON) -m volinv.pex extract --gds $(GDS) --schematic netlist/$(CELL).spice --cell $(CELL) \
+	$(VOLINV) pex extract --gds $(GDS) --schematic netlist/$(CELL).spice --cell $(CELL) \
 	  --out-dir build/pex --kpex $(KPEX) --threads $(WORKERS)
 
 extraction-report:
-	$(PYTHON) -m volinv.pex report --gds $(GDS) --schematic netlist/$(CELL).spice --cell $(CELL) \
-	  --out-dir build/pex --signoff build/signoff/betaref/report.json --out doc/extraction.md
+	$(VOLINV) pex report --gds $(GDS) --schematic netlist/$(CELL).spice --cell $(CELL) \
+	  --out-dir build/pex --signoff build/signoff/$(BLOCK)/report.json --out doc/extraction.md
 
 # run_lvs.py exits with 0 on a mismatch, so the verdict is read from its log
 lvs-klayout:
 	@test -f $(GDS) || { echo "lvs-klayout: no layout at $(GDS); run make layout"; exit 1; }
 	@mkdir -p $(LVS_DIR)
-	$(PYTHON) -m volinv.cdl --record $(RECORD) --out $(LVS_DIR)/$(CELL).cdl
+	$(VOLINV) cdl --block $(BLOCK) --record $(RECORD) --out $(LVS_DIR)/$(CELL).cdl
 	$(OWN_TMP) python3 $(KIT_LVS) --layout=$(GDS) --netlist=$(LVS_DIR)/$(CELL).cdl --run_dir=$(LVS_DIR)/run \
 	  --topcell=$(CELL) > $(LVS_DIR)/lvs.log 2>&1 || { tail -n 20 $(LVS_DIR)/lvs.log; exit 1; }
 	@grep -o 'Comparison mode: [^|]*[^| ]' $(LVS_DIR)/lvs.log | tee $(LVS_DIR)/match.txt | sed 's/^/lvs-klayout: /'
@@ -113,19 +118,19 @@ lvs-klayout:
 	  { echo "lvs-klayout: $(GDS) does not match $(LVS_DIR)/$(CELL).cdl, see $(LVS_DIR)/run"; exit 1; }
 
 layout-rules:
-	$(OWN_TMP) klayout -zz -r volinv/layout_rules.py -rd gds=$(GDS) -rd record=$(RECORD)
+	$(OWN_TMP) $(VOLINV) layout-rules --block $(BLOCK) --record $(RECORD) --gds $(GDS)
 
 datasheet:
 	@echo "$@ is not built yet; see signoff/pending"; exit 1
 
 crossings:
-	$(PYTHON) -m volinv.crossings
+	$(VOLINV) crossings --block $(BLOCK)
 
 temperature-study:
-	$(PYTHON) -m volinv.study --record $(RECORD) --workers $(WORKERS)
+	$(VOLINV) temperature-study --block $(BLOCK) --record $(RECORD) --workers $(WORKERS)
 
 signoff:
-	signoff run signoff/betaref.toml
+	signoff run $(CONFIG)
 
 test:
 	$(PYTHON) -m pytest -q

@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 from trim_tables import BAD_CODES, one_error_line, snapshot, write_table
-from volinv import benches, cli, spice
+from volinv import cli, spice
+from volinv.betaref import benches
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = "designs/betaref.toml"
@@ -73,7 +74,7 @@ def test_bad_trim_code_fails_as_a_command(tmp_path, name):
     cells, message = BAD_CODES[name]
     table = project_copy(tmp_path, 31, cells)
     before = snapshot(tmp_path)
-    done = subprocess.run([sys.executable, "-m", "volinv.benches", RECORD, "--root", str(tmp_path)],
+    done = subprocess.run([sys.executable, "-m", "volinv", "benches", RECORD, "--root", str(tmp_path)],
                           capture_output=True, text=True)
     assert done.returncode == 1
     one_error_line(done.stderr, table, message)

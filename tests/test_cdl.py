@@ -62,7 +62,7 @@ def test_lvs_klayout_fails_on_a_mismatch(tmp_path):
     env = dict(os.environ, PDK="ihp-sg13g2", KLAYOUT_PATH=str(kit / "libs.tech" / "klayout"))
     gds = tmp_path / f"{CELL}.gds"
     print(f"drawing {gds.name} from {RECORD.name}")
-    done = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "volinv" / "layout.py"), "-rd", f"record={RECORD}",
+    done = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "volinv" / "betaref" / "floorplan.py"), "-rd", f"record={RECORD}",
                            "-rd", f"out={gds}"], capture_output=True, text=True, env=env, timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr
 

@@ -1,6 +1,7 @@
 """Kit check of the CI script"""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -34,7 +35,8 @@ def test_every_klayout_run_has_a_temp_folder_of_its_own(target):
     env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/nokit"))
     done = subprocess.run(["make", "-n", target], cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
-    runs = [line for line in done.stdout.splitlines() if "klayout -zz" in line or "run_lvs.py" in line]
+    runs = [line for line in done.stdout.splitlines()
+            if "klayout -zz" in line or "run_lvs.py" in line or re.search(r"-m volinv layout(-rules)? ", line)]
     assert runs, f"make {target} runs no KLayout"
     for line in runs:
         assert f"TMPDIR=$(mktemp -d {ROOT}/build/tmp/klayout." in line, line

@@ -2,7 +2,7 @@
 
 import pytest
 
-from volinv import crossings
+from volinv.betaref import crossings
 
 LINE = "op ss_bcs temp=-40.0 vdd=3.0: trim_code=3, iout_ua=8.4636, idd_ua=52.46, startup_leg_pct=2.7115e-08"
 

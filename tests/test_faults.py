@@ -10,6 +10,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = tomllib.loads((ROOT / "signoff/betaref.toml").read_text())
 FAULTS = CONFIG.get("fault", [])
 
+# files a layout fault may patch: the layout primitives and the reference's floorplan
+LAYOUT_SOURCES = {"volinv/layout.py", "volinv/betaref/floorplan.py"}
+
 
 def test_every_patch_is_a_listed_fault():
     listed = sorted(fault["patch"] for fault in FAULTS)
@@ -42,10 +45,11 @@ def test_patch_kind_sets_build_and_check(fault):
     print(f"{fault['patch']}: touches {files}, built by {fault['build']}, caught by {caught_by}")
 
     # Let a layout fault skip make pex, which can stop on the damage before lvs sees it
-    if files == ["volinv/layout.py"] and "command" in fault:
+    layout = bool(files) and set(files) <= LAYOUT_SOURCES
+    if layout and "command" in fault:
         assert fault["build"] == "make layout"
         assert fault["command"] == "make layout-rules" and fault["says"]
-    elif files == ["volinv/layout.py"]:
+    elif layout:
         assert fault["build"] in ("make pex", "make layout")
         assert fault["fails"] == "lvs"
     else:

@@ -9,11 +9,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from volinv.layout import GRID, LayoutError, check_centroid
+from volinv.layout import GRID, LayoutError, check_centroid, check_floorplan
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "designs" / "betaref.toml"
-GENERATOR = ROOT / "volinv" / "layout.py"
+GENERATOR = ROOT / "volinv" / "betaref" / "floorplan.py"
 CELL = "volinv_betaref"
 PORTS = ["VDD", "VDD_START", "VSS", "IOUT", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4"]
 METAL_TEXT = {(8, 25), (10, 25), (30, 25)}
@@ -216,3 +216,33 @@ def test_broken_toml_fails(tmp_path):
     result = generate(record, tmp_path / "out.gds")
     assert result.returncode != 0
     assert "not TOML" in result.stderr
+
+
+# Floorplan check
+
+SMALL_DEVICES = {"M1": {}, "M2": {}, "R1": {}}
+
+
+def small_floorplan(**changes):
+    """A floorplan of one pair and one chain below the bus, with changes to the pair's block."""
+    pair = dict({"kind": "pair", "devices": ["M1", "M2"]}, **changes)
+    return {"bottom": [("right", [pair, {"kind": "chains", "devices": ["R1"]}])]}
+
+
+def test_floorplan_of_every_device_passes():
+    check_floorplan(SMALL_DEVICES, small_floorplan())
+    print("a floorplan that places M1, M2 and R1 once each is accepted")
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"kind": "row", "devices": ["M1"]}, "has no place for M2"),
+    ({"devices": ["M1", "M9"]}, "has no device M9"),
+    ({"devices": ["M1", "R1"]}, "places R1 more than once"),
+    ({"kind": "stack"}, "kind 'stack' is not one of"),
+    ({"devices": ["M1", "M2", "R1"]}, "a pair needs two devices"),
+    ({"dummy": "half"}, "dummy 'half' is not one of"),
+], ids=["unplaced", "unknown", "twice", "kind", "pair_of_three", "dummy"])
+def test_bad_floorplan_fails(changes, message):
+    with pytest.raises(LayoutError, match=message) as caught:
+        check_floorplan(SMALL_DEVICES, small_floorplan(**changes))
+    print(f"refused: {caught.value}")

@@ -17,8 +17,9 @@ from volinv import layout_rules as rules  # noqa: E402
 
 SCRIPT = ROOT / "volinv" / "layout_rules.py"
 RECORD = ROOT / "designs" / "betaref.toml"
-GENERATOR = ROOT / "volinv" / "layout.py"
+GENERATOR = ROOT / "volinv" / "betaref" / "floorplan.py"
 CELL = "volinv_betaref"
+PAIRS = "M1:M2:finger,M3:M4:unit"
 
 
 def drawn(sketch):
@@ -56,12 +57,14 @@ def show(finding):
     return finding
 
 
-def run_script(gds, record=RECORD):
+def run_script(gds, record=RECORD, pairs=PAIRS):
     klayout = shutil.which("klayout")
     if klayout is None:
         pytest.fail("klayout is not on PATH, so the rule script cannot run")
-    done = subprocess.run([klayout, "-zz", "-r", str(SCRIPT), "-rd", f"gds={gds}", "-rd", f"record={record}"],
-                          capture_output=True, text=True, timeout=300)
+    command = [klayout, "-zz", "-r", str(SCRIPT), "-rd", f"gds={gds}", "-rd", f"record={record}"]
+    if pairs is not None:
+        command += ["-rd", f"pairs={pairs}"]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=300)
     print(done.stdout + done.stderr)
     return done
 
@@ -74,6 +77,34 @@ def block(tmp_path_factory):
                           capture_output=True, text=True, env=dict(os.environ, KLAYOUT_PATH=str(kit)), timeout=300)
     assert done.returncode == 0, done.stderr
     return out
+
+
+# Pairs setting
+
+def test_pairs_setting_is_read():
+    pairs = rules.parse_pairs(PAIRS)
+    print(f"{PAIRS} reads as {pairs}")
+    assert pairs == (("M1", "M2", "finger"), ("M3", "M4", "unit"))
+
+
+def test_empty_pairs_setting_means_no_pairs():
+    assert rules.parse_pairs("") == ()
+    print("an empty pairs setting reads as no matched pair")
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "give the matched pairs as -rd pairs="),
+    ("M1:M2", "'M1:M2' is not FIRST:SECOND:SIZE"),
+    ("M1:M2:finger:x", "is not FIRST:SECOND:SIZE"),
+    ("M1:M2:finger,", "'' is not FIRST:SECOND:SIZE"),
+    ("M1:M2:half", "dummy size 'half', not one of finger, unit"),
+    ("M1:M1:unit", "matches a device with itself"),
+    ("M1:M2:unit,M2:M3:unit", "M2 is in more than one pair"),
+], ids=["missing", "two_fields", "four_fields", "trailing_comma", "size", "itself", "twice"])
+def test_bad_pairs_setting_fails(text, message):
+    with pytest.raises(rules.RuleError, match=message) as caught:
+        rules.parse_pairs(text)
+    print(f"refused: {caught.value}")
 
 
 # Guard ring
@@ -254,6 +285,22 @@ def test_block_passes_every_rule(block):
     lines = [line for line in done.stdout.splitlines() if ": pass: " in line or ": FAIL: " in line]
     assert done.returncode == 0 and len(lines) == 4 + len(rules.WIDE_LINE_RULES)
     assert "layout-rules: all 8 rules pass" in done.stdout
+
+
+def test_block_without_pairs_skips_their_rules(block):
+    done = run_script(block, pairs="")
+    assert done.returncode == 0 and "matched pairs none" in done.stdout
+    assert "common centroid: pass: worst none at nowhere; the block has no matched pair" in done.stdout
+    assert "dummies: pass: worst none at nowhere; the block has no matched pair" in done.stdout
+
+
+@pytest.mark.parametrize("pairs, message", [
+    (None, "give the matched pairs as -rd pairs="),
+    ("M1:M2:half", "dummy size 'half'"),
+], ids=["missing", "garbled"])
+def test_bad_pairs_setting_stops_the_script(block, pairs, message):
+    done = run_script(block, pairs=pairs)
+    assert done.returncode == 2 and message in done.stderr
 
 
 def test_missing_layout_fails(tmp_path):

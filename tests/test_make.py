@@ -24,7 +24,7 @@ def make(*arguments, env=None):
 
 
 def dry_run(*arguments):
-    env = {key: value for key, value in os.environ.items() if key not in ("WORKERS", "RECORD", "MAKEFLAGS")}
+    env = {key: value for key, value in os.environ.items() if key not in ("WORKERS", "RECORD", "BLOCK", "MAKEFLAGS")}
     env["PDK_ROOT"] = os.environ.get("PDK_ROOT", "/nokit")
     done = make("-n", *arguments, env=env)
     assert done.returncode == 0, done.stderr
@@ -59,21 +59,19 @@ def script(name, env, cwd=ROOT):
 # Record of every step
 
 @pytest.mark.parametrize("target, command", [
-    ("write", "volinv.write betaref --record x.toml"),
-    ("fit", "--design x.toml"),
-    ("fit-timing", "--design x.toml"),
+    ("write", "volinv write --block betaref --record x.toml"),
     ("size", "--out x.toml"),
-    ("predict", "--record x.toml"),
-    ("trim", "volinv.trim --record x.toml"),
-    ("benches", "volinv.benches x.toml"),
-    ("layout", "-rd record=x.toml"),
-    ("layout-rules", "-rd record=x.toml"),
-    ("lvs-klayout", "volinv.cdl --record x.toml"),
-    ("temperature-study", "volinv.study --record x.toml"),
-    ("cace", "--write-cace --record x.toml"),
-    ("characterize", "volinv.characterize --record x.toml"),
-    ("summary", "volinv.summary --record x.toml"),
-    ("design", "volinv.summary --record x.toml"),
+    ("predict", "volinv predict --block betaref --record x.toml"),
+    ("trim", "volinv trim --block betaref --record x.toml"),
+    ("benches", "volinv benches --block betaref x.toml"),
+    ("layout", "volinv layout --block betaref --record x.toml"),
+    ("layout-rules", "volinv layout-rules --block betaref --record x.toml"),
+    ("lvs-klayout", "volinv cdl --block betaref --record x.toml"),
+    ("temperature-study", "volinv temperature-study --block betaref --record x.toml"),
+    ("cace", "volinv cace --block betaref --record x.toml"),
+    ("characterize", "volinv characterize --block betaref --record x.toml"),
+    ("summary", "volinv summary --block betaref --record x.toml"),
+    ("design", "volinv summary --block betaref --record x.toml"),
 ])
 def test_every_step_reads_the_record_given(target, command):
     text = dry_run(target, "RECORD=x.toml")
@@ -81,9 +79,30 @@ def test_every_step_reads_the_record_given(target, command):
     assert RECORD not in text, text
 
 
+@pytest.mark.parametrize("target", ["fit", "fit-timing"])
+def test_fit_reads_every_record(target):
+    text = dry_run(target, "RECORD=x.toml")
+    assert "volinv fit " in text, text
+    assert "x.toml" not in text and "--design" not in text, text
+
+
+@pytest.mark.parametrize("target, words", [
+    ("trim", ["--block other", "--record designs/other.toml"]),
+    ("layout", ["--block other", "--gds build/gds/volinv_other.gds"]),
+    ("pex", ["--cell volinv_other", "netlist/volinv_other.spice"]),
+    ("extraction-report", ["build/signoff/other/report.json"]),
+    ("signoff", ["signoff run signoff/other.toml"]),
+])
+def test_block_sets_record_cell_and_configuration(target, words):
+    text = dry_run(target, "BLOCK=other")
+    for word in words:
+        assert word in text, text
+    assert "betaref" not in text, text
+
+
 def test_design_ends_with_the_summary():
     lines = dry_run("design").strip().splitlines()
-    assert "volinv.summary" in lines[-1], lines[-1]
+    assert "volinv summary" in lines[-1], lines[-1]
 
 
 # Workers

@@ -37,7 +37,7 @@ def layout(tmp_path_factory):
         pytest.fail("klayout is not on PATH")
     out = tmp_path_factory.mktemp("layout") / f"{CELL}.gds"
     print(f"drawing {out.name} from {RECORD.name}")
-    done = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "volinv" / "layout.py"), "-rd", f"record={RECORD}",
+    done = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "volinv" / "betaref" / "floorplan.py"), "-rd", f"record={RECORD}",
                            "-rd", f"out={out}"], capture_output=True, text=True, env=kit_environment(), timeout=300)
     assert done.returncode == 0 and out.is_file(), done.stdout + done.stderr
     return out

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from volinv import ekv, fit, records, simcheck, spice
+from volinv import ekv, fit, records, spice
+from volinv.betaref import simcheck
 
 ROOT = Path(__file__).resolve().parents[1]
 SWEEP = ROOT / "tests" / "cases" / "rstar_sweep_tt_27C_3.6V.txt"

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from volinv import fit, records, size, spice
+from volinv import fit, records, spice
+from volinv.betaref import size
 
 ROOT = Path(__file__).resolve().parents[1]
 

@@ -4,7 +4,8 @@ import math
 
 import pytest
 
-from volinv import size, spice, study
+from volinv import spice
+from volinv.betaref import size, study
 
 
 def drift(cold, hot, reference=10.0):

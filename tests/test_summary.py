@@ -9,7 +9,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from volinv import cli, size, summary
+from volinv import cli
+from volinv.betaref import size, summary
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "designs/betaref.toml"
@@ -221,7 +222,7 @@ def test_missing_or_garbled_input_fails(tmp_path, inputs, capsys, case):
 def test_failure_has_no_traceback(tmp_path, inputs):
     arguments = dict(inputs, **{"--codes": str(tmp_path / "missing.csv")})
     words = [word for pair in arguments.items() for word in pair]
-    done = subprocess.run([sys.executable, "-m", "volinv.summary", *words], cwd=ROOT, capture_output=True, text=True,
+    done = subprocess.run([sys.executable, "-m", "volinv", "summary", *words], cwd=ROOT, capture_output=True, text=True,
                           timeout=60)
     print(done.stderr)
     assert done.returncode == 1

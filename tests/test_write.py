@@ -1,13 +1,16 @@
 """xschem writer tests."""
 
+import os
 import re
 import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from volinv import write
+from volinv import cli, write
+from volinv.betaref import DIRECTIONS
 from volinv.records import RecordError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -53,13 +56,16 @@ def loaded():
     return write.records.load(RECORD)
 
 
+def write_views(record, root):
+    return write.write_block(record, root, DIRECTIONS)
+
+
 # Regeneration
 
 def test_regenerates_byte_for_byte(tmp_path):
     print("write: regenerating into", tmp_path)
-    write.write_betaref(record_copy(tmp_path), tmp_path)
-    cace = [str(path.relative_to(ROOT)) for path in sorted((ROOT / "cace").rglob("*")) if path.is_file()]
-    for name in GENERATED + cace:
+    write_views(record_copy(tmp_path), tmp_path)
+    for name in GENERATED:
         print("write: comparing", name)
         assert (tmp_path / name).read_bytes() == (ROOT / name).read_bytes(), f"{name} is stale, rerun the writer"
 
@@ -163,49 +169,49 @@ def test_finish_rejects(change, message):
 
 def test_missing_record_fails(tmp_path):
     with pytest.raises(RecordError, match="no design record"):
-        write.write_betaref(tmp_path / "designs" / "absent.toml", tmp_path)
+        write_views(tmp_path / "designs" / "absent.toml", tmp_path)
 
 
 def test_mos_without_width_fails(tmp_path):
     text = edited(r"^w_um = .*\n", "")
     with pytest.raises(RecordError, match="w_um"):
-        write.write_betaref(record_copy(tmp_path, text), tmp_path)
+        write_views(record_copy(tmp_path, text), tmp_path)
     assert not (tmp_path / "xschem").exists()
 
 
 def test_fractional_units_fail(tmp_path):
     text = edited(r"^units = 4$", "units = 4.5")
     with pytest.raises(RecordError, match="units"):
-        write.write_betaref(record_copy(tmp_path, text), tmp_path)
+        write_views(record_copy(tmp_path, text), tmp_path)
 
 
 def test_record_that_is_not_toml_fails(tmp_path):
     with pytest.raises(RecordError, match="not TOML"):
-        write.write_betaref(record_copy(tmp_path, "[block\nname = "), tmp_path)
+        write_views(record_copy(tmp_path, "[block\nname = "), tmp_path)
 
 
 def test_port_without_direction_fails(tmp_path):
     text = edited(r'"TRIM4"\]$', '"TRIM4", "SPARE"]')
     with pytest.raises(RecordError, match="SPARE has no pin direction"):
-        write.write_betaref(record_copy(tmp_path, text), tmp_path)
+        write_views(record_copy(tmp_path, text), tmp_path)
 
 
 def test_inner_chain_net_clash_fails(tmp_path):
     text = edited(r'^d = "VBP"$', 'd = "RFIX_1"')
     with pytest.raises(RecordError, match="inner net RFIX_1"):
-        write.write_betaref(record_copy(tmp_path, text), tmp_path)
+        write_views(record_copy(tmp_path, text), tmp_path)
 
 
 def test_net_with_space_fails(tmp_path):
     text = edited(r'^d = "VBP"$', 'd = "VB P"')
     with pytest.raises(RecordError, match="not a plain name"):
-        write.write_betaref(record_copy(tmp_path, text), tmp_path)
+        write_views(record_copy(tmp_path, text), tmp_path)
 
 
 def test_missing_xschem_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(shutil, "which", lambda name: None)
     with pytest.raises(write.WriteError, match="xschem is not on PATH"):
-        write.write_betaref(record_copy(tmp_path), tmp_path)
+        write_views(record_copy(tmp_path), tmp_path)
 
 
 def test_bad_trim_table_leaves_every_view(tmp_path, capsys):
@@ -215,7 +221,7 @@ def test_bad_trim_table_leaves_every_view(tmp_path, capsys):
         (tmp_path / relative).write_text("earlier view\n")
     table = tmp_path / "data/trim/codes.csv"
     table.write_text(table.read_text().replace("\ntt_typ,tt,typ,16,", "\ntt_typ,tt,typ,40,"))
-    status = write.main(["betaref", "--record", str(record), "--root", str(tmp_path)])
+    status = cli.main(["cace", "--block", "betaref", "--record", str(record), "--root", str(tmp_path)])
     error = capsys.readouterr().err
     print(error, end="")
     assert status == 1
@@ -223,3 +229,13 @@ def test_bad_trim_table_leaves_every_view(tmp_path, capsys):
     for relative in GENERATED:
         assert (tmp_path / relative).read_text() == "earlier view\n", f"{relative} was written"
     assert not (tmp_path / "cace").exists()
+
+
+def test_make_write_renders_the_testbenches_before_the_views():
+    env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    done = subprocess.run(["make", "-n", "--no-print-directory", "write"], cwd=ROOT, capture_output=True, text=True,
+                          env=env)
+    lines = [line for line in done.stdout.splitlines() if "-m volinv " in line]
+    print("\n".join(lines))
+    assert done.returncode == 0
+    assert [line.split()[3] for line in lines] == ["cace", "write"]

@@ -1,6 +1,6 @@
 """Synthetic trim tables for the reader tests"""
 
-from volinv import trim
+from volinv.betaref import trim
 
 # one edited cell of the tt_typ row and the message it must give
 BAD_CODES = {

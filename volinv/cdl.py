@@ -45,10 +45,10 @@ def netlist(record, source):
     return "\n".join(lines)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m volinv.cdl",
+def main(argv=None, block=None):
+    parser = argparse.ArgumentParser(prog="volinv cdl",
                                      description="Write the CDL netlist of a block for the kit's KLayout LVS.")
-    parser.add_argument("--record", default="designs/betaref.toml")
+    parser.add_argument("--record", default=block.record if block else None, required=block is None)
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
     try:

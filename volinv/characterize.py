@@ -1,8 +1,7 @@
-"""Characterisation of volinv_betaref through CACE or plain ngspice"""
+"""Characterisation of a block through CACE or plain ngspice"""
 
 import argparse
 import csv
-import itertools
 import math
 import os
 import re
@@ -12,62 +11,19 @@ import statistics
 import subprocess
 import sys
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import yaml
 
-from volinv import benches, fit, plot, records, spice, trim, write
+from volinv import cace, fit, records, spice
+from volinv.cace import HEADER, PLACEHOLDER, RESULTS, SWEEP, TYPICAL, CharacterizeError
 
 ROOT = Path(__file__).resolve().parents[1]
-RECORD = "designs/betaref.toml"
-LIMITS = "signoff/betaref.limits.toml"
-DATASHEET = Path("cace") / "volinv_betaref.yaml"
-TEMPLATE_DIR = Path("cace") / "templates"
 REPORT = ROOT / "doc" / "characterization.md"
 BUILD = ROOT / "build" / "characterize"
 VENV = ROOT / ".venv-cace"
 CACE_VERSION = "2.13.0"
-FORMAT = 5.2
-
-# CACE placeholders, written in the decks as they are and escaped only in the schematic
-RESULTS = "CACE{simpath}/CACE{filename}_CACE{N}.data"
-SWEEP = "CACE{simpath}/sweep_CACE{N}.txt"
-HEADER = [".param vdd=CACE{vdd}", ".lib cornerMOShv.lib CACE{mos_corner}", ".lib cornerRES.lib CACE{res_corner}",
-          ".include CACE{DUT_path}", ".temp CACE{temperature}", ".option seed=CACE{seed}"]
-PLACEHOLDER = re.compile(r"CACE\{(\w+)\}")
-
-# benches whose deck the characterisation draws, and the parameters that only plot
-DECKS = ("trim", "op", "line", "startup", "drift", "mc", "codes")
-PLOT_PARAMETERS = {"iout_codes": ("codes", "iout_ua", ("tt", "ss", "ff"), ("typ", "wcs", "bcs"))}
-PLOT_CORNERS = ("tt_typ", "ss_bcs", "ff_wcs")
-TYPICAL = {"mos_corner": "mos_tt", "res_corner": "res_typ", "temperature": 27.0, "vdd": 3.3, "seed": 1}
-SIGNOFF_ROW = "trim_accuracy"
-SIGNOFF_CORNER = "tt_typ"
-SIGNOFF_TOLERANCE = 0.02
-
-
-class CharacterizeError(RuntimeError):
-    pass
-
-
-@dataclass
-class Parameter:
-    name: str
-    bench: str
-    figure: str
-    conditions: dict
-    minimum: float = None
-    maximum: float = None
-    stretch: bool = False
-    statistic: str = None
-    about: str = ""
-    variables: list = field(default_factory=list)
-
-    def runs(self):
-        keys = list(self.conditions)
-        return [dict(zip(keys, values)) for values in itertools.product(*(self.conditions[key] for key in keys))]
 
 
 @dataclass
@@ -76,247 +32,6 @@ class Run:
     values: dict
     rows: list = field(default_factory=list)
     sweep: list = field(default_factory=list)
-
-
-# read the specification
-def load_limits(root=ROOT):
-    path = Path(root) / LIMITS
-    try:
-        return tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CharacterizeError(f"cannot read the locked limits {path}: {error}") from error
-
-
-def parameters(limits):
-    """One parameter for every simulated row of the specification, and the plot parameters."""
-    corners = limits.get("corner", [])
-    if not corners:
-        raise CharacterizeError("the limits hold no [[corner]]")
-    processes = list(dict.fromkeys(corner["process"] for corner in corners))
-    resistors = list(dict.fromkeys(corner["res"] for corner in corners))
-    temps = sorted({float(corner["temp"]) for corner in corners})
-    supplies = sorted({float(corner["vdd"]) for corner in corners})
-
-    found = []
-    for row in limits.get("spec", []):
-        bench, _, figure = row["figure"].partition(".")
-        if bench not in DECKS:
-            continue
-        at = row.get("at", {})
-        conditions = {"mos_corner": [f"mos_{process}" for process in processes],
-                      "res_corner": [f"res_{res}" for res in resistors],
-                      "temperature": [float(value) for value in at.get("temp", temps)],
-                      "vdd": [float(value) for value in at.get("vdd", supplies)],
-                      "seed": [1]}
-
-        # mismatch rows run at the typical corner, one seed a sample
-        if "samples" in row:
-            conditions["mos_corner"] = [f"mos_{processes[0]}_mismatch"]
-            conditions["res_corner"] = [f"res_{resistors[0]}_mismatch"]
-            conditions["seed"] = list(range(1, int(row["samples"]) + 1))
-        found.append(Parameter(row["name"], bench, figure, conditions, row.get("min"), row.get("max"),
-                               bool(row.get("stretch", False)), row.get("statistic"), row.get("about", "")))
-    if not found:
-        raise CharacterizeError("no row of the specification has a bench that the characterisation draws")
-
-    for name, (bench, figure, mos, res) in PLOT_PARAMETERS.items():
-        conditions = {"mos_corner": [f"mos_{process}" for process in mos], "res_corner": [f"res_{value}" for value in res],
-                      "temperature": [27.0], "vdd": [3.3], "seed": [1]}
-        found.append(Parameter(name, bench, figure, conditions, about="Iout at every trim code, for the plot"))
-    return found
-
-
-# decks and templates
-def control_blocks(record_path=RECORD, root=ROOT, results=RESULTS, sweep=SWEEP):
-    """The .control block of every bench, the trim search inlined, with the result files named."""
-    try:
-        rendered = benches.render(record_path, root, extra={"results": results, "sweep": sweep})
-    except trim.TrimError as error:
-        raise CharacterizeError(str(error)) from None
-    search = rendered["benches/trim_search.inc"].rstrip("\n")
-    blocks = {}
-    for bench in DECKS:
-        text = rendered[f"benches/{bench}.sp"]
-        start, end = text.find(".control"), text.find(".endc")
-        if start < 0 or end < 0:
-            raise CharacterizeError(f"benches/{bench}.sp has no .control block")
-        block = text[start:end + len(".endc")]
-        blocks[bench] = block.replace(".include trim_search.inc", search)
-    return blocks
-
-
-def variables(block):
-    """The result columns that the block's wrdata writes, after the scale column."""
-    lines = [line.split() for line in block.splitlines() if line.strip().startswith("wrdata ")]
-    named = [words[2:] for words in lines if words[1].endswith(".data") or words[1] == "result.data"]
-    if len(named) != 1:
-        raise CharacterizeError(f"a bench block writes {len(named)} result files, not one")
-    return named[0]
-
-
-def escape(text):
-    return text.replace("\\", "\\\\\\\\").replace('"', '\\\\"').replace("{", "\\{").replace("}", "\\}")
-
-
-def element(symbol, x, y, properties):
-    return f"C {{{symbol}}} {x} {y} 0 0 {{{properties}}}"
-
-
-def label(x, y, net, counter):
-    counter[0] += 1
-    return element("lab_pin.sym", x, y, f"name=l{counter[0]} sig_type=std_logic lab={net}")
-
-
-def source(name, x, plus, minus, value, counter, symbol="vsource.sym", kind="value"):
-    """A two-pin source with its pins labelled, p at y -480 and m at y -420."""
-    if kind == "value":
-        properties = f'name={name} value="{escape(value)}" savecurrent=false'
-    else:
-        properties = f'name={name} VAR=V FUNC="{escape(value)}" m=1'
-    return [element(symbol, x, -450, properties), label(x, -480, plus, counter), label(x, -420, minus, counter)]
-
-
-def schematic(bench, block, record, settings):
-    """An xschem testbench: the DUT symbol, the sources and the load drawn, the deck in one code block."""
-    cell = record["block"]["name"]
-    bits = benches.trim_bits(record)
-    bench_table = record["bench"]
-    counter = [0]
-    lines = [f"v {{xschem {write.XSCHEM_VERSION}}}", "G {}", "K {}", "V {}", "S {}", "E {}",
-             f"T {{{cell} {bench} testbench, generated by volinv.characterize for CACE; do not edit}} "
-             "-900 -650 0 0 0.4 0.4 {}",
-             element(f"{cell}.sym", 0, 0, "name=xdut")]
-    for pin in write.symbol_layout(record, write.BETAREF_DIRECTIONS)["pins"]:
-        net = "0" if pin["net"] == write.BODY_NET else pin["net"].lower()
-        lines.append(label(pin["x"], pin["y"], net, counter))
-
-    # supply, start-up pin and trim pins, as bench_top.sp.j2 sets them
-    ramp = settings.get("ramp")
-    supply = f"dc {{vdd}} pwl(0 0 {ramp} {{vdd}})" if ramp else "{vdd}"
-    lines += source("vsupply", -900, "vdd", "0", supply, counter)
-    lines += source("vstart", -800, "vdd", "vdd_start", "0", counter)
-    if settings.get("code_sweep"):
-        lines += source("vcode", -700, "code", "0", "0", counter)
-    for bit in range(bits):
-        x = -600 + 100 * bit
-        if settings.get("code_sweep"):
-            expression = (f"{{vdd}} * (floor(v(code) / {2 ** bit} + 1e-6) - "
-                          f"2 * floor(v(code) / {2 ** (bit + 1)} + 1e-6))")
-            lines += source(f"btrim{bit}", x, f"trim{bit}", "0", expression, counter, "bsource.sym", "function")
-        elif settings.get("fixed_code") is not None:
-            level = "{vdd}" if (settings["fixed_code"] >> bit) & 1 else "0"
-            lines += source(f"vtrim{bit}", x, f"trim{bit}", "0", level, counter)
-        else:
-            lines += source(f"vtrim{bit}", x, f"trim{bit}", "0", f"dc 0 pwl(0 0 {ramp} 0)" if ramp else "0", counter)
-
-    # the OTA bias input as the load, Iout read through vout
-    load = (f"name=load w={bench_table['load_w_um']:g}u l={bench_table['load_l_um']:g}u ng={bench_table['load_ng']} "
-            f"m=1 model={bench_table['load_model']} spiceprefix=X")
-    lines.append(element(f"sg13g2_pr/{bench_table['load_model']}.sym", 400, -450, load))
-    lines += [label(420, -420, "nload", counter), label(380, -450, "nload", counter),
-              label(420, -480, "vdd", counter), label(420, -450, "vdd", counter)]
-    lines += source("vout", 600, "nload", "iout", "0", counter)
-    if settings.get("fixed_code") is None:
-        lines += source("btemp", 800, "tsense", "0", "temper", counter, "bsource.sym", "function")
-
-    deck = "\n".join(["* corners, DUT, temperature and seed set by CACE", *HEADER, "", block])
-    lines.append(element("code_shown.sym", -900, 300, f'name=deck only_toplevel=false value="{escape(deck)}"'))
-    return "\n".join(lines) + "\n"
-
-
-def deck_settings(record, root=ROOT):
-    """The settings of every deck as the bench writer fills them, the mc code included."""
-    try:
-        found = benches.deck_settings(root, benches.trim_bits(record))
-    except trim.TrimError as error:
-        raise CharacterizeError(str(error)) from None
-    return {name.removesuffix(".sp"): settings for name, (_, settings) in found.items()
-            if name.removesuffix(".sp") in DECKS}
-
-
-def datasheet(record, found, generator, root="..", build="build/characterize", record_path=RECORD):
-    cell = record["block"]["name"]
-    pins = {port: {"description": port, "direction": write.BETAREF_DIRECTIONS[port]} for port in record["block"]["ports"]}
-    default = {"mos_corner": {"display": "MOS corner", "typical": TYPICAL["mos_corner"]},
-               "res_corner": {"display": "Resistor corner", "typical": TYPICAL["res_corner"]},
-               "temperature": {"display": "Temperature", "unit": "°C", "typical": TYPICAL["temperature"]},
-               "vdd": {"display": "VDD", "unit": "V", "typical": TYPICAL["vdd"]},
-               "seed": {"display": "Mismatch seed", "typical": TYPICAL["seed"]}}
-    entries = {}
-    for parameter in found:
-        spec = {"display": parameter.figure}
-        if parameter.statistic is None and parameter.minimum is not None:
-            spec["minimum"] = {"value": parameter.minimum}
-        if parameter.statistic is None and parameter.maximum is not None:
-            spec["maximum"] = {"value": parameter.maximum}
-        if len(spec) == 1:
-            spec["typical"] = {"value": "any"}
-        entries[parameter.name] = {
-            "display": parameter.name,
-            "description": parameter.about or parameter.name,
-            "spec": {parameter.figure: spec},
-            "tool": {"ngspice": {"template": f"{parameter.bench}_tb.sch", "format": "ascii", "suffix": ".data",
-                                 "variables": [None, *parameter.variables]}},
-            "conditions": {key: {"enumerate": values} for key, values in parameter.conditions.items()},
-        }
-    sheet = {"name": cell, "description": f"{cell}, trimmed 10 uA beta-multiplier reference", "PDK": write.KIT,
-             "cace_format": FORMAT,
-             "paths": {"root": root, "schematic": "xschem", "netlist": f"{build}/netlist",
-                       "templates": str(TEMPLATE_DIR), "runs": f"{build}/cace"},
-             "pins": pins, "default_conditions": default, "parameters": entries}
-    header = f"# Generated by volinv.characterize ({generator}) from {record_path} and {LIMITS}; do not edit\n"
-    return header + yaml.safe_dump(sheet, sort_keys=False, allow_unicode=True)
-
-
-def cace_files(record_path=RECORD, root=ROOT, generator="python3 -m volinv.write betaref"):
-    """The datasheet and the templates, as {relative path: text}."""
-    record = records.load(Path(root) / record_path)
-    blocks = control_blocks(record_path, root)
-    settings = deck_settings(record, root)
-    found = parameters(load_limits(root))
-    for parameter in found:
-        parameter.variables = variables(blocks[parameter.bench])
-        if parameter.figure not in parameter.variables:
-            raise CharacterizeError(f"{parameter.name}: the {parameter.bench} deck writes no {parameter.figure}")
-    files = {str(DATASHEET): datasheet(record, found, generator, record_path=record_path)}
-    for bench in sorted({parameter.bench for parameter in found}):
-        files[str(TEMPLATE_DIR / f"{bench}_tb.sch")] = schematic(bench, blocks[bench], record, settings[bench])
-    return files
-
-
-def write_cace(record_path=RECORD, root=ROOT):
-    write_files(cace_files(record_path, root), root)
-
-
-def write_files(files, root=ROOT):
-    for relative, text in files.items():
-        path = Path(root) / relative
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-        print(f"write: {relative}")
-
-
-# read the datasheet back
-def read_datasheet(path):
-    try:
-        sheet = yaml.safe_load(Path(path).read_text())
-    except (OSError, yaml.YAMLError) as error:
-        raise CharacterizeError(f"cannot read the datasheet {path}: {error}") from error
-    if not isinstance(sheet, dict) or not isinstance(sheet.get("parameters"), dict):
-        raise CharacterizeError(f"{path} holds no parameters")
-    found = []
-    for name, entry in sheet["parameters"].items():
-        try:
-            tool = entry["tool"]["ngspice"]
-            ((figure, spec),) = entry["spec"].items()
-            conditions = {key: value["enumerate"] for key, value in entry["conditions"].items()}
-        except (KeyError, TypeError, ValueError) as error:
-            raise CharacterizeError(f"{path}: parameter {name} is incomplete ({error})") from error
-        parameter = Parameter(name, tool["template"].removesuffix("_tb.sch"), figure, conditions,
-                              spec.get("minimum", {}).get("value"), spec.get("maximum", {}).get("value"))
-        parameter.variables = [value for value in tool["variables"] if value is not None]
-        found.append(parameter)
-    return found
 
 
 # read results
@@ -368,9 +83,9 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def with_limits(found, limits):
+def with_limits(block, found, limits):
     """The datasheet's parameters with the locked rows' limits, stretch flag and statistic."""
-    rows = {parameter.name: parameter for parameter in parameters(limits)}
+    rows = {parameter.name: parameter for parameter in cace.parameters(block, limits)}
     for parameter in found:
         row = rows.get(parameter.name)
         if row is None:
@@ -402,7 +117,7 @@ def cace_version():
     return match[1], f"it starts from {shown(command)}"
 
 
-def run_cace(found, workers, build=BUILD, datasheet_path=ROOT / DATASHEET):
+def run_cace(found, workers, build, datasheet_path):
     folder = Path(build) / "cace"
     if folder.exists():
         shutil.rmtree(folder)
@@ -452,11 +167,11 @@ def read_cace_parameter(folder, parameter):
 
 
 # run plain ngspice
-def plain_deck(block, elements, conditions, dut):
+def plain_deck(deck, elements, conditions, dut):
     """The deck that CACE would netlist, with the drawn elements as SPICE lines and every placeholder filled."""
     values = dict(conditions, DUT_path=str(dut))
     text = "\n".join([f"* plain ngspice run of the characterisation at {conditions}", *HEADER, elements, "",
-                      block, ".end", ""])
+                      deck, ".end", ""])
     text = text.replace(RESULTS, "result.data").replace(SWEEP, "sweep.txt")
 
     def fill(match):
@@ -468,28 +183,22 @@ def plain_deck(block, elements, conditions, dut):
     return PLACEHOLDER.sub(fill, text)
 
 
-def plain_elements(record, settings, record_path=RECORD):
-    """The elements that the template draws, as bench_top.sp.j2 writes them for the benches."""
-    rendered = benches.environment().get_template("bench_top.sp.j2").render(
-        {**benches.context(record, record_path), **settings})
-    return "\n".join(line for line in rendered.splitlines()
-                     if line.strip() and not line.startswith((".param", ".lib", ".include", "*")))
-
-
-def run_plain(found, workers, build=BUILD, record_path=RECORD, root=ROOT):
+def run_plain(block, found, workers, build=BUILD, record_path=None, root=ROOT):
+    hooks = cace.characterisation(block)
+    record_path = record_path or block.record
     folder = Path(build) / "plain"
     if folder.exists():
         shutil.rmtree(folder)
     record = records.load(Path(root) / record_path)
-    blocks = control_blocks(record_path, root, results="result.data", sweep="sweep.txt")
-    settings = deck_settings(record, root)
+    decks = hooks.control_blocks(record_path, root, "result.data", "sweep.txt")
+    settings = hooks.deck_settings(record, root)
     dut = (Path(root) / "netlist" / f"{record['block']['name']}.spice").resolve()
     jobs = [(parameter, index, conditions) for parameter in found for index, conditions in enumerate(parameter.runs())]
 
     def one(job):
         parameter, index, conditions = job
-        elements = plain_elements(record, settings[parameter.bench], record_path)
-        text = plain_deck(blocks[parameter.bench], elements, conditions, dut)
+        elements = hooks.plain_elements(record, settings[parameter.bench], record_path)
+        text = plain_deck(decks[parameter.bench], elements, conditions, dut)
         run_folder = folder / parameter.name / f"run_{index}"
         try:
             spice.run(text, run_folder)
@@ -543,19 +252,19 @@ def judge(parameter, runs):
     return figure, "met" if not failed else "missed"
 
 
-def report_text(found, results, how, generator, revision, elapsed, command):
+def report_text(block, found, results, how, generator, revision, elapsed, command):
+    hooks = cace.characterisation(block)
     lines = [f"<!-- Generated by volinv.characterize ({generator}); do not edit -->",
-             "# Characterisation of volinv_betaref", "",
+             f"# Characterisation of {block.cell}", "",
              f"Path: {how}. Commit {revision}, command `{generator}`, which ran `{command}` in {elapsed:.1f} s.", "",
              "Each parameter below is one row of the specification, run on the schematic netlist over the "
-             "conditions of the datasheet cace/volinv_betaref.yaml. The typical value is the one at tt_typ, 27 C "
+             f"conditions of the datasheet {hooks.DATASHEET}. The typical value is the one at tt_typ, 27 C "
              "and 3.3 V where the parameter has that condition, else the median. Signoff's spec check on the "
-             "extracted netlist stays the gate, so this report gates nothing. The area row is left out because "
-             "it is a layout figure.", "",
+             f"extracted netlist stays the gate, so this report gates nothing. {hooks.REPORT_NOTE}", "",
              "| parameter | figure | runs | minimum | at | typical | maximum | at | limit | result |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for parameter in found:
-        if parameter.name in PLOT_PARAMETERS:
+        if parameter.name in hooks.PLOT_PARAMETERS:
             continue
         runs = results[parameter.name]
         least, middle, greatest = extremes(runs, parameter.figure)
@@ -570,46 +279,23 @@ def report_text(found, results, how, generator, revision, elapsed, command):
         lines.append(f"| {parameter.name} | {parameter.figure} | {len(runs)} | {least.values[parameter.figure]:.4g} | "
                      f"{condition_text(least.conditions)} | {middle:.4g} | {greatest.values[parameter.figure]:.4g} | "
                      f"{condition_text(greatest.conditions)} | {limit} | {verdict} |")
-    lines += ["", "## Iout against trim code", "",
-              "The trim pins are decoded from one swept source, at 27 C and 3.3 V, at tt_typ and the two corners "
-              "that set the ends of the trim range.", "", "![Iout against trim code](characterization_codes.svg)", "",
-              "## Iout against temperature", "",
-              "Each MOS corner with typical resistors keeps the code that trims it at 27 C, as the part does.", "",
-              "![Iout against temperature](characterization_temperature.svg)", ""]
+
+    # the block's own sections, such as its plots
+    sections = hooks.report_sections()
+    if sections:
+        lines += ["", *sections]
+    lines.append("")
     return "\n".join(lines)
 
 
-def code_series(results):
-    series = []
-    for corner in PLOT_CORNERS:
-        mos, res = corner.split("_")
-        run = next((run for run in results["iout_codes"] if str(run.conditions["mos_corner"]) == f"mos_{mos}"
-                    and str(run.conditions["res_corner"]) == f"res_{res}"), None)
-        if run is None or len(run.rows) < 2:
-            raise CharacterizeError(f"no code sweep at {corner}")
-        series.append((corner, [row[0] for row in run.rows], [row[1] for row in run.rows]))
-    return series
-
-
-def temperature_series(results):
-    series = []
-    for run in results.get("trimmed_drift", []):
-        if str(run.conditions["res_corner"]) == "res_typ":
-            if len(run.sweep) < 2:
-                raise CharacterizeError(f"no temperature sweep at {condition_text(run.conditions)}")
-            series.append((str(run.conditions["mos_corner"]).removeprefix("mos_") + "_typ",
-                           [row[0] for row in run.sweep], [row[1] * 1e6 for row in run.sweep]))
-    if not series:
-        raise CharacterizeError("no temperature sweep with typical resistors")
-    return series
-
-
-def compare_signoff(found, results, values_csv, row=SIGNOFF_ROW, where=SIGNOFF_CORNER, tolerance=SIGNOFF_TOLERANCE):
-    """(characterised, signoff's) figure of one row at one corner, which must agree within the tolerance.
+def compare_signoff(block, found, results, values_csv):
+    """(characterised, signoff's) figure of the block's signoff row, which must agree within its tolerance.
 
     The characterisation runs the schematic and signoff the extracted netlist. Extraction adds capacitance only,
     so a DC figure moves by the solver's tolerance alone.
     """
+    hooks = cace.characterisation(block)
+    row, where, tolerance = hooks.SIGNOFF_ROW, hooks.SIGNOFF_CORNER, hooks.SIGNOFF_TOLERANCE
     path = Path(values_csv)
     try:
         with path.open() as stream:
@@ -644,35 +330,35 @@ def commit():
     return done.stdout.strip() if done.returncode == 0 else "unknown (not a git checkout)"
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m volinv.characterize", description=__doc__)
+def main(argv=None, block=None):
+    if block is None:
+        raise SystemExit("volinv.characterize runs through the command line: volinv characterize --block NAME")
+    argv = [] if argv is None else list(argv)
+    hooks = block.characterisation
+    parser = argparse.ArgumentParser(prog="volinv characterize",
+                                     description="Run every row of the specification through CACE or plain ngspice.")
     parser.add_argument("--workers", type=int, default=spice.cores(), help="ngspice runs at once (default: every core)")
-    parser.add_argument("--record", default=RECORD, help=f"design record under the project root (default {RECORD})")
-    parser.add_argument("--datasheet", type=Path, default=DATASHEET)
+    parser.add_argument("--record", default=block.record,
+                        help=f"design record under the project root (default {block.record})")
+    parser.add_argument("--datasheet", type=Path, default=hooks.DATASHEET if hooks else None,
+                        help="CACE datasheet, written by volinv cace (default the block's own)")
     parser.add_argument("--report", type=Path, default=REPORT)
     parser.add_argument("--build", type=Path, default=BUILD)
     parser.add_argument("--plain", action="store_true", help="run plain ngspice even where CACE can run")
     parser.add_argument("--require-cace", action="store_true", help="fail unless CACE runs")
-    parser.add_argument("--write-cace", action="store_true",
-                        help="only write the datasheet and testbenches, after a new trim table")
     parser.add_argument("--compare-signoff", type=Path, metavar="VALUES_CSV",
-                        help="compare the tt_typ trim figure with signoff's spec/values.csv")
+                        help="compare the block's signoff figure with signoff's spec/values.csv")
     args = parser.parse_args(argv)
-    generator = spice.command_line("volinv.characterize", argv)
-    if args.write_cace:
-        try:
-            write_cace(args.record, ROOT)
-        except (CharacterizeError, records.RecordError) as error:
-            print(f"characterize: error: {error}", file=sys.stderr)
-            return 1
-        return 0
+    generator = spice.command_line("characterize", argv, block.key)
     try:
+        hooks = cace.characterisation(block)
+
         # Read the trim table before any run. The CACE path takes the mc code from the written templates and
         # would not read the table itself.
-        deck_settings(records.load(ROOT / args.record), ROOT)
+        hooks.deck_settings(records.load(ROOT / args.record), ROOT)
 
         datasheet_path = args.datasheet if args.datasheet.is_absolute() else ROOT / args.datasheet
-        found = with_limits(read_datasheet(datasheet_path), load_limits())
+        found = with_limits(block, cace.read_datasheet(datasheet_path), cace.load_limits(block, ROOT))
         version, why = (None, "the plain path was asked for") if args.plain else cace_version()
         if version is None and args.require_cace:
             raise CharacterizeError(f"CACE must run here, but {why}")
@@ -682,23 +368,23 @@ def main(argv=None):
             meaning = "every limit of the datasheet met" if status == 0 else "a limit of the datasheet failed"
             how = f"CACE {version}, because {why}; it exited with {status} ({meaning})"
         else:
-            results, command, elapsed, status = run_plain(found, args.workers, args.build, args.record)
+            results, command, elapsed, status = run_plain(block, found, args.workers, args.build, args.record, ROOT)
             how = f"plain ngspice, because {why}"
         count = sum(len(runs) for runs in results.values())
         print(f"characterize: {how}; {count} runs in {elapsed:.1f} s", flush=True)
-        text = report_text(found, results, how, generator, commit(), elapsed, command)
+        text = report_text(block, found, results, how, generator, commit(), elapsed, command)
         if args.compare_signoff:
-            characterised, signed = compare_signoff(found, results, args.compare_signoff)
-            text += (f"\nThe {SIGNOFF_ROW} figure at {SIGNOFF_CORNER} is {characterised:.4f} here and {signed:.4f} in "
+            characterised, signed = compare_signoff(block, found, results, args.compare_signoff)
+            row, where = hooks.SIGNOFF_ROW, hooks.SIGNOFF_CORNER
+            text += (f"\nThe {row} figure at {where} is {characterised:.4f} here and {signed:.4f} in "
                      f"signoff's run on the extracted netlist ({shown(args.compare_signoff)}), within the "
-                     f"{SIGNOFF_TOLERANCE:g} that a capacitance-only extraction leaves for a DC figure.\n")
-            print(f"characterize: {SIGNOFF_ROW} at {SIGNOFF_CORNER} {characterised:.4f} against signoff's {signed:.4f}")
-        codes = plot.line_plot(code_series(results), "trim code", "Iout (uA)", "Iout against trim code, 27 C, 3.3 V",
-                               generator)
-        temperature = plot.line_plot(temperature_series(results), "temperature (C)", "Iout (uA)",
-                                     "Iout against temperature at the 27 C code, 3.3 V", generator)
-        fit.write_atomic(args.report.parent / "characterization_codes.svg", codes)
-        fit.write_atomic(args.report.parent / "characterization_temperature.svg", temperature)
+                     f"{hooks.SIGNOFF_TOLERANCE:g} that a capacitance-only extraction leaves for a DC figure.\n")
+            print(f"characterize: {row} at {where} {characterised:.4f} against signoff's {signed:.4f}")
+
+        # draw every plot before the first file is written
+        plots = hooks.plots(results, generator)
+        for name, svg in plots.items():
+            fit.write_atomic(args.report.parent / name, svg)
         fit.write_atomic(args.report, text)
     except (CharacterizeError, records.RecordError, spice.SimulationError, OSError) as error:
         print(f"characterize: error: {error}", file=sys.stderr)

@@ -21,7 +21,7 @@ from scipy.optimize import minimize_scalar
 from volinv import ekv, spice
 
 ROOT = Path(__file__).resolve().parents[1]
-DESIGN = ROOT / "designs" / "betaref.toml"
+DESIGNS = ROOT / "designs"
 BUILD = ROOT / "build" / "fit"
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
@@ -151,16 +151,26 @@ def check_corners(corners):
         raise FitError(f"corner {', '.join(missing)} not in {CORNER_LIB} (it has {', '.join(available)})")
 
 
-def design_lengths(path=DESIGN):
-    path = Path(path)
-    try:
-        record = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise FitError(f"cannot read design record {path}: {error}") from error
+def design_records(folder=DESIGNS):
+    paths = sorted(Path(folder).glob("*.toml"))
+    if not paths:
+        raise FitError(f"no design record in {folder}")
+    return paths
+
+
+def design_lengths(paths=None):
+    """Every drawn L of the design records, per device."""
+    paths = design_records() if paths is None else [paths] if isinstance(paths, (str, Path)) else paths
     lengths = {device: set() for device in DEVICES}
-    for group in record.get("mos", []):
-        if group.get("model") in lengths:
-            lengths[group["model"]].add(float(group["l_um"]))
+    for path in paths:
+        path = Path(path)
+        try:
+            record = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise FitError(f"cannot read design record {path}: {error}") from error
+        for group in record.get("mos", []):
+            if group.get("model") in lengths:
+                lengths[group["model"]].add(float(group["l_um"]))
     return {device: sorted(values) for device, values in lengths.items() if values}
 
 
@@ -798,15 +808,15 @@ def save_case(folder, destination, command, keep_every=2):
         write_atomic(destination / name, "\n".join([header, lines[0], *body]) + "\n")
 
 
-def grid_lengths(devices, design):
-    """The length grid, the kit's least L and every L of the design record, per device."""
-    drawn = design_lengths(design)
+def grid_lengths(devices, designs=None):
+    """The length grid, the kit's least L and every L of the design records, per device."""
+    drawn = design_lengths(designs)
     return {device: sorted({*LENGTH_GRID, KIT_MIN_L.get(device, LENGTH_GRID[0]), *drawn.get(device, [])})
             for device in devices}
 
 
-def build_specs(devices, corners, temps, lengths, design):
-    by_device = grid_lengths(devices, design) if lengths is None else {device: sorted(lengths) for device in devices}
+def build_specs(devices, corners, temps, lengths, designs=None):
+    by_device = grid_lengths(devices, designs) if lengths is None else {device: sorted(lengths) for device in devices}
     specs = []
     for device in devices:
         if device not in DEVICES:
@@ -821,13 +831,14 @@ def build_specs(devices, corners, temps, lengths, design):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m volinv.fit", description=__doc__)
+    parser = argparse.ArgumentParser(prog="volinv fit", description=__doc__)
     parser.add_argument("--corners", nargs="+", default=["tt"])
     parser.add_argument("--temps", nargs="+", type=float, default=[27.0])
     parser.add_argument("--devices", nargs="+", default=list(DEVICES))
     parser.add_argument("--lengths", nargs="+", type=float,
                         help="L in um for every device, instead of the grid and the record's")
-    parser.add_argument("--design", type=Path, default=DESIGN)
+    parser.add_argument("--designs", type=Path, nargs="+",
+                        help="design records whose drawn L join the grid (default every record in designs/)")
     parser.add_argument("--out", type=Path, default=ROOT / "data" / "ekv" / "sg13_hv.csv",
                         help="table that the rows go into; rows of other cases are kept")
     parser.add_argument("--report", type=Path, help="write the fit report of this run's cases in markdown")
@@ -838,10 +849,10 @@ def main(argv=None):
     if args.workers < 1:
         parser.error("--workers must be at least 1")
 
-    command = spice.command_line("volinv.fit", argv)
+    command = spice.command_line("fit", argv)
     try:
         check_corners([corner.lower() for corner in args.corners])
-        specs = build_specs(args.devices, args.corners, args.temps, args.lengths, args.design)
+        specs = build_specs(args.devices, args.corners, args.temps, args.lengths, args.designs)
         if args.save_case and len(specs) != 1:
             raise FitError(f"--save-case needs exactly one run, not {len(specs)}")
         print(f"fit: {len(specs)} runs on {args.workers} workers in {args.build}", flush=True)

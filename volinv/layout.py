@@ -1,14 +1,11 @@
-# Layout generator of volinv_betaref
+# Layout primitives of volinv blocks
 
 import math
-import sys
 from pathlib import Path
 
 import klayout.db as db
 
-# KLayout's own Python runs this script, so the package is found beside it rather than installed
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from volinv import records  # noqa: E402
+from volinv import records
 
 LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
@@ -30,22 +27,6 @@ LAYERS = {
 
 MOS_PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 RES_PCELLS = {"rppd": "rppd", "rhigh": "rhigh", "rsil": "rsil"}
-
-# Columns above and below the routing bus, each a stack of blocks (nearest the bus first)
-# whose tracks leave on the lane side of the column. A pair block may fold into rows and take
-# dummies of a whole unit; a chain block folds its pieces within a height.
-FLOORPLAN = {
-    "top": [
-        ("left", [{"kind": "pair", "devices": ["M3", "M4"], "rows": 2, "dummy": "unit"}]),
-        ("left", [{"kind": "chains", "devices": ["RSTAR"], "height": 32.0}]),
-    ],
-    "bottom": [
-        ("right", [{"kind": "pair", "devices": ["M1", "M2"]},
-                   {"kind": "chains", "devices": ["RFIX", "RSEG4", "RSEG3", "RSEG2", "RSEG1", "RSEG0"]}]),
-        ("right", [{"kind": "row", "devices": ["MO", "S1", "S3"]},
-                   {"kind": "row", "devices": ["SW0", "SW1", "SW2", "SW3", "SW4"]}]),
-    ],
-}
 
 GRID = 0.005
 UNIT_GAP = 1.0
@@ -726,10 +707,40 @@ def column_placement(blocks, side, row):
     return result, lanes, total
 
 
-def check_floorplan(devices):
-    """Raise unless the floorplan places every device of the record and no other."""
-    planned = [device for row in FLOORPLAN.values() for _, plans in row
-               for plan in plans for device in plan["devices"]]
+# A floorplan maps each row ("top" above the routing bus, "bottom" below it) to a list of columns.
+# A column is a side ("left" or "right", where its lanes run) and its blocks, nearest the bus first.
+# A block names its kind ("pair", "row" or "chains") and devices. A pair can fold into "rows" and take
+# end dummies of one "finger" or of a whole "unit", and a chains block folds its pieces within "height" um.
+ROWS = ("top", "bottom")
+SIDES = ("left", "right")
+KINDS = ("pair", "row", "chains")
+DUMMY_SIZES = ("finger", "unit")
+
+
+def check_floorplan(devices, floorplan):
+    """Raise unless the floorplan is well formed and places every device of the record exactly once."""
+    planned = []
+    for row, entries in floorplan.items():
+        if row not in ROWS:
+            raise LayoutError(f"floorplan row {row!r} is not one of {', '.join(ROWS)}")
+        for side, plans in entries:
+            if side not in SIDES:
+                raise LayoutError(f"floorplan {row} row: side {side!r} is not one of {', '.join(SIDES)}")
+            for plan in plans:
+                names = plan.get("devices") or []
+                where = f"floorplan {row} row, block {'_'.join(names) or '(no devices)'}"
+                if not names:
+                    raise LayoutError(f"{where} places no device")
+                if plan.get("kind") not in KINDS:
+                    raise LayoutError(f"{where}: kind {plan.get('kind')!r} is not one of {', '.join(KINDS)}")
+                if plan["kind"] == "pair" and len(names) != 2:
+                    raise LayoutError(f"{where}: a pair needs two devices, found {len(names)}")
+                if plan.get("dummy", "finger") not in DUMMY_SIZES:
+                    raise LayoutError(f"{where}: dummy {plan['dummy']!r} is not one of {', '.join(DUMMY_SIZES)}")
+                planned += names
+    twice = sorted({device for device in planned if planned.count(device) > 1})
+    if twice:
+        raise LayoutError(f"the floorplan places {', '.join(twice)} more than once")
     missing = [device for device in planned if device not in devices]
     if missing:
         raise LayoutError(f"the record has no device {', '.join(missing)}, which the floorplan places")
@@ -738,10 +749,10 @@ def check_floorplan(devices):
         raise LayoutError(f"the floorplan has no place for {', '.join(unplaced)}")
 
 
-def build_columns(devices, cells):
+def build_columns(devices, cells, floorplan):
     """Draw every block of the floorplan and stack each side's blocks into a column."""
     columns = {}
-    for row, entries in FLOORPLAN.items():
+    for row, entries in floorplan.items():
         columns[row] = []
         for side, plans in entries:
             built = []
@@ -888,8 +899,8 @@ def draw_trunks(shapes, spans, trunk_y):
         shapes.box("Metal2", low - 0.3, y - BUS_WIDTH / 2, high + 0.3, y + BUS_WIDTH / 2)
 
 
-def build(record, out):
-    """Draw the block of the record in a new layout and write it to out."""
+def build(record, out, floorplan):
+    """Draw the block of the record to the floorplan in a new layout and write it to out."""
     layout = db.Layout()
     layout.technology_name = TECHNOLOGY
     layout.dbu = 0.001
@@ -900,8 +911,8 @@ def build(record, out):
     name = record["block"]["name"]
     top = layout.create_cell(name)
     devices = {entry["name"]: entry for entry in record["mos"] + record["res"]}
-    check_floorplan(devices)
-    columns = build_columns(devices, Cells(layout, layers))
+    check_floorplan(devices, floorplan)
+    columns = build_columns(devices, Cells(layout, layers), floorplan)
     offsets = column_offsets(columns)
     lanes, by_net = gather_lanes(columns, offsets, record["block"]["ports"])
     spans, trunk_y, bus_height = pack_trunks(by_net)
@@ -915,22 +926,3 @@ def build(record, out):
     layout.write(str(out))
     say(f"wrote {out}")
     return layout
-
-
-def main():
-    settings = globals()
-    record_path = settings.get("record")
-    out = settings.get("out")
-    if not record_path or not out:
-        raise LayoutError("give -rd record=RECORD.toml -rd out=OUT.gds")
-    say(f"reading {record_path}")
-    record = load_record(record_path)
-    build(record, out)
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except LayoutError as error:
-        sys.stderr.write(f"volinv.layout: error: {error}\n")
-        sys.exit(2)

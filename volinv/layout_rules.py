@@ -30,8 +30,8 @@ LAYERS = {
 # the block must draw these; upper metals may be absent
 REQUIRED_LAYERS = ("Activ", "pSD", "NWell", "Metal1", "Metal2")
 
-# matched pairs and the size their end dummies must have
-PAIRS = (("M1", "M2", "finger"), ("M3", "M4", "unit"))
+# the size a pair's end dummies must match
+DUMMY_SIZES = ("finger", "unit")
 
 LU_B_UM = 20.0
 CIRCLE_POINTS = 64
@@ -66,6 +66,35 @@ class Finding:
 
 def um(point):
     return f"({point.x:.3f}, {point.y:.3f}) um"
+
+
+# Pairs setting
+
+def parse_pairs(text):
+    """Matched pairs from a setting such as M1:M2:finger,M3:M4:unit, as (first, second, dummy size).
+
+    An empty setting is a block without matched pairs.
+    """
+    if text is None:
+        raise RuleError("give the matched pairs as -rd pairs=FIRST:SECOND:SIZE,... (empty for none)")
+    text = str(text).strip()
+    pairs = []
+    for item in text.split(",") if text else []:
+        fields = [field.strip() for field in item.split(":")]
+        if len(fields) != 3 or not all(fields[:2]):
+            raise RuleError(f"pairs setting {text!r}: {item!r} is not FIRST:SECOND:SIZE")
+        first, second, size = fields
+        if size not in DUMMY_SIZES:
+            raise RuleError(f"pairs setting {text!r}: pair {first}:{second} has dummy size {size!r}, "
+                            f"not one of {', '.join(DUMMY_SIZES)}")
+        if first == second:
+            raise RuleError(f"pairs setting {text!r}: pair {first}:{second} matches a device with itself")
+        pairs.append((first, second, size))
+    devices = [device for first, second, _ in pairs for device in (first, second)]
+    twice = sorted({device for device in devices if devices.count(device) > 1})
+    if twice:
+        raise RuleError(f"pairs setting {text!r}: {', '.join(twice)} is in more than one pair")
+    return tuple(pairs)
 
 
 # Reading the layout
@@ -203,6 +232,8 @@ def common_centroid(pairs):
 
     pairs maps a pair name to {device: [unit boxes in um]}.
     """
+    if not pairs:
+        return Finding("common centroid", True, None, "um", "nowhere", "the block has no matched pair")
     worst = None
     for name, groups in pairs.items():
         if len(groups) != 2 or not all(groups.values()):
@@ -226,6 +257,8 @@ def dummies(pairs):
     pairs maps a pair name to (size rule, [units with role and box]). A "unit" dummy must match the
     unit's width and height; a "finger" dummy must match its height (the finger's width).
     """
+    if not pairs:
+        return Finding("dummies", True, None, "um", "nowhere", "the block has no matched pair")
     ends = 0
     worst = (0.0, None, None)
     missing = []
@@ -367,11 +400,12 @@ def groups_of(drawn, record):
     return devices, by_device
 
 
-def check(drawn, record):
+def check(drawn, record, pairs):
+    """Every rule on the drawn block, the pairs given as (first, second, dummy size)."""
     devices, by_device = groups_of(drawn, record)
     rings, centroids, ends = {}, {}, {}
     paired = set()
-    for first, second, size in PAIRS:
+    for first, second, size in pairs:
         if first not in devices or second not in devices:
             raise RuleError(f"the record has no pair {first}:{second}")
         name = f"{first}:{second}"
@@ -391,12 +425,13 @@ def check(drawn, record):
     return findings
 
 
-def run(gds, record_path):
+def run(gds, record_path, pairs):
     record = records.load(record_path)
     cell = record["block"]["name"]
     drawn = read(gds, cell)
-    print(f"layout-rules: {gds}, cell {cell}, record {record_path}")
-    findings = check(drawn, record)
+    names = ", ".join(f"{first}:{second} ({size} dummies)" for first, second, size in pairs) or "none"
+    print(f"layout-rules: {gds}, cell {cell}, record {record_path}, matched pairs {names}")
+    findings = check(drawn, record, pairs)
     for finding in findings:
         print(f"layout-rules: {finding.line()}")
     failed = [finding.rule for finding in findings if not finding.passed]
@@ -411,8 +446,9 @@ def main():
     settings = globals()
     gds, record_path = settings.get("gds"), settings.get("record")
     if not gds or not record_path:
-        raise RuleError("give -rd gds=LAYOUT.gds -rd record=RECORD.toml")
-    return run(gds, record_path)
+        raise RuleError("give -rd gds=LAYOUT.gds -rd record=RECORD.toml -rd pairs=FIRST:SECOND:SIZE,...")
+    pairs = parse_pairs(settings.get("pairs"))
+    return run(gds, record_path, pairs)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Prediction check of volinv_betaref"""
+"""Prediction check of a block"""
 
 import argparse
 import math
@@ -11,32 +11,23 @@ from pathlib import Path
 
 import jinja2
 
-from volinv import ekv, fit, records, size, spice
+from volinv import ekv, fit, records, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 TABLE = ROOT / "data" / "ekv" / "sg13_hv.csv"
-RECORD = ROOT / "designs" / "betaref.toml"
-NETLIST = ROOT / "netlist" / "volinv_betaref.spice"
-TRIM_SEARCH = ROOT / "benches" / "trim_search.inc"
-REPORT = ROOT / "doc" / "prediction_report.md"
 BUILD = ROOT / "build" / "predict"
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS_C = (-40.0, 27.0, 125.0)
-TRIM_TEMP_C = 27.0
 LIMIT_PCT = 15.0
-STARTUP_LIMIT_PCT = 1.0
 OFF_IF = 1e-3
 RUN_TEMP_TOLERANCE_C = 0.01
 
-# drain current of each device meant to be in saturation, in units of Ibias
-SATURATED = {"M1": "k", "M2": 1.0, "M3": "k", "M4": 1.0, "MO": 1.0, "S1": "s"}
-STARTUP = "S3"
 PARAMETERS = ("ids", "gm", "vds", "vgs", "vsb")
-BLOCK_PROBES = ("trim_code", "run_temp", "iout", "istart")
 QUANTITIES = {"IF": ("", 1.0, ".2f"), "gm/ID": (" /V", 1.0, ".2f"), "gm": (" uS", 1e6, ".2f")}
 PROBE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+TRIM_GATE = re.compile(r"TRIM(\d+)", re.I)
 
 
 class PredictError(RuntimeError):
@@ -58,7 +49,7 @@ class Device:
 
     @property
     def trim_bit(self):
-        match = re.fullmatch(r"TRIM(\d+)", self.gate.upper())
+        match = TRIM_GATE.fullmatch(self.gate)
         return int(match[1]) if match else None
 
     @property
@@ -77,8 +68,10 @@ class Design:
     record: dict
     record_path: Path
     netlist: Path
-    trim_search: Path
     devices: dict
+    bench: object
+    saturated: dict = field(default_factory=dict)
+    startup: tuple = ()
 
     @property
     def block(self):
@@ -86,15 +79,14 @@ class Design:
 
     @property
     def bits(self):
-        return sum(1 for port in self.block["ports"] if port.upper().startswith("TRIM"))
+        return sum(1 for port in self.block["ports"] if TRIM_GATE.fullmatch(port))
 
     @property
     def switches(self):
         return [device for device in self.devices.values() if device.trim_bit is not None]
 
     def current_ratio(self, name):
-        factor = SATURATED[name]
-        return float(self.block[factor]) if isinstance(factor, str) else factor
+        return self.saturated[name]
 
 
 @dataclass(frozen=True)
@@ -150,16 +142,10 @@ class SwitchCheck:
 class Result:
     condition: Condition
     code: int
-    iout: float
-    istart: float
     ibias_pred: float
-    s3_vgs: float
     devices: list = field(default_factory=list)
     switches: list = field(default_factory=list)
-
-    @property
-    def share_pct(self):
-        return 100.0 * self.istart / self.iout if self.iout > 0 else math.inf
+    figures: dict = field(default_factory=dict)
 
 
 @dataclass(frozen=True)
@@ -221,38 +207,149 @@ def ron_predicted(params, vgs, vsb, ispec, ut):
 
 
 # read the design
-def load_design(record_path=RECORD, netlist=NETLIST, trim_search=TRIM_SEARCH):
-    for path, what in ((netlist, "netlist"), (trim_search, "trim search")):
-        if not Path(path).is_file():
-            raise PredictError(f"no {what} at {path}")
+class Bench:
+    """The prediction bench of a block described by its record alone.
+
+    Every port is driven by the [[drive]] source the record gives it (volts or amps into the port), the bias
+    current is the record's ibias_a, and each device meant to be in saturation names its drain current in
+    units of that bias as ibias_ratio. A block with a package of its own passes a subclass instead.
+    """
+
+    probes = ("run_temp",)
+
+    def add_arguments(self, parser):
+        pass
+
+    def configure(self, arguments):
+        """The bench set up by its own options."""
+        return self
+
+    def roles(self, record, record_path):
+        """(drain current of each device meant to be in saturation in units of Ibias, start-up devices)"""
+        saturated = {}
+        for entry in record["mos"]:
+            ratio = entry.get("ibias_ratio")
+            if ratio is None:
+                continue
+            if isinstance(ratio, bool) or not isinstance(ratio, (int, float)) or not ratio > 0:
+                raise PredictError(f"{record_path} [[mos]] {entry['name']}: ibias_ratio must be a positive number")
+            saturated[entry["name"]] = float(ratio)
+        return saturated, ()
+
+    def check(self, design):
+        drives = self.drives(design)
+        undriven = [port for port in design.block["ports"] if port not in drives]
+        if undriven:
+            raise PredictError(f"{design.record_path}: no [[drive]] for port {', '.join(undriven)}")
+
+    def drives(self, design):
+        found = {}
+        for index, drive in enumerate(design.record.get("drive", []), 1):
+            where = f"{design.record_path} [[drive]] #{index}"
+            if not isinstance(drive, dict) or drive.get("port") not in design.block["ports"]:
+                raise PredictError(f"{where}: port must be one of {', '.join(design.block['ports'])}")
+            kinds = [kind for kind in ("volts", "amps") if kind in drive]
+            value = drive.get(kinds[0]) if len(kinds) == 1 else None
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise PredictError(f"{where}: give the port exactly one number, volts or amps")
+            if drive["port"] in found:
+                raise PredictError(f"{where}: port {drive['port']} is driven twice")
+            found[drive["port"]] = (kinds[0], float(value))
+        return found
+
+    def bias(self, table, design, condition):
+        return float(design.block["ibias_a"])
+
+    def rows(self, design, condition):
+        """(device, corner, temperature) of every table row the prediction reads besides the devices' own."""
+        return []
+
+    def deck(self, design, condition):
+        environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                                         keep_trailing_newline=True)
+        sources = [{"port": port.lower(), "kind": kind, "value": f"{value:g}"}
+                   for port, (kind, value) in self.drives(design).items()]
+        return environment.get_template("predict_op.sp.j2").render(
+            cell=design.block["name"], record_path=shown(design.record_path), corner=condition.corner,
+            temp=f"{condition.temp_c:g}", netlist=design.netlist.resolve(), sources=sources,
+            nodes=" ".join(port.lower() for port in design.block["ports"]), instances=instance_probes(design))
+
+    def figures(self, probes, design):
+        """(trim code, block figures) of one run."""
+        return 0, {}
+
+    def misses(self, result):
+        return []
+
+    def intro(self, design, table_path, limit):
+        block = design.block
+        return [
+            f"Every device of {block['name']} is compared with the ngspice operating point of its schematic netlist "
+            "at each MOS corner and temperature below, with typical resistors. The EKV parameters are those of "
+            f"{shown(table_path)}, and the design those of {shown(design.record_path)}, whose [[drive]] tables set "
+            "the source on every port. You regenerate this report with the command in the first line.",
+            "",
+            f"The bias current is the record's {block['ibias_a'] * 1e6:g} uA at every corner and temperature, and "
+            "each device meant to be in saturation carries its ibias_ratio times that current.",
+            "",
+            *definitions(limit),
+            "",
+            "A device is in saturation when its VDS exceeds VDSsat = UT*(2*sqrt(IF + 1/4) + 3), IF being its "
+            f"ngspice current over Ispec. It is off when that IF is below {OFF_IF:g}.",
+        ]
+
+    def conditions(self, ordered, found):
+        lines = ["## Conditions", "", "| corner | T (C) | Ibias, predicted (uA) | worst device | worst error (%) "
+                 "| misses |", "|---|---|---|---|---|---|"]
+        for result in ordered:
+            worst = worst_device(result.devices)
+            quantity, error = worst.worst
+            count = sum(1 for miss in found if miss.condition == result.condition)
+            lines.append(f"| {result.condition.corner} | {result.condition.temp_c:g} | {result.ibias_pred * 1e6:.3f} "
+                         f"| {worst.name} {quantity} | {error:+.1f} | {count} |")
+        return lines
+
+    def outside(self, ordered, limit):
+        return []
+
+
+def definitions(limit):
+    """The paragraph that defines IF, the predicted gm/ID and gm, and an error."""
+    return [
+        "IF is the drain current over the device's Ispec, which is the fitted Ispec at W/L 1 for the device's "
+        "corner, temperature and L times its W/L, W being the width of all its units. The predicted gm/ID is "
+        "1/(n*UT*(q + 1)) with q = (sqrt(1 + 4*IF) - 1)/2, and the predicted gm is gm/ID times the predicted "
+        "current. In ngspice, ID and gm are summed over the units of each device. An error is "
+        "100*(prediction/ngspice - 1), and a device's worst error is the one of largest magnitude among IF, "
+        f"gm/ID and gm. Every error beyond {limit:g} % is a miss."]
+
+
+def load_design(record_path, netlist, bench=None):
+    bench = Bench() if bench is None else bench
+    if not Path(netlist).is_file():
+        raise PredictError(f"no netlist at {netlist}")
     try:
         record = records.load(record_path)
     except records.RecordError as error:
         raise PredictError(str(error)) from error
-    if "bench" not in record:
-        raise PredictError(f"{record_path}: no [bench] table")
-    for name in ("k", "s"):
-        if name not in record["block"]:
-            raise PredictError(f"{record_path} [block]: missing field {name}")
 
     devices = {entry["name"]: Device(entry["name"], entry["model"], float(entry["w_um"]), float(entry["l_um"]),
                                      int(entry["units"]), entry["g"]) for entry in record["mos"]}
-    design = Design(record, Path(record_path), Path(netlist), Path(trim_search), devices)
-    missing = [name for name in (*SATURATED, STARTUP) if name not in devices]
+    saturated, startup = bench.roles(record, record_path)
+    design = Design(record, Path(record_path), Path(netlist), devices, bench, saturated, tuple(startup))
+    missing = [name for name in (*saturated, *startup) if name not in devices]
     if missing:
         raise PredictError(f"{record_path} has no {', '.join(missing)}")
     unknown = [name for name, device in devices.items()
-               if name not in SATURATED and name != STARTUP and device.trim_bit is None]
+               if name not in saturated and name not in startup and device.trim_bit is None]
     if unknown:
         raise PredictError(f"{record_path}: no prediction rule for {', '.join(unknown)}")
+    if not saturated:
+        raise PredictError(f"{record_path}: no device is meant to be in saturation, so there is nothing to predict")
     stray = [device.name for device in design.switches if device.trim_bit >= design.bits]
     if stray:
         raise PredictError(f"{record_path}: {', '.join(stray)} on a TRIM pin the block does not have")
-
-    # the bias model solves Rs*I = UT*(v(k*IF) - v(IF)), which needs M1 and M2 of one Ispec
-    m1, m2 = devices["M1"], devices["M2"]
-    if (m1.model, m1.l_um) != (m2.model, m2.l_um) or not math.isclose(m1.w_over_l, m2.w_over_l, rel_tol=1e-9):
-        raise PredictError(f"{record_path}: M1 and M2 differ in model or size")
+    bench.check(design)
     return design
 
 
@@ -266,55 +363,29 @@ def lookup(table, device, corner, temp_c):
 def check_rows(table, design, conditions):
     """Look up every row the check needs before any run starts."""
     for condition in conditions:
-        lookup(table, design.devices["M2"], condition.corner, TRIM_TEMP_C)
+        for device, corner, temp_c in design.bench.rows(design, condition):
+            lookup(table, device, corner, temp_c)
         for device in design.devices.values():
-            if device.name != STARTUP:
+            if device.name not in design.startup:
                 lookup(table, device, condition.corner, condition.temp_c)
-
-
-# predict the bias current
-def predicted_bias(table, design, condition):
-    """Ibias at the run's temperature, with Rs trimmed to the model's own value at 27 C."""
-    m2 = design.devices["M2"]
-    ibias, k = design.block["ibias_a"], design.block["k"]
-    ispec_trim = lookup(table, m2, condition.corner, TRIM_TEMP_C).ispec_sq_a * m2.w_over_l
-    rs_trim = ekv.rs_ekv(ibias, k, ibias / ispec_trim, ekv.thermal_voltage(TRIM_TEMP_C))
-    rs = rs_trim * (1.0 + size.card_tc("rppd", condition.temp_c))
-    ispec = lookup(table, m2, condition.corner, condition.temp_c).ispec_sq_a * m2.w_over_l
-    try:
-        return size.bias_current(rs, ispec, k, ekv.thermal_voltage(condition.temp_c))
-    except ValueError as error:
-        raise PredictError(f"no bias current solves Rs {rs:.1f} Ohm at {condition.name}: {error}") from error
 
 
 # render and run the deck
 def probe_names(design):
-    names = list(BLOCK_PROBES)
+    names = list(design.bench.probes)
     for device in design.devices.values():
         for instance in device.instances:
             names += [name for name, _ in device.probes(instance)]
     return names
 
 
+def instance_probes(design):
+    return [(instance, device.probes(instance)) for device in design.devices.values()
+            for instance in device.instances]
+
+
 def render_deck(design, condition):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True)
-    bench = design.record["bench"]
-    instances = [(instance, device.probes(instance)) for device in design.devices.values()
-                 for instance in device.instances]
-    return environment.get_template("predict_op.sp.j2").render(
-        cell=design.block["name"],
-        record_path=_shown(design.record_path),
-        corner=condition.corner,
-        temp=f"{condition.temp_c:g}",
-        vdd=f"{design.block['vdd_v']:g}",
-        netlist=design.netlist.resolve(),
-        trim_search=design.trim_search.resolve(),
-        bits=design.bits,
-        load={"model": bench["load_model"], "w": f"{bench['load_w_um']:g}", "l": f"{bench['load_l_um']:g}",
-              "ng": bench["load_ng"]},
-        instances=instances,
-    )
+    return design.bench.deck(design, condition)
 
 
 def read_probes(log, names):
@@ -380,17 +451,12 @@ def check_switch(device, op, params, code, ut):
 def analyse(condition, probes, design, table):
     if abs(probes["run_temp"] - condition.temp_c) > RUN_TEMP_TOLERANCE_C:
         raise PredictError(f"the op ran at {probes['run_temp']:g} C, not {condition.temp_c:g} C")
-    code = probes["trim_code"]
-    if code != int(code) or not 0 <= code < 2**design.bits:
-        raise PredictError(f"the trim search gave code {code:g}")
-    code = int(code)
+    code, figures = design.bench.figures(probes, design)
 
     ut = ekv.thermal_voltage(condition.temp_c)
-    ibias = predicted_bias(table, design, condition)
-    s3 = device_op(probes, design.devices[STARTUP])
-    result = Result(condition=condition, code=code, iout=probes["iout"], istart=probes["istart"], ibias_pred=ibias,
-                    s3_vgs=s3["vgs"])
-    for name in SATURATED:
+    ibias = design.bench.bias(table, design, condition)
+    result = Result(condition=condition, code=code, ibias_pred=ibias, figures=figures)
+    for name in design.saturated:
         device = design.devices[name]
         params = lookup(table, device, condition.corner, condition.temp_c)
         id_pred = design.current_ratio(name) * ibias
@@ -420,8 +486,9 @@ def run_condition(condition, design, table, build=BUILD):
 
     device = worst_device(result.devices)
     quantity, error = device.worst
-    print(f"predict: {condition.corner} {condition.temp_c:g} C code {result.code}, worst {device.name} {quantity} "
-          f"{error:+.1f} %", flush=True)
+    code = f" code {result.code}" if design.bits else ""
+    print(f"predict: {condition.corner} {condition.temp_c:g} C{code}, worst {device.name} {quantity} {error:+.1f} %",
+          flush=True)
     return result
 
 
@@ -455,7 +522,7 @@ def switch_reasons(check, limit=LIMIT_PCT):
     return reasons
 
 
-def misses(results, limit=LIMIT_PCT, startup_limit=STARTUP_LIMIT_PCT):
+def misses(results, limit=LIMIT_PCT, bench=None):
     rows = []
     for result in results:
         for check in result.devices:
@@ -464,71 +531,47 @@ def misses(results, limit=LIMIT_PCT, startup_limit=STARTUP_LIMIT_PCT):
         for check in result.switches:
             if reasons := switch_reasons(check, limit):
                 rows.append(Miss(check.name, result.condition, " and ".join(reasons)))
-        if not abs(result.share_pct) <= startup_limit:
-            rows.append(Miss(STARTUP, result.condition, f"I(S3) is {result.share_pct:.2f} % of Iout, above "
-                                                        f"{startup_limit:g} %"))
+        if bench is not None:
+            rows += bench.misses(result)
     return rows
 
 
 # write the report
-def _shown(path):
+def shown(path):
     path = Path(path).resolve()
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
-def report_text(results, design, command, table_path=TABLE, limit=LIMIT_PCT, startup_limit=STARTUP_LIMIT_PCT):
+def switch_table(ordered, limit):
+    """The trim switches of every run, each held to its Ron when its gate is high."""
+    lines = ["| corner | T (C) | switch | gate | state | check | VGS (V) | VDS (mV) | Ron (Ohm) | error (%) | result |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for result in ordered:
+        for check in result.switches:
+            if check.gate_high:
+                held, ron = "Ron", f"{check.ron_pred:.1f} / {check.ron_op:.1f}"
+                error = f"{check.error:+.1f}"
+            else:
+                held, ron, error = "none, off", "", ""
+            verdict = "miss" if switch_reasons(check, limit) else "pass"
+            lines.append(f"| {result.condition.corner} | {result.condition.temp_c:g} | {check.name} | "
+                         f"{'high' if check.gate_high else 'low'} | {check.state} | {held} | {check.vgs:.3f} | "
+                         f"{check.vds * 1e3:.2f} | {ron} | {error} | {verdict} |")
+    return lines
+
+
+def report_text(results, design, command, table_path=TABLE, limit=LIMIT_PCT):
     ordered = sorted(results, key=lambda result: (CORNERS.index(result.condition.corner)
                                                   if result.condition.corner in CORNERS else len(CORNERS),
                                                   result.condition.corner, result.condition.temp_c))
-    block = design.block
-    found = misses(ordered, limit, startup_limit)
+    found = misses(ordered, limit, design.bench)
     lines = [
         f"<!-- Generated by volinv.predict ({command}); do not edit -->",
-        f"# Prediction check of {block['name']}",
+        f"# Prediction check of {design.block['name']}",
         "",
-        f"Every device of {block['name']} is compared with the ngspice operating point of its schematic netlist "
-        f"at each MOS corner and temperature below, with typical resistors and VDD at {block['vdd_v']:g} V. "
-        f"The EKV parameters are those of {_shown(table_path)}, and the design those of "
-        f"{_shown(design.record_path)}. Each run first picks the trim code that brings Iout closest to "
-        f"{block['ibias_a'] * 1e6:g} uA at 27 C and 3.3 V, as the part is trimmed, and keeps that code at the "
-        "run's own temperature. You regenerate this report with the command in the first line.",
+        *design.bench.intro(design, table_path, limit),
         "",
-        "The prediction takes the trim to set Ibias at 27 C at every corner, so the trimmed Rs is the model's own "
-        "Rs for Ibias at that corner, Rs*Ibias = UT*(v(k*IF) - v(IF)) with v = 2*q + ln(q) and the fitted Ispec "
-        "of M2 at 27 C. At another temperature Rs follows the rppd temperature coefficients, and Ibias(T) solves "
-        "the same relation with the fitted Ispec of M2 and UT at that temperature. M1 and M3 then carry "
-        f"k*Ibias (k = {block['k']:g}), M2, M4 and MO carry Ibias, and S1 carries s*Ibias (s = {block['s']:g}).",
-        "",
-        "IF is the drain current over the device's Ispec, which is the fitted Ispec at W/L 1 for the device's "
-        "corner, temperature and L times its W/L, W being the width of all its units. The predicted gm/ID is "
-        "1/(n*UT*(q + 1)) with q = (sqrt(1 + 4*IF) - 1)/2, and the predicted gm is gm/ID times the predicted "
-        "current. In ngspice, ID and gm are summed over the units of each device. An error is "
-        "100*(prediction/ngspice - 1), and a device's worst error is the one of largest magnitude among IF, "
-        f"gm/ID and gm. Every error beyond {limit:g} % is a miss.",
-        "",
-        "A device is in saturation when its VDS exceeds VDSsat = UT*(2*sqrt(IF + 1/4) + 3), IF being its "
-        f"ngspice current over Ispec. It is off when that IF is below {OFF_IF:g} or, for a trim switch, when its "
-        "VGS is below the fitted VT0. M1 to M4, MO and S1 must all be in saturation. A trim switch whose gate is "
-        "high is held to its channel resistance at VDS = 0, Ron = UT/(Ispec*q_s), where q_s solves "
-        "2*q_s + ln(q_s) = (VP - VS)/UT with VP = (VG - VT0)/n and VG and VS taken to the bulk from the operating "
-        f"point. Its ngspice Ron is VDS/ID, and the same {limit:g} % limit applies. The start-up device S3 is "
-        f"held to its leakage bound, I(S3) at most {startup_limit:g} % of Iout.",
-        "",
-        "## Conditions",
-        "",
-        "| corner | T (C) | code | Iout, ngspice (uA) | Ibias, predicted (uA) | VGS of S3 (V) | I(S3)/Iout (%) "
-        "| worst device | worst error (%) | misses |",
-        "|---|---|---|---|---|---|---|---|---|---|",
-    ]
-    for result in ordered:
-        worst = worst_device(result.devices)
-        quantity, error = worst.worst
-        count = sum(1 for miss in found if miss.condition == result.condition)
-        lines.append(f"| {result.condition.corner} | {result.condition.temp_c:g} | {result.code} | "
-                     f"{result.iout * 1e6:.3f} | {result.ibias_pred * 1e6:.3f} | {result.s3_vgs:.3f} | "
-                     f"{result.share_pct:.1e} | {worst.name} {quantity} | {error:+.1f} | {count} |")
-
-    lines += [
+        *design.bench.conditions(ordered, found),
         "",
         "## Devices meant to be in saturation",
         "",
@@ -549,32 +592,9 @@ def report_text(results, design, command, table_path=TABLE, limit=LIMIT_PCT, sta
             lines.append(f"| {result.condition.corner} | {result.condition.temp_c:g} | {check.name} | "
                          f"{check.state} | {check.id_pred * 1e6:.3f} / {check.id_op * 1e6:.3f} | {' | '.join(cells)} | "
                          f"{check.vds:.3f} / {check.vdsat:.3f} | {verdict} |")
-
-    lines += [
-        "",
-        "## Devices outside the IF check",
-        "",
-        f"The start-up device {STARTUP} is off once the block has started, so it has no IF to predict. It is held "
-        "to its leakage bound, whose share of Iout is given in the conditions table.",
-        "",
-        "The trim switches are either off, because their gate is low at the chosen code, or in triode with their "
-        "gate high. The IF check applies to neither, so an off switch is not checked and an on switch is held to "
-        "its Ron.",
-        "",
-        "| corner | T (C) | switch | gate | state | check | VGS (V) | VDS (mV) | Ron (Ohm) | error (%) | result |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
-    ]
-    for result in ordered:
-        for check in result.switches:
-            if check.gate_high:
-                held, ron = "Ron", f"{check.ron_pred:.1f} / {check.ron_op:.1f}"
-                error = f"{check.error:+.1f}"
-            else:
-                held, ron, error = "none, off", "", ""
-            verdict = "miss" if switch_reasons(check, limit) else "pass"
-            lines.append(f"| {result.condition.corner} | {result.condition.temp_c:g} | {check.name} | "
-                         f"{'high' if check.gate_high else 'low'} | {check.state} | {held} | {check.vgs:.3f} | "
-                         f"{check.vds * 1e3:.2f} | {ron} | {error} | {verdict} |")
+    outside = design.bench.outside(ordered, limit)
+    if outside:
+        lines += ["", *outside]
 
     lines += ["", "## Misses", ""]
     if found:
@@ -595,13 +615,16 @@ def save_case(folder, destination, command, condition):
     fit.write_atomic(destination, header + "\n" + log)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m volinv.predict", description=__doc__)
+def main(argv=None, block=None):
+    bench = block.prediction if block is not None and block.prediction is not None else Bench()
+    record_default = block.record if block is not None else None
+    netlist_default = f"netlist/{block.cell}.spice" if block is not None else None
+    parser = argparse.ArgumentParser(prog="volinv predict", description=__doc__)
     parser.add_argument("--table", type=Path, default=TABLE)
-    parser.add_argument("--record", type=Path, default=RECORD)
-    parser.add_argument("--netlist", type=Path, default=NETLIST)
-    parser.add_argument("--trim-search", type=Path, default=TRIM_SEARCH)
-    parser.add_argument("--report", type=Path, default=REPORT)
+    parser.add_argument("--record", type=Path, default=record_default, required=record_default is None)
+    parser.add_argument("--netlist", type=Path, default=netlist_default, required=netlist_default is None)
+    bench.add_arguments(parser)
+    parser.add_argument("--report", type=Path, required=True)
     parser.add_argument("--build", type=Path, default=BUILD)
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--temps", nargs="+", type=float, default=list(TEMPS_C))
@@ -611,14 +634,15 @@ def main(argv=None):
     if args.workers < 1:
         parser.error("--workers must be at least 1")
 
-    command = spice.command_line("volinv.predict", argv)
+    command = spice.command_line("predict", argv, block.key if block is not None and block.package else None)
     conditions = list(dict.fromkeys(Condition(corner.lower(), float(temp))
                                     for corner in args.corners for temp in args.temps))
     try:
         if args.save_case and len(conditions) != 1:
             raise PredictError(f"--save-case needs exactly one run, not {len(conditions)}")
         fit.check_corners(list(dict.fromkeys(condition.corner for condition in conditions)))
-        design = load_design(args.record, args.netlist, args.trim_search)
+        bench = bench.configure(args)
+        design = load_design(args.record, args.netlist, bench)
         table = fit.load_table(args.table)
         check_rows(table, design, conditions)
         print(f"predict: {len(conditions)} runs on {args.workers} workers in {args.build}", flush=True)
@@ -631,7 +655,7 @@ def main(argv=None):
     except (PredictError, fit.FitError, fit.TableError) as error:
         print(f"predict: error: {error}", file=sys.stderr)
         return 1
-    count = len(misses(results))
+    count = len(misses(results, bench=design.bench))
     print(f"predict: wrote {args.report} with {count} misses in {time.monotonic() - start:.1f} s", flush=True)
     return 0
 

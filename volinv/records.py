@@ -8,7 +8,7 @@ MOS_FIELDS = {"name": str, "model": str, "w_um": float, "l_um": float, "ng": int
 RES_FIELDS = {"name": str, "model": str, "w_um": float, "l_um": float, "units": int,
               "plus": str, "minus": str}
 BENCH_FIELDS = {"load_model": str, "load_w_um": float, "load_l_um": float, "load_ng": int}
-BLOCK_FIELDS = {"name": str, "ports": list, "ibias_a": float, "k": int, "vdd_v": float}
+BLOCK_FIELDS = {"name": str, "ports": list, "ibias_a": float, "vdd_v": float}
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 RES_MODELS = ("rppd", "rhigh", "rsil")
 
@@ -59,8 +59,10 @@ def load(path):
         if res["model"] not in RES_MODELS:
             raise RecordError(f"{path} [[res]] {res['name']}: model {res['model']} is not one of {RES_MODELS}")
         names.add(res["name"])
-    if not record.get("mos") or not record.get("res"):
-        raise RecordError(f"{path}: a block needs [[mos]] and [[res]] entries")
+    record.setdefault("mos", [])
+    record.setdefault("res", [])
+    if not record["mos"] and not record["res"]:
+        raise RecordError(f"{path}: a block needs [[mos]] or [[res]] entries")
     if len(names) != len(record["mos"]) + len(record["res"]):
         raise RecordError(f"{path}: device names repeat")
     return record

@@ -137,8 +137,8 @@ def run_parallel(function, items, workers):
 
 
 # name the command behind a generated file
-def command_line(module, argv=None):
-    """The command that wrote a file, less its worker count.
+def command_line(command, argv=None, block=None):
+    """The volinv command that wrote a file, less its worker count.
 
     The count changes nothing in the file, and dropping it keeps a file regenerated on a machine with other
     cores byte for byte equal.
@@ -152,4 +152,5 @@ def command_line(module, argv=None):
             skip = True
         elif not word.startswith("--workers="):
             kept.append(word)
-    return shlex.join(["python3", "-m", module, *kept])
+    named = ["--block", block] if block else []
+    return shlex.join(["python3", "-m", "volinv", command, *named, *kept])

@@ -35,18 +35,6 @@ MOS_PINS = {
 }
 RES_PINS = {"plus": (0, -30), "minus": (0, 30)}
 
-BETAREF_DIRECTIONS = {
-    "VDD": "inout",
-    "VDD_START": "inout",
-    "VSS": "inout",
-    "IOUT": "out",
-    "TRIM0": "in",
-    "TRIM1": "in",
-    "TRIM2": "in",
-    "TRIM3": "in",
-    "TRIM4": "in",
-}
-
 ROW_PITCH = 220
 MOS_PITCH = 280
 RES_PITCH = 180
@@ -131,7 +119,7 @@ def check_connections(record, directions):
     for port in ports:
         if port not in directions:
             raise RecordError(f"[block] {block['name']}: port {port} has no pin direction in {GENERATOR}")
-    if BODY_NET not in ports:
+    if record["res"] and BODY_NET not in ports:
         raise RecordError(f"[block] {block['name']}: resistor body net {BODY_NET} is not a port")
 
     for entry in record["mos"]:
@@ -367,9 +355,9 @@ def write_block(record_path, root, directions):
     schematic = root / "xschem" / f"{cell}.sch"
     symbol = root / "xschem" / f"{cell}.sym"
     schematic.parent.mkdir(parents=True, exist_ok=True)
-    schematic.write_text(environment.get_template(f"{cell}.sch.j2").render(
+    schematic.write_text(environment.get_template("block.sch.j2").render(
         **common, **schematic_layout(record, directions)))
-    symbol.write_text(environment.get_template(f"{cell}.sym.j2").render(
+    symbol.write_text(environment.get_template("block.sym.j2").render(
         **common, **symbol_layout(record, directions)))
     print(f"write: {schematic.relative_to(root)} and {symbol.relative_to(root)}")
 
@@ -382,34 +370,18 @@ def write_block(record_path, root, directions):
     return schematic, symbol, netlist
 
 
-def write_betaref(record_path, root):
-    # Render the CACE datasheet and testbenches first, so that a bad trim table or limit leaves every view as it was
-    from volinv import characterize
-    check_connections(records.load(record_path), BETAREF_DIRECTIONS)
-    relative = os.path.relpath(Path(record_path).resolve(), Path(root).resolve())
-    try:
-        cace = characterize.cace_files(relative, root)
-    except characterize.CharacterizeError as error:
-        raise WriteError(str(error)) from error
-    views = write_block(record_path, root, BETAREF_DIRECTIONS)
-    characterize.write_files(cace, root)
-    return views
-
-
-BLOCKS = {"betaref": write_betaref}
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m volinv.write",
+def main(argv=None, block=None):
+    if block is None:
+        raise SystemExit("volinv.write runs through the command line: volinv write --block NAME")
+    parser = argparse.ArgumentParser(prog="volinv write",
                                      description="Write the xschem schematic, symbol and netlist of a block.")
-    parser.add_argument("block", choices=sorted(BLOCKS))
-    parser.add_argument("--record", help="design record (default designs/BLOCK.toml under the root)")
+    parser.add_argument("--record", help=f"design record (default {block.record} under the root)")
     parser.add_argument("--root", default=".", help="project root (default the current folder)")
     arguments = parser.parse_args(argv)
     root = Path(arguments.root)
-    record = Path(arguments.record) if arguments.record else root / "designs" / f"{arguments.block}.toml"
+    record = Path(arguments.record) if arguments.record else root / block.record
     try:
-        BLOCKS[arguments.block](record, root)
+        write_block(record, root, block.directions)
     except (RecordError, WriteError) as error:
         print(f"write: {error}", file=sys.stderr)
         return 1

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from volinv import benches, records, size, trim
+from volinv import records
+from volinv.betaref import benches, size, trim
 
 TYPICAL = "tt_typ"
 PENDING = "volinv:predict:"
@@ -166,7 +167,7 @@ def summarize(args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m volinv.summary",
+    parser = argparse.ArgumentParser(prog="volinv summary",
                                      description="Print the figures and reports of a finished make design.")
     parser.add_argument("--record", default="designs/betaref.toml")
     parser.add_argument("--codes", default="data/trim/codes.csv")

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import jinja2
 
-from volinv import records, trim
+from volinv import records
+from volinv.betaref import trim
 
 TEMPLATES = Path(__file__).parent / "templates"
 SUPPLIES = (("low", 3.0), ("high", 3.6), ("middle", 3.3))
@@ -98,14 +99,14 @@ def write(record_path, root="."):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="volinv.benches", description=__doc__)
+    parser = argparse.ArgumentParser(prog="volinv benches", description=__doc__)
     parser.add_argument("record", nargs="?", default="designs/betaref.toml")
     parser.add_argument("--root", default=".")
     arguments = parser.parse_args(argv)
     try:
         write(arguments.record, arguments.root)
     except (records.RecordError, trim.TrimError) as error:
-        print(f"volinv.benches: {error}", file=sys.stderr)
+        print(f"volinv.betaref.benches: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -1,0 +1,44 @@
+# Floorplan of volinv_betaref
+
+import sys
+from pathlib import Path
+
+# KLayout's own Python runs this script, so the package is found two folders up rather than installed
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from volinv import layout  # noqa: E402
+
+# M3:M4 folds into two rows of ten units with dummies of a whole unit, M1:M2 keeps one row with
+# finger dummies, and the resistor chains fold beside the devices
+FLOORPLAN = {
+    "top": [
+        ("left", [{"kind": "pair", "devices": ["M3", "M4"], "rows": 2, "dummy": "unit"}]),
+        ("left", [{"kind": "chains", "devices": ["RSTAR"], "height": 32.0}]),
+    ],
+    "bottom": [
+        ("right", [{"kind": "pair", "devices": ["M1", "M2"]},
+                   {"kind": "chains", "devices": ["RFIX", "RSEG4", "RSEG3", "RSEG2", "RSEG1", "RSEG0"]}]),
+        ("right", [{"kind": "row", "devices": ["MO", "S1", "S3"]},
+                   {"kind": "row", "devices": ["SW0", "SW1", "SW2", "SW3", "SW4"]}]),
+    ],
+}
+
+
+def main():
+    settings = globals()
+    record_path = settings.get("record")
+    out = settings.get("out")
+    if not record_path or not out:
+        raise layout.LayoutError("give -rd record=RECORD.toml -rd out=OUT.gds")
+
+    # read the record and draw it
+    layout.say(f"reading {record_path}")
+    record = layout.load_record(record_path)
+    layout.build(record, out, FLOORPLAN)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except layout.LayoutError as error:
+        sys.stderr.write(f"volinv.betaref.floorplan: error: {error}\n")
+        sys.exit(2)
