@@ -36,7 +36,7 @@ Findings on the plan
        are at -40 C and 125 C.
      - high
      - Every deck takes its code from ``benches/trim_search.inc``, which searches at 27 C and 3.3 V and
-       then returns to the run's own temperature and supply. The R* bound in ``volinv.size`` uses Iout at
+       then returns to the run's own temperature and supply. The R* bound in ``volinv.betaref.size`` uses Iout at
        the 27 C code over -40 to 125 C.
      - ``tests/test_benches.py::test_op_keeps_the_27_c_code_of_the_trim_run`` (op at -40 C and 125 C
        against trim at 27 C, schematic netlist, tt),
@@ -315,7 +315,8 @@ capacitance only and a DC figure then moves by the solver's tolerance alone.
 Layout rules
 ------------
 
-``make layout-rules`` runs ``volinv/layout_rules.py`` in KLayout on the built GDS and the design record.
+``make layout-rules`` runs ``volinv/layout_rules.py`` in KLayout on the built GDS and the design record, with
+the matched pairs of the block (M1:M2 and M3:M4 for volinv_betaref) that the command line passes it.
 It prints one line per rule with the worst value and its place, and exits with 1 on a violation and 2 on
 an input it cannot read (a missing or garbled GDS, a missing cell, a required layer with no shape, or a
 record field missing). The table gives the rules and the worst values that the script printed on

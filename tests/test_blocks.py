@@ -202,3 +202,21 @@ def test_undriven_port_fails(tmp_path, capsys):
     print(error)
     assert status == 1
     assert "no [[drive]] for port VSS" in error
+
+
+@pytest.mark.parametrize("command", ["layout", "layout-rules"])
+def test_made_up_block_has_no_floorplan(command, capsys):
+    status = cli.main([command, "--record", str(MIRROR)])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1
+    assert "volinv_mirror has no package under volinv/, so it has no floorplan" in error
+
+
+def test_missing_klayout_fails(monkeypatch, capsys):
+    monkeypatch.setenv("PATH", "/nonexistent")
+    status = cli.main(["layout-rules", "--block", "betaref", "--gds", "none.gds"])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1
+    assert "KLayout cannot start" in error

@@ -20,7 +20,6 @@ from volinv import cace, fit, records, spice
 from volinv.cace import HEADER, PLACEHOLDER, RESULTS, SWEEP, TYPICAL, CharacterizeError
 
 ROOT = Path(__file__).resolve().parents[1]
-REPORT = ROOT / "doc" / "characterization.md"
 BUILD = ROOT / "build" / "characterize"
 VENV = ROOT / ".venv-cace"
 CACE_VERSION = "2.13.0"
@@ -342,7 +341,8 @@ def main(argv=None, block=None):
                         help=f"design record under the project root (default {block.record})")
     parser.add_argument("--datasheet", type=Path, default=hooks.DATASHEET if hooks else None,
                         help="CACE datasheet, written by volinv cace (default the block's own)")
-    parser.add_argument("--report", type=Path, default=REPORT)
+    parser.add_argument("--report", type=Path, default=ROOT / hooks.REPORT if hooks else None,
+                        help="report, whose plots go beside it (default the block's own)")
     parser.add_argument("--build", type=Path, default=BUILD)
     parser.add_argument("--plain", action="store_true", help="run plain ngspice even where CACE can run")
     parser.add_argument("--require-cace", action="store_true", help="fail unless CACE runs")

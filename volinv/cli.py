@@ -83,7 +83,7 @@ def usage():
 
 def split_block(argv):
     """(block name, record path, the other arguments), --record staying among the others."""
-    parser = argparse.ArgumentParser(add_help=False)
+    parser = argparse.ArgumentParser(add_help=False, allow_abbrev=False)
     parser.add_argument("--block")
     parser.add_argument("--record")
     known, rest = parser.parse_known_args(argv)
@@ -110,7 +110,10 @@ def run_klayout(command, block, rest):
     words = ["klayout", "-zz", "-r", str(script)]
     for setting in settings:
         words += ["-rd", setting]
-    return subprocess.run(words, env=dict(os.environ)).returncode
+    try:
+        return subprocess.run(words, env=dict(os.environ)).returncode
+    except OSError as error:
+        raise BlockError(f"KLayout cannot start: {error}") from error
 
 
 def main(argv=None):

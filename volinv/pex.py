@@ -527,20 +527,20 @@ def report(pex_dir, schematic_path, cell, signoff_report, gds, out, command):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m volinv.pex",
+    parser = argparse.ArgumentParser(prog="volinv pex",
                                      description="Extract a block with klayout-pex, or with Magic where it can't run, "
                                                  "and report the two extractions side by side.")
     steps = parser.add_subparsers(dest="step", required=True)
     extraction = steps.add_parser("extract", help="write OUT_DIR/CELL.spice, extractor.txt and nets.csv")
     report_step = steps.add_parser("report", help="write the capacitance table")
     for step in (extraction, report_step):
-        step.add_argument("--gds", default="build/gds/volinv_betaref.gds")
-        step.add_argument("--schematic", default="netlist/volinv_betaref.spice")
-        step.add_argument("--cell", default="volinv_betaref")
+        step.add_argument("--gds", required=True)
+        step.add_argument("--schematic", required=True)
+        step.add_argument("--cell", required=True)
         step.add_argument("--out-dir", default="build/pex")
     extraction.add_argument("--kpex", default=".venv-pex/bin/kpex", help="klayout-pex command (default .venv-pex/bin/kpex)")
     extraction.add_argument("--threads", default="2")
-    report_step.add_argument("--signoff", default="build/signoff/betaref/report.json")
+    report_step.add_argument("--signoff", required=True, help="report.json of signoff's run on the same layout")
     report_step.add_argument("--out", default="doc/extraction.md")
     arguments = parser.parse_args(argv)
     try:
@@ -548,7 +548,7 @@ def main(argv=None):
             extract(arguments.gds, arguments.schematic, arguments.cell, arguments.out_dir, arguments.kpex,
                     arguments.threads)
         else:
-            command = "python3 -m volinv.pex " + " ".join(argv if argv is not None else sys.argv[1:])
+            command = "python3 -m volinv pex " + " ".join(argv if argv is not None else sys.argv[1:])
             if not report(arguments.out_dir, arguments.schematic, arguments.cell, arguments.signoff,
                           arguments.gds, arguments.out, command):
                 print(f"pex: signoff's wiring figure is not the chosen netlist's, see {arguments.out}",

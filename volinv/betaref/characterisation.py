@@ -10,6 +10,7 @@ from volinv.characterize import condition_text
 
 class Characterisation:
     DATASHEET = Path("cace") / "volinv_betaref.yaml"
+    REPORT = Path("doc") / "characterization.md"
     DESCRIPTION = "volinv_betaref, trimmed 10 uA beta-multiplier reference"
     REPORT_NOTE = "The area row is left out because it is a layout figure."
 

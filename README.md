@@ -40,9 +40,10 @@ every report that it wrote. `make summary` prints the summary again.
 
 The summary fails on a missing or unreadable input rather than print a figure without it.
 
-Every step that reads the design record takes it from `RECORD` (default `designs/betaref.toml`), as in
-`make write RECORD=designs/other.toml`. `WORKERS` sets how many ngspice runs go at once and defaults to the
-number of cores.
+Every per-block target takes the block from `BLOCK` (default `betaref`), and the design record
+`designs/BLOCK.toml`, the cell `volinv_BLOCK` and the sign-off configuration `signoff/BLOCK.toml` follow
+from it. `RECORD` overrides the record alone, as in `make write RECORD=designs/other.toml`. `WORKERS` sets
+how many ngspice runs go at once and defaults to the number of cores.
 
 One command runs the tests:
 
@@ -65,10 +66,11 @@ The limits belong to the specification. They are locked in `signoff/betaref.limi
 
 | target | what it does | writes |
 |---|---|---|
-| `make fit` | ngspice sweeps of sg13_hv_nmos and sg13_hv_pmos at tt, ss, ff, sf and fs, at -40, 27 and 125 C, over L 0.5 to 8 um, the kit's least L and every drawn L, fitted on gm/ID against ID and merged into the table | `data/ekv/sg13_hv.csv`, `doc/fit_report.md`, `doc/fit_gm_id_*.svg` |
+| `make fit` | ngspice sweeps of sg13_hv_nmos and sg13_hv_pmos at tt, ss, ff, sf and fs, at -40, 27 and 125 C, over L 0.5 to 8 um, the kit's least L and every L drawn in any record of `designs/`, fitted on gm/ID against ID and merged into the table | `data/ekv/sg13_hv.csv`, `doc/fit_report.md`, `doc/fit_gm_id_*.svg` |
 | `make fit-timing` | the whole fit on every core and then on one, with the time of each | `build/fit-timing/` |
 | `make size` | the sizing of volinv_betaref from the fitted table, with ngspice runs that find the Rs for 10 uA, split the gap between it and the EKV Rs, and sweep R* at the condition that sets its bound | `designs/betaref.toml`, `doc/sizing_report.md` |
-| `make write` | the xschem schematic and symbol from the design record, netlisted by xschem, and the CACE datasheet and testbenches | `xschem/`, `netlist/volinv_betaref.spice`, `cace/` |
+| `make write` | the CACE datasheet and testbenches (`make cace`), then the xschem schematic and symbol from the design record, netlisted by xschem; a bad trim table or limit stops it before any view is written | `cace/`, `xschem/`, `netlist/volinv_betaref.spice` |
+| `make cace` | the CACE datasheet and testbenches, from the design record, the locked limits and the trim table | `cace/` |
 | `make trim` | the 27 C trim code of each of the fifteen corners, picked from ngspice runs of every code | `data/trim/codes.csv` |
 | `make benches` | the ngspice testbenches from the design record, with the mc deck at the code of tt_typ | `benches/` |
 | `make layout` | the layout, drawn with klayout.db from the kit's PCells | `build/gds/volinv_betaref.gds` |
@@ -83,10 +85,11 @@ The limits belong to the specification. They are locked in `signoff/betaref.limi
 | `make crossings` | the op bench on the extracted netlist at the crossings of the corner ranges (ss -40 C 3.0 V, ff 125 C 3.0 V, ss_bcs and ff_wcs at both temperature extremes), run outside CI | `doc/crossings.md` |
 | `make temperature-study` | the drift and trim benches on the design and on a variant with part of Rs in rsil, run outside CI | `doc/temperature_study.md` |
 
-The Python steps also run as `volinv fit`, `volinv size`, `volinv predict`, `volinv trim`,
-`volinv write`, `volinv benches`, `volinv characterize` and `volinv summary`, each with `--help` for its
-options. Their `--workers`, like `WORKERS` in the Makefile, defaults to the number of cores (`make fit
-WORKERS=2`). Every run has its own folder under `build/` and one ngspice thread. The first line of a
+Every target runs a command of `volinv` (`python3 -m volinv`), and `volinv --help` lists them. A
+command names its block with `--block NAME` (betaref when none is given) or takes it from the record
+given with `--record PATH`, and `volinv COMMAND --help` gives its options, for example
+`volinv predict --block betaref --corners tt --temps 27 --report build/prediction.md`. Their `--workers`,
+like `WORKERS` in the Makefile, defaults to the number of cores (`make fit WORKERS=2`). Every run has its own folder under `build/` and one ngspice thread. The first line of a
 generated file names the command that wrote it without the worker count, which changes nothing in the file.
 
 ## EKV table
@@ -106,11 +109,37 @@ table whole. A run that covers every row of the table writes it afresh under its
 `make fit` does. The fit report (`--report`) covers only the cases of the run that writes it.
 
 Every generated file says so in its first line and names its generator. The tests regenerate the
-committed ones and compare. Edit the generators or the sizing choices in `volinv/size.py`, never the
-generated files.
+committed ones and compare. Edit the generators or the sizing choices in `volinv/betaref/size.py`, never
+the generated files.
 
 The design record `designs/betaref.toml` is the single source of the block. The schematic, the layout
 and the testbenches all read their sizes and connections from it.
+
+## Package
+
+The flow modules in `volinv/` serve every block. Each reads a design record, or the description of a block
+that the command line passes it, and none imports a block's package. The command line (`volinv/cli.py`) is
+the one module that names the blocks. What belongs to one block only sits in a package of its own, so a
+second block is an added package and a record.
+
+| module | role |
+|---|---|
+| `ekv`, `fit` | EKV relations, and the fit of the sg13_hv devices over the drawn lengths of every record |
+| `spice`, `records`, `block` | ngspice runs, design records, and the description of a block (pins, hooks) |
+| `write`, `cdl` | xschem schematic, symbol and netlist, and the CDL netlist for the kit's LVS |
+| `predict` | the prediction check against ngspice operating points, with the block's own bench |
+| `cace`, `characterize` | the CACE datasheet and testbench writer, and the run of it through CACE or plain ngspice |
+| `layout`, `layout_rules` | layout primitives (device groups, rings, rows, routing), and the project's layout rules |
+| `pex`, `plot` | the extraction with klayout-pex or Magic, and line plots |
+| `betaref/` | volinv_betaref: sizing, trim search, bench decks, floorplan, prediction bench, characterisation hooks, temperature study, crossings and summary |
+
+A block whose package is not written yet can still go through `volinv write` and `volinv predict` on its
+record alone. Such a record describes its pins in a `[pins]` table (each port `in`, `out` or `inout`),
+gives each device meant to be in saturation its drain current in units of `ibias_a` as `ibias_ratio`, and
+drives every port of the prediction bench with a `[[drive]]` table (`port` and `volts`, or `amps` driven
+into the port). `tests/cases/volinv_mirror.toml`, a two-device current mirror, is such a record. A record
+of a block that has neither a package nor a `[pins]` table stops the command with a message that names the
+block, and so does a block command such as `volinv trim` on a block without a package.
 
 ## Testbenches
 
@@ -152,15 +181,17 @@ report gates nothing, because signoff's spec check on the extracted netlist is t
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` that changes the design record. signoff applies it to a copy
-of the project, remakes the schematic, netlist, layout and extraction with `make pex`, and must see the named
-row fail. A failed extraction leaves no netlist behind, so a fault is never judged on the clean one.
+Each planted fault is a patch in `tests/faults/` that changes the design record or the layout primitives in
+`volinv/layout.py`. signoff applies it to a copy of the project, remakes the schematic, netlist, layout and
+extraction with `make pex` (a layout fault with `make layout`), and must see the named row or check fail. A failed extraction leaves no netlist behind, so a fault is never judged on the clean one.
 
 | patch | change | row that must fail |
 |---|---|---|
-| `m3_half.patch` | M3 cut from four units to two, so k = 2 | spec trim_accuracy |
+| `m3_half.patch` | M3 cut from sixteen units to eight, so k = 2 | spec trim_accuracy |
 | `rstar_half.patch` | R* cut to half its drawn bound | spec startup_leg_off |
 | `switch_tenth.patch` | SW0 cut to a tenth of its width | spec trim_step |
+| `rs_segment_short.patch` | a Metal1 strap across the trim segment RSEG2 | lvs |
+| `guard_ring_deleted.patch` | the p-tap guard rings of the nMOS groups left out | `make layout-rules` says guard ring: FAIL |
 
 ## Documents
 
