@@ -77,7 +77,7 @@ def test_flow_module_imports_no_block_package(module):
     assert not found
 
 
-@pytest.mark.parametrize("module", [name for name in flow_modules() if name not in ("layout", "layout_rules")])
+@pytest.mark.parametrize("module", flow_modules())
 def test_flow_module_loads_no_block_package(module):
     code = (f"import sys, volinv.{module}; "
             "print(' '.join(sorted(name for name in sys.modules if name.startswith('volinv'))))")
