@@ -76,7 +76,6 @@ size:
 
 write:
 	@mkdir -p $(HOME)/.xschem
-	$(VOLINV) cace --block $(BLOCK) --record $(RECORD)
 	$(VOLINV) write --block $(BLOCK) --record $(RECORD)
 
 trim:

@@ -175,6 +175,7 @@ def test_garbled_pins_fail(tmp_path, capsys, edit, message):
     (("port = \"IOUT\"", "port = \"VSS\""), "driven twice"),
     (("ibias_ratio = 2.0", "ibias_ratio = -2.0"), "ibias_ratio must be a positive number"),
     (("ibias_ratio = 2.0", ""), "no prediction rule for MB"),
+    (("[[drive]]\nport = \"VSS\"\nvolts = 0.0\n", ""), "no [[drive]] for port VSS"),
 ])
 def test_garbled_prediction_bench_fails(tmp_path, capsys, edit, message):
     record = tmp_path / "mirror.toml"
@@ -188,20 +189,6 @@ def test_garbled_prediction_bench_fails(tmp_path, capsys, edit, message):
     assert status == 1
     assert message in error
     assert not (tmp_path / "report.md").exists()
-
-
-def test_undriven_port_fails(tmp_path, capsys):
-    text = MIRROR.read_text()
-    record = tmp_path / "mirror.toml"
-    record.write_text(text[:text.rindex("[[drive]]")])
-    netlist = tmp_path / "mirror.spice"
-    netlist.write_text(".subckt volinv_mirror IIN IOUT VSS\n.ends\n")
-    status = cli.main(["predict", "--record", str(record), "--netlist", str(netlist), "--table", str(TABLE),
-                       "--report", str(tmp_path / "report.md"), "--corners", "tt", "--temps", "27"])
-    error = capsys.readouterr().err
-    print(error)
-    assert status == 1
-    assert "no [[drive]] for port VSS" in error
 
 
 @pytest.mark.parametrize("command", ["layout", "layout-rules"])

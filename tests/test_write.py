@@ -1,9 +1,7 @@
 """xschem writer tests."""
 
-import os
 import re
 import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -214,11 +212,12 @@ def test_missing_xschem_fails(tmp_path, monkeypatch):
         write_views(record_copy(tmp_path), tmp_path)
 
 
-def test_bad_trim_table_leaves_every_view(tmp_path, capsys):
+def test_bad_trim_table_leaves_every_cace_file(tmp_path, capsys):
     record = record_copy(tmp_path)
-    for relative in GENERATED:
+    earlier = ["cace/volinv_betaref.yaml", "cace/templates/mc_tb.sch"]
+    for relative in earlier:
         (tmp_path / relative).parent.mkdir(parents=True, exist_ok=True)
-        (tmp_path / relative).write_text("earlier view\n")
+        (tmp_path / relative).write_text("earlier file\n")
     table = tmp_path / "data/trim/codes.csv"
     table.write_text(table.read_text().replace("\ntt_typ,tt,typ,16,", "\ntt_typ,tt,typ,40,"))
     status = cli.main(["cace", "--block", "betaref", "--record", str(record), "--root", str(tmp_path)])
@@ -226,16 +225,7 @@ def test_bad_trim_table_leaves_every_view(tmp_path, capsys):
     print(error, end="")
     assert status == 1
     assert "trim code 40 is outside 0 to 31" in error and error.count("\n") == 1
-    for relative in GENERATED:
-        assert (tmp_path / relative).read_text() == "earlier view\n", f"{relative} was written"
-    assert not (tmp_path / "cace").exists()
-
-
-def test_make_write_renders_the_testbenches_before_the_views():
-    env = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    done = subprocess.run(["make", "-n", "--no-print-directory", "write"], cwd=ROOT, capture_output=True, text=True,
-                          env=env)
-    lines = [line for line in done.stdout.splitlines() if "-m volinv " in line]
-    print("\n".join(lines))
-    assert done.returncode == 0
-    assert [line.split()[3] for line in lines] == ["cace", "write"]
+    for relative in earlier:
+        assert (tmp_path / relative).read_text() == "earlier file\n", f"{relative} was written"
+    assert sorted(str(path.relative_to(tmp_path)) for path in (tmp_path / "cace").rglob("*") if path.is_file()) \
+        == sorted(earlier)

@@ -126,7 +126,8 @@ def main(argv=None):
     if command not in FLOW and command not in owned:
         print(f"volinv: unknown command {command!r}\n\n{usage()}", file=sys.stderr)
         return 2
-    if "-h" in rest or "--help" in rest:
+    takes_block = command not in FLOW or FLOW[command][2]
+    if takes_block and ("-h" in rest or "--help" in rest):
         print(block_usage() + "\n")
     try:
         name, record_path, rest = split_block(rest)

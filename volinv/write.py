@@ -118,7 +118,7 @@ def check_connections(record, directions):
         raise RecordError(f"[block] {block['name']}: ports repeat")
     for port in ports:
         if port not in directions:
-            raise RecordError(f"[block] {block['name']}: port {port} has no pin direction in {GENERATOR}")
+            raise RecordError(f"[block] {block['name']}: port {port} has no pin direction in the block's description")
     if record["res"] and BODY_NET not in ports:
         raise RecordError(f"[block] {block['name']}: resistor body net {BODY_NET} is not a port")
 

@@ -1,4 +1,4 @@
-# A two-device NMOS current mirror, written by hand as a test case for the flow modules.
+# A two-device NMOS current mirror, a test case for the flow modules that no generator writes.
 # It has no package under volinv/, so its pins and its prediction bench are described here.
 
 [block]

@@ -39,9 +39,13 @@ class Prediction(predict.Bench):
     def roles(self, record, record_path):
         if "bench" not in record:
             raise predict.PredictError(f"{record_path}: no [bench] table")
-        for name in ("k", "s"):
-            if name not in record["block"]:
+        for name, kind in (("k", int), ("s", float)):
+            value = record["block"].get(name)
+            if value is None:
                 raise predict.PredictError(f"{record_path} [block]: missing field {name}")
+            if isinstance(value, bool) or not isinstance(value, (int, kind)) or not value > 0:
+                raise predict.PredictError(f"{record_path} [block]: field {name} must be a positive "
+                                           f"{kind.__name__}, not {value!r}")
         ratios = {name: float(record["block"][factor]) if isinstance(factor, str) else factor
                   for name, factor in SATURATED.items()}
         return ratios, (STARTUP,)

@@ -69,8 +69,8 @@ The limits belong to the specification. They are locked in `signoff/betaref.limi
 | `make fit` | ngspice sweeps of sg13_hv_nmos and sg13_hv_pmos at tt, ss, ff, sf and fs, at -40, 27 and 125 C, over L 0.5 to 8 um, the kit's least L and every L drawn in any record of `designs/`, fitted on gm/ID against ID and merged into the table | `data/ekv/sg13_hv.csv`, `doc/fit_report.md`, `doc/fit_gm_id_*.svg` |
 | `make fit-timing` | the whole fit on every core and then on one, with the time of each | `build/fit-timing/` |
 | `make size` | the sizing of volinv_betaref from the fitted table, with ngspice runs that find the Rs for 10 uA, split the gap between it and the EKV Rs, and sweep R* at the condition that sets its bound | `designs/betaref.toml`, `doc/sizing_report.md` |
-| `make write` | the CACE datasheet and testbenches (`make cace`), then the xschem schematic and symbol from the design record, netlisted by xschem; a bad trim table or limit stops it before any view is written | `cace/`, `xschem/`, `netlist/volinv_betaref.spice` |
-| `make cace` | the CACE datasheet and testbenches, from the design record, the locked limits and the trim table | `cace/` |
+| `make write` | the xschem schematic and symbol from the design record, netlisted by xschem | `xschem/`, `netlist/volinv_betaref.spice` |
+| `make cace` | the CACE datasheet and testbenches, from the design record, the locked limits and the trim table; every file is rendered before the first is written, so a bad trim table or limit leaves the old set whole | `cace/` |
 | `make trim` | the 27 C trim code of each of the fifteen corners, picked from ngspice runs of every code | `data/trim/codes.csv` |
 | `make benches` | the ngspice testbenches from the design record, with the mc deck at the code of tt_typ | `benches/` |
 | `make layout` | the layout, drawn with klayout.db from the kit's PCells | `build/gds/volinv_betaref.gds` |
