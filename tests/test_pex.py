@@ -165,3 +165,55 @@ def test_klayout_pex_needs_half_of_magic(kpex_fF, taken):
     assert (reason is None) == taken
     if not taken:
         assert "under half of Magic's 1000.0 fF" in reason
+
+
+# One extraction order
+
+def test_the_netlist_does_not_depend_on_the_order_of_the_elements(tmp_path):
+    schematic = small("pex_schematic.spice")
+    texts = []
+    for order in (1, -1):
+        circuit = small("pex_extracted.spice")
+        circuit.devices = circuit.devices[::order]
+        circuit.capacitors = [(b, a, farads) if order < 0 else (a, b, farads)
+                              for a, b, farads in circuit.capacitors[::order]]
+        mapping, _, _ = pex.match_nets(circuit, schematic)
+        path = tmp_path / f"order{order}.spice"
+        pex.write_netlist(circuit, schematic, mapping, path, "* case")
+        texts.append(path.read_text())
+    print(texts[0])
+    assert texts[0] == texts[1]
+    assert len([line for line in texts[0].splitlines() if line.startswith("C")]) == 5
+
+
+def test_two_extractions_of_a_small_layout_are_identical(tmp_path):
+    kpex = ROOT / ".venv-pex" / "bin" / "kpex"
+    if not kpex.is_file():
+        pytest.fail(f"klayout-pex is not installed at {kpex}; run make install")
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not on PATH")
+    record = CASES / "volinv_mirror.toml"
+    gds = tmp_path / "volinv_mirror.gds"
+    print(f"drawing {gds.name} from {record.name}")
+    done = subprocess.run(["klayout", "-zz", "-r", str(CASES / "mirror_floorplan.py"), "-rd", f"record={record}",
+                           "-rd", f"out={gds}"], capture_output=True, text=True, env=kit_environment(), timeout=300)
+    assert done.returncode == 0 and gds.is_file(), done.stdout + done.stderr
+    done = subprocess.run([sys.executable, "-m", "volinv", "write", "--record", str(record), "--root", str(tmp_path)],
+                          capture_output=True, text=True, env=kit_environment(), cwd=ROOT, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    # extract twice on several threads
+    made = []
+    for run in (1, 2):
+        out_dir = tmp_path / f"pex{run}"
+        command = [sys.executable, "-m", "volinv", "pex", "extract", "--gds", str(gds), "--schematic",
+                   str(tmp_path / "netlist" / "volinv_mirror.spice"), "--cell", "volinv_mirror", "--out-dir",
+                   str(out_dir), "--kpex", str(kpex), "--threads", "4"]
+        print(f"extraction {run}: " + " ".join(command))
+        done = subprocess.run(command, capture_output=True, text=True, env=kit_environment(), cwd=ROOT, timeout=600)
+        print(done.stdout + done.stderr)
+        assert done.returncode == 0
+        assert (out_dir / "extractor.txt").read_text().startswith("klayout-pex ")
+        made.append({name: (out_dir / name).read_bytes() for name in ("volinv_mirror.spice", "nets.csv",
+                                                                      "extractor.txt")})
+    assert made[0] == made[1]

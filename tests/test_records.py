@@ -64,3 +64,40 @@ def test_repeated_name_fails(tmp_path):
 def test_unknown_device_fails():
     with pytest.raises(records.RecordError, match="no device"):
         records.device(records.load(RECORD), "M9")
+
+
+# Trim pins
+
+def ports(*names):
+    return {"block": {"name": "blk", "ports": list(names)}}
+
+
+def test_trim_bits_counts_the_trim_pins_in_any_order():
+    assert records.trim_bits(records.load(RECORD)) == 5
+    assert records.trim_bits(ports("VDD", "TRIM1", "VSS", "TRIM0")) == 2
+    assert records.trim_bits(ports("VDD", "VSS")) == 0
+
+
+@pytest.mark.parametrize("names", [("TRIM0", "TRIM2"), ("TRIM1",), ("TRIM0", "TRIM0")])
+def test_trim_pins_with_a_gap_or_a_repeat_fail(names):
+    with pytest.raises(records.RecordError, match="must run from TRIM0 to TRIM<n-1>"):
+        records.trim_bits(ports("VDD", *names))
+
+
+def test_every_reader_counts_the_bits_of_a_two_pin_record(tmp_path):
+    from volinv import predict
+    from volinv.betaref import benches, trim
+
+    # drop TRIM2 to TRIM4 from the ports and the switches they drive
+    text = RECORD.read_text().replace(', "TRIM2", "TRIM3", "TRIM4"]', "]")
+    assert text != RECORD.read_text()
+    path = tmp_path / "record.toml"
+    path.write_text(text)
+    record = records.load(path)
+    netlist = tmp_path / "block.spice"
+    netlist.write_text(f".subckt volinv_betaref {' '.join(record['block']['ports'])}\n.ends\n")
+
+    print("reading the bits through predict, benches and trim")
+    assert predict.Design(record, path, netlist, {}, None).bits == 2
+    assert benches.context(record, path)["bits"] == 2
+    assert trim.load_design(path, netlist).bits == 2

@@ -207,16 +207,18 @@ def write_netlist(circuit, schematic, mapping, path, header):
     if absent:
         raise PexError(f"the extraction has no port {', '.join(absent)}")
     lines = [header, f".subckt {schematic.name} {' '.join(ports)}"]
-    for index, device in enumerate(circuit.devices):
-        nodes = " ".join(plain_name(net, mapping) for net in device["nodes"])
-        values = " ".join(f"{key}={value}" for key, value in device["parameters"].items())
-        lines.append(f"X{index} {nodes} {device['model']} {values}")
-    count = 0
-    for a, b, farads in circuit.capacitors:
-        if a == b or farads == 0:
-            continue
-        count += 1
-        lines.append(f"C{count} {plain_name(a, mapping)} {plain_name(b, mapping)} {farads * 1e15:.6g}f")
+
+    # Sort the elements, because klayout-pex on several threads writes them in a new order each run
+    # and ngspice's result then moves in the last digits.
+    devices = sorted((device["model"], [plain_name(net, mapping) for net in device["nodes"]],
+                      " ".join(f"{key}={value}" for key, value in device["parameters"].items()))
+                     for device in circuit.devices)
+    for index, (model, nodes, values) in enumerate(devices):
+        lines.append(f"X{index} {' '.join(nodes)} {model} {values}")
+    capacitors = sorted((*sorted((plain_name(a, mapping), plain_name(b, mapping))), f"{farads * 1e15:.6g}f")
+                        for a, b, farads in circuit.capacitors if a != b and farads != 0)
+    for index, (a, b, value) in enumerate(capacitors, 1):
+        lines.append(f"C{index} {a} {b} {value}")
     lines += [".ends", ""]
     Path(path).write_text("\n".join(lines))
 

@@ -27,7 +27,6 @@ RUN_TEMP_TOLERANCE_C = 0.01
 PARAMETERS = ("ids", "gm", "vds", "vgs", "vsb")
 QUANTITIES = {"IF": ("", 1.0, ".2f"), "gm/ID": (" /V", 1.0, ".2f"), "gm": (" uS", 1e6, ".2f")}
 PROBE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
-TRIM_GATE = re.compile(r"TRIM(\d+)", re.I)
 
 
 class PredictError(RuntimeError):
@@ -49,7 +48,7 @@ class Device:
 
     @property
     def trim_bit(self):
-        match = TRIM_GATE.fullmatch(self.gate)
+        match = records.TRIM_PORT.fullmatch(self.gate)
         return int(match[1]) if match else None
 
     @property
@@ -79,7 +78,7 @@ class Design:
 
     @property
     def bits(self):
-        return sum(1 for port in self.block["ports"] if TRIM_GATE.fullmatch(port))
+        return records.trim_bits(self.record)
 
     @property
     def switches(self):

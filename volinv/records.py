@@ -1,5 +1,6 @@
 """Design records."""
 
+import re
 import tomllib
 from pathlib import Path
 
@@ -11,6 +12,7 @@ BENCH_FIELDS = {"load_model": str, "load_w_um": float, "load_l_um": float, "load
 BLOCK_FIELDS = {"name": str, "ports": list, "ibias_a": float, "vdd_v": float}
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 RES_MODELS = ("rppd", "rhigh", "rsil")
+TRIM_PORT = re.compile(r"TRIM(\d+)", re.I)
 
 
 class RecordError(ValueError):
@@ -66,6 +68,15 @@ def load(path):
     if len(names) != len(record["mos"]) + len(record["res"]):
         raise RecordError(f"{path}: device names repeat")
     return record
+
+
+def trim_bits(record):
+    """Number of trim pins of a block, whose TRIM ports must run from TRIM0 to TRIM<n-1>."""
+    found = sorted(int(match[1]) for port in record["block"]["ports"] if (match := TRIM_PORT.fullmatch(port)))
+    if found != list(range(len(found))):
+        raise RecordError(f"{record['block']['name']}: the TRIM ports must run from TRIM0 to TRIM<n-1>, "
+                          f"not {', '.join(f'TRIM{bit}' for bit in found)}")
+    return len(found)
 
 
 def device(record, name):

@@ -36,16 +36,12 @@ def environment():
                               keep_trailing_newline=True)
 
 
-def trim_bits(record):
-    return sum(1 for port in record["block"]["ports"] if port.startswith("TRIM"))
-
-
 def context(record, record_path, extra=None):
     """The settings that every deck shares."""
     block, bench = record["block"], record.get("bench")
     if not bench:
         raise records.RecordError(f"{record_path}: no [bench] table")
-    bits = trim_bits(record)
+    bits = records.trim_bits(record)
     return {
         "cell": block["name"],
         "record_path": record_path,

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from volinv import plot
+from volinv import plot, records
 from volinv.betaref import benches, trim
 from volinv.cace import CharacterizeError, element, label, source
 from volinv.characterize import condition_text
@@ -45,7 +45,7 @@ class Characterisation:
     def deck_settings(self, record, root):
         """The settings of every deck as the bench writer fills them, the mc code included."""
         try:
-            found = benches.deck_settings(root, benches.trim_bits(record))
+            found = benches.deck_settings(root, records.trim_bits(record))
         except trim.TrimError as error:
             raise CharacterizeError(str(error)) from None
         return {name.removesuffix(".sp"): settings for name, (_, settings) in found.items()
@@ -53,7 +53,7 @@ class Characterisation:
 
     def schematic_elements(self, record, settings, counter):
         """The sources and the load of a testbench, as bench_top.sp.j2 sets them."""
-        bits = benches.trim_bits(record)
+        bits = records.trim_bits(record)
         bench_table = record["bench"]
 
         # supply, start-up pin and trim pins

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from volinv import records
-from volinv.betaref import benches, size, trim
+from volinv.betaref import size, trim
 
 TYPICAL = "tt_typ"
 PENDING = "volinv:predict:"
@@ -134,7 +134,11 @@ def summarize(args):
     """The figures and the report paths of one run, as lines to print."""
     block, sizing, rstar_ohm, rstar_pieces = read_record(args.record)
     cell = block["name"]
-    code, iout_ua, error_pct = read_trim(args.codes, 2 ** benches.trim_bits({"block": block}) - 1)
+    try:
+        bits = records.trim_bits({"block": block})
+    except records.RecordError as error:
+        raise SummaryError(f"{args.record}: {error}") from None
+    code, iout_ua, error_pct = read_trim(args.codes, 2 ** bits - 1)
     gds = args.gds or f"build/gds/{cell}.gds"
     width_um, height_um = read_area(gds, cell)
     misses = read_misses(args.prediction)

@@ -34,7 +34,6 @@ STEP_SPEC = "trim_step"
 RESULTS = ("pass", "miss", "edge")
 
 PORT_NODES = {"VDD": "vdd", "VDD_START": "vdd_start", "VSS": "0", "IOUT": "iout"}
-TRIM_PORT = re.compile(r"TRIM(\d+)", re.I)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.I)
 CURRENT_LINE = re.compile(r"^\s*iout_code_(\d+)\s*=\s*(.*?)\s*$", re.I)
 TEMP_LINE = re.compile(r"^\s*run_temp\s*=\s*(.*?)\s*$", re.I)
@@ -172,17 +171,20 @@ def load_design(record_path=RECORD, netlist=NETLIST):
         raise TrimError(f"no netlist at {netlist}")
     block, bench = record["block"], record["bench"]
 
-    nodes, bits = [], []
+    try:
+        bits = records.trim_bits(record)
+    except records.RecordError as error:
+        raise TrimError(f"{record_path}: {error}") from None
+    if not bits:
+        raise TrimError(f"{record_path}: the block has no TRIM ports")
+    nodes = []
     for port in block["ports"]:
-        if match := TRIM_PORT.fullmatch(port):
-            bits.append(int(match[1]))
+        if match := records.TRIM_PORT.fullmatch(port):
             nodes.append(f"trim{match[1]}")
         elif port.upper() in PORT_NODES:
             nodes.append(PORT_NODES[port.upper()])
         else:
             raise TrimError(f"{record_path}: port {port} has no node in the trim deck")
-    if not bits or sorted(bits) != list(range(len(bits))):
-        raise TrimError(f"{record_path}: the TRIM ports must be TRIM0 to TRIM<n-1>, not {bits}")
 
     # Compare the netlist's pins with the record to catch a netlist left behind by a resize.
     pins = None
@@ -199,7 +201,7 @@ def load_design(record_path=RECORD, netlist=NETLIST):
     load = {"model": bench["load_model"], "w": f"{bench['load_w_um']:g}", "l": f"{bench['load_l_um']:g}",
             "ng": bench["load_ng"]}
     return Design(cell=block["name"], record_path=Path(record_path), netlist=netlist, vdd_v=float(block["vdd_v"]),
-                  target_a=float(block["ibias_a"]), bits=len(bits), nodes=tuple(nodes), load=load)
+                  target_a=float(block["ibias_a"]), bits=bits, nodes=tuple(nodes), load=load)
 
 
 def load_limits(path=LIMITS):
