@@ -67,3 +67,14 @@ def test_missing_drift_figure_fails(tmp_path, monkeypatch):
         corner: ({"trim_code": 1.0} if deck == "drift.sp" else {}) for corner in corners})
     with pytest.raises(study.StudyError, match="no iout_ua"):
         study.measure(tmp_path / "variant", 1)
+
+
+def test_a_variant_gets_its_own_schematic_and_benches(tmp_path):
+    from volinv import records
+
+    record = records.load(study.ROOT / "designs" / "betaref.toml")
+    print("writing the views of the unchanged design as a variant")
+    root = study.prepare(record, "same", tmp_path)
+    netlist = (root / "netlist" / "volinv_betaref.spice").read_text()
+    assert ".subckt volinv_betaref VDD VDD_START VSS IOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4" in netlist.splitlines()
+    assert (root / "benches" / "drift.sp").is_file()

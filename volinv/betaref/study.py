@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from volinv import fit, records, spice, write
-from volinv.betaref import size
+from volinv.betaref import DIRECTIONS, size
 
 ROOT = Path(__file__).resolve().parents[2]
 RECORD = ROOT / "designs" / "betaref.toml"
@@ -40,7 +40,7 @@ def prepare(record, name, build):
     path = root / "designs" / "betaref.toml"
     path.write_text(size.record_text(record, "the temperature study of volinv.betaref.study"))
     try:
-        write.write_block(path, root, write.BETAREF_DIRECTIONS)
+        write.write_block(path, root, DIRECTIONS)
     except (records.RecordError, write.WriteError) as error:
         raise StudyError(f"{name}: {error}") from error
     shutil.copytree(ROOT / "benches", root / "benches")
