@@ -32,7 +32,7 @@ KIT_FOLDERS := ngspice xschem klayout magic
 # KLayout runs that start together (signoff builds its faults side by side) each need a temp folder.
 OWN_TMP = mkdir -p $(CURDIR)/build/tmp && TMPDIR=$$(mktemp -d $(CURDIR)/build/tmp/klayout.XXXXXX)
 
-.PHONY: install design summary fit fit-timing predict trim cace crossings temperature-study size write benches layout views pex extraction-report lvs-klayout layout-rules characterize datasheet signoff test clean
+.PHONY: install design design-start summary fit fit-timing predict trim cace crossings temperature-study size write benches layout views pex extraction-report lvs-klayout layout-rules characterize datasheet signoff test clean
 
 # install checks the tools and the kit before pip touches anything
 install:
@@ -48,11 +48,16 @@ install:
 	  $(CACE_VENV) cace $(CACE_VERSION) cace "make characterize will run plain ngspice" \
 	  $(PEX_VENV) klayout-pex $(KPEX_VERSION) kpex "make pex will extract with Magic"
 
-design: fit size views predict
-	$(SUMMARY)
+# design-start stamps the start of the run, since fit writes its report before size writes the record
+design: design-start fit size views predict
+	$(SUMMARY) --since build/design.start
 
+design-start:
+	@mkdir -p build && touch build/design.start
+
+# make summary counts the last make design as the run, where one has left its stamp
 summary:
-	$(SUMMARY)
+	$(SUMMARY) $(if $(wildcard build/design.start),--since build/design.start)
 
 fit:
 	$(VOLINV) fit $(FIT_CASES) --workers $(WORKERS) --out data/ekv/sg13_hv.csv \

@@ -1,6 +1,8 @@
 """Summary of a design run"""
 
 import csv
+import os
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -17,6 +19,9 @@ RECORD = ROOT / "designs/betaref.toml"
 CODES = ROOT / "data/trim/codes.csv"
 PREDICTION = ROOT / "doc/prediction_report.md"
 CELL = "volinv_betaref"
+RECORD_TIME = 1_700_000_000
+EXTRACTOR = ("klayout-pex 0.11.1 (2.5D, the kit's KLayout technology) wrote volinv_betaref.spice, because it ran "
+             "and its netlist holds every device of the schematic\nwiring: magic 1043.4 fF; klayout-pex 522.1 fF\n")
 
 
 def draw(path, cell=CELL, box=(0.0, 0.0, 120.5, 80.0)):
@@ -31,22 +36,33 @@ def draw(path, cell=CELL, box=(0.0, 0.0, 120.5, 80.0)):
     return path
 
 
+def aged(path, seconds):
+    """Set the time of a file to that many seconds after the record's."""
+    os.utime(path, (RECORD_TIME + seconds, RECORD_TIME + seconds))
+    return path
+
+
 @pytest.fixture
 def inputs(tmp_path):
-    """Arguments of the summary on the committed files, with a drawn layout and stand-in extraction files."""
-    for name in ("extractor.txt", "extracted.spice"):
-        (tmp_path / name).write_text("stand-in\n")
-    return {
-        "--record": str(RECORD),
-        "--codes": str(CODES),
-        "--gds": str(draw(tmp_path / "block.gds")),
-        "--prediction": str(PREDICTION),
-        "--fit-report": str(ROOT / "doc/fit_report.md"),
-        "--sizing-report": str(ROOT / "doc/sizing_report.md"),
-        "--netlist": str(ROOT / f"netlist/{CELL}.spice"),
-        "--extractor": str(tmp_path / "extractor.txt"),
-        "--extracted": str(tmp_path / "extracted.spice"),
-    }
+    """Arguments of the summary on copies of the committed files, each a second newer than the record."""
+    folder = tmp_path / "run"
+    folder.mkdir()
+    copies = {"--record": RECORD, "--codes": CODES, "--prediction": PREDICTION,
+              "--fit-report": ROOT / "doc/fit_report.md", "--sizing-report": ROOT / "doc/sizing_report.md",
+              "--netlist": ROOT / f"netlist/{CELL}.spice"}
+    arguments = {option: folder / source.name for option, source in copies.items()}
+    for option, source in copies.items():
+        shutil.copyfile(source, arguments[option])
+    arguments["--gds"] = draw(folder / "block.gds")
+    (folder / "extractor.txt").write_text(EXTRACTOR)
+    (folder / "extracted.spice").write_text("stand-in\n")
+    arguments["--extractor"] = folder / "extractor.txt"
+    arguments["--extracted"] = folder / "extracted.spice"
+
+    # Age every report against the record
+    for option, path in arguments.items():
+        aged(path, 0 if option == "--record" else 1)
+    return {option: str(path) for option, path in arguments.items()}
 
 
 def run(inputs, capsys, **changed):
@@ -87,6 +103,8 @@ def test_figures_of_the_committed_files(inputs, capsys):
     assert f"R* drawn        {drawn / 1e3:.1f} kOhm ({rstar['units']} x " in out
     assert "120.50 um x 80.00 um = 9640 um2" in out
     assert f"misses          {pending_rows()} in the prediction check" in out
+    assert "extraction      klayout-pex 0.11.1 with 522.1 fF of wiring (magic 1043.4 fF)" in out
+    assert "stale" not in out
     for path in inputs.values():
         if not path.endswith(".toml") and not path.endswith(".csv"):
             assert path in out
@@ -109,6 +127,17 @@ def test_report_without_misses(tmp_path):
     path = tmp_path / "report.md"
     path.write_text(head + "## Misses\n\nThere are no misses, so the check adds no pending row.\n")
     assert summary.read_misses(path) == 0
+
+
+def test_extraction_by_magic(tmp_path):
+    path = tmp_path / "extractor.txt"
+    path.write_text("Magic 8.3.485 (pex/extract.tcl) wrote volinv_betaref.spice, because klayout-pex found 300.0 fF "
+                    "of wiring, under half of Magic's 700.0 fF, which signoff refuses\n"
+                    "wiring: magic 700.0 fF; klayout-pex 300.0 fF\n")
+    assert summary.read_extraction(path) == ("Magic", "8.3.485", {"magic": 700.0, "klayout-pex": 300.0})
+    path.write_text("Magic unknown (pex/extract.tcl) wrote volinv_betaref.spice, because klayout-pex is missing\n"
+                    "wiring: magic 612.3 fF\n")
+    assert summary.read_extraction(path) == ("Magic", "unknown", {"magic": 612.3})
 
 
 def test_cli_runs_the_summary(inputs, capsys):
@@ -164,6 +193,12 @@ def text_file(path):
     return path
 
 
+def extraction(tmp_path, text):
+    path = tmp_path / "extractor.txt"
+    path.write_text(text)
+    return path
+
+
 def drop_first_pending(text):
     start = text.index("\nvolinv:predict:")
     return text[:start] + text[text.index("\n", start + 1):]
@@ -205,6 +240,15 @@ GARBLED = {
         tmp, lambda text: text[:text.index("## Misses")] + "## Misses\n\n")},
     "no fit report": lambda tmp: {"fit_report": tmp / "fit_report.md"},
     "no extraction": lambda tmp: {"extractor": tmp / "nothing" / "extractor.txt"},
+    "extraction without a wiring line": lambda tmp: {"extractor": extraction(tmp, EXTRACTOR.splitlines()[0])},
+    "extraction by neither extractor": lambda tmp: {"extractor": extraction(
+        tmp, EXTRACTOR.replace("klayout-pex 0.11.1 (", "openRCX 2.0 (", 1))},
+    "extraction without the total of its extractor": lambda tmp: {"extractor": extraction(
+        tmp, EXTRACTOR.replace("; klayout-pex 522.1 fF", ""))},
+    "extraction with a garbled total": lambda tmp: {"extractor": extraction(
+        tmp, EXTRACTOR.replace("522.1 fF", "522.1 pF"))},
+    "empty extraction": lambda tmp: {"extractor": extraction(tmp, "")},
+    "no stamp of the run": lambda tmp: {"since": tmp / "design.start"},
 }
 
 
@@ -227,3 +271,72 @@ def test_failure_has_no_traceback(tmp_path, inputs):
     print(done.stderr)
     assert done.returncode == 1
     assert done.stderr == f"summary: {tmp_path}/missing.csv: no such file\n"
+
+
+# Stale reports
+
+def stamp(tmp_path, seconds):
+    path = tmp_path / "design.start"
+    path.touch()
+    return aged(path, seconds)
+
+
+@pytest.mark.parametrize("seconds, fresh", [(-1, False), (0, True), (1, True)])
+def test_extraction_against_the_record(inputs, capsys, seconds, fresh):
+    print(f"extractor.txt {seconds:+d} s from the record")
+    aged(inputs["--extractor"], seconds)
+    status, out, err = run(inputs, capsys)
+    assert err == ""
+    assert ("522.1 fF" in out) == fresh
+    if fresh:
+        assert status == 0
+        assert "stale" not in out
+    else:
+        assert status == 1
+        assert f"extraction      stale: {inputs['--extractor']} is older than {inputs['--record']}\n" in out
+        assert f"    extraction    {inputs['--extractor']} (stale)\n" in out
+        assert out.splitlines()[-1] == "1 report is stale"
+
+
+@pytest.mark.parametrize("since, seconds, fresh", [
+    (-10, -10, True),
+    (-10, -11, False),
+    (10, 0, True),
+    (10, -1, False),
+])
+def test_reports_against_the_start_of_the_run(tmp_path, inputs, capsys, since, seconds, fresh):
+    print(f"stamp {since:+d} s, fit report and extractor.txt {seconds:+d} s from the record")
+    start = stamp(tmp_path, since)
+    for option in ("--fit-report", "--extractor"):
+        aged(inputs[option], seconds)
+    status, out, _ = run(inputs, capsys, since=start)
+    assert status == (0 if fresh else 1)
+    assert ("522.1 fF" in out) == fresh
+    if not fresh:
+        assert f"stale: {inputs['--extractor']} is older than {inputs['--record']} and {start}\n" in out
+        assert f"    fit           {inputs['--fit-report']} (stale)\n" in out
+        assert out.splitlines()[-1] == "2 reports are stale"
+
+
+@pytest.mark.parametrize("older, oldest", [("--extractor", "--prediction"), ("--prediction", "--extractor")])
+def test_every_stale_report_is_named(inputs, capsys, older, oldest):
+    print(f"{older} 1 s and {oldest} 5 s older than the record")
+    aged(inputs[older], -1)
+    aged(inputs[oldest], -5)
+    status, out, _ = run(inputs, capsys)
+    assert status == 1
+    assert "522.1 fF" not in out and "in the prediction check" not in out
+    for option in (older, oldest):
+        assert f"stale: {inputs[option]} is older than {inputs['--record']}\n" in out
+    assert sum(line.endswith(" (stale)") for line in out.splitlines()) == 2
+    assert out.splitlines()[-1] == "2 reports are stale"
+    assert "uA at code" in out
+
+
+def test_stale_report_is_not_read(tmp_path, inputs, capsys):
+    path = aged(extraction(tmp_path, "garbled\n"), -1)
+    print(f"garbled {path}, older than the record")
+    status, out, err = run(inputs, capsys, extractor=path)
+    assert status == 1
+    assert err == ""
+    assert f"stale: {path} is older than" in out

@@ -130,49 +130,106 @@ def read_misses(path):
     return len(pending)
 
 
+# Extraction
+
+def read_extraction(path):
+    """The extractor that wrote the netlist, its version, and the wiring total of every extractor that ran."""
+    lines = text_of(path).splitlines()
+    if not lines:
+        raise SummaryError(f"{path}: empty, so it names no extractor")
+    match = re.match(r"(klayout-pex|Magic) (\S+) .* wrote \S+, because .+", lines[0])
+    if not match:
+        raise SummaryError(f"{path}: line 1 names neither klayout-pex nor Magic as the writer of the netlist")
+    tool, version = match.groups()
+    if len(lines) < 2 or not lines[1].startswith("wiring: "):
+        raise SummaryError(f"{path}: no wiring line after the extractor")
+    totals = {}
+    for part in lines[1][len("wiring: "):].split("; "):
+        total = re.fullmatch(r"(magic|klayout-pex) (\d+(?:\.\d*)?) fF", part)
+        if not total:
+            raise SummaryError(f"{path}: wiring total {part!r} is not an extractor and a figure in fF")
+        totals[total[1]] = float(total[2])
+    if tool.lower() not in totals:
+        raise SummaryError(f"{path}: {tool} wrote the netlist, but the wiring line has no total of {tool.lower()}")
+    return tool, version, totals
+
+
+def modified(path):
+    present(path)
+    return Path(path).stat().st_mtime_ns
+
+
 def summarize(args):
-    """The figures and the report paths of one run, as lines to print."""
+    """The figures and the report paths of one run, as lines to print, and the number of stale reports."""
     block, sizing, rstar_ohm, rstar_pieces = read_record(args.record)
     cell = block["name"]
     try:
         bits = records.trim_bits({"block": block})
     except records.RecordError as error:
         raise SummaryError(f"{args.record}: {error}") from None
-    code, iout_ua, error_pct = read_trim(args.codes, 2 ** bits - 1)
     gds = args.gds or f"build/gds/{cell}.gds"
-    width_um, height_um = read_area(gds, cell)
-    misses = read_misses(args.prediction)
-
-    # Check that every report is there
     reports = {
         "fit": args.fit_report,
         "sizing": args.sizing_report,
+        "trim table": args.codes,
         "prediction": args.prediction,
         "schematic": args.netlist or f"netlist/{cell}.spice",
         "layout": gds,
         "extraction": args.extractor,
         "extracted": args.extracted or f"build/pex/{cell}.spice",
     }
-    for path in reports.values():
-        present(path)
 
+    # Find the stale reports
+    marks = [args.record] + ([args.since] if args.since else [])
+    oldest = min(modified(path) for path in marks)
+
+    # A report with exactly the time of the record is fresh, because a file system with coarse times can give
+    # the record and a report written just after it the same time.
+    stale = {name for name, path in reports.items() if modified(path) < oldest}
+    older = " and ".join(str(path) for path in marks)
+
+    def figure(report, read):
+        if report in stale:
+            return f"stale: {reports[report]} is older than {older}"
+        return read()
+
+    def typical():
+        code, iout_ua, error_pct = read_trim(args.codes, 2 ** bits - 1)
+        return f"{iout_ua:.3f} uA at code {code}, {error_pct:+.2f} % from {block['ibias_a'] * 1e6:g} uA"
+
+    def area():
+        width_um, height_um = read_area(gds, cell)
+        return f"{width_um:.2f} um x {height_um:.2f} um = {width_um * height_um:.0f} um2"
+
+    def extraction():
+        tool, version, totals = read_extraction(args.extractor)
+        others = "; ".join(f"{name} {fF:.1f} fF" for name, fF in totals.items() if name != tool.lower())
+        return f"{tool} {version} with {totals[tool.lower()]:.1f} fF of wiring" + (f" ({others})" if others else "")
+
+    # Read the figures
     figures = {
-        "Iout at tt_typ": f"{iout_ua:.3f} uA at code {code}, {error_pct:+.2f} % from {block['ibias_a'] * 1e6:g} uA",
+        "Iout at tt_typ": figure("trim table", typical),
         "Rs": f"{sizing['rs_ohm'] / 1e3:.3f} kOhm ({sizing['rs_source']})",
         "R* bound": f"{sizing['rstar_bound_ohm'] / 1e3:.1f} kOhm at {sizing['rstar_condition']}",
         "R* drawn": f"{rstar_ohm / 1e3:.1f} kOhm ({rstar_pieces})",
-        "area": f"{width_um:.2f} um x {height_um:.2f} um = {width_um * height_um:.0f} um2",
-        "misses": f"{misses} in the prediction check",
+        "area": figure("layout", area),
+        "misses": figure("prediction", lambda: f"{read_misses(args.prediction)} in the prediction check"),
+        "extraction": figure("extraction", extraction),
     }
     lines = [f"summary of {cell}"]
     lines += [f"  {name:<15} {value}" for name, value in figures.items()]
-    lines += ["  reports"] + [f"    {name:<13} {path}" for name, path in reports.items()]
-    return "\n".join(lines)
+    lines += ["  reports"]
+    lines += [f"    {name:<13} {path}" + (" (stale)" if name in stale else "") for name, path in reports.items()]
+    if stale:
+        lines += [f"{len(stale)} reports are stale" if len(stale) > 1 else "1 report is stale"]
+    return "\n".join(lines), len(stale)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="volinv summary",
-                                     description="Print the figures and reports of a finished make design.")
+                                     description="Print the figures and reports of a finished make design. "
+                                     "A report older than the record, and older than --since where it is given, "
+                                     "is named stale instead of read, and the summary then exits with 1.")
     parser.add_argument("--record", default="designs/betaref.toml")
     parser.add_argument("--codes", default="data/trim/codes.csv")
     parser.add_argument("--gds", help="layout (default build/gds/CELL.gds, CELL being the block of the record)")
@@ -182,15 +239,16 @@ def main(argv=None):
     parser.add_argument("--extractor", default="build/pex/extractor.txt")
     parser.add_argument("--netlist", help="schematic netlist (default netlist/CELL.spice)")
     parser.add_argument("--extracted", help="extracted netlist (default build/pex/CELL.spice)")
+    parser.add_argument("--since", help="stamp of the start of the run; a report not older than it is fresh")
     args = parser.parse_args(argv)
 
     try:
-        text = summarize(args)
+        text, stale = summarize(args)
     except SummaryError as error:
         print(f"summary: {error}", file=sys.stderr)
         return 1
     print(text)
-    return 0
+    return 1 if stale else 0
 
 
 if __name__ == "__main__":

@@ -37,8 +37,11 @@ every report that it wrote. `make summary` prints the summary again.
 | R* bound, the condition that sets it, and the drawn R* | `[sizing]` and the RSTAR entry of the design record |
 | area, width times height | the bounding box of the top cell of `build/gds/volinv_betaref.gds` |
 | prediction misses | the pending rows of `doc/prediction_report.md` |
+| extractor, with its wiring total | `build/pex/extractor.txt` |
 
-The summary fails on a missing or unreadable input rather than print a figure without it.
+The summary fails on a missing or unreadable input rather than print a figure without it. A report older
+than the design record, and older than the start of the last `make design` (the stamp
+`build/design.start`), is named stale in place of its figure, and the summary then exits with 1.
 
 Every per-block target takes the block from `BLOCK` (default `betaref`), and the design record
 `designs/BLOCK.toml`, the cell `volinv_BLOCK` and the sign-off configuration `signoff/BLOCK.toml` follow
@@ -75,8 +78,8 @@ The limits belong to the specification. They are locked in `signoff/betaref.limi
 | `make benches` | the ngspice testbenches from the design record, with the mc deck at the code of tt_typ | `benches/` |
 | `make layout` | the layout, drawn with klayout.db from the kit's PCells | `build/gds/volinv_betaref.gds` |
 | `make predict` | predicted IF, gm/ID and gm of every saturated device, Ron of the ON trim switches and the start-up leakage against the ngspice operating point of the schematic netlist at every MOS corner and -40, 27 and 125 C | `doc/prediction_report.md` |
-| `make summary` | the summary that ends `make design`, read from the files that it wrote; it fails on a missing or garbled input | (prints only) |
-| `make pex` | `make write` and `make layout`, then the extraction with klayout-pex in 2.5D mode and with the project's Magic script `pex/extract.tcl`; the klayout-pex netlist is kept unless klayout-pex cannot run, loses a device or holds under half of Magic's wiring capacitance, which signoff refuses | `build/pex/volinv_betaref.spice`, `build/pex/extractor.txt`, `build/pex/nets.csv` |
+| `make summary` | the summary that ends `make design`, read from the files that it wrote; it fails on a missing or garbled input and names a stale one | (prints only) |
+| `make pex` | `make write` and `make layout`, then the extraction with klayout-pex in 2.5D mode and with the project's Magic script `pex/extract.tcl`; the klayout-pex netlist is kept unless klayout-pex cannot run, loses a device or holds under half of Magic's wiring capacitance, which signoff refuses; the elements are written in a sorted order, so two extractions of one layout give the same netlist | `build/pex/volinv_betaref.spice`, `build/pex/extractor.txt`, `build/pex/nets.csv` |
 | `make layout-rules` | the project's layout rules on the built layout: a closed tap ring around every device group, the common centroids of M1:M2 and M3:M4, a dummy at each row end, LU.b and the wide-line spaces; one line per rule with its worst value and place, and a non-zero exit on a violation or a missing input | (prints only) |
 | `make lvs-klayout` | the kit's KLayout LVS deck on the layout against a CDL netlist written from the design record; it prints the deck's match line and fails on a mismatch | `build/lvs/` |
 | `make signoff` | the sign-off run | `build/signoff/` |
@@ -108,8 +111,10 @@ table is written to a temporary file and renamed, so a run that fails or is inte
 table whole. A run that covers every row of the table writes it afresh under its own command, as
 `make fit` does. The fit report (`--report`) covers only the cases of the run that writes it.
 
-Every generated file says so in its first line and names its generator. The tests regenerate the
-committed ones and compare. Edit the generators or the sizing choices in `volinv/betaref/size.py`, never
+Every generated file says so in its first line and names its generator, and a committed one names the
+command that wrote it (a bench deck names the module). The tests regenerate the committed files and
+compare, and they run every named command with `--help` to check that it still exists and takes the
+options that the line gives. Edit the generators or the sizing choices in `volinv/betaref/size.py`, never
 the generated files.
 
 The design record `designs/betaref.toml` is the single source of the block. The schematic, the layout
