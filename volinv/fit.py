@@ -10,7 +10,6 @@ import sys
 import tempfile
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -418,19 +417,15 @@ def run_and_fit(spec, build=BUILD):
 
 
 def run_all(specs, build=BUILD, workers=2):
-    rows, failures = [], []
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_and_fit, spec, build) for spec in specs]
+    def attempt(spec):
         try:
-            for future in futures:
-                try:
-                    rows.append(future.result())
-                except FitError as error:
-                    failures.append(str(error))
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
+            return run_and_fit(spec, build)
+        except FitError as error:
+            return error
+
+    results = spice.run_parallel(attempt, specs, workers)
+    rows = [result for result in results if not isinstance(result, FitError)]
+    failures = [str(result) for result in results if isinstance(result, FitError)]
 
     # report every failed run, so one pass shows them all
     if failures:
@@ -850,27 +845,33 @@ def main(argv=None):
         parser.error("--workers must be at least 1")
 
     command = spice.command_line("fit", argv)
-    try:
-        check_corners([corner.lower() for corner in args.corners])
-        specs = build_specs(args.devices, args.corners, args.temps, args.lengths, args.designs)
-        if args.save_case and len(specs) != 1:
-            raise FitError(f"--save-case needs exactly one run, not {len(specs)}")
-        print(f"fit: {len(specs)} runs on {args.workers} workers in {args.build}", flush=True)
-        start = time.monotonic()
-        rows = run_all(specs, args.build, args.workers)
-        write_atomic(args.out, merged_text(args.out, rows, command))
-        if args.report:
-            for device in sorted({row.device for row in rows}):
-                write_atomic(args.report.parent / plot_name(device), plot_svg(rows, device, command))
-            write_atomic(args.report, report_text(rows, command))
-        if args.save_case:
-            save_case(args.build / specs[0].name, args.save_case, command)
-    except (FitError, TableError) as error:
-        print(f"fit: error: {error}", file=sys.stderr)
-        return 1
-    print(f"fit: wrote {len(rows)} rows into {args.out}, which holds {len(load_table(args.out))}, in "
-          f"{time.monotonic() - start:.1f} s", flush=True)
-    return 0
+    guard = spice.Interruptible("fit", args.out)
+    with guard:
+        try:
+            check_corners([corner.lower() for corner in args.corners])
+            specs = build_specs(args.devices, args.corners, args.temps, args.lengths, args.designs)
+            if args.save_case and len(specs) != 1:
+                raise FitError(f"--save-case needs exactly one run, not {len(specs)}")
+            guard.total = len(specs)
+            print(f"fit: {len(specs)} runs on {args.workers} workers in {args.build}", flush=True)
+            start = time.monotonic()
+            rows = run_all(specs, args.build, args.workers)
+            text = merged_text(args.out, rows, command)
+            with guard.commit():
+                write_atomic(args.out, text)
+            if args.report:
+                for device in sorted({row.device for row in rows}):
+                    write_atomic(args.report.parent / plot_name(device), plot_svg(rows, device, command))
+                write_atomic(args.report, report_text(rows, command))
+            if args.save_case:
+                save_case(args.build / specs[0].name, args.save_case, command)
+        except (FitError, TableError) as error:
+            print(f"fit: error: {error}", file=sys.stderr)
+            return 1
+        print(f"fit: wrote {len(rows)} rows into {args.out}, which holds {len(load_table(args.out))}, in "
+              f"{time.monotonic() - start:.1f} s", flush=True)
+        return 0
+    return guard.status
 
 
 if __name__ == "__main__":

@@ -5,8 +5,11 @@ import os
 import re
 import shlex
 import shutil
+import signal
 import subprocess
 import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -21,6 +24,10 @@ KIT_LIB = re.compile(r"^\s*\.lib\s+\S*corner(MOShv|MOSlv|RES|CAP|HBT|DIO)\.lib\b
 
 class SimulationError(RuntimeError):
     """An ngspice run that failed or printed an error."""
+
+
+class Stopped(SimulationError):
+    """A run refused or ended because the runs are being stopped."""
 
 
 def pdk_root():
@@ -79,13 +86,23 @@ def run(text, folder):
     deck.write_text(text)
     if shutil.which("ngspice") is None:
         raise SimulationError("cannot start ngspice: it is not on PATH")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment(),
-                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    log = done.stdout + done.stderr
+    process = start(["ngspice", "-b", deck.name], cwd=folder, env=environment(), stdout=subprocess.PIPE,
+                    stderr=subprocess.PIPE, text=True, stdin=subprocess.DEVNULL)
+    try:
+        stdout, stderr = process.communicate()
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    finally:
+        stopped = finish(process)
+    log = stdout + stderr
     (folder / "run.log").write_text(log)
+    if stopped:
+        raise Stopped(f"ngspice run in {folder} was stopped")
     errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
-    if done.returncode != 0 or errors:
-        shown = "; ".join(errors[:3]) or f"exit code {done.returncode}"
+    if process.returncode != 0 or errors:
+        shown = "; ".join(errors[:3]) or f"exit code {process.returncode}"
         raise SimulationError(f"ngspice failed in {folder}: {shown}")
     return log
 
@@ -127,13 +144,189 @@ def cores():
 def run_parallel(function, items, workers):
     """Results of function over items, in their order. The first error cancels the runs not yet started."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(function, item) for item in items]
+        futures = []
         try:
+            for item in items:
+                futures.append(pool.submit(function, item))
             return [future.result() for future in futures]
         except BaseException:
+            # Cancel before the pool's exit waits for its threads; an interrupt has already ended their runs.
             for future in futures:
                 future.cancel()
             raise
+
+
+# end the runs on an interrupt
+class Runs:
+    """The processes that start began and that have not finished, and whether they are being stopped."""
+
+    def __init__(self):
+        self.lock = threading.RLock()
+        self.running = set()
+        self.stopping = False
+        self.finished = 0
+
+
+RUNS = Runs()
+STOP_GRACE_S = 2.0
+
+
+def start(words, **options):
+    """A subprocess.Popen that stop ends; it is refused once the runs are being stopped."""
+    with RUNS.lock:
+        if RUNS.stopping:
+            raise Stopped(f"{words[0]} not started: the runs are being stopped")
+        process = subprocess.Popen(words, **options)
+        RUNS.running.add(process)
+    return process
+
+
+def finish(process):
+    """Forget a process that start began, once it has ended; whether it ended because of stop."""
+    with RUNS.lock:
+        RUNS.running.discard(process)
+        if RUNS.stopping:
+            return True
+        RUNS.finished += 1
+        return False
+
+
+def stop(grace=STOP_GRACE_S):
+    """End every process that start began, terminated first and killed after grace seconds, and refuse new ones."""
+    with RUNS.lock:
+        RUNS.stopping = True
+        processes = list(RUNS.running)
+    if grace > 0:
+        for process in processes:
+            process.terminate()
+        deadline = time.monotonic() + grace
+        for process in processes:
+            try:
+                process.wait(timeout=max(0.0, deadline - time.monotonic()))
+            except subprocess.TimeoutExpired:
+                pass
+    for process in processes:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+
+
+def resume():
+    """Let runs start again after stop, and count finished runs from zero."""
+    with RUNS.lock:
+        RUNS.stopping = False
+        RUNS.finished = 0
+
+
+class Interrupted(BaseException):
+    """SIGINT or SIGTERM reached a command that Interruptible guards."""
+
+    def __init__(self, signum):
+        super().__init__(signal.Signals(signum).name)
+        self.signum = signum
+
+    @property
+    def status(self):
+        return 128 + self.signum
+
+
+def shown_path(path):
+    """A path relative to the working folder where it lies inside it."""
+    path = Path(path)
+    try:
+        return path.resolve().relative_to(Path.cwd().resolve())
+    except (OSError, ValueError):
+        return path
+
+
+class Interruptible:
+    """Turn SIGINT and SIGTERM during a command into one line on stderr and the status 128 + the signal.
+
+    The signal ends every run that start began and refuses new ones, so the worker threads finish at once.
+    The line names the command, the signal, how many of total runs had finished, and whether the table was
+    written. A signal inside commit waits until the table is written. The handlers in place before are
+    restored on exit; status is None unless a signal ended the command.
+
+        guard = spice.Interruptible("fit", table)
+        with guard:
+            ...
+            with guard.commit():
+                write_atomic(table, text)
+            return 0
+        return guard.status
+    """
+
+    SIGNALS = (signal.SIGINT, signal.SIGTERM)
+
+    def __init__(self, command, table, noun="runs", total=None):
+        self.command, self.table, self.noun, self.total = command, Path(table), noun, total
+        self.signum = None
+        self.status = None
+        self.holding = False
+        self.committed = False
+        self.previous = {}
+
+    def __enter__(self):
+        resume()
+        if threading.current_thread() is threading.main_thread():
+            for number in self.SIGNALS:
+                self.previous[number] = signal.signal(number, self.handle)
+        return self
+
+    def handle(self, signum, frame):
+        if self.signum is not None:
+            # a second signal while the first unwinds kills what is left
+            stop(grace=0)
+            return
+        self.signum = signum
+        stop()
+        if not self.holding:
+            raise Interrupted(signum)
+
+    def commit(self):
+        return _Commit(self)
+
+    def line(self):
+        name = signal.Signals(self.signum).name
+        if self.committed:
+            return f"{self.command}: interrupted by {name} after writing {shown_path(self.table)}"
+        done = f" after {RUNS.finished} of {self.total} {self.noun}" if self.total is not None else ""
+        return f"{self.command}: interrupted by {name}{done}; {shown_path(self.table)} is unchanged"
+
+    def __exit__(self, kind, error, trace):
+        # a signal from here on comes after the command's own end and is let pass
+        self.holding = True
+        try:
+            if isinstance(error, Interrupted):
+                stop()
+                print(self.line(), file=sys.stderr, flush=True)
+                self.status = error.status
+                return True
+            return False
+        finally:
+            for number, handler in self.previous.items():
+                signal.signal(number, handler if handler is not None else signal.SIG_DFL)
+            self.previous = {}
+            resume()
+
+
+class _Commit:
+    """Hold a signal until the table is written, then raise it."""
+
+    def __init__(self, guard):
+        self.guard = guard
+
+    def __enter__(self):
+        self.guard.holding = True
+
+    def __exit__(self, kind, error, trace):
+        # committed before holding ends, so that a signal from here on is told the table was written
+        if kind is None:
+            self.guard.committed = True
+        self.guard.holding = False
+        if self.guard.signum is not None and not isinstance(error, Interrupted):
+            raise Interrupted(self.guard.signum)
+        return False
 
 
 # name the command behind a generated file

@@ -417,31 +417,35 @@ def main(argv=None):
         parser.error("--workers must be at least 1")
 
     command = spice.command_line("trim", argv, "betaref")
-    try:
-        check_corners(args.corners)
-        if args.save_case and len(args.corners) != 1:
-            raise TrimError(f"--save-case needs exactly one corner, not {len(args.corners)}")
-        design = load_design(args.record, args.netlist)
-        limits = load_limits(args.limits)
-        print(f"trim: {len(args.corners)} corners of {design.codes} codes on {args.workers} workers in {args.build}",
-              flush=True)
-        start = time.monotonic()
-        rows = run_all(args.corners, design, limits, args.build, args.workers)
-        text = table_text(rows, command)
-        if args.save_case:
-            save_case(args.build / args.corners[0], args.save_case, command, args.corners[0])
-        fit.write_atomic(args.out, text)
-    except TrimError as error:
-        print(f"trim: error: {error}", file=sys.stderr)
-        return 1
+    guard = spice.Interruptible("trim", args.out, noun="corners", total=len(args.corners))
+    with guard:
+        try:
+            check_corners(args.corners)
+            if args.save_case and len(args.corners) != 1:
+                raise TrimError(f"--save-case needs exactly one corner, not {len(args.corners)}")
+            design = load_design(args.record, args.netlist)
+            limits = load_limits(args.limits)
+            print(f"trim: {len(args.corners)} corners of {design.codes} codes on {args.workers} workers in "
+                  f"{args.build}", flush=True)
+            start = time.monotonic()
+            rows = run_all(args.corners, design, limits, args.build, args.workers)
+            text = table_text(rows, command)
+            if args.save_case:
+                save_case(args.build / args.corners[0], args.save_case, command, args.corners[0])
+            with guard.commit():
+                fit.write_atomic(args.out, text)
+        except TrimError as error:
+            print(f"trim: error: {error}", file=sys.stderr)
+            return 1
 
-    # list what misses or sits at the end of the range
-    flagged = [row for row in rows if row.result != "pass"]
-    for row in sorted(flagged, key=lambda row: CORNERS.index(row.corner)):
-        print(f"trim: {row.result} {row.corner}: {reasons(row, limits)}", flush=True)
-    counts = ", ".join(f"{sum(row.result == result for row in rows)} {result}" for result in RESULTS)
-    print(f"trim: wrote {args.out} ({counts}) in {time.monotonic() - start:.1f} s", flush=True)
-    return 0
+        # list what misses or sits at the end of the range
+        flagged = [row for row in rows if row.result != "pass"]
+        for row in sorted(flagged, key=lambda row: CORNERS.index(row.corner)):
+            print(f"trim: {row.result} {row.corner}: {reasons(row, limits)}", flush=True)
+        counts = ", ".join(f"{sum(row.result == result for row in rows)} {result}" for result in RESULTS)
+        print(f"trim: wrote {args.out} ({counts}) in {time.monotonic() - start:.1f} s", flush=True)
+        return 0
+    return guard.status
 
 
 if __name__ == "__main__":

@@ -108,7 +108,9 @@ A fit merges its rows into the table named by `--out`. It replaces only the rows
 keeps every other line as it was, and adds a comment line that names its command. For example,
 `volinv fit --corners ss --temps 75 --lengths 3` adds one case per device to the committed table. The
 table is written to a temporary file and renamed, so a run that fails or is interrupted leaves the old
-table whole. A run that covers every row of the table writes it afresh under its own command, as
+table whole. Ctrl-C (SIGINT) or SIGTERM during `volinv fit` or `volinv trim` ends every ngspice
+run that the command started and prints one line that says what was interrupted and that the table is
+unchanged. The command then exits with 130 or 143 and leaves no temporary file beside the table. A run that covers every row of the table writes it afresh under its own command, as
 `make fit` does. The fit report (`--report`) covers only the cases of the run that writes it.
 
 Every generated file says so in its first line and names its generator, and a committed one names the
