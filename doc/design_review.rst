@@ -79,8 +79,10 @@ Findings on the plan
        cause on a 10u/0.45u switch at tt 27 C: the gap is -7 % at a 1.3 V gate and -37 % at 3.3 V, which
        the charge-based model without mobility reduction or series resistance cannot follow. The sizing
        therefore takes the switch width from an ngspice Ron
-       (``tests/test_simcheck.py::test_switch_ron_against_a_drain_sweep``). The 41 misses (5 of S1, 36 of the switches) stand in
-       ``signoff/pending`` as ``volinv:predict:*`` rows.
+       (``tests/test_simcheck.py::test_switch_ron_against_a_drain_sweep``). The misses stand in ``signoff/pending`` as
+       ``volinv:predict:*`` rows. With M1 and M2 at IF 1 (R7), ``make predict`` at the commit that adopts it
+       gives 48: 15 of S1, which R* drawn for its bound at ff, 125 C and 3.6 V holds in triode, and 33 of
+       the switches.
    * - R6
      - A trim switch cut to a tenth of its width leaves both trim rows passing.
      - high
@@ -92,16 +94,21 @@ Findings on the plan
        in signoff's faults check. The clean design's largest step is 2.829 % at ss_bcs after extraction
        (.ci/run of commit 65c5efb).
    * - R7
-     - At a fixed code Iout moves by about -14 % at -40 C and +31 % at 125 C, and the supply current at
-       125 C exceeds 70 uA.
+     - At a fixed code Iout moved by about -14 % at -40 C and +31 % at 125 C, and the supply current at
+       125 C reached 82.9 uA.
      - medium
-     - No fix in the design yet. trimmed_drift and supply_current_over_temp stay stretch rows and are
-       printed. ``make temperature-study`` (``doc/temperature_study.md``) records the first attempt, run again
-       on the compact floorplan's design record: 52 % of Rs in rsil takes the worst drift at typical
-       resistors from +31.4 % to +3.6 %, but the trim range then needs a 3.04 % step and ss_bcs trims at
-       code 0, so the design keeps rppd.
-     - The CI signoff run prints both stretch rows at every corner (trimmed_drift +29.8 to +32.4 %). The
-       two further attempts stand in pending row ``volinv:temperature_study``.
+     - Fixed by the third attempt of ``make temperature-study`` (``doc/temperature_study.md``). Attempt 1,
+       53 % of the fixed Rs in rsil, left the largest trim step at 3.04 % with ss_bcs at code 0. Attempt 2,
+       every piece of Rs 53 % in rsil with the ladder re-sized for the wider spread of the mix, cut the
+       drift to +2.7 % but put the largest step at 3.59 %. Attempt 3 runs M1 and M2 at IF 1, which lowers
+       the loop's own drift (+23.5 % at 125 C to first order) and the slope of Iout against Rs (1.50 against
+       1.69), and draws every piece 49 % in rsil. On the schematic its drift is +2.3 % and its largest step
+       2.687 %, so the sizing adopts it. The sizing report gives the first-order drift of each candidate,
+       within 0.3 points of the drift bench at tt_typ.
+     - The signoff run of the adopted design on its extracted netlist (working tree before the commit that
+       adopts it, Magic extraction) met every binding row, trimmed_drift at +2.14 to +2.99 % and
+       supply_current_over_temp at 64.2 uA. Magic's resistor bodies, nodes that only capacitors touch, are now
+       folded into their neighbours, because they left the operating point singular.
    * - R8
      - A fault that changes the design record was judged on a stale extracted netlist.
      - high
@@ -196,7 +203,10 @@ Findings of the first review of the built block
        ``make fit`` and ``make size``: the EKV Rs is 18.25 kOhm against 19.75 kOhm in ngspice (-7.6 %, so the
        centring run stays, pending row ``volinv:sizing:rs_ekv``), and the EKV R* bound is 669 kOhm against
        754 kOhm in ngspice at ff, 27 C and 3.6 V, the condition that sets it over every MOS corner
-       (-11.2 %, within 15 %; ``doc/sizing_report.md`` as committed at commit 61cb0e7).
+       (-11.2 %, within 15 %; ``doc/sizing_report.md`` as committed at commit 61cb0e7). With M1 and M2 at IF 1 (R7), ``make size`` at the commit that adopts it gives
+       an EKV Rs of 7.28 kOhm against 8.34 kOhm (-12.7 %), and an R* bound set at ff, 125 C and 3.6 V, 879 kOhm
+       against 928 kOhm in ngspice (-5.3 %). The second simulation now draws R* for its value at that
+       temperature, since rhigh falls by 22 % from 27 to 125 C.
    * - R11
      - The block was a 410 x 32 um strip, because M3 and M4 were 45 fingers in one row. It could not sit
        beside the OTA without a long idle edge, and M3:M4 were matched along one axis only.
@@ -206,7 +216,9 @@ Findings of the first review of the built block
        p-tap rings and M3:M4 in an n-well with an n-tap ring; Rs and R* are folded beside the devices. The
        layout is 144.32 x 81.18 um (11716 um2, width over height 1.78, in the signoff run of .ci/run at
        commit 292c4e5). A goal of the signoff configuration holds width over height at 2, from two stretch
-       rows that record the width and the height.
+       rows that record the width and the height. With M1 and M2 at IF 1 (R7), M1:M2 are two rows of D A B B A D and the
+       layout is 238.82 x 119.78 um (28606 um2, width over height 1.99), in the signoff run of the working
+       tree before the commit that adopts it.
      - ``tests/test_layout.py::test_pmos_rows``, ``test_pair_centroids_agree`` (M3:M4 and M1:M2 read
        from the GDS, within one grid step), ``test_centroid_of_unequal_rows`` and
        ``test_centroid_miss_fails`` (unequal rows in both orders), ``test_centroid_one_grid_step`` (one

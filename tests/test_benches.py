@@ -251,13 +251,22 @@ def test_line_at_minus_40_c_keeps_the_27_c_code_of_the_trim_run(tmp_path):
     line = spice.run_bench(ROOT / "benches/line.sp", tmp_path / "line", temp=-40)
     print(f"trim at 27 C: code {trim['trim_code']:g}; line at -40 C: {line}")
     assert line["trim_code"] == trim["trim_code"]
-    assert line["iout_low_ua"] < 0.95 * trim["iout_ua"], "the line run did not return to -40 C"
+
+    # the sweep runs at -40 C: Iout at 3.0 V moves from 27 C as the drift bench says, not by nothing
+    line27 = spice.run_bench(ROOT / "benches/line.sp", tmp_path / "line27", temp=27)
+    drift = spice.run_bench(ROOT / "benches/drift.sp", tmp_path / "drift", temp=27)
+    expected = drift["iout_cold_ua"] / drift["iout_ua"]
+    found = line["iout_low_ua"] / line27["iout_low_ua"]
+    print(f"Iout at -40 C over Iout at 27 C: {found:.4f} in the line deck at 3.0 V, {expected:.4f} in the drift deck")
+    assert abs(expected - 1) > 0.01, "the design moves too little at -40 C for this check to tell the temperatures apart"
+    assert found == pytest.approx(expected, abs=0.005), "the line run did not return to -40 C"
 
 
-def startup_run(tmp_path, limit=None):
+def startup_run(tmp_path, limit=None, block=None):
+    """Figures of the startup deck at ss wcs -40 C 3.0 V, on the schematic netlist or on a stand-in block's text."""
     deck = (ROOT / "benches/startup.sp").read_text()
     if limit is not None:
-        deck, count = re.subn(r"^if abs\(settle_pct\) <= \S+$", f"if abs(settle_pct) <= {limit:.6g}", deck,
+        deck, count = re.subn(r"^(\s*)if abs\(settle_pct\) <= \S+$", rf"\1if abs(settle_pct) <= {limit:.6g}", deck,
                               flags=re.M)
         assert count == 1
     folder = tmp_path / "benches"
@@ -265,7 +274,10 @@ def startup_run(tmp_path, limit=None):
     (folder / "startup.sp").write_text(deck)
     shutil.copy(ROOT / "benches/trim_search.inc", folder / "trim_search.inc")
     (tmp_path / "netlist").mkdir()
-    shutil.copy(ROOT / "netlist/volinv_betaref.spice", tmp_path / "netlist")
+    if block is None:
+        shutil.copy(ROOT / "netlist/volinv_betaref.spice", tmp_path / "netlist")
+    else:
+        (tmp_path / "netlist/volinv_betaref.spice").write_text(block)
     return spice.run_bench(folder / "startup.sp", tmp_path / "run", process="ss", res="wcs", temp=-40, vdd=3.0)
 
 
@@ -283,3 +295,55 @@ def test_startup_prints_no_t90_past_its_settle_limit(tmp_path, factor, printed):
     figures = startup_run(tmp_path / "edited", limit=factor * abs(settled["settle_pct"]))
     print(f"settle {settled['settle_pct']:.3g} %, limit x{factor}: {figures}")
     assert ("t90_us" in figures) is printed
+
+
+# stand-in blocks that start late or never
+NEVER_STARTED = "startup: never started"
+STOP_US = 60.0
+LIMIT_US = 20.0
+
+
+def late_block(rise_us=19.0, level=1.0):
+    """The late-starting stand-in block with its rise time and op level set."""
+    block = (ROOT / "tests/cases/startup_late.spice").read_text()
+    block, count = re.subn(r"rise=\S+ level=\S+$", f"rise={rise_us:g}u level={level:g}", block, flags=re.M)
+    assert count == 1
+    return block
+
+
+def startup_log(tmp_path):
+    return (tmp_path / "run/run.log").read_text()
+
+
+def test_block_that_never_starts_fails_the_limit(tmp_path):
+    figures = startup_run(tmp_path, block=(ROOT / "tests/cases/startup_never.spice").read_text())
+    log = startup_log(tmp_path)
+    print(figures)
+    print("\n".join(line for line in log.splitlines() if line.startswith("startup:")))
+    assert figures["t90_us"] == pytest.approx(STOP_US, rel=1e-6)
+    assert figures["t90_us"] > LIMIT_US
+    assert NEVER_STARTED in log
+    assert "t90_s" not in figures, "the meas ran on a block that never started"
+
+
+@pytest.mark.parametrize("rise_us, low, high", [(19.0, 19.0, LIMIT_US), (21.0, LIMIT_US, 21.5)])
+def test_late_start_is_measured_on_both_sides_of_the_limit(tmp_path, rise_us, low, high):
+    """The block's Iout ramps from 0 to 10 uA in 0.2 us from rise_us, so t90 is rise_us + 0.18 us."""
+    figures = startup_run(tmp_path, block=late_block(rise_us))
+    print(f"rise at {rise_us} us: {figures}")
+    assert low < figures["t90_us"] < high
+    assert figures["t90_us"] == pytest.approx(rise_us + 0.18, abs=0.02)
+    assert NEVER_STARTED not in startup_log(tmp_path)
+
+
+@pytest.mark.parametrize("level", [0.2, 1e-6])
+def test_op_far_below_the_target_fails_the_limit(tmp_path, level):
+    """An op of level x 10 uA, with the transient reaching 10 uA at 5 us, would give a t90 near 0 us against 90 %
+    of the op. The deck must judge the op against the target and print the failing figure."""
+    figures = startup_run(tmp_path, block=late_block(5.0, level))
+    log = startup_log(tmp_path)
+    print(f"op at {level:g} x 10 uA: {figures}")
+    assert figures["t90_us"] == pytest.approx(STOP_US, rel=1e-6)
+    assert NEVER_STARTED in log
+    assert "below half" in log
+

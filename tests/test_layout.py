@@ -60,12 +60,6 @@ def rows(layout, first, second):
     return [sorted(by_y[y], key=lambda unit: unit["box"].left) for y in sorted(by_y)]
 
 
-def row(layout, first, second):
-    """Units of a single-row pair in x order: role, height and orientation of each."""
-    (units_in_row,) = rows(layout, first, second)
-    return [dict(unit, height=round(unit["box"].height(), 3)) for unit in units_in_row]
-
-
 def pair_boxes(layout, first, second):
     groups = {first: [], second: []}
     for unit in units(layout, first, second):
@@ -133,7 +127,9 @@ def test_pmos_dummies_are_unit_sized(layout):
 
 
 def test_nmos_row_order(layout):
-    assert "".join(unit["role"] for unit in row(layout, "M1", "M2")) == "DABBAD"
+    orders = ["".join(unit["role"] for unit in units_in_row) for units_in_row in rows(layout, "M1", "M2")]
+    print(f"M1:M2 rows from the bottom: {orders}")
+    assert orders == ["DABBAD"] * 2
 
 
 def test_units_share_orientation(layout):

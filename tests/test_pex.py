@@ -76,6 +76,33 @@ def test_net_capacitance_counts_both_ends_and_the_bodies():
                                                                    "R_1": pytest.approx(0.125)})
 
 
+# floating resistor bodies
+def test_a_body_node_folds_into_its_neighbours_by_hand():
+    caps = pex.eliminate_floating([("A", "body", 1e-15), ("B", "body", 2e-15), ("body", "C", 3e-15),
+                                   ("A", "B", 0.5e-15)], {"A", "B", "C"})
+    found = {(a, b): farads * 1e15 for a, b, farads in caps}
+    print(found)
+    assert found == pytest.approx({("A", "B"): 0.5 + 2 / 6, ("A", "C"): 3 / 6, ("B", "C"): 6 / 6}, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_two_joined_bodies_fold_alike_in_both_orders(order):
+    """Two bodies in series between A and B act as 1f, 2f and 1f in series, 0.4 fF, in either order."""
+    caps = [("A", "body1", 1e-15), ("body1", "body2", 2e-15), ("body2", "B", 1e-15)][::order]
+    found = pex.eliminate_floating(caps, {"A", "B"})
+    assert [(a, b) for a, b, _ in found] == [("A", "B")]
+    assert found[0][2] == pytest.approx(0.4e-15, rel=1e-12)
+
+
+def test_a_body_on_one_net_only_leaves_nothing():
+    assert pex.eliminate_floating([("VSS", "body", 2e-15)], {"VSS"}) == []
+
+
+def test_kept_nodes_are_left_as_they_are():
+    caps = [("A", "B", 1e-15), ("B", "C", 2e-15)]
+    assert pex.eliminate_floating(caps, {"A", "B", "C"}) == caps
+
+
 def test_magic_extracts_when_klayout_pex_is_unavailable(layout, tmp_path):
     out_dir = tmp_path / "pex"
     command = [sys.executable, "-m", "volinv.pex", "extract", "--gds", str(layout), "--schematic", str(SCHEMATIC),
@@ -114,6 +141,11 @@ def test_magic_extracts_when_klayout_pex_is_unavailable(layout, tmp_path):
         assert widths[key] == pytest.approx(width, rel=1e-3), key
     assert pieces == want_pieces
     assert pex.wiring(circuit) > 0
+
+    # no node is left that only capacitors touch
+    touched = {net for device in circuit.devices for net in device["nodes"]} | set(circuit.ports)
+    floating = {net for a, b, _ in circuit.capacitors for net in (a, b)} - touched
+    assert not floating, f"nodes with no DC path: {sorted(floating)[:5]}"
 
 
 def test_a_failed_extraction_leaves_no_stale_netlist(tmp_path):
@@ -183,7 +215,8 @@ def test_the_netlist_does_not_depend_on_the_order_of_the_elements(tmp_path):
         texts.append(path.read_text())
     print(texts[0])
     assert texts[0] == texts[1]
-    assert len([line for line in texts[0].splitlines() if line.startswith("C")]) == 5
+    # the case's floating node is folded into its neighbours, which leaves three capacitors of five
+    assert len([line for line in texts[0].splitlines() if line.startswith("C")]) == 3
 
 
 def test_two_extractions_of_a_small_layout_are_identical(tmp_path):

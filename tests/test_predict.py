@@ -158,7 +158,7 @@ def test_case_by_hand(design, table):
     entry = records.device(design.record, "M2")
     row = table.lookup(entry["model"], "tt", 27.0, entry["l_um"])
     ispec = row.ispec_sq_a * entry["w_um"] * entry["units"] / entry["l_um"]
-    inversion_op = (case_value(log, "xmm2_0_ids") + case_value(log, "xmm2_1_ids")) / ispec
+    inversion_op = sum(case_value(log, f"xmm2_{unit}_ids") for unit in range(entry["units"])) / ispec
     inversion_pred = 10e-6 / ispec
     charge = (math.sqrt(1.0 + 4.0 * inversion_pred) - 1.0) / 2.0
     gm_id_pred = 1.0 / (row.n * UT * (charge + 1.0))
@@ -282,7 +282,7 @@ def test_real_run(tmp_path, design, table):
     m2 = next(check for check in result.devices if check.name == "M2")
     inversion = m2.values["IF"][1]
     print(f"tt 27 C code {result.code}: M2 IF {inversion:.2f} {m2.state}")
-    assert inversion == pytest.approx(10.0, rel=0.1)
+    assert inversion == pytest.approx(design.record["sizing"]["pair_if"], rel=0.1)
     assert m2.state == "saturation"
 
     text = report.read_text()

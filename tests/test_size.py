@@ -119,7 +119,8 @@ def startup_leg_with_rstar(tmp_path, name, rstar, condition):
     """startup_leg_pct of the op bench at the setting condition, typical resistors, with R* redrawn."""
     pieces = sum(1 for line in (ROOT / "netlist/volinv_betaref.spice").read_text().splitlines()
                  if line.startswith("XRRSTAR_"))
-    length = size.length_for("rhigh", 0.5, rstar / pieces)
+    # the sizing's R* is an ideal value at the condition's temperature, so rhigh is drawn for it there
+    length = size.length_for("rhigh", 0.5, rstar / (1 + size.card_tc("rhigh", condition["temp"])) / pieces)
     folder = tmp_path / name
     (folder / "benches").mkdir(parents=True)
     (folder / "netlist").mkdir()
@@ -189,4 +190,105 @@ def test_corner_outside_the_ladder_fails(needed_ohm):
 def test_committed_trim_margins_hold_three_sigma(sized):
     record, _ = sized
     for row in record["trim"]:
-        assert min(row["below"], row["above"]) > 3 * row["sigma_codes"], f"{row['corner']} has no margin"
+        # The range ends at three sigma beyond the extreme corners, so there the two are equal but for rounding.
+        assert min(row["below"], row["above"]) >= 3 * row["sigma_codes"] * (1 - 1e-9), f"{row['corner']} has no margin"
+
+
+# drift at a fixed code
+def test_resistor_scales_by_hand():
+    rppd, rsil = size.RESISTORS["rppd"], size.RESISTORS["rsil"]
+    bcs = 0.6 * rppd["rsh"]["bcs"] / rppd["rsh"]["typ"] + 0.4 * rsil["rsh"]["bcs"] / rsil["rsh"]["typ"]
+    hot = 1 + 0.6 * (rppd["tc1"] * 98 + rppd["tc2"] * 98**2) + 0.4 * (rsil["tc1"] * 98 + rsil["tc2"] * 98**2)
+    print(f"bcs scale {size.sheet_scale('bcs', 0.4):.5f} by hand {bcs:.5f}, 125 C scale "
+          f"{size.temperature_scale(125.0, 0.4):.5f} by hand {hot:.5f}")
+    assert size.sheet_scale("bcs", 0.4) == pytest.approx(bcs, rel=1e-12)
+    assert size.sheet_scale("typ", 0.4) == pytest.approx(1.0, rel=1e-12)
+    assert size.temperature_scale(125.0, 0.4) == pytest.approx(hot, rel=1e-12)
+    assert size.temperature_scale(27.0, 0.4) == 1.0
+
+
+def test_rsil_card_against_ngspice(tmp_path):
+    predicted = size.resistance("rsil", 0.5, 20.0)
+    simulated = ngspice_resistance(tmp_path, "rsil", 0.5, 20.0)
+    print(f"rsil 0.5 x 20 um: card {predicted:.2f} Ohm, ngspice {simulated:.2f} Ohm")
+    assert simulated == pytest.approx(predicted, rel=0.005)
+
+
+def test_fixed_code_drift_by_hand():
+    points = {27.0: (10000.0, 1.7), -40.0: (9000.0, 1.6), 125.0: (11500.0, 1.8)}
+    drift = size.fixed_code_drift(points, 0.3)
+    hot = 100 * ((11500.0 / (10000.0 * size.temperature_scale(125.0, 0.3))) ** 1.8 - 1)
+    cold = 100 * ((9000.0 / (10000.0 * size.temperature_scale(-40.0, 0.3))) ** 1.6 - 1)
+    print(f"first-order drift {drift[-40.0]:+.3f} and {drift[125.0]:+.3f} %, by hand {cold:+.3f} and {hot:+.3f} %")
+    assert drift[125.0] == pytest.approx(hot, rel=1e-12)
+    assert drift[-40.0] == pytest.approx(cold, rel=1e-12)
+    assert set(drift) == {-40.0, 125.0}
+
+
+def test_a_resistor_that_rises_with_temperature_lowers_the_hot_drift():
+    points = {27.0: (10000.0, 1.7), -40.0: (9000.0, 1.7), 125.0: (11500.0, 1.7)}
+    plain, mixed = size.fixed_code_drift(points, 0.0), size.fixed_code_drift(points, 0.5)
+    assert mixed[125.0] < plain[125.0]
+    assert mixed[-40.0] > plain[-40.0]
+
+
+def test_drift_without_its_27_c_point_fails():
+    with pytest.raises(size.SizingError, match="27 C"):
+        size.fixed_code_drift({-40.0: (9000.0, 1.7), 125.0: (11500.0, 1.7)})
+
+
+@pytest.mark.parametrize("cold, hot, expected", [(-14.0, 31.0, 31.0), (31.0, -14.0, 31.0), (-20.0, 5.0, -20.0),
+                                                 (5.0, -20.0, -20.0)])
+def test_worst_drift_in_both_orders(cold, hot, expected):
+    assert size.worst_drift({-40.0: cold, 125.0: hot}) == expected
+
+
+def test_balancing_share_gives_the_least_worst_drift():
+    points = {27.0: (10000.0, 1.7), -40.0: (8800.0, 1.7), 125.0: (12500.0, 1.7)}
+    share = size.balancing_share(points)
+    best = abs(size.worst_drift(size.fixed_code_drift(points, share)))
+    neighbours = [abs(size.worst_drift(size.fixed_code_drift(points, share + delta))) for delta in (-0.01, 0.01)]
+    print(f"share {share:.3f}: worst {best:.3f} %, neighbours {neighbours[0]:.3f} and {neighbours[1]:.3f} %")
+    assert 0.0 < share < 1.0
+    assert best <= min(neighbours)
+
+
+def test_drift_that_needs_no_share_gets_none():
+    flat = {27.0: (10000.0, 1.7), -40.0: (10000.0 * size.temperature_scale(-40.0), 1.7),
+            125.0: (10000.0 * size.temperature_scale(125.0), 1.7)}
+    assert size.balancing_share(flat) == 0.0
+
+
+def test_piece_width_just_past_the_length():
+    ohms = size.resistance("rppd", 3.0, 0.99)
+    width = size.piece_width("rppd", ohms, 2.0, 1.0)
+    print(f"{ohms:.1f} Ohm: w {width} um, l {size.length_for('rppd', width, ohms)} um")
+    assert width == 3.5
+    assert size.piece_width("rppd", size.resistance("rppd", 2.0, 1.0), 2.0, 1.0) == 2.0
+
+
+def test_piece_too_small_for_any_width_fails():
+    with pytest.raises(size.SizingError, match="any width"):
+        size.piece_width("rppd", 0.5, 2.0, 1.0)
+
+
+def test_trim_range_widens_with_the_rsil_share():
+    needed = {"tt": (10000.0, 1.5), "ss": (10200.0, 1.5)}
+    plain = size.trim_range(needed, 0.005, 0.0, 0.0)
+    mixed = size.trim_range(needed, 0.005, 0.0, 0.5)
+    print(f"range {plain[0]:.0f} to {plain[1]:.0f} Ohm, with half in rsil {mixed[0]:.0f} to {mixed[1]:.0f} Ohm")
+    assert mixed[1] - mixed[0] > plain[1] - plain[0]
+    assert mixed[0] == pytest.approx(10000.0 / size.sheet_scale("wcs", 0.5) * 0.985, rel=1e-12)
+    assert mixed[1] == pytest.approx(10200.0 / size.sheet_scale("bcs", 0.5) * 1.015, rel=1e-12)
+
+
+def test_committed_record_holds_the_rsil_share(sized):
+    record, _ = sized
+    share = record["sizing"]["rsil_share"]
+    for entry in record["res"]:
+        if entry["name"].startswith(("RFIX", "RSEG")) and not entry["name"].endswith("_SIL"):
+            partner = next(other for other in record["res"] if other["name"] == entry["name"] + "_SIL")
+            rppd = entry["units"] * size.resistance("rppd", entry["w_um"], entry["l_um"])
+            rsil = partner["units"] * size.resistance("rsil", partner["w_um"], partner["l_um"])
+            assert rsil / (rppd + rsil) == pytest.approx(share, abs=0.01), entry["name"]
+            assert (entry["minus"], partner["plus"]) == (f"{entry['plus']}_SIL", f"{entry['plus']}_SIL")

@@ -2,6 +2,7 @@
 
 import csv
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -221,7 +222,7 @@ GARBLED = {
     "trim table with a short row": lambda tmp: {"codes": trim_table(
         tmp, lambda lines: [line[:8] if line.startswith("tt_typ,") else line for line in lines])},
     "trim table with code 32": lambda tmp: {"codes": trim_table(
-        tmp, lambda lines: [line.replace("tt_typ,tt,typ,16,", "tt_typ,tt,typ,32,") for line in lines])},
+        tmp, lambda lines: [re.sub(r"^tt_typ,tt,typ,\d+,", "tt_typ,tt,typ,32,", line) for line in lines])},
     "trim table without iout_ua": lambda tmp: {"codes": trim_table(
         tmp, lambda lines: [line.replace("iout_ua", "iout") for line in lines])},
     "no layout": lambda tmp: {"gds": tmp / "missing.gds"},

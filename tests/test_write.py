@@ -135,7 +135,11 @@ def test_netlist_has_no_models_or_ideal_elements():
 def test_resistor_chain_nets():
     lines = {line.split()[0]: line.split() for line in committed_netlist() if line.startswith("XRRFIX")}
     assert lines["XRRFIX_0"][1:4] == ["VRS", "RFIX_1", "VSS"]
-    assert lines["XRRFIX_3"][1:4] == ["RFIX_3", "RS5", "VSS"]
+    assert lines["XRRFIX_3"][1:4] == ["RFIX_3", "VRS_SIL", "VSS"]
+    sil = {line.split()[0]: line.split() for line in committed_netlist() if line.startswith("XRRFIX_SIL")}
+    last = max(sil, key=lambda name: int(name.rsplit("_", 1)[1]))
+    assert sil["XRRFIX_SIL_0"][1:4] == ["VRS_SIL", "RFIX_SIL_1", "VSS"]
+    assert sil[last][2:4] == ["RS5", "VSS"]
 
 
 # Netlist check against the record
@@ -223,7 +227,9 @@ def test_bad_trim_table_leaves_every_cace_file(tmp_path, capsys):
         (tmp_path / relative).parent.mkdir(parents=True, exist_ok=True)
         (tmp_path / relative).write_text("earlier file\n")
     table = tmp_path / "data/trim/codes.csv"
-    table.write_text(table.read_text().replace("\ntt_typ,tt,typ,16,", "\ntt_typ,tt,typ,40,"))
+    text, count = re.subn(r"\ntt_typ,tt,typ,\d+,", "\ntt_typ,tt,typ,40,", table.read_text())
+    assert count == 1
+    table.write_text(text)
     status = cli.main(["cace", "--block", "betaref", "--record", str(record), "--root", str(tmp_path)])
     error = capsys.readouterr().err
     print(error, end="")

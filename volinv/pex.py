@@ -201,6 +201,32 @@ def plain_name(net, mapping):
     return f"n_{name}"
 
 
+def eliminate_floating(capacitors, kept):
+    """Capacitors with every node outside kept folded into its neighbours by the star-mesh transform.
+
+    Magic gives each resistor body a node of its own that only capacitors touch. Such a node has no DC path,
+    so ngspice finds a singular matrix and its operating point can fall into the loop's zero-current state.
+    A node of capacitors alone is removed exactly by joining each pair of its neighbours with Ci*Cj/sum(C).
+    """
+    links = {}
+    for a, b, farads in capacitors:
+        if a != b and farads != 0:
+            for net, other in ((a, b), (b, a)):
+                links.setdefault(net, Counter())[other] += farads
+    for node in sorted(net for net in links if net not in kept):
+        neighbours = links.pop(node)
+        total = sum(neighbours.values())
+        for other in neighbours:
+            del links[other][node]
+        names = sorted(neighbours)
+        for index, first in enumerate(names):
+            for second in names[index + 1:]:
+                farads = neighbours[first] * neighbours[second] / total
+                links[first][second] += farads
+                links[second][first] += farads
+    return [(a, b, farads) for a in sorted(links) for b, farads in sorted(links[a].items()) if a < b and farads != 0]
+
+
 def write_netlist(circuit, schematic, mapping, path, header):
     ports = schematic.ports
     absent = [port for port in ports if port not in circuit.ports and port not in mapping.values()]
@@ -215,8 +241,9 @@ def write_netlist(circuit, schematic, mapping, path, header):
                      for device in circuit.devices)
     for index, (model, nodes, values) in enumerate(devices):
         lines.append(f"X{index} {' '.join(nodes)} {model} {values}")
+    kept = {net for device in circuit.devices for net in device["nodes"]} | set(circuit.ports) | set(mapping)
     capacitors = sorted((*sorted((plain_name(a, mapping), plain_name(b, mapping))), f"{farads * 1e15:.6g}f")
-                        for a, b, farads in circuit.capacitors if a != b and farads != 0)
+                        for a, b, farads in eliminate_floating(circuit.capacitors, kept))
     for index, (a, b, value) in enumerate(capacitors, 1):
         lines.append(f"C{index} {a} {b} {value}")
     lines += [".ends", ""]

@@ -15,8 +15,9 @@ FLOORPLAN = {
         ("left", [{"kind": "chains", "devices": ["RSTAR"], "height": 32.0}]),
     ],
     "bottom": [
-        ("right", [{"kind": "pair", "devices": ["M1", "M2"]},
-                   {"kind": "chains", "devices": ["RFIX", "RSEG4", "RSEG3", "RSEG2", "RSEG1", "RSEG0"]}]),
+        ("right", [{"kind": "pair", "devices": ["M1", "M2"], "rows": 2},
+                   {"kind": "chains", "devices": ["RFIX", "RFIX_SIL", "RSEG4", "RSEG4_SIL", "RSEG3", "RSEG3_SIL",
+                                                  "RSEG2", "RSEG2_SIL", "RSEG1", "RSEG1_SIL", "RSEG0", "RSEG0_SIL"]}]),
         ("right", [{"kind": "row", "devices": ["MO", "S1", "S3"]},
                    {"kind": "row", "devices": ["SW0", "SW1", "SW2", "SW3", "SW4"]}]),
     ],

@@ -66,7 +66,8 @@ class Prediction(predict.Bench):
         ibias, k = design.block["ibias_a"], design.block["k"]
         ispec_trim = predict.lookup(table, m2, condition.corner, TRIM_TEMP_C).ispec_sq_a * m2.w_over_l
         rs_trim = ekv.rs_ekv(ibias, k, ibias / ispec_trim, ekv.thermal_voltage(TRIM_TEMP_C))
-        rs = rs_trim * (1.0 + size.card_tc("rppd", condition.temp_c))
+        share = design.record.get("sizing", {}).get("rsil_share", 0.0)
+        rs = rs_trim * size.temperature_scale(condition.temp_c, share)
         ispec = predict.lookup(table, m2, condition.corner, condition.temp_c).ispec_sq_a * m2.w_over_l
         try:
             return size.bias_current(rs, ispec, k, ekv.thermal_voltage(condition.temp_c))
@@ -121,7 +122,8 @@ class Prediction(predict.Bench):
             "",
             "The prediction takes the trim to set Ibias at 27 C at every corner, so the trimmed Rs is the model's own "
             "Rs for Ibias at that corner, Rs*Ibias = UT*(v(k*IF) - v(IF)) with v = 2*q + ln(q) and the fitted Ispec "
-            "of M2 at 27 C. At another temperature Rs follows the rppd temperature coefficients, and Ibias(T) solves "
+            "of M2 at 27 C. At another temperature Rs follows the temperature coefficients of rppd and of its rsil "
+            "share in the design record, and Ibias(T) solves "
             "the same relation with the fitted Ispec of M2 and UT at that temperature. M1 and M3 then carry "
             f"k*Ibias (k = {block['k']:g}), M2, M4 and MO carry Ibias, and S1 carries s*Ibias (s = {block['s']:g}).",
             "",

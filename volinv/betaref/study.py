@@ -2,28 +2,38 @@
 
 import argparse
 import copy
-import math
 import shutil
 import sys
+import tomllib
 from pathlib import Path
 
-import numpy as np
-
 from volinv import fit, records, spice, write
-from volinv.betaref import DIRECTIONS, size
+from volinv.betaref import DIRECTIONS, simcheck, size
 
 ROOT = Path(__file__).resolve().parents[2]
 RECORD = ROOT / "designs" / "betaref.toml"
+TABLE = ROOT / "data" / "ekv" / "sg13_hv.csv"
 REPORT = ROOT / "doc" / "temperature_study.md"
 BUILD = ROOT / "build" / "study"
 MOS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
-TRIM_CORNERS = ("tt_typ", "ss_bcs", "ff_wcs")
+RES_CORNERS = ("typ", "wcs", "bcs")
+ALL_CORNERS = tuple(f"{process}_{res}" for process in MOS_CORNERS for res in RES_CORNERS)
+TRIM_CORNERS = ("ss_bcs", "tt_typ", "ff_wcs")
 TEMP_SPAN = (-40.0, 125.0)
+HOT = {"temp": 125.0, "vdd": 3.6}
 RSIL_TC1 = 3100e-6
 RSIL_W_UM = 0.5
 RSIL_PIECES = 8
 DRIFT_LIMIT_PCT = 10.0
 STEP_LIMIT_PCT = 3.0
+ERROR_LIMIT_PCT = 3.0
+SUPPLY_LIMIT_UA = 70.0
+# The study starts from the rppd design at IF 10, with M1 and M2 in two units of 10 um fingers. Attempt 3
+# runs them at IF 1 in four units of 20 um fingers, so that the wider pair folds into two rows.
+START = {"pair_inversion": 10.0, "rsil_share": 0.0, "mirror_units": 2, "finger_max_um": 10.0}
+ATTEMPT3 = {"pair_inversion": 1.0, "rsil_share": None, "mirror_units": 4, "finger_max_um": 20.0}
+# The first-order drift of the sizing must land this close to the drift bench at tt_typ, in points of %.
+FIRST_ORDER_TOLERANCE_PCT = 2.0
 
 
 class StudyError(RuntimeError):
@@ -47,46 +57,37 @@ def prepare(record, name, build):
     return root
 
 
-def run_benches(root, corners, deck, workers):
+def run_benches(root, corners, deck, workers, temp=27.0, vdd=3.3):
     def one(corner):
         process, res = corner.split("_")
         try:
-            return corner, spice.run_bench(root / "benches" / deck, root / "runs" / f"{deck}_{corner}",
-                                           process=process, res=res)
+            return corner, spice.run_bench(root / "benches" / deck, root / "runs" / f"{deck}_{corner}_{temp:g}",
+                                           process=process, res=res, temp=temp, vdd=vdd)
         except spice.SimulationError as error:
             raise StudyError(f"{root.name} {deck} at {corner}: {error}") from error
 
     return dict(spice.run_parallel(one, corners, workers))
 
 
+def require(root, bench, found, names):
+    for corner, figures in found.items():
+        for name in names:
+            if name not in figures:
+                raise StudyError(f"{root.name} {bench} at {corner}: no {name}")
+
+
 def measure(root, workers):
+    """Drift at the MOS corners, trim at every corner and the supply current hot at the top of the supply."""
     drift = run_benches(root, [f"{corner}_typ" for corner in MOS_CORNERS], "drift.sp", workers)
-    trim = run_benches(root, TRIM_CORNERS, "trim.sp", workers)
-    for corner, figures in drift.items():
-        for name in ("iout_ua", "iout_cold_ua", "iout_hot_ua", "iout_drift_pct"):
-            if name not in figures:
-                raise StudyError(f"{root.name} drift at {corner}: no {name}")
-    for corner, figures in trim.items():
-        for name in ("trim_code", "iout_err_pct", "step_max_pct"):
-            if name not in figures:
-                raise StudyError(f"{root.name} trim at {corner}: no {name}")
-    return drift, trim
+    require(root, "drift", drift, ("trim_code", "iout_ua", "iout_cold_ua", "iout_hot_ua", "iout_drift_pct"))
+    trim = run_benches(root, ALL_CORNERS, "trim.sp", workers)
+    require(root, "trim", trim, ("trim_code", "iout_err_pct", "step_max_pct"))
+    hot = run_benches(root, ALL_CORNERS, "op.sp", workers, **HOT)
+    require(root, "op", hot, ("idd_ua",))
+    return {"drift": drift, "trim": trim, "hot": hot}
 
 
-# size the compensation
-def required_fraction(drift, slope, tc_rppd, tc_rsil=RSIL_TC1, span=TEMP_SPAN):
-    """Share of Rs in rsil that cancels the mean first-order drift of Iout at a fixed code.
-
-    Iout follows Rs^-slope, so a fixed Rs with temperature coefficient tc changes Iout by -slope*tc per
-    kelvin on top of the rest of the loop. The measured drift already holds rppd's own -slope*tc_rppd.
-    """
-    rates = [math.log(figures["iout_hot_ua"] / figures["iout_cold_ua"]) / (span[1] - span[0])
-             for figures in drift.values()]
-    rate = float(np.mean(rates))
-    required_tc = tc_rppd + rate / slope
-    return (required_tc - tc_rppd) / (tc_rsil - tc_rppd), rate, required_tc
-
-
+# move part of the fixed Rs into rsil
 def rsil_length(ohms_per_piece, build, width=RSIL_W_UM):
     """Drawn length of one rsil piece of the given value at typ and 27 C, from two ngspice points."""
     def value(length):
@@ -122,7 +123,55 @@ def with_rsil(record, ohms, build):
     return variant
 
 
+def sized(table, build, name, **choices):
+    """Record of a sizing with the study's starting choices and the given ones."""
+    try:
+        record, _ = size.size(table, size.Choices(**{**START, **choices}), build=Path(build) / f"size_{name}")
+    except (size.SizingError, simcheck.CheckError, fit.MissingRowError, ValueError) as error:
+        raise StudyError(f"sizing of {name}: {error}") from error
+    return record
+
+
+def same_devices(first, second):
+    """Whether two records draw the same devices and resistors, as their record files write them."""
+    written = [tomllib.loads(size.record_text(record, "")) for record in (first, second)]
+    return all(written[0][kind] == written[1][kind] for kind in ("mos", "res"))
+
+
+# judge one attempt
+def worst(values):
+    return max(values, key=abs)
+
+
+def verdict(measured):
+    """Figures of an attempt against the drift row and the binding trim rows, and the reasons it misses."""
+    drift = worst(figures["iout_drift_pct"] for figures in measured["drift"].values())
+    error = worst(figures["iout_err_pct"] for figures in measured["trim"].values())
+    step_corner, step = max(((corner, figures["step_max_pct"]) for corner, figures in measured["trim"].items()),
+                            key=lambda item: item[1])
+    codes = [int(figures["trim_code"]) for figures in measured["trim"].values()]
+    supply_corner, supply = max(((corner, figures["idd_ua"]) for corner, figures in measured["hot"].items()),
+                                key=lambda item: item[1])
+    reasons = []
+    if abs(drift) > DRIFT_LIMIT_PCT:
+        reasons.append(f"the drift reaches {drift:+.1f} %, past the {DRIFT_LIMIT_PCT:g} % of trimmed_drift")
+    if step > STEP_LIMIT_PCT:
+        reasons.append(f"the largest trim step is {step:.2f} % at {step_corner}, past the {STEP_LIMIT_PCT:g} % of "
+                       "the binding row trim_step")
+    if abs(error) > ERROR_LIMIT_PCT:
+        reasons.append(f"the trim error reaches {error:+.2f} %, past the {ERROR_LIMIT_PCT:g} % of trim_accuracy")
+    if min(codes) == 0 or max(codes) == 31:
+        reasons.append("a corner trims at the end of the code range, with no code left for mismatch")
+    return {"drift": drift, "error": error, "step": step, "step_corner": step_corner, "codes": (min(codes), max(codes)),
+            "supply": supply, "supply_corner": supply_corner, "reasons": reasons}
+
+
 # write the report
+DRIFT_HEADER = ["| corner | code | Iout at 27 C (uA) | change at -40 C (%) | change at 125 C (%) | worst (%) |",
+                "|---|---|---|---|---|---|"]
+TRIM_HEADER = ["| corner | code | error (%) | largest step (%) |", "|---|---|---|---|"]
+
+
 def drift_rows(drift):
     rows = []
     for corner, figures in drift.items():
@@ -133,94 +182,147 @@ def drift_rows(drift):
     return rows
 
 
-def trim_rows(trim):
-    return [f"| {corner} | {figures['trim_code']:g} | {figures['iout_err_pct']:+.3f} | {figures['step_max_pct']:.3f} |"
-            for corner, figures in trim.items()]
+def trim_rows(trim, corners=TRIM_CORNERS):
+    return [f"| {corner} | {trim[corner]['trim_code']:g} | {trim[corner]['iout_err_pct']:+.3f} | "
+            f"{trim[corner]['step_max_pct']:.3f} |" for corner in corners]
 
 
-def worst(values):
-    return max(values, key=abs)
+def figures_text(measured, judged):
+    low, high = judged["codes"]
+    return [*DRIFT_HEADER, *drift_rows(measured["drift"]), "",
+            f"The worst change is {judged['drift']:+.1f} %. The trim at the corners that set the ends of the range:",
+            "", *TRIM_HEADER, *trim_rows(measured["trim"]), "",
+            f"Over the fifteen corners the codes run from {low} to {high}, the largest step is {judged['step']:.3f} % "
+            f"({judged['step_corner']}) and the worst error {judged['error']:+.3f} %. The supply current at "
+            f"{HOT['temp']:g} C and {HOT['vdd']:g} V reaches {judged['supply']:.1f} uA ({judged['supply_corner']}), "
+            f"against the {SUPPLY_LIMIT_UA:g} uA of the stretch row supply_current_over_temp."]
 
 
-def report_text(generator, base, attempt, fraction, rate, required_tc, slope, rsil_ohms):
-    base_drift, base_trim = base
-    drift, trim = attempt
-    base_worst = worst(figures["iout_drift_pct"] for figures in base_drift.values())
-    attempt_worst = worst(figures["iout_drift_pct"] for figures in drift.values())
-    step = max(figures["step_max_pct"] for figures in trim.values())
-    codes = [int(figures["trim_code"]) for figures in trim.values()]
-    header = ["| corner | code | Iout at 27 C (uA) | change at -40 C (%) | change at 125 C (%) | worst (%) |",
-              "|---|---|---|---|---|---|"]
-    trim_header = ["| corner | code | error (%) | largest step (%) |", "|---|---|---|---|"]
-    adopted = abs(attempt_worst) <= DRIFT_LIMIT_PCT and step <= STEP_LIMIT_PCT and 0 < min(codes) and max(codes) < 31
+def first_order_rows(attempts):
+    rows = ["| design | first order at -40 C (%) | bench at -40 C (%) | first order at 125 C (%) | "
+            "bench at 125 C (%) |", "|---|---|---|---|---|"]
+    for attempt in attempts:
+        figures = attempt["measured"]["drift"]["tt_typ"]
+        cold = 100 * (figures["iout_cold_ua"] / figures["iout_ua"] - 1)
+        hot = 100 * (figures["iout_hot_ua"] / figures["iout_ua"] - 1)
+        predicted = attempt["first_order"]
+        rows.append(f"| {attempt['title']} | {predicted[-40.0]:+.1f} | {cold:+.1f} | {predicted[125.0]:+.1f} | "
+                    f"{hot:+.1f} |")
+    return rows
+
+
+def report_text(generator, attempts, adopted, candidates):
+    start = attempts[0]
     lines = [
         f"<!-- Generated by volinv.betaref.study ({generator}); do not edit -->",
         "# Temperature study of volinv_betaref",
         "",
-        "The part keeps the code that trims it at 27 C and 3.3 V, so its drift is that of a fixed Rs. Every "
-        "figure below comes from the drift and trim testbenches run by this study on the schematic netlist of "
-        "the design record and of one variant of it, typical resistors, 3.3 V.",
+        "The part keeps the code that trims it at 27 C and 3.3 V, so its drift is that of a fixed code. The study "
+        "starts from the rppd design at IF 10 and makes three attempts to cancel its drift. Every measured figure "
+        "below comes from the drift, trim and op testbenches run by this command on the schematic netlist of each "
+        "design, with typical resistors and 3.3 V for the drift, all fifteen corners at 27 C for the trim, and "
+        f"all fifteen corners at {HOT['temp']:g} C and {HOT['vdd']:g} V for the supply current.",
         "",
-        "## Drift of the design",
+        "## Starting design",
         "",
-        *header,
-        *drift_rows(base_drift),
+        *figures_text(start["measured"], start["judged"]),
         "",
-        f"The worst change is {base_worst:+.1f} %, against the {DRIFT_LIMIT_PCT:g} % of the stretch row trimmed_drift. "
-        f"Over -40 to 125 C, ln(Iout) rises by {rate * 1e6:.0f} ppm/K on average over the five corners. Iout "
-        f"follows Rs^-{slope:.2f} at a fixed temperature (the sizing's centring slope), so an Rs whose temperature "
-        f"coefficient is {required_tc * 1e6:.0f} ppm/K cancels this first-order drift. rppd gives "
-        f"{size.RESISTORS['rppd']['tc1'] * 1e6:.0f} ppm/K, so no Rs of rppd alone can, and the supply current "
-        "at 125 C follows the same +30 %.",
+        "The drift comes from the loop, not from Rs. Iout follows 1/(n*kp*Rs^2) in strong inversion and "
+        "n*UT*ln(k)/Rs in weak inversion, and both rise with temperature, while the TC1 of rppd is only "
+        f"{size.RESISTORS['rppd']['tc1'] * 1e6:.0f} ppm/K.",
         "",
-        "## Attempt 1: part of Rs in rsil",
+        "## First-order analysis",
         "",
-        f"rsil has a TC1 of {RSIL_TC1 * 1e6:.0f} ppm/K. Moving a share x of Rs into rsil gives "
-        f"(1 - x)*{size.RESISTORS['rppd']['tc1'] * 1e6:.0f} + x*{RSIL_TC1 * 1e6:.0f} ppm/K, which is "
-        f"{required_tc * 1e6:.0f} ppm/K at x = {fraction:.3f}. The variant moves {rsil_ohms / 1e3:.2f} kOhm "
-        f"(x times the Rs of the tt code) out of the fixed rppd part into {RSIL_PIECES} rsil pieces "
-        f"{RSIL_W_UM:g} um wide at the top of the chain, and keeps the trim segments in rppd.",
+        "The sizing predicts the drift at a fixed code before any bench runs (sizing report, section Drift at a "
+        "fixed code). Its candidates, from the sizing of the starting design:",
         "",
-        *header,
-        *drift_rows(drift),
+        "| candidate | change | Rs in rsil (%) | IF of M2 | Iout at -40 C (%) | Iout at 125 C (%) | largest step (%) |",
+        "|---|---|---|---|---|---|---|",
+        *[f"| {row['name']} | {row['change']} | {100 * row['share']:.1f} | {row['inversion']:g} | "
+          f"{row['drift'][-40.0]:+.1f} | {row['drift'][125.0]:+.1f} | {row['step_pct']:.2f} |" for row in candidates],
         "",
-        f"The worst change is {attempt_worst:+.1f} %.",
+        "An rsil share of Rs cancels the drift, but rsil spreads by 14 % over the resistor corners against 10 % "
+        "for rppd, so the ladder must span a wider range with the same 31 codes, and its largest step grows. "
+        "A lower IF of M1 and M2 lowers both the loop's own drift and the slope of Iout against Rs, which leaves "
+        "room in the step for the share.",
         "",
-        "The trim of the variant at the corners that set the ends of the range:",
+        f"The first-order drift against the drift bench at tt_typ, for the starting design and each attempt "
+        f"(tolerance {FIRST_ORDER_TOLERANCE_PCT:g} points):",
         "",
-        *trim_header,
-        *trim_rows(trim),
-        "",
-        "The design's own trim at the same corners:",
-        "",
-        *trim_header,
-        *trim_rows(base_trim),
-        "",
-        "## Result",
-        "",
+        *first_order_rows(attempts),
     ]
-    if adopted:
-        lines.append("The attempt meets the drift row and keeps the trim inside its limits, so it can be adopted "
-                     "by the sizing.")
+    for attempt in attempts[1:]:
+        judged = attempt["judged"]
+        lines += ["", f"## {attempt['title']}", "", attempt["change"], "", *figures_text(attempt["measured"], judged), ""]
+        if judged["reasons"]:
+            lines.append("The attempt is left, because " + " and ".join(judged["reasons"]) + ".")
+        else:
+            lines.append("The attempt meets trimmed_drift and keeps trim_accuracy and trim_step at every corner.")
+    lines += ["", "## Result", ""]
+    passing = [attempt for attempt in attempts[1:] if not attempt["judged"]["reasons"]]
+    if adopted is not None:
+        lines.append(f"{adopted['title']} is adopted. The sizing now gives it by default, and the design record, "
+                     "schematic, layout and benches follow it. Signoff judges every binding row on its extracted "
+                     "netlist, which this study does not.")
+    elif passing:
+        lines.append(f"{passing[0]['title']} meets trimmed_drift and keeps the trim rows, but the design record "
+                     "does not hold it yet.")
     else:
-        reasons = []
-        if abs(attempt_worst) > DRIFT_LIMIT_PCT:
-            reasons.append(f"the drift stays at {attempt_worst:+.1f} %")
-        if step > STEP_LIMIT_PCT:
-            reasons.append(f"the largest trim step grows to {step:.2f} %, past the {STEP_LIMIT_PCT:g} % of the "
-                           "binding row trim_step")
-        if min(codes) == 0 or max(codes) == 31:
-            reasons.append("a corner trims at the end of the code range")
-        lines.append("The design keeps Rs in rppd, because in the variant " + " and ".join(reasons) + ". "
-                     "trimmed_drift and supply_current_over_temp stay stretch rows. A second attempt must leave "
-                     "the trim range untouched, for example by a ladder whose segments follow the same share of "
-                     "rsil, or by a trim step that does not grow with the range.")
+        best = min(attempts[1:], key=lambda attempt: abs(attempt["judged"]["drift"]))
+        lines.append("No attempt meets trimmed_drift while it keeps the binding trim rows, so the design keeps its "
+                     f"rppd Rs. The best drift reached is {best['judged']['drift']:+.1f} % ({best['title']}). "
+                     "trimmed_drift and supply_current_over_temp stay stretch rows.")
     return "\n".join(lines) + "\n"
+
+
+def pair_aspect(record):
+    m1 = next(device for device in record["mos"] if device["name"] == "M1")
+    return m1["w_um"] * m1["units"] / m1["l_um"]
+
+
+def attempts_of(table, record, build):
+    """The starting design and the three attempts, each with its record, title and change."""
+    start = sized(table, build, "start")
+    share = start["drift"]["share"]
+    rs_ohm = start["sizing"]["rs_ohm"]
+    first = with_rsil(start, share * rs_ohm, build)
+    second = sized(table, build, "rsil_ladder", rsil_share=share)
+    third_alone = sized(table, build, "low_if_alone", **{**ATTEMPT3, "rsil_share": 0.0})
+    third = sized(table, build, "low_if", **ATTEMPT3)
+    third_share = third["sizing"]["rsil_share"]
+    return start["drift"]["candidates"], [
+        {"name": "start", "title": "Starting design", "record": start, "share": 0.0, "points": start["drift"],
+         "change": ""},
+        {"name": "rsil_fixed", "title": "Attempt 1: part of the fixed Rs in rsil", "record": first, "share": share,
+         "points": start["drift"],
+         "change": f"{rs_ohm * share / 1e3:.2f} kOhm ({100 * share:.1f} % of the Rs of the tt code, the share that "
+                   f"the first-order analysis balances) moves out of the fixed rppd part into {RSIL_PIECES} rsil pieces "
+                   f"{RSIL_W_UM:g} um wide at the top of the chain. The trim segments stay in rppd and the ladder "
+                   "keeps its range."},
+        {"name": "rsil_ladder", "title": "Attempt 2: every piece of Rs shares rsil", "record": second,
+         "share": share, "points": start["drift"],
+         "change": f"Every piece of Rs, the fixed part and each trim segment, is drawn {100 * share:.1f} % in rsil "
+                   f"and the rest in rppd, so the trim range in per cent of Rs follows the fixed part. The sizing "
+                   "re-sizes the ladder for the wider corner spread of the mix, over the fifteen corners and three "
+                   "sigma of mismatch, with the switch Ron of the worst corner."},
+        {"name": "low_if", "title": f"Attempt 3: M1 and M2 at IF {ATTEMPT3['pair_inversion']:g}, every piece sharing rsil",
+         "record": third, "share": third_share, "points": third["drift"],
+         "alone": third_alone,
+         "change": f"M1 and M2 run at IF {ATTEMPT3['pair_inversion']:g} instead of 10 (W/L "
+                   f"{pair_aspect(third):.2f} against {pair_aspect(start):.2f}). This works "
+                   "on the loop's own term: the first-order drift of the core alone falls from "
+                   f"{size.worst_drift(start['drift']['candidates'][0]['drift']):+.1f} % to "
+                   f"{size.worst_drift(third_alone['drift']['candidates'][0]['drift']):+.1f} %, and the slope of "
+                   f"Iout against Rs from {start['sizing']['centring_slope']:.2f} to "
+                   f"{third['sizing']['centring_slope']:.2f}, so the step grows less with the range. The sizing then "
+                   f"balances the rest with {100 * third_share:.1f} % of every Rs piece in rsil, as in attempt 2."},
+    ]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="volinv temperature-study", description=__doc__)
     parser.add_argument("--record", type=Path, default=RECORD)
+    parser.add_argument("--table", type=Path, default=TABLE)
     parser.add_argument("--report", type=Path, default=REPORT)
     parser.add_argument("--build", type=Path, default=BUILD)
     parser.add_argument("--workers", type=int, default=spice.cores(), help="ngspice runs at once (default: every core)")
@@ -228,23 +330,19 @@ def main(argv=None):
     generator = spice.command_line("temperature-study", argv, "betaref")
     try:
         record = records.load(args.record)
-        sizing = record.get("sizing", {})
-        if "rs_ohm" not in sizing:
-            raise StudyError(f"{args.record}: [sizing] has no rs_ohm")
-        slope = float(sizing.get("centring_slope", 0.0))
-        if not slope > 0:
-            raise StudyError(f"{args.record}: [sizing] has no positive centring_slope")
-
-        print("study: measuring the design", flush=True)
-        base = measure(prepare(record, "design", args.build), args.workers)
-        fraction, rate, required_tc = required_fraction(base[0], slope, size.RESISTORS["rppd"]["tc1"])
-        rsil_ohms = fraction * sizing["rs_ohm"]
-        print(f"study: {rate * 1e6:.0f} ppm/K of drift, rsil share {fraction:.3f} ({rsil_ohms:.0f} Ohm)", flush=True)
-        variant = with_rsil(record, rsil_ohms, args.build)
-        attempt = measure(prepare(variant, "rsil_share", args.build), args.workers)
-        fit.write_atomic(args.report, report_text(generator, base, attempt, fraction, rate, required_tc, slope,
-                                                  rsil_ohms))
-    except (StudyError, records.RecordError, OSError) as error:
+        table = fit.load_table(args.table)
+        print("study: sizing the starting design and the attempts", flush=True)
+        candidates, attempts = attempts_of(table, record, args.build)
+        for attempt in attempts:
+            print(f"study: measuring {attempt['name']}", flush=True)
+            attempt["measured"] = measure(prepare(attempt["record"], attempt["name"], args.build), args.workers)
+            attempt["judged"] = verdict(attempt["measured"])
+            attempt["first_order"] = size.fixed_code_drift(
+                attempt["points"]["candidates"][0]["points"], attempt["share"])
+        adopted = next((attempt for attempt in attempts[1:]
+                        if not attempt["judged"]["reasons"] and same_devices(attempt["record"], record)), None)
+        fit.write_atomic(args.report, report_text(generator, attempts, adopted, candidates))
+    except (StudyError, records.RecordError, fit.TableError, OSError) as error:
         print(f"study: error: {error}", file=sys.stderr)
         return 1
     print(f"study: wrote {args.report}")

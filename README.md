@@ -86,7 +86,7 @@ The limits belong to the specification. They are locked in `signoff/betaref.limi
 | `make extraction-report` | the capacitance of the ten largest nets from both extractors and signoff's wiring_fF, after a sign-off run on the same layout | `doc/extraction.md` |
 | `make characterize` | every simulated row of the specification through CACE from `cace/volinv_betaref.yaml`, or through plain ngspice where CACE cannot start; the report names the path | `doc/characterization.md`, `doc/characterization_*.svg` |
 | `make crossings` | the op bench on the extracted netlist at the crossings of the corner ranges (ss -40 C 3.0 V, ff 125 C 3.0 V, ss_bcs and ff_wcs at both temperature extremes), run outside CI | `doc/crossings.md` |
-| `make temperature-study` | the drift and trim benches on the design and on a variant with part of Rs in rsil, run outside CI | `doc/temperature_study.md` |
+| `make temperature-study` | the drift, trim and hot op benches on the starting rppd design and on its three attempts (rsil in the fixed part, rsil in every piece, M1 and M2 at IF 1 with rsil in every piece), run outside CI | `doc/temperature_study.md` |
 
 Every target runs a command of `volinv` (`python3 -m volinv`), and `volinv --help` lists them. A
 command names its block with `--block NAME` (betaref when none is given) or takes it from the record
@@ -167,7 +167,7 @@ the value, on a code outside 0 to 31 or a garbled row. Nothing is written in tha
 | `benches/trim.sp` | trim_code, iout_ua, iout_err_pct, step_max_pct |
 | `benches/op.sp` | trim_code, iout_ua, idd_ua, startup_leg_pct |
 | `benches/line.sp` | trim_code, iout_low_ua, iout_high_ua, line_sens_pct_per_v (VDD 3.0 and 3.6 V against 3.3 V, trim pins at the supply) |
-| `benches/startup.sp` | trim_code, t90_us, settle_pct (VDD and the high trim pins ramp from 0 V in 10 us; t90_us is printed only when the transient ends within 1 % of the op value) |
+| `benches/startup.sp` | trim_code, t90_us, settle_pct (VDD and the high trim pins ramp from 0 V in 10 us; a block whose op lies below half of 10 uA, or whose Iout never reaches 90 % of the op value, gets the simulated time, 60 us, as its t90_us; otherwise t90_us is printed only when the transient ends within 1 % of the op value) |
 | `benches/drift.sp` | trim_code, iout_ua, iout_cold_ua, iout_hot_ua, iout_drift_pct (temperature swept from -40 to 125 C at the 27 C code, the worst change against the 27 C value, with its sign) |
 | `benches/mc.sp` | iout_ua at the fixed code of tt_typ, for the mismatch samples of signoff |
 | `benches/codes.sp` | iout_min_ua, iout_max_ua over every code at 27 C, the trim pins decoded from one swept source (characterisation only) |

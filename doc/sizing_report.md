@@ -8,37 +8,51 @@ The Rs gap rows recompute the EKV Rs with one term at a time taken from the oper
 
 | quantity | value | from |
 |---|---|---|
-| W/L of M1 and M2 | 3.499 | W/L = Ibias/(2*n*kp*IF*UT^2), nMOS, IF 10 for M2, k*IF for M1 |
+| W/L of M1 and M2 | 34.985 | W/L = Ibias/(2*n*kp*IF*UT^2), nMOS, IF 1 for M2, k*IF for M1 |
 | W/L of M4 (M3 has k times its units) | 10.540 | W/L = Ibias/(2*n*kp*IF*UT^2), pMOS, IF 10 |
-| gm/ID of M2 at IF 10 | 7.60 /V | gm/ID = 2/(n*UT*(1 + sqrt(1 + 4*IF))) |
-| Ispec of M1 and M2 | 1.0004 and 1.0004 uA | fitted Ispec at W/L 1 times the drawn W/L, tt 27 C |
-| Rs, EKV form | 18.250 kOhm | Rs*Ibias = UT*(v(k*Ibias/Ispec1) - v(Ibias/Ispec2)), v = 2*q + ln(q) |
-| Rs, square-law form | 19.180 kOhm | Ibias = 2*(sqrt(k) - 1)^2/(kp*(W/L)*Rs^2) |
-| Rs, ngspice | 19.753 kOhm | op of the sized core with an ideal Rs, tt 27 C, Iout 10 uA; the EKV form lies -7.6 % from it |
-| d ln(Iout)/d ln(Rs) | 1.69 | same run, over 0.7 to 1.5 times the EKV Rs |
-| Rs gap: IF of M1 and M2 from the operating point | 18.380 kOhm (+0.7 %) | IF 39.72 and 9.91, I(M1)/I(M2) 4.0089 |
-| Rs gap: n of M2 at its own VP | 19.393 kOhm (+6.3 %) | 1 + gmb/gm is 1.2937 for M2 and 1.3196 for M1, against 1.3748 fitted |
-| Rs gap: channel-length modulation of M2 against M1 | 18.328 kOhm (+0.4 %) | VDS 2.192 V against 1.076 V, VA 135.9 V |
-| Rs gap: gate step from IF to k*IF (mobility reduction) | 18.531 kOhm (+1.5 %) | gate step 254.3 mV in ngspice against 250.4 mV |
-| Rs gap: sum of the terms | +8.9 % | against +8.2 % from the EKV form to ngspice; -0.7 % is not split |
-| Rs used | 19.753 kOhm | the ngspice centring run, because the EKV form lies more than 5 % from it |
-| Rs for Ibias at the MOS corners | tt 19.753, ss 20.135, ff 19.359, sf 19.956, fs 19.542 kOhm | ngspice centring of the sized core at each corner, typical resistors, 27 C |
-| untrimmed Iout spread under mismatch | 0.820 % (sigma/mean) | 30 fixed-seed samples (seeds 1 to 30) of the core with an ideal Rs, tt 27 C; 0.485 % of Rs after the slope |
-| trim range | 17.343 to 22.698 kOhm | least corner Rs*rsh(typ)/rsh(wcs)*(1 - 3 sigma)*(1 - margin) to greatest corner Rs*rsh(typ)/rsh(bcs)*(1 + 3 sigma)*(1 + margin), margin 0 % |
-| effective LSB | 172.7 Ohm | (highest - lowest)/31 |
-| code at Rs | 17.0 | the tt code with typical resistors |
-| largest step | 2.59 % of Ibias | at ss_bcs, Iout*slope*LSB/Rs at code 31; the trim table below gives every corner |
-| Ron of SW0 | 19.2 Ohm | 10 % of the LSB piece, ss 125 C, gate at 3 V; W from ngspice Ron = VDS/ID at VDS 5 mV, 2 passes, the last giving 19.2 Ohm at W 112.44 um; SWi has 2^i*Ron |
-| LSB piece | 191.4 Ohm | rppd w 2.0 um l 1.21 um, R = rsh*l/(w + 0.012) + 70/w |
-| fixed part | 16.748 kOhm | lowest Rs - 31*Ron0 |
-| worst R* bound at tt | 615 kOhm | 27 C, 3.6 V, Iout 10.00 uA at the 27 C code, VGS(M1) 1.066 V; drawn 820 kOhm with bcs and TC |
-| worst R* bound at ss | 562 kOhm | 27 C, 3.6 V, Iout 10.00 uA at the 27 C code, VGS(M1) 1.125 V; drawn 749 kOhm with bcs and TC |
-| worst R* bound at ff | 669 kOhm | 27 C, 3.6 V, Iout 10.00 uA at the 27 C code, VGS(M1) 1.006 V; drawn 893 kOhm with bcs and TC |
-| worst R* bound at sf | 588 kOhm | 27 C, 3.6 V, Iout 10.00 uA at the 27 C code, VGS(M1) 1.095 V; drawn 784 kOhm with bcs and TC |
-| worst R* bound at fs | 642 kOhm | 27 C, 3.6 V, Iout 10.00 uA at the 27 C code, VGS(M1) 1.036 V; drawn 856 kOhm with bcs and TC |
-| R* bound, setting condition | ff, 27 C, 3.6 V | the greatest drawn bound over every MOS corner, -40 to 125 C and 3.0 to 3.6 V |
-| R* bound in ngspice at ff, 27 C, 3.6 V | 754 kOhm | ideal R* swept with the sized core, S1 and S3 until I(S3) is 1 % of Iout; the EKV bound lies -11.2 % from it, within 15 % |
-| R* drawn | 1160 kOhm | worst drawn bound times 1.3, rhigh w 0.5 um, 12 pieces of l 29.76 um |
+| gm/ID of M2 at IF 1 | 17.38 /V | gm/ID = 2/(n*UT*(1 + sqrt(1 + 4*IF))) |
+| Ispec of M1 and M2 | 9.9985 and 9.9985 uA | fitted Ispec at W/L 1 times the drawn W/L, tt 27 C |
+| Rs, EKV form | 7.279 kOhm | Rs*Ibias = UT*(v(k*Ibias/Ispec1) - v(Ibias/Ispec2)), v = 2*q + ln(q) |
+| Rs, square-law form | 6.065 kOhm | Ibias = 2*(sqrt(k) - 1)^2/(kp*(W/L)*Rs^2) |
+| Rs, ngspice | 8.336 kOhm | op of the sized core with an ideal Rs, tt 27 C, Iout 10 uA; the EKV form lies -12.7 % from it |
+| d ln(Iout)/d ln(Rs) | 1.50 | same run, over 0.7 to 1.5 times the EKV Rs |
+| Rs gap: IF of M1 and M2 from the operating point | 7.397 kOhm (+1.6 %) | IF 3.93 and 0.98, I(M1)/I(M2) 4.0104 |
+| Rs gap: n of M2 at its own VP | 7.587 kOhm (+4.2 %) | 1 + gmb/gm is 1.3190 for M2 and 1.3270 for M1, against 1.3748 fitted |
+| Rs gap: channel-length modulation of M2 against M1 | 7.327 kOhm (+0.7 %) | VDS 2.308 V against 0.713 V, VA 135.9 V |
+| Rs gap: gate step from IF to k*IF (mobility reduction) | 7.802 kOhm (+7.2 %) | gate step 106.8 mV in ngspice against 99.6 mV |
+| Rs gap: sum of the terms | +13.7 % | against +14.5 % from the EKV form to ngspice; +0.8 % is not split |
+| Rs used | 8.336 kOhm | the ngspice centring run, because the EKV form lies more than 5 % from it |
+| Rs for Ibias at the MOS corners | tt 8.336, ss 8.432, ff 8.238, sf 8.394, fs 8.277 kOhm | ngspice centring of the sized core at each corner, typical resistors, 27 C |
+| untrimmed Iout spread under mismatch | 0.613 % (sigma/mean) | 30 fixed-seed samples (seeds 1 to 30) of the core with an ideal Rs, tt 27 C; 0.409 % of Rs after the slope |
+| share of every Rs piece in rsil | 49.0 % | the least worst first-order drift at a fixed code over -40 to 125 C (section Drift at a fixed code) |
+| trim range | 7.268 to 9.695 kOhm | least corner Rs/scale(wcs)*(1 - 3 sigma)*(1 - margin) to greatest corner Rs/scale(bcs)*(1 + 3 sigma)*(1 + margin), margin 0 %, scale being the sheet change of a piece 49.0 % in rsil (1.1196 and 0.8804) |
+| effective LSB | 78.3 Ohm | (highest - lowest)/31 |
+| code at Rs | 17.4 | the tt code with typical resistors |
+| largest step | 2.42 % of Ibias | at ss_bcs, Iout*slope*LSB/Rs at code 31; the trim table below gives every corner |
+| Ron of SW0 | 8.7 Ohm | 10 % of the LSB piece, ss 125 C, gate at 3 V; W from ngspice Ron = VDS/ID at VDS 5 mV, 2 passes, the last giving 8.7 Ohm at W 245.7 um; SWi has 2^i*Ron |
+| LSB piece | 44.3 Ohm | rppd w 7.5 um l 1.01 um, R = rsh*l/(w + 0.012) + 70/w, widened from 2 um to be at least 1 um long |
+| fixed part | 3.567 kOhm | lowest Rs - 31*Ron0, its rppd part |
+| LSB piece in rsil | 42.6 Ohm | rsil w 0.5 um l 1.83 um in series with every rppd piece of a segment, R = rsh*l/(w + 0.02) + 9/w |
+| fixed part in rsil | 3.429 kOhm | 13 pieces of rsil w 0.5 um l 18.26 um |
+| worst R* bound at tt | 833 kOhm | 125 C, 3.6 V, Iout 10.45 uA at the 27 C code, VGS(M1) 0.640 V; drawn 1397 kOhm with bcs and TC |
+| worst R* bound at ss | 789 kOhm | 125 C, 3.6 V, Iout 10.45 uA at the 27 C code, VGS(M1) 0.687 V; drawn 1323 kOhm with bcs and TC |
+| worst R* bound at ff | 879 kOhm | 125 C, 3.6 V, Iout 10.45 uA at the 27 C code, VGS(M1) 0.590 V; drawn 1474 kOhm with bcs and TC |
+| worst R* bound at sf | 811 kOhm | 125 C, 3.6 V, Iout 10.45 uA at the 27 C code, VGS(M1) 0.663 V; drawn 1360 kOhm with bcs and TC |
+| worst R* bound at fs | 856 kOhm | 125 C, 3.6 V, Iout 10.45 uA at the 27 C code, VGS(M1) 0.615 V; drawn 1436 kOhm with bcs and TC |
+| R* bound, setting condition | ff, 125 C, 3.6 V | the greatest drawn bound over every MOS corner, -40 to 125 C and 3.0 to 3.6 V |
+| R* bound in ngspice at ff, 125 C, 3.6 V | 928 kOhm | ideal R* swept with the sized core, S1 and S3 until I(S3) is 1 % of Iout; the EKV bound lies -5.3 % from it, within 15 % |
+| R* drawn | 1916 kOhm | worst drawn bound times 1.3, rhigh w 0.5 um, 12 pieces of l 49.22 um |
+
+## Drift at a fixed code
+
+The part keeps the code that trims it at 27 C, so its Iout moves with temperature as the loop's own term and the temperature coefficient of Rs allow. Each row below is a first-order prediction made before any bench runs. Ideal-Rs centring runs of the core (tt, 3.3 V) give, at each temperature, the Rs that gives Ibias and the slope -d ln(Iout)/d ln(Rs), and Iout follows (Rs for Ibias/Rs(T))^slope with Rs(T) the 27 C value scaled by the cards' TC1 and TC2 (rppd 170 ppm/K, rsil 3100 ppm/K). The step is the largest step of a ladder re-sized for the candidate over the fifteen corners and three sigma of mismatch, against the 3 % of trim_step.
+
+| candidate | change | Rs in rsil (%) | IF of M2 | Iout at -40 C (%) | Iout at 125 C (%) | largest step (%) |
+|---|---|---|---|---|---|---|
+| sizing | this sizing | 49.0 | 1 | +2.1 | +2.1 | 2.42 |
+| rsil share within the step | 99.6 % of every Rs piece in rsil | 99.6 | 1 | +21.8 | -14.2 | 3.00 |
+| IF 3 | M1 and M2 at IF 3 (W scaled by 0.333) | 49.0 | 3 | +3.1 | +1.5 | 2.78 |
+| IF 40 | M1 and M2 at IF 40 (W scaled by 0.025) | 49.0 | 40 | -5.2 | +14.2 | 3.96 |
 
 ## Trim over corners
 
@@ -46,21 +60,21 @@ The ladder must reach the Rs that gives Ibias at every corner at 27 C. The code 
 
 | corner | code | margin below (codes) | margin above (codes) | 3 sigma of mismatch (codes) | largest step (%) |
 |---|---|---|---|---|---|
-| tt_typ | 17.0 | 17.0 | 14.0 | 1.7 | 2.09 |
-| tt_wcs | 27.4 | 27.4 | 3.6 | 1.5 | 1.78 |
-| tt_bcs | 4.3 | 4.3 | 26.7 | 1.9 | 2.50 |
-| ss_typ | 14.8 | 14.8 | 16.2 | 1.7 | 2.17 |
-| ss_wcs | 25.4 | 25.4 | 5.6 | 1.5 | 1.84 |
-| ss_bcs | 1.9 | 1.9 | 29.1 | 1.9 | 2.59 |
-| ff_typ | 19.3 | 19.3 | 11.7 | 1.6 | 1.99 |
-| ff_wcs | 29.5 | 29.5 | 1.5 | 1.5 | 1.70 |
-| ff_bcs | 6.9 | 6.9 | 24.1 | 1.8 | 2.37 |
-| sf_typ | 15.9 | 15.9 | 15.1 | 1.7 | 2.12 |
-| sf_wcs | 26.4 | 26.4 | 4.6 | 1.5 | 1.81 |
-| sf_bcs | 3.0 | 3.0 | 28.0 | 1.9 | 2.53 |
-| fs_typ | 18.3 | 18.3 | 12.7 | 1.6 | 2.03 |
-| fs_wcs | 28.6 | 28.6 | 2.4 | 1.5 | 1.73 |
-| fs_bcs | 5.7 | 5.7 | 25.3 | 1.8 | 2.42 |
+| tt_typ | 17.4 | 17.4 | 13.6 | 1.3 | 1.98 |
+| tt_wcs | 28.7 | 28.7 | 2.3 | 1.2 | 1.67 |
+| tt_bcs | 2.9 | 2.9 | 28.1 | 1.5 | 2.40 |
+| ss_typ | 16.1 | 16.1 | 14.9 | 1.3 | 2.00 |
+| ss_wcs | 27.6 | 27.6 | 3.4 | 1.2 | 1.69 |
+| ss_bcs | 1.5 | 1.5 | 29.5 | 1.5 | 2.42 |
+| ff_typ | 18.6 | 18.6 | 12.4 | 1.3 | 1.90 |
+| ff_wcs | 29.8 | 29.8 | 1.2 | 1.2 | 1.61 |
+| ff_bcs | 4.3 | 4.3 | 26.7 | 1.5 | 2.29 |
+| sf_typ | 16.6 | 16.6 | 14.4 | 1.3 | 1.98 |
+| sf_wcs | 28.1 | 28.1 | 2.9 | 1.2 | 1.67 |
+| sf_bcs | 2.1 | 2.1 | 28.9 | 1.5 | 2.39 |
+| fs_typ | 18.1 | 18.1 | 12.9 | 1.3 | 1.92 |
+| fs_wcs | 29.4 | 29.4 | 1.6 | 1.2 | 1.63 |
+| fs_bcs | 3.8 | 3.8 | 27.2 | 1.5 | 2.32 |
 
 ## Devices
 
@@ -68,23 +82,29 @@ The ladder must reach the Rs that gives Ibias at every corner at 27 C. The code 
 |---|---|---|---|---|---|---|
 | M4 | sg13_hv_pmos | 21.08 | 8 | 1 | 4 | VBP VBP VDD VDD |
 | M3 | sg13_hv_pmos | 21.08 | 8 | 1 | 16 | VBN VBP VDD VDD |
-| M1 | sg13_hv_nmos | 14 | 8 | 2 | 2 | VBN VBN VSS VSS |
-| M2 | sg13_hv_nmos | 14 | 8 | 2 | 2 | VBP VBN VRS VSS |
-| MO | sg13_hv_nmos | 7 | 8 | 1 | 1 | IOUT VBN VSS VSS |
-| S1 | sg13_hv_nmos | 1.75 | 8 | 1 | 1 | VX VBN VSS VSS |
+| M1 | sg13_hv_nmos | 69.96 | 8 | 4 | 4 | VBN VBN VSS VSS |
+| M2 | sg13_hv_nmos | 69.96 | 8 | 4 | 4 | VBP VBN VRS VSS |
+| MO | sg13_hv_nmos | 69.96 | 8 | 4 | 1 | IOUT VBN VSS VSS |
+| S1 | sg13_hv_nmos | 17.49 | 8 | 1 | 1 | VX VBN VSS VSS |
 | S3 | sg13_hv_nmos | 1 | 2 | 1 | 1 | VDD_START VX VBN VSS |
-| SW0 | sg13_hv_nmos | 112.44 | 0.45 | 12 | 1 | RS1 TRIM0 VSS VSS |
-| SW1 | sg13_hv_nmos | 56.22 | 0.45 | 6 | 1 | RS2 TRIM1 RS1 VSS |
-| SW2 | sg13_hv_nmos | 28.11 | 0.45 | 3 | 1 | RS3 TRIM2 RS2 VSS |
-| SW3 | sg13_hv_nmos | 14.06 | 0.45 | 2 | 1 | RS4 TRIM3 RS3 VSS |
-| SW4 | sg13_hv_nmos | 7.03 | 0.45 | 1 | 1 | RS5 TRIM4 RS4 VSS |
+| SW0 | sg13_hv_nmos | 245.7 | 0.45 | 13 | 1 | RS1 TRIM0 VSS VSS |
+| SW1 | sg13_hv_nmos | 122.85 | 0.45 | 7 | 1 | RS2 TRIM1 RS1 VSS |
+| SW2 | sg13_hv_nmos | 61.44 | 0.45 | 4 | 1 | RS3 TRIM2 RS2 VSS |
+| SW3 | sg13_hv_nmos | 30.72 | 0.45 | 2 | 1 | RS4 TRIM3 RS3 VSS |
+| SW4 | sg13_hv_nmos | 15.36 | 0.45 | 1 | 1 | RS5 TRIM4 RS4 VSS |
 
 | resistor | model | W (um) | L (um) | pieces in series | value (typ, 27 C) |
 |---|---|---|---|---|---|
-| RFIX | rppd | 2 | 32.13 | 4 | 16.748 kOhm |
-| RSEG4 | rppd | 2 | 1.21 | 16 | 3.062 kOhm |
-| RSEG3 | rppd | 2 | 1.21 | 8 | 1.531 kOhm |
-| RSEG2 | rppd | 2 | 1.21 | 4 | 0.765 kOhm |
-| RSEG1 | rppd | 2 | 1.21 | 2 | 0.383 kOhm |
-| RSEG0 | rppd | 2 | 1.21 | 1 | 0.191 kOhm |
-| RSTAR | rhigh | 0.5 | 29.76 | 12 | 1160.229 kOhm |
+| RFIX | rppd | 2 | 6.63 | 4 | 3.567 kOhm |
+| RFIX_SIL | rsil | 0.5 | 18.26 | 13 | 3.429 kOhm |
+| RSEG4 | rppd | 7.5 | 1.01 | 16 | 0.709 kOhm |
+| RSEG4_SIL | rsil | 0.5 | 1.83 | 16 | 0.682 kOhm |
+| RSEG3 | rppd | 7.5 | 1.01 | 8 | 0.354 kOhm |
+| RSEG3_SIL | rsil | 0.5 | 1.83 | 8 | 0.341 kOhm |
+| RSEG2 | rppd | 7.5 | 1.01 | 4 | 0.177 kOhm |
+| RSEG2_SIL | rsil | 0.5 | 1.83 | 4 | 0.171 kOhm |
+| RSEG1 | rppd | 7.5 | 1.01 | 2 | 0.089 kOhm |
+| RSEG1_SIL | rsil | 0.5 | 1.83 | 2 | 0.085 kOhm |
+| RSEG0 | rppd | 7.5 | 1.01 | 1 | 0.044 kOhm |
+| RSEG0_SIL | rsil | 0.5 | 1.83 | 1 | 0.043 kOhm |
+| RSTAR | rhigh | 0.5 | 49.22 | 12 | 1916.389 kOhm |
