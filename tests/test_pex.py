@@ -3,6 +3,7 @@
 import hashlib
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -142,6 +143,15 @@ def test_magic_extracts_when_klayout_pex_is_unavailable(layout, tmp_path):
     assert pieces == want_pieces
     assert pex.wiring(circuit) > 0
 
+    # the written total is the netlist's own, below Magic's raw total by the folded bodies
+    lines = (out_dir / "extractor.txt").read_text().splitlines()
+    written = float(lines[2].split()[1])
+    raw = float(re.search(r"magic ([\d.]+) fF", lines[1])[1])
+    summed = sum(farads for a, b, farads in circuit.capacitors if a != b) * 1e15
+    print(f"written {written} fF, summed from the netlist {summed:.1f} fF, Magic's raw total {raw} fF")
+    assert written == pytest.approx(summed, abs=0.1)
+    assert written < raw
+
     # no node is left that only capacitors touch
     touched = {net for device in circuit.devices for net in device["nodes"]} | set(circuit.ports)
     floating = {net for a, b, _ in circuit.capacitors for net in (a, b)} - touched
@@ -162,7 +172,7 @@ def test_report_names_the_cause_of_a_wide_gap(tmp_path):
     out_dir = tmp_path / "pex"
     out_dir.mkdir()
     (out_dir / "extractor.txt").write_text("klayout-pex 0.11.1 (2.5D) wrote blk.spice, because it ran\n"
-                                           "wiring: magic 8.0 fF; klayout-pex 4.375 fF\n")
+                                           "wiring: magic 8.0 fF; klayout-pex 4.375 fF\nwritten: 4.375 fF\n")
     (out_dir / "nets.csv").write_text("net,klayout_pex_fF,magic_fF,magic_bodies_fF\n"
                                       "MID,3.0,6.5,0.0\nVSS,3.75,4.0,0.25\nn_body_9,0.0,0.375,0.0\n")
     (out_dir / "blk.spice").write_text("* netlist\n")
@@ -182,6 +192,20 @@ def test_report_names_the_cause_of_a_wide_gap(tmp_path):
     assert "| VSS | 3.8 | 4.0 | 1.07 |  |" in text
     assert "n_body_9" not in text
     assert "| signoff's blk.wiring_fF | 4.4 |" in text
+
+    # signoff's figure just past 0.5 % of the netlist as written is named, in either direction
+    for factor in (1.0051, 0.9949):
+        signoff.write_text(json.dumps({"figures": {"blk.wiring_fF": 4.375 * factor}, "inputs": inputs}))
+        assert not pex.report(out_dir, CASES / "pex_schematic.spice", "blk", signoff, gds, out, "test")
+        assert "by more than 0.5 %, so signoff did not simulate that netlist" in out.read_text()
+
+    # an extractor file without the total of the netlist as written fails
+    (out_dir / "extractor.txt").write_text("klayout-pex 0.11.1 (2.5D) wrote blk.spice, because it ran\n"
+                                           "wiring: magic 8.0 fF; klayout-pex 4.375 fF\n")
+    with pytest.raises(pex.PexError, match="no line 'written: N fF'"):
+        pex.report(out_dir, CASES / "pex_schematic.spice", "blk", signoff, gds, out, "test")
+    (out_dir / "extractor.txt").write_text("klayout-pex 0.11.1 (2.5D) wrote blk.spice, because it ran\n"
+                                           "wiring: magic 8.0 fF; klayout-pex 4.375 fF\nwritten: 4.375 fF\n")
 
     # a report of another layout is refused
     gds.write_bytes(b"another layout")
