@@ -347,3 +347,13 @@ def test_op_far_below_the_target_fails_the_limit(tmp_path, level):
     assert NEVER_STARTED in log
     assert "below half" in log
 
+
+
+@pytest.mark.parametrize("level, never", [(0.49, True), (0.51, False), (1.12, True), (1.10, False)])
+def test_never_started_just_past_each_threshold(tmp_path, level, never):
+    """The op just below and above half of the target, and a transient whose 10 uA peak lies just below and
+    above 90 % of an op of level x 10 uA."""
+    startup_run(tmp_path, block=late_block(5.0, level))
+    lines = [line for line in startup_log(tmp_path).splitlines() if line.startswith("startup:")]
+    print(f"op at {level:g} x 10 uA: {lines}")
+    assert any(NEVER_STARTED in line for line in lines) is never
