@@ -17,8 +17,8 @@ def test_worst_keeps_the_sign_in_both_orders(values, expected):
 
 
 def test_rsil_piece_against_ngspice(tmp_path):
-    """The interpolated rsil length gives its value in a separate ngspice run."""
-    length = study.rsil_length(1300.0, tmp_path)
+    """The rsil length of attempt 1's pieces gives its value in a separate ngspice run."""
+    length = size.length_for("rsil", study.RSIL_W_UM, 1300.0)
     deck = "\n".join(["* rsil check", ".lib cornerRES.lib res_typ", "v1 a 0 1",
                       f"xr1 a 0 0 rsil w=0.5u l={length}u m=1 b=0", ".control", "set num_threads=1", "op",
                       "let ohms = -1/i(v1)", "print ohms", ".endc", ".end", ""])
@@ -27,12 +27,11 @@ def test_rsil_piece_against_ngspice(tmp_path):
     assert ohms == pytest.approx(1300.0, rel=0.005)
 
 
-def test_variant_moves_the_share_out_of_the_fixed_part(tmp_path, monkeypatch):
-    monkeypatch.setattr(study, "rsil_length", lambda ohms, build, width=study.RSIL_W_UM: 100.0)
+def test_variant_moves_the_share_out_of_the_fixed_part():
     record = {"res": [{"name": "RFIX", "model": "rppd", "w_um": 2.0, "l_um": 32.0, "units": 4,
                        "plus": "VRS", "minus": "RS5"}]}
     before = 4 * size.resistance("rppd", 2.0, 32.0)
-    variant = study.with_rsil(record, 5000.0, tmp_path)
+    variant = study.with_rsil(record, 5000.0)
     fixed = next(entry for entry in variant["res"] if entry["name"] == "RFIX")
     after = 4 * size.resistance("rppd", 2.0, fixed["l_um"])
     print(f"fixed rppd {before:.0f} Ohm before, {after:.0f} Ohm after")
@@ -42,11 +41,11 @@ def test_variant_moves_the_share_out_of_the_fixed_part(tmp_path, monkeypatch):
     assert record["res"][0]["plus"] == "VRS", "the design record itself was changed"
 
 
-def test_share_larger_than_the_fixed_part_fails(tmp_path):
+def test_share_larger_than_the_fixed_part_fails():
     record = {"res": [{"name": "RFIX", "model": "rppd", "w_um": 2.0, "l_um": 1.0, "units": 1,
                        "plus": "VRS", "minus": "RS5"}]}
     with pytest.raises(study.StudyError, match="holds less than"):
-        study.with_rsil(record, 5000.0, tmp_path)
+        study.with_rsil(record, 5000.0)
 
 
 def test_missing_drift_figure_fails(tmp_path, monkeypatch):
@@ -118,11 +117,11 @@ def test_verdict_keeps_the_largest_step_in_both_orders(steps, expected):
 # first-order drift of the sizing against the drift bench
 @pytest.fixture(scope="module")
 def attempts(tmp_path_factory):
-    from volinv import fit, records
+    from volinv import fit
 
     build = tmp_path_factory.mktemp("study")
     print("sizing the starting design and the three attempts")
-    _, found = study.attempts_of(fit.load_table(study.TABLE), records.load(study.RECORD), build)
+    _, found = study.attempts_of(fit.load_table(study.TABLE), build)
     return build, found
 
 

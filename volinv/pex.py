@@ -242,13 +242,14 @@ def write_netlist(circuit, schematic, mapping, path, header):
     for index, (model, nodes, values) in enumerate(devices):
         lines.append(f"X{index} {' '.join(nodes)} {model} {values}")
     kept = {net for device in circuit.devices for net in device["nodes"]} | set(circuit.ports) | set(mapping)
+    folded = eliminate_floating(circuit.capacitors, kept)
     capacitors = sorted((*sorted((plain_name(a, mapping), plain_name(b, mapping))), f"{farads * 1e15:.6g}f")
-                        for a, b, farads in eliminate_floating(circuit.capacitors, kept))
+                        for a, b, farads in folded)
     for index, (a, b, value) in enumerate(capacitors, 1):
         lines.append(f"C{index} {a} {b} {value}")
     lines += [".ends", ""]
     Path(path).write_text("\n".join(lines))
-    return sum(float(value[:-1]) for _, _, value in capacitors)
+    return sum(farads for _, _, farads in folded) * 1e15
 
 
 def net_capacitance(circuit, mapping):

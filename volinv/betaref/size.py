@@ -221,7 +221,8 @@ def size(table, choices=Choices(), build="build/size"):
 
     # drift at a fixed code to first order, and the share of Rs in rsil that cancels it
     points = drift_points(core, load, needed, c, build)
-    share = balancing_share(points) if c.rsil_share is None else c.rsil_share
+    balanced = balancing_share(points)
+    share = balanced if c.rsil_share is None else c.rsil_share
     if share:
         notes.append(("share of every Rs piece in rsil", f"{100 * share:.1f} %",
                       "the least worst first-order drift at a fixed code over -40 to 125 C (section Drift at a fixed "
@@ -249,7 +250,7 @@ def size(table, choices=Choices(), build="build/size"):
                   f"at {worst_step['corner']}, Iout*slope*LSB/Rs at code 31; the trim table below gives every corner"))
 
     # drift at a fixed code, to first order, before any bench runs
-    drift = drift_analysis(c, core, load, needed, sigma_r, pair_if, n_m, ut, build, points, share)
+    drift = drift_analysis(c, core, load, needed, sigma_r, pair_if, n_m, ut, build, points, share, balanced)
 
     # switch Ron from ngspice at its worst, binary-weighted so Ron only offsets Rs
     unit = step_eff / (1 - c.ron_share)
@@ -278,6 +279,7 @@ def size(table, choices=Choices(), build="build/size"):
                      if segment_w > c.segment_w_um else "")))
     notes.append(("fixed part", f"{c.fixed_pieces * resistance('rppd', c.fixed_w_um, fixed_l) / 1e3:.3f} kOhm",
                   "lowest Rs - 31*Ron0" + (", its rppd part" if share else "")))
+    segment_sil_l = fixed_sil_l = fixed_sil_pieces = None
     if share:
         segment_sil_l = length_for("rsil", c.rsil_w_um, share * unit)
         fixed_sil_pieces = math.ceil(length_for("rsil", c.rsil_w_um, share * fixed) / c.rsil_piece_max_um)
@@ -349,11 +351,9 @@ def size(table, choices=Choices(), build="build/size"):
         res.append({"name": f"{name}_SIL", "model": "rsil", "w_um": c.rsil_w_um, "l_um": sil_l_um,
                     "units": sil_units, "plus": f"{plus}_SIL", "minus": minus})
 
-    chain("RFIX", c.fixed_w_um, fixed_l, c.fixed_pieces, "VRS", nodes[-1],
-          share and fixed_sil_l, share and fixed_sil_pieces)
+    chain("RFIX", c.fixed_w_um, fixed_l, c.fixed_pieces, "VRS", nodes[-1], fixed_sil_l, fixed_sil_pieces)
     for bit in reversed(range(TRIM_BITS)):
-        chain(f"RSEG{bit}", segment_w, segment_l, 2**bit, nodes[bit + 1], nodes[bit],
-              share and segment_sil_l, 2**bit)
+        chain(f"RSEG{bit}", segment_w, segment_l, 2**bit, nodes[bit + 1], nodes[bit], segment_sil_l, 2**bit)
     res.append({"name": "RSTAR", "model": "rhigh", "w_um": c.rstar_w_um, "l_um": rstar_l, "units": c.rstar_pieces,
                 "plus": "VDD", "minus": "VX"})
 
@@ -391,7 +391,7 @@ def drift_points(core, load, needed, choices, build):
             for temp in sorted(set(c.temps_c) | {27.0})}
 
 
-def drift_analysis(choices, core, load, needed, sigma_r, pair_if, n_m, ut, build, points, sizing_share):
+def drift_analysis(choices, core, load, needed, sigma_r, pair_if, n_m, ut, build, points, sizing_share, share):
     """First-order drift at a fixed code of the sizing and of the candidates that could cancel it.
 
     The candidates are an rsil share of every Rs piece, the largest share whose re-sized ladder keeps the
@@ -407,7 +407,6 @@ def drift_analysis(choices, core, load, needed, sigma_r, pair_if, n_m, ut, build
 
     add("sizing", "this sizing", sizing_share, pair_if, points,
         largest_step(needed, sigma_r, c.trim_margin, sizing_share, c.ibias_a))
-    share = balancing_share(points)
     if share != sizing_share:
         add("rsil share", f"{100 * share:.1f} % of every Rs piece in rsil", share, pair_if, points,
             largest_step(needed, sigma_r, c.trim_margin, share, c.ibias_a))

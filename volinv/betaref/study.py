@@ -19,13 +19,11 @@ MOS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 RES_CORNERS = ("typ", "wcs", "bcs")
 ALL_CORNERS = tuple(f"{process}_{res}" for process in MOS_CORNERS for res in RES_CORNERS)
 TRIM_CORNERS = ("ss_bcs", "tt_typ", "ff_wcs")
-TEMP_SPAN = (-40.0, 125.0)
 HOT = {"temp": 125.0, "vdd": 3.6}
-RSIL_TC1 = 3100e-6
 RSIL_W_UM = 0.5
 RSIL_PIECES = 8
 DRIFT_LIMIT_PCT = 10.0
-STEP_LIMIT_PCT = 3.0
+STEP_LIMIT_PCT = size.STEP_LIMIT_PCT
 ERROR_LIMIT_PCT = 3.0
 SUPPLY_LIMIT_UA = 70.0
 # The study starts from the rppd design at IF 10, with M1 and M2 in two units of 10 um fingers. Attempt 3
@@ -88,27 +86,7 @@ def measure(root, workers):
 
 
 # move part of the fixed Rs into rsil
-def rsil_length(ohms_per_piece, build, width=RSIL_W_UM):
-    """Drawn length of one rsil piece of the given value at typ and 27 C, from two ngspice points."""
-    def value(length):
-        deck = "\n".join([f"* rsil piece w {width}u l {length}u", ".lib cornerRES.lib res_typ", "v1 a 0 1",
-                          f"xr1 a 0 0 rsil w={width}u l={length}u m=1 b=0", ".control", "set num_threads=1", "op",
-                          "let ohms = -1/i(v1)", "print ohms", ".endc", ".end", ""])
-        try:
-            return spice.figures(spice.run(deck, Path(build) / f"rsil_{length:g}"))["ohms"]
-        except (spice.SimulationError, KeyError) as error:
-            raise StudyError(f"rsil value run at l {length} um: {error}") from error
-
-    short, long = 10.0, 100.0
-    low, high = value(short), value(long)
-    slope = (high - low) / (long - short)
-    length = short + (ohms_per_piece - low) / slope
-    if length <= 0:
-        raise StudyError(f"{ohms_per_piece:.1f} Ohm is below the heads of a {width} um rsil piece")
-    return round(length, 2)
-
-
-def with_rsil(record, ohms, build):
+def with_rsil(record, ohms):
     """The record with ohms of its fixed Rs moved from rppd into rsil pieces at the top of the chain."""
     variant = copy.deepcopy(record)
     fixed = next(entry for entry in variant["res"] if entry["name"] == "RFIX")
@@ -117,8 +95,11 @@ def with_rsil(record, ohms, build):
         raise StudyError(f"the fixed part holds less than the {ohms:.0f} Ohm to move into rsil")
     fixed["l_um"] = size.length_for("rppd", fixed["w_um"], kept / fixed["units"])
     fixed["plus"] = "VTC"
-    variant["res"].insert(0, {"name": "RTC", "model": "rsil", "w_um": RSIL_W_UM,
-                              "l_um": rsil_length(ohms / RSIL_PIECES, build), "units": RSIL_PIECES,
+    try:
+        length = size.length_for("rsil", RSIL_W_UM, ohms / RSIL_PIECES)
+    except size.SizingError as error:
+        raise StudyError(f"the rsil pieces: {error}") from error
+    variant["res"].insert(0, {"name": "RTC", "model": "rsil", "w_um": RSIL_W_UM, "l_um": length, "units": RSIL_PIECES,
                               "plus": "VRS", "minus": "VTC"})
     return variant
 
@@ -280,14 +261,15 @@ def pair_aspect(record):
     return m1["w_um"] * m1["units"] / m1["l_um"]
 
 
-def attempts_of(table, record, build):
+def attempts_of(table, build):
     """The starting design and the three attempts, each with its record, title and change."""
     start = sized(table, build, "start")
     share = start["drift"]["share"]
     rs_ohm = start["sizing"]["rs_ohm"]
-    first = with_rsil(start, share * rs_ohm, build)
+    first = with_rsil(start, share * rs_ohm)
     second = sized(table, build, "rsil_ladder", rsil_share=share)
-    third_alone = sized(table, build, "low_if_alone", **{**ATTEMPT3, "rsil_share": 0.0})
+    low_if_alone = next(row for row in start["drift"]["candidates"]
+                        if row["name"] == f"IF {ATTEMPT3['pair_inversion']:g}")
     third = sized(table, build, "low_if", **ATTEMPT3)
     third_share = third["sizing"]["rsil_share"]
     return start["drift"]["candidates"], [
@@ -307,12 +289,11 @@ def attempts_of(table, record, build):
                    "sigma of mismatch, with the switch Ron of the worst corner."},
         {"name": "low_if", "title": f"Attempt 3: M1 and M2 at IF {ATTEMPT3['pair_inversion']:g}, every piece sharing rsil",
          "record": third, "share": third_share, "points": third["drift"],
-         "alone": third_alone,
          "change": f"M1 and M2 run at IF {ATTEMPT3['pair_inversion']:g} instead of 10 (W/L "
                    f"{pair_aspect(third):.2f} against {pair_aspect(start):.2f}). This works "
                    "on the loop's own term: the first-order drift of the core alone falls from "
                    f"{size.worst_drift(start['drift']['candidates'][0]['drift']):+.1f} % to "
-                   f"{size.worst_drift(third_alone['drift']['candidates'][0]['drift']):+.1f} %, and the slope of "
+                   f"{size.worst_drift(low_if_alone['drift']):+.1f} %, and the slope of "
                    f"Iout against Rs from {start['sizing']['centring_slope']:.2f} to "
                    f"{third['sizing']['centring_slope']:.2f}, so the step grows less with the range. The sizing then "
                    f"balances the rest with {100 * third_share:.1f} % of every Rs piece in rsil, as in attempt 2."},
@@ -332,7 +313,7 @@ def main(argv=None):
         record = records.load(args.record)
         table = fit.load_table(args.table)
         print("study: sizing the starting design and the attempts", flush=True)
-        candidates, attempts = attempts_of(table, record, args.build)
+        candidates, attempts = attempts_of(table, args.build)
         for attempt in attempts:
             print(f"study: measuring {attempt['name']}", flush=True)
             attempt["measured"] = measure(prepare(attempt["record"], attempt["name"], args.build), args.workers)
