@@ -4,6 +4,7 @@ BLOCK ?= betaref
 RECORD ?= designs/$(BLOCK).toml
 CELL ?= volinv_$(BLOCK)
 CONFIG ?= signoff/$(BLOCK).toml
+PREDICTION_REPORT ?= $(if $(filter betaref,$(BLOCK)),doc/prediction_report.md,doc/$(BLOCK)_prediction_report.md)
 VOLINV = $(PYTHON) -m volinv
 CORES := $(shell nproc)
 WORKERS ?= $(CORES)
@@ -15,6 +16,7 @@ PEX_VENV := .venv-pex
 KPEX_VERSION := 0.11.1
 KPEX ?= $(PEX_VENV)/bin/kpex
 GDS ?= build/gds/$(CELL).gds
+SIZING_REPORT ?= $(if $(filter betaref,$(BLOCK)),doc/sizing_report.md,doc/$(BLOCK)_sizing_report.md)
 LVS_DIR ?= build/lvs
 SUMMARY = $(VOLINV) summary --block $(BLOCK) --record $(RECORD) --codes data/trim/codes.csv --gds $(GDS) \
   --prediction doc/prediction_report.md
@@ -73,11 +75,12 @@ fit-timing:
 	done
 
 predict:
-	$(VOLINV) predict --block $(BLOCK) --record $(RECORD) --table data/ekv/sg13_hv.csv --report doc/prediction_report.md \
+	$(VOLINV) predict --block $(BLOCK) --record $(RECORD) --table data/ekv/sg13_hv.csv --report $(PREDICTION_REPORT) \
 	  --workers $(WORKERS)
 
 size:
-	$(VOLINV) size --block $(BLOCK) --table data/ekv/sg13_hv.csv --out $(RECORD) --report doc/sizing_report.md
+	$(VOLINV) size --block $(BLOCK) --table data/ekv/sg13_hv.csv --out $(RECORD) --report $(SIZING_REPORT) \
+	  $(if $(filter betaref,$(BLOCK)),,--workers $(WORKERS))
 
 write:
 	@mkdir -p $(HOME)/.xschem

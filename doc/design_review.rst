@@ -313,6 +313,62 @@ Found by running the flow as a new user would, on a fresh clone with an empty HO
        ``test_no_file_names_a_machine_folder``; ``tests/test_summary.py::test_figures_of_the_committed_files``
        (figures worked out in the test from the same files) and ``test_missing_or_garbled_input_fails``.
 
+Findings on the OTA plan and the release views
+----------------------------------------------
+
+These rows follow the review of the OTA plan, in which an OTA of the reviewer's own sizing was run in
+ngspice with an ideal bias that followed the reference's swing over temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - R12
+     - Ua is fitted at a drain of 1.65 V, but in the OTA M2 sits at VSD = VSG and M4 at VDS = VCM, where gds
+       is higher than the table's. A sizer that takes the gain from the table alone lands about 2 dB high
+       and misses 40 dB at every corner.
+     - medium
+     - ``volinv.ota5t.size`` runs one ngspice operating point of the sized OTA per pass, as a follower at
+       1.2 V with the reference's schematic feeding IBIAS, and divides the table's Ua of M4 and M2 by the
+       ratio of the op's gds to the table's before the next pass. ``make size BLOCK=ota5t`` found 1.17 for
+       M4 and 1.70 for M2 (``doc/ota5t_sizing_report.md``). The table alone put the worst gain at 38.5 dB
+       in the first pass. The design keeps 41.0 dB at its worst corner, fs_bcs at 125 C.
+     - ``tests/test_size_ota5t.py::test_hand_calculation_against_an_operating_point`` gives 41.83 dB from
+       the sizer against 42.16 dB from the op's gm and gds at tt 27 C, within 1 dB.
+       ``test_ua_scale_lengthens_the_pair`` checks that a doubled nMOS gds lengthens L1,2 = L4 by 1.5 times
+       in the example's chain. The comparison with the ac bench stands in ``signoff/pending`` as
+       ``volinv:ota5t`` until that bench is built.
+   * - R13
+     - The plan checked gain, GBW and phase margin only. The margin moves from 87.4 to 85.0 degrees when
+       the mirror pole halves, so a factor-2 error in that pole passes, and the fitted table holds no
+       capacitance.
+     - medium
+     - The sizer takes the capacitance at N1 from the operating point (cgg of M3 and M4, cdd and the drain
+       junction of M1 and M3, and M1's gate-drain overlap) and the capacitance at OUT from CL and the drains
+       of M2 and M4. The phase margin adds the mirror's zero at twice its pole to the example's formula.
+       At tt 27 C the sizer gives fnondom 350 MHz from 35.5 fF.
+     - ``tests/test_size_ota5t.py::test_phase_margin_of_the_review`` (87.4 and 85.0 degrees at 195 and
+       98 MHz), ``test_figures_by_hand`` and ``test_worst_is_the_least_in_both_orders`` (the phase margin
+       with unequal poles). fp2 against the ac bench within 30 % stands in ``signoff/pending`` as
+       ``volinv:ota5t`` until the bench prints fp2_mhz.
+   * - R14
+     - OBS made from the merged metal of each routing layer covers every pin on its layer. A router then
+       finds no access point, and signoff's lef check passes it.
+     - low
+     - The LEF writer is not built yet. Its OBS must be the merged metal less each pin shape grown by one
+       spacing.
+     - ``volinv:lef`` in ``signoff/pending``.
+   * - R15
+     - A Verilog-A module with absdelay() compiles in openvaf, but ngspice 45 crashes on it.
+     - low
+     - The Verilog-A model is not built yet. Its start-up delay must use transition() or a ddt lag.
+     - ``volinv:veriloga`` in ``signoff/pending``.
+
 Characterisation paths
 ----------------------
 

@@ -63,7 +63,7 @@ def test_scanner_fails_on_garbled_source():
 # the package
 def test_packages_are_found():
     print(f"block packages {block_packages()}, flow modules {flow_modules()}")
-    assert block_packages() == ["betaref"]
+    assert block_packages() == ["betaref", "ota5t"]
     assert {"ekv", "fit", "spice", "records", "write", "layout", "layout_rules", "pex", "cdl", "cace", "characterize",
             "predict", "plot", "block"} <= set(flow_modules())
     assert sorted(cli.BLOCKS) == block_packages()

@@ -292,8 +292,14 @@ def test_real_run(tmp_path, design, table):
 
 
 # committed report and pending rows
+def reference_rows(lines):
+    """The volinv:predict rows of the reference, which carry no block key (the OTA's read volinv:predict:ota5t:)."""
+    return [line for line in lines
+            if line.startswith("volinv:predict:") and ":" not in line.split()[0].removeprefix("volinv:predict:")]
+
+
 def report_pending_rows(text):
-    return [line for line in text.splitlines() if line.startswith("volinv:predict:")]
+    return reference_rows(text.splitlines())
 
 
 def test_committed_report_is_what_predict_writes(tmp_path):
@@ -310,9 +316,17 @@ def test_committed_report_is_what_predict_writes(tmp_path):
         f"{REPORT} is stale: run make predict"
 
 
+@pytest.mark.parametrize("line, kept", [
+    ("volinv:predict:S1_tt_27C            triode", True),
+    ("volinv:predict:ota5t:M1_tt_27C     gm +16.0 %", False),
+    ("volinv:predict_summary    other", False)])
+def test_reference_rows(line, kept):
+    print(f"{line.split()[0]}: {'the reference' if kept else 'not the reference'}")
+    assert reference_rows([line]) == ([line] if kept else [])
+
+
 def test_pending_carries_every_miss_and_no_other():
-    pending = [line for line in (ROOT / "signoff" / "pending").read_text().splitlines()
-               if line.startswith("volinv:predict")]
+    pending = reference_rows((ROOT / "signoff" / "pending").read_text().splitlines())
     expected = report_pending_rows(REPORT.read_text())
     print(f"{len(expected)} misses in the report, {len(pending)} volinv:predict rows in signoff/pending")
     assert pending == expected

@@ -24,6 +24,7 @@ class Block:
     config: str = None
     prediction: object = None
     characterisation: object = None
+    schematic: object = None
     pairs: tuple = ()
     commands: dict = field(default_factory=dict)
 

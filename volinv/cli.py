@@ -10,7 +10,7 @@ from pathlib import Path
 from volinv import block as blocks
 from volinv import records
 
-BLOCKS = {"betaref": "volinv.betaref"}
+BLOCKS = {"betaref": "volinv.betaref", "ota5t": "volinv.ota5t"}
 DEFAULT_BLOCK = "betaref"
 PACKAGE = Path(__file__).resolve().parent
 

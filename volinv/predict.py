@@ -152,10 +152,13 @@ class Miss:
     device: str
     condition: Condition
     reason: str
+    block: str = None
 
     @property
     def pending(self):
-        name = f"volinv:predict:{self.device}_{self.condition.name}"
+        # The rows of the first block, volinv_betaref, carry no block key, so that they keep their names.
+        scope = f"{self.block}:" if self.block else ""
+        name = f"volinv:predict:{scope}{self.device}_{self.condition.name}"
         return f"{name}{' ' * max(3, 36 - len(name))}{self.reason}"
 
 
@@ -215,6 +218,9 @@ class Bench:
     """
 
     probes = ("run_temp",)
+
+    # scope of the pending rows, volinv:predict:<key>:<device>_<condition>
+    block_key = None
 
     def add_arguments(self, parser):
         pass
@@ -485,7 +491,7 @@ def run_condition(condition, design, table, build=BUILD):
 
     device = worst_device(result.devices)
     quantity, error = device.worst
-    code = f" code {result.code}" if design.bits else ""
+    code = f" code {result.code}" if "trim_code" in design.bench.probes else ""
     print(f"predict: {condition.corner} {condition.temp_c:g} C{code}, worst {device.name} {quantity} {error:+.1f} %",
           flush=True)
     return result
@@ -526,10 +532,10 @@ def misses(results, bench, limit=LIMIT_PCT):
     for result in results:
         for check in result.devices:
             if reasons := device_reasons(check, limit):
-                rows.append(Miss(check.name, result.condition, " and ".join(reasons)))
+                rows.append(Miss(check.name, result.condition, " and ".join(reasons), bench.block_key))
         for check in result.switches:
             if reasons := switch_reasons(check, limit):
-                rows.append(Miss(check.name, result.condition, " and ".join(reasons)))
+                rows.append(Miss(check.name, result.condition, " and ".join(reasons), bench.block_key))
         rows += bench.misses(result)
     return rows
 
@@ -623,7 +629,7 @@ def main(argv=None, block=None):
     parser.add_argument("--netlist", type=Path, default=netlist_default, required=netlist_default is None)
     bench.add_arguments(parser)
     parser.add_argument("--report", type=Path, required=True)
-    parser.add_argument("--build", type=Path, default=BUILD)
+    parser.add_argument("--build", type=Path, default=BUILD if bench.block_key is None else BUILD / bench.block_key)
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--temps", nargs="+", type=float, default=list(TEMPS_C))
     parser.add_argument("--workers", type=int, default=spice.cores(), help="ngspice runs at once (default: every core)")

@@ -51,9 +51,9 @@ class WriteError(RuntimeError):
     """A view that xschem could not produce, or a netlist that does not match the record."""
 
 
-def templates():
+def templates(package="volinv"):
     return jinja2.Environment(
-        loader=jinja2.PackageLoader("volinv", "templates"),
+        loader=jinja2.PackageLoader(package, "templates"),
         variable_start_string="<<", variable_end_string=">>",
         block_start_string="<%", block_end_string="%>",
         trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True,
@@ -342,8 +342,11 @@ def finish_netlist(raw, record, source, command):
     return "\n".join(lines) + "\n"
 
 
-def write_block(record_path, root, directions, command=None):
-    """Write the schematic, symbol and netlist of one design record under root."""
+def write_block(record_path, root, directions, command=None, drawing=schematic_layout):
+    """Write the schematic, symbol and netlist of one design record under root.
+
+    A drawing may name a template of its own as "template": (package, file name).
+    """
     root = Path(root)
     record = records.load(record_path)
     check_connections(record, directions)
@@ -352,14 +355,15 @@ def write_block(record_path, root, directions, command=None):
     command = command or shlex.join(["python3", "-m", "volinv", "write", "--record", str(record_path)])
     common = {"version": XSCHEM_VERSION, "source": source, "cell": cell, "command": command}
     environment = templates()
+    layout = dict(drawing(record, directions))
+    package, template = layout.pop("template", ("volinv", "block.sch.j2"))
 
     # Render the schematic and symbol
     print(f"write: {cell} from {source}")
     schematic = root / "xschem" / f"{cell}.sch"
     symbol = root / "xschem" / f"{cell}.sym"
     schematic.parent.mkdir(parents=True, exist_ok=True)
-    schematic.write_text(environment.get_template("block.sch.j2").render(
-        **common, **schematic_layout(record, directions)))
+    schematic.write_text(templates(package).get_template(template).render(**common, **layout))
     symbol.write_text(environment.get_template("block.sym.j2").render(
         **common, **symbol_layout(record, directions)))
     print(f"write: {schematic.relative_to(root)} and {symbol.relative_to(root)}")
@@ -384,7 +388,8 @@ def main(argv=None, block=None):
     root = Path(arguments.root)
     record = Path(arguments.record) if arguments.record else root / block.record
     try:
-        write_block(record, root, block.directions, spice.command_line("write", argv, block.key))
+        write_block(record, root, block.directions, spice.command_line("write", argv, block.key),
+                    block.schematic or schematic_layout)
     except (RecordError, WriteError) as error:
         print(f"write: {error}", file=sys.stderr)
         return 1

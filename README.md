@@ -116,11 +116,40 @@ unchanged. The command then exits with 130 or 143 and leaves no temporary file b
 Every generated file says so in its first line and names its generator, and a committed one names the
 command that wrote it (a bench deck names the module). The tests regenerate the committed files and
 compare, and they run every named command with `--help` to check that it still exists and takes the
-options that the line gives. Edit the generators or the sizing choices in `volinv/betaref/size.py`, never
-the generated files.
+options that the line gives. Edit the generators, the sizing choices in `volinv/betaref/size.py` or the
+`[input]` table of `designs/ota5t.toml`, never the generated files.
 
 The design record `designs/betaref.toml` is the single source of the block. The schematic, the layout
 and the testbenches all read their sizes and connections from it.
+
+## volinv_ota5t
+
+The second block is a PMOS-input five-transistor OTA with an nMOS mirror load, biased by volinv_betaref.
+The reference's IOUT sinks its 10 uA from the diode M6 at pin IBIAS, and the tail M5 is a whole number
+of units of M6. The pair sits in an n-well of its own on TAIL.
+
+| port | direction | use |
+|---|---|---|
+| VDD | supply | 3.0 to 3.6 V |
+| VSS | ground | |
+| INP, INN | input | non-inverting and inverting inputs |
+| OUT | output | single-ended output, 1 pF load |
+| IBIAS | input | drain of the diode M6, fed by the reference's IOUT |
+
+`make size BLOCK=ota5t` sizes it in the order of the worked example (I/gm Design Methodology, sizing of
+the OTA) and writes `designs/ota5t.toml` and `doc/ota5t_sizing_report.md`. The rows it must meet (gain,
+GBW and phase margin) and their corners come from `signoff/ota5t.limits.toml`. What the specification
+leaves open (the load, slew rate, IF of the tail and of the mirror, L of the tail, the input common mode
+and the margin kept on each row) is the `[input]` table of the record, which the sizer reads and writes
+back unchanged. Each pass runs one ngspice operating point of the sized OTA at every corner and
+temperature, with the reference's schematic at its 27 C code feeding IBIAS, and raises the gm and gain
+targets until the worst case keeps its margin. gm comes from the fitted table at the reference's current,
+while gds of M2 and M4 and the capacitance at N1 and OUT come from the operating point, where the devices
+sit at their own drain voltages. The sizer stops with the row and corner named when no size in its range
+meets a row. `make write BLOCK=ota5t` draws the schematic with the tail on top, the pair below it and the
+mirror at the bottom, and `make predict BLOCK=ota5t` writes `doc/ota5t_prediction_report.md`.
+
+The OTA has no testbench or sign-off configuration yet, so its rows are judged by the sizing alone.
 
 ## Package
 
@@ -139,6 +168,7 @@ second block is an added package and a record.
 | `layout`, `layout_rules` | layout primitives (device groups, rings, rows, routing), and the project's layout rules |
 | `pex`, `plot` | the extraction with klayout-pex or Magic, and line plots |
 | `betaref/` | volinv_betaref: sizing, trim search, bench decks, floorplan, prediction bench, characterisation hooks, temperature study, crossings and summary |
+| `ota5t/` | volinv_ota5t: sizing over every corner, the schematic drawing and the prediction bench |
 
 A block whose package is not written yet can still go through `volinv write` and `volinv predict` on its
 record alone. Such a record describes its pins in a `[pins]` table (each port `in`, `out` or `inout`),
