@@ -16,6 +16,8 @@ PEX_VENV := .venv-pex
 KPEX_VERSION := 0.11.1
 KPEX ?= $(PEX_VENV)/bin/kpex
 GDS ?= build/gds/$(CELL).gds
+# the reference's trim table comes first for the blocks that are trimmed
+TRIMMED := $(filter betaref,$(BLOCK))
 SIZING_REPORT ?= $(if $(filter betaref,$(BLOCK)),doc/sizing_report.md,doc/$(BLOCK)_sizing_report.md)
 LVS_DIR ?= build/lvs
 SUMMARY = $(VOLINV) summary --block $(BLOCK) --record $(RECORD) --codes data/trim/codes.csv --gds $(GDS) \
@@ -89,7 +91,7 @@ write:
 trim:
 	$(VOLINV) trim --block $(BLOCK) --record $(RECORD) --out data/trim/codes.csv --workers $(WORKERS)
 
-benches: trim
+benches: $(if $(TRIMMED),trim)
 	$(VOLINV) benches --block $(BLOCK) $(RECORD)
 
 layout:
@@ -98,7 +100,7 @@ layout:
 
 views: write benches cace layout pex
 
-cace: trim
+cace: $(if $(TRIMMED),trim)
 	$(VOLINV) cace --block $(BLOCK) --record $(RECORD)
 
 characterize:

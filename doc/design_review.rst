@@ -341,21 +341,26 @@ ngspice with an ideal bias that followed the reference's swing over temperature.
      - ``tests/test_size_ota5t.py::test_hand_calculation_against_an_operating_point`` gives 41.83 dB from
        the sizer against 42.16 dB from the op's gm and gds at tt 27 C, within 1 dB.
        ``test_ua_scale_lengthens_the_pair`` checks that a doubled nMOS gds lengthens L1,2 = L4 by 1.5 times
-       in the example's chain. The comparison with the ac bench stands in ``signoff/pending`` as
-       ``volinv:ota5t`` until that bench is built.
+       in the example's chain. ``tests/test_benches_ota5t.py::test_ac_bench_against_the_sizing`` holds the
+       sizer's gain at tt 27 C to the ac bench within 1 dB (41.82 dB against 42.14 dB).
    * - R13
      - The plan checked gain, GBW and phase margin only. The margin moves from 87.4 to 85.0 degrees when
        the mirror pole halves, so a factor-2 error in that pole passes, and the fitted table holds no
        capacitance.
      - medium
-     - The sizer takes the capacitance at N1 from the operating point (cgg of M3 and M4, cdd and the drain
-       junction of M1 and M3, and M1's gate-drain overlap) and the capacitance at OUT from CL and the drains
-       of M2 and M4. The phase margin adds the mirror's zero at twice its pole to the example's formula.
-       At tt 27 C the sizer gives fnondom 350 MHz from 35.5 fF.
-     - ``tests/test_size_ota5t.py::test_phase_margin_of_the_review`` (87.4 and 85.0 degrees at 195 and
-       98 MHz), ``test_figures_by_hand`` and ``test_worst_is_the_least_in_both_orders`` (the phase margin
-       with unequal poles). fp2 against the ac bench within 30 % stands in ``signoff/pending`` as
-       ``volinv:ota5t`` until the bench prints fp2_mhz.
+     - The ac bench prints fp2_mhz, where the phase of v(N1)/v(INP) has fallen 45 degrees. The sizer takes
+       the capacitance at N1 from the operating point (M3 with its gate and drain joined, M4's gate and M1's
+       drain, from cgg, cdd and their cross terms, the overlaps and the junctions) and the capacitance at OUT
+       from CL and the drains of M2 and M4. Much of M1's drain charge follows its gate (cdg), so INP drives
+       N1 through 27 fF as well, a right-half-plane zero that the example leaves out. At tt 27 C the sizer
+       gives the mirror pole at 345 MHz and that zero at 518 MHz, so v(N1)/v(INP) lags 45 degrees at
+       173 MHz, against 171 MHz on the ac bench. The phase margin adds the mirror's zero at twice its pole
+       and the pair's zero to the example's formula (87.8 against 87.5 degrees on the bench).
+     - ``tests/test_benches_ota5t.py::test_ac_bench_against_the_sizing`` (fp2 within 30 %),
+       ``test_bench_on_a_stand_in_of_known_poles`` (a stand-in with its N1 pole at 1 GHz and at 100 MHz gives
+       fp2 within 1 %), ``tests/test_size_ota5t.py::test_phase_margin_of_the_review`` (87.4 and 85.0 degrees
+       at 195 and 98 MHz), ``test_lag_of_a_pole_and_a_zero``, ``test_pair_zero_lowers_the_margin`` and
+       ``test_worst_is_the_least_in_both_orders`` (the phase margin with unequal poles).
    * - R14
      - OBS made from the merged metal of each routing layer covers every pin on its layer. A router then
        finds no access point, and signoff's lef check passes it.

@@ -100,6 +100,25 @@ def test_block_sets_record_cell_and_configuration(target, words):
     assert "betaref" not in text, text
 
 
+@pytest.mark.parametrize("target, words, absent", [
+    ("size", ["--block ota5t", "--report doc/ota5t_sizing_report.md", "--workers"], ["volinv trim"]),
+    ("predict", ["--report doc/ota5t_prediction_report.md"], []),
+    ("benches", ["volinv benches --block ota5t designs/ota5t.toml"], ["volinv trim"]),
+    ("cace", ["volinv cace --block ota5t"], ["volinv trim"]),
+])
+def test_ota_steps_take_their_own_reports_and_no_trim(target, words, absent):
+    text = dry_run(target, "BLOCK=ota5t")
+    for word in words:
+        assert word in text, text
+    for word in absent:
+        assert word not in text, text
+
+
+def test_reference_size_keeps_its_report():
+    text = dry_run("size")
+    assert "--report doc/sizing_report.md" in text and "--workers" not in text, text
+
+
 def test_design_ends_with_the_summary():
     lines = dry_run("design").strip().splitlines()
     assert "volinv summary" in lines[-1], lines[-1]

@@ -152,6 +152,23 @@ def test_phase_margin_of_the_review():
     assert high == pytest.approx(87.4, abs=0.1) and low == pytest.approx(85.0, abs=0.1)
 
 
+def test_lag_of_a_pole_and_a_zero():
+    equal = size.lag_45(300e6, 300e6)
+    print(f"45 degrees at {equal / 1e6:.2f} MHz for a pole and a zero at 300 MHz")
+    assert equal == pytest.approx(300e6 * math.tan(math.pi / 8), rel=1e-9)
+    assert size.lag_45(300e6) == 300e6
+    for pole, zero in ((336e6, 533e6), (533e6, 336e6)):
+        found = size.lag_45(pole, zero)
+        assert math.degrees(math.atan(found / pole) + math.atan(found / zero)) == pytest.approx(45.0, abs=1e-9)
+
+
+def test_pair_zero_lowers_the_margin():
+    plain = size.phase_margin(14e6, 0.11e6, 336e6)
+    with_zero = size.phase_margin(14e6, 0.11e6, 336e6, 533e6)
+    print(f"PM {plain:.2f} deg without the zero, {with_zero:.2f} deg with it")
+    assert plain - with_zero == pytest.approx(math.degrees(math.atan(14 / 533)), rel=1e-9)
+
+
 def test_figures_by_hand():
     item = figures(gm2=62.83e-6, gds=0.5e-6, gm4=100e-6, c_n1=50e-15)
     assert item.gbw_hz == pytest.approx(10e6, rel=1e-3)

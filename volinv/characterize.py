@@ -24,6 +24,12 @@ BUILD = ROOT / "build" / "characterize"
 VENV = ROOT / ".venv-cace"
 CACE_VERSION = "2.13.0"
 
+# statistics of the sampled rows, each as the figures that signoff judges
+STATISTICS = {
+    "sigma/mean": lambda mean, sigma: [sigma / abs(mean) if mean else math.inf],
+    "3sigma": lambda mean, sigma: [mean - 3 * sigma, mean + 3 * sigma],
+}
+
 
 @dataclass
 class Run:
@@ -61,7 +67,7 @@ def make_run(conditions, rows, names, sweep=None):
 
 
 def read_sweep(path):
-    return [tuple(values) for values in read_data(path, ["iout"])] if Path(path).is_file() else []
+    return [tuple(values) for values in read_data(path, ["value"])] if Path(path).is_file() else []
 
 
 def same_conditions(expected, found):
@@ -166,9 +172,9 @@ def read_cace_parameter(folder, parameter):
 
 
 # run plain ngspice
-def plain_deck(deck, elements, conditions, dut):
+def plain_deck(deck, elements, conditions, dut, root=ROOT):
     """The deck that CACE would netlist, with the drawn elements as SPICE lines and every placeholder filled."""
-    values = dict(conditions, DUT_path=str(dut))
+    values = dict(conditions, DUT_path=str(dut), root=str(Path(root).resolve()))
     text = "\n".join([f"* plain ngspice run of the characterisation at {conditions}", *HEADER, elements, "",
                       deck, ".end", ""])
     text = text.replace(RESULTS, "result.data").replace(SWEEP, "sweep.txt")
@@ -197,7 +203,7 @@ def run_plain(block, found, workers, build=BUILD, record_path=None, root=ROOT):
     def one(job):
         parameter, index, conditions = job
         elements = hooks.plain_elements(record, settings[parameter.bench], record_path)
-        text = plain_deck(decks[parameter.bench], elements, conditions, dut)
+        text = plain_deck(decks[parameter.bench], elements, conditions, dut, root)
         run_folder = folder / parameter.name / f"run_{index}"
         try:
             spice.run(text, run_folder)
@@ -224,25 +230,42 @@ def condition_text(conditions):
     return text
 
 
-def extremes(runs, figure):
+def typical_conditions(parameter):
+    """The typical conditions, at the parameter's own temperature or supply where it runs at only one."""
+    typical = dict(TYPICAL)
+    for key in ("temperature", "vdd"):
+        values = parameter.conditions.get(key, [])
+        if len(values) == 1:
+            typical[key] = float(values[0])
+    return typical
+
+
+def extremes(runs, figure, conditions=TYPICAL):
     """(least run, typical value, greatest run) of one figure; the typical is the typical corner's, else the median."""
     if not runs:
         raise CharacterizeError(f"no run holds {figure}")
     least = min(runs, key=lambda run: run.values[figure])
     greatest = max(runs, key=lambda run: run.values[figure])
-    typical = [run for run in runs if same_conditions(TYPICAL, run.conditions)]
+    typical = [run for run in runs if same_conditions(conditions, run.conditions)]
     middle = typical[0].values[figure] if typical else statistics.median(run.values[figure] for run in runs)
     return least, middle, greatest
 
 
 def judge(parameter, runs):
+    """(statistic, verdict) of a parameter; the statistic is one number, a pair for 3sigma, or None."""
     values = [run.values[parameter.figure] for run in runs]
-    if parameter.statistic == "sigma/mean":
-        figure = statistics.stdev(values) / statistics.mean(values)
-    else:
-        figure = None
+    figure, checked = None, values
+    if parameter.statistic is not None:
+        if parameter.statistic not in STATISTICS:
+            raise CharacterizeError(f"{parameter.name}: no statistic {parameter.statistic}, only "
+                                    f"{', '.join(STATISTICS)}")
+        if len(values) < 2:
+            raise CharacterizeError(f"{parameter.name}: {parameter.statistic} needs two samples or more")
+        checked = STATISTICS[parameter.statistic](statistics.mean(values), statistics.stdev(values))
+        figure = checked[0] if len(checked) == 1 else tuple(checked)
+    if parameter.minimum is None and parameter.maximum is None:
+        return figure, "measured"
     failed = []
-    checked = [figure] if figure is not None else values
     for value in checked:
         if parameter.minimum is not None and value < parameter.minimum:
             failed.append(value)
@@ -257,22 +280,30 @@ def report_text(block, found, results, how, generator, revision, elapsed, comman
              f"# Characterisation of {block.cell}", "",
              f"Path: {how}. Commit {revision}, command `{generator}`, which ran `{command}` in {elapsed:.1f} s.", "",
              "Each parameter below is one row of the specification, run on the schematic netlist over the "
-             f"conditions of the datasheet {hooks.DATASHEET}. The typical value is the one at tt_typ, 27 C "
-             "and 3.3 V where the parameter has that condition, else the median. Signoff's spec check on the "
-             f"extracted netlist stays the gate, so this report gates nothing. {hooks.REPORT_NOTE}", "",
+             f"conditions of the datasheet {hooks.DATASHEET}. The typical value is the run at tt_typ, 27 C "
+             "and 3.3 V (a parameter that runs at one other temperature or supply takes that one instead), or the "
+             "median where the parameter has no such run. Signoff's spec check on "
+             f"{getattr(hooks, 'SIGNOFF_NETLIST', 'the extracted netlist')} stays the gate, so this report gates "
+             f"nothing. {hooks.REPORT_NOTE}", "",
              "| parameter | figure | runs | minimum | at | typical | maximum | at | limit | result |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for parameter in found:
-        if parameter.name in hooks.PLOT_PARAMETERS:
+        if parameter.name in getattr(hooks, "PLOT_PARAMETERS", {}):
             continue
         runs = results[parameter.name]
-        least, middle, greatest = extremes(runs, parameter.figure)
+        least, middle, greatest = extremes(runs, parameter.figure, typical_conditions(parameter))
         figure, verdict = judge(parameter, runs)
         limit = " to ".join(f"{value:g}" for value in (parameter.minimum, parameter.maximum) if value is not None)
         if parameter.minimum is None and parameter.maximum is not None:
             limit = f"at most {parameter.maximum:g}"
+        if parameter.minimum is not None and parameter.maximum is None:
+            limit = f"at least {parameter.minimum:g}"
         if parameter.statistic:
-            limit = f"{parameter.statistic} {limit}; here {figure:.4f}"
+            shown_figure = " to ".join(f"{value:.4f}" for value in figure) if isinstance(figure, tuple) \
+                else f"{figure:.4f}"
+            limit = f"{parameter.statistic} {limit or 'with no limit'}; here {shown_figure}"
+        elif not limit:
+            limit = "none"
         if parameter.stretch:
             verdict += " (stretch)"
         lines.append(f"| {parameter.name} | {parameter.figure} | {len(runs)} | {least.values[parameter.figure]:.4g} | "
@@ -280,7 +311,7 @@ def report_text(block, found, results, how, generator, revision, elapsed, comman
                      f"{condition_text(greatest.conditions)} | {limit} | {verdict} |")
 
     # the block's own sections, such as its plots
-    sections = hooks.report_sections()
+    sections = hooks.report_sections() if hasattr(hooks, "report_sections") else []
     if sections:
         lines += ["", *sections]
     lines.append("")
@@ -294,7 +325,10 @@ def compare_signoff(block, found, results, values_csv):
     so a DC figure moves by the solver's tolerance alone.
     """
     hooks = cace.characterisation(block)
-    row, where, tolerance = hooks.SIGNOFF_ROW, hooks.SIGNOFF_CORNER, hooks.SIGNOFF_TOLERANCE
+    row = getattr(hooks, "SIGNOFF_ROW", None)
+    if row is None:
+        raise CharacterizeError(f"block {block.key} names no signoff row to compare")
+    where, tolerance = hooks.SIGNOFF_CORNER, hooks.SIGNOFF_TOLERANCE
     path = Path(values_csv)
     try:
         with path.open() as stream:
@@ -353,9 +387,13 @@ def main(argv=None, block=None):
     try:
         hooks = cace.characterisation(block)
 
-        # Read the trim table before any run. The CACE path takes the mc code from the written templates and
-        # would not read the table itself.
-        hooks.deck_settings(records.load(ROOT / args.record), ROOT)
+        # Read the record and every deck setting, the reference's trim table among them, before any run. The CACE
+        # path takes the mc code from the written templates and would not read the table itself.
+        if args.compare_signoff and getattr(hooks, "SIGNOFF_ROW", None) is None:
+            raise CharacterizeError(f"block {block.key} names no signoff row to compare")
+        record = records.load(ROOT / args.record)
+        block.check_record(record, args.record)
+        hooks.deck_settings(record, ROOT)
 
         datasheet_path = args.datasheet if args.datasheet.is_absolute() else ROOT / args.datasheet
         found = with_limits(block, cace.read_datasheet(datasheet_path), cace.load_limits(block, ROOT))
@@ -376,13 +414,14 @@ def main(argv=None, block=None):
         if args.compare_signoff:
             characterised, signed = compare_signoff(block, found, results, args.compare_signoff)
             row, where = hooks.SIGNOFF_ROW, hooks.SIGNOFF_CORNER
+            netlist = getattr(hooks, "SIGNOFF_NETLIST", "the extracted netlist")
             text += (f"\nThe {row} figure at {where} is {characterised:.4f} here and {signed:.4f} in "
-                     f"signoff's run on the extracted netlist ({shown(args.compare_signoff)}), within the "
+                     f"signoff's run on {netlist} ({shown(args.compare_signoff)}), within the "
                      f"{hooks.SIGNOFF_TOLERANCE:g} that a capacitance-only extraction leaves for a DC figure.\n")
             print(f"characterize: {row} at {where} {characterised:.4f} against signoff's {signed:.4f}")
 
         # draw every plot before the first file is written
-        plots = hooks.plots(results, generator)
+        plots = hooks.plots(results, generator) if hasattr(hooks, "plots") else {}
         for name, svg in plots.items():
             fit.write_atomic(args.report.parent / name, svg)
         fit.write_atomic(args.report, text)

@@ -59,8 +59,11 @@ def corner_header(process, res, temp, mismatch=False):
             f".temp {temp}"]
 
 
-def wrap_deck(deck, process, res, temp, vdd):
-    """The deck with the corner's models, temperature and supply, its includes made absolute."""
+def wrap_deck(deck, process, res, temp, vdd, includes=()):
+    """The deck with the corner's models, temperature and supply, its includes made absolute.
+
+    includes are netlists the deck leaves to its runner, as signoff's [spice] include gives them.
+    """
     deck = Path(deck).resolve()
     lines = deck.read_text().splitlines()
     if not lines:
@@ -75,8 +78,9 @@ def wrap_deck(deck, process, res, temp, vdd):
     body = [line for line in body if line.strip().lower() != ".end"]
     if any(line.lower().startswith(".temp") for line in body):
         raise SimulationError(f"{deck} sets its own temperature")
+    added = [f".include {Path(path).resolve()}" for path in includes]
     return "\n".join([f"* {deck.name} at {process} {res} {temp} C {vdd} V",
-                      *corner_header(process, res, temp), *body, f".param vdd={vdd}", ".end", ""])
+                      *corner_header(process, res, temp), *added, *body, f".param vdd={vdd}", ".end", ""])
 
 
 def run(text, folder):
@@ -130,9 +134,9 @@ def figures(log):
     return found
 
 
-def run_bench(deck, folder, process="tt", res="typ", temp=27, vdd=3.3):
+def run_bench(deck, folder, process="tt", res="typ", temp=27, vdd=3.3, includes=()):
     """Run a bench deck at one corner and return its figures."""
-    return figures(run(wrap_deck(deck, process, res, temp, vdd), folder))
+    return figures(run(wrap_deck(deck, process, res, temp, vdd, includes), folder))
 
 
 # spread runs over workers

@@ -231,7 +231,7 @@ def devices(sizes, given):
 
 
 # operating points of the sized OTA
-PROBES = ("ids", "gm", "gds", "cgg", "cdd", "cjd", "cgdol", "vds", "vgs")
+PROBES = ("ids", "gm", "gds", "cgg", "cgd", "cdd", "cdg", "cjd", "cgsol", "cgdol", "vds", "vgs")
 
 
 def instances(mos):
@@ -318,11 +318,13 @@ class Figures:
     gds4_s: float
     c_out_f: float
     c_n1_f: float
+    c_forward_f: float = 0.0
     if12: float = 0.0
     vsg1_v: float = 0.0
     vgs3_v: float = 0.0
     vsdsat1_v: float = 0.0
     vsdsat5_v: float = 0.0
+    vdsat4_v: float = 0.0
 
     @property
     def gain_db(self):
@@ -337,21 +339,40 @@ class Figures:
         return (self.gds2_s + self.gds4_s) / (2.0 * math.pi * self.c_out_f)
 
     @property
-    def fp2_hz(self):
+    def mirror_pole_hz(self):
         return self.gm4_s / (2.0 * math.pi * self.c_n1_f)
 
     @property
+    def pair_zero_hz(self):
+        return self.gm2_s / (2.0 * math.pi * self.c_forward_f) if self.c_forward_f > 0 else math.inf
+
+    @property
+    def fp2_hz(self):
+        return lag_45(self.mirror_pole_hz, self.pair_zero_hz)
+
+    @property
     def pm_deg(self):
-        return phase_margin(self.gbw_hz, self.fdom_hz, self.fp2_hz)
+        return phase_margin(self.gbw_hz, self.fdom_hz, self.mirror_pole_hz, self.pair_zero_hz)
 
     def row(self, name):
         return {"gbw": self.gbw_hz / 1e6, "dc_gain": self.gain_db, "phase_margin": self.pm_deg}[name]
 
 
-def phase_margin(gbw_hz, fdom_hz, fp2_hz):
-    """180 degrees less the dominant pole and the mirror pole, plus the mirror's zero at twice that pole."""
-    lag = math.atan(gbw_hz / fdom_hz) + math.atan(gbw_hz / fp2_hz) - math.atan(gbw_hz / (2.0 * fp2_hz))
+def phase_margin(gbw_hz, fdom_hz, pole_hz, zero_hz=math.inf):
+    """180 degrees less the dominant pole, the mirror pole and the pair's right-half-plane zero, plus the
+    mirror's zero at twice its pole."""
+    lag = (math.atan(gbw_hz / fdom_hz) + math.atan(gbw_hz / pole_hz) - math.atan(gbw_hz / (2.0 * pole_hz))
+           + math.atan(gbw_hz / zero_hz))
     return 180.0 - math.degrees(lag)
+
+
+def lag_45(pole_hz, zero_hz=math.inf):
+    """The frequency at which a pole and a right-half-plane zero together lag 45 degrees."""
+    # atan(f/p) + atan(f/z) = 45 deg is the root of f^2/(p z) + f (1/p + 1/z) - 1 = 0
+    if math.isinf(zero_hz):
+        return pole_hz
+    sum_inverse, product = 1.0 / pole_hz + 1.0 / zero_hz, pole_hz * zero_hz
+    return (math.sqrt(sum_inverse ** 2 + 4.0 / product) - sum_inverse) * product / 2.0
 
 
 def output_capacitance(op, cl_f):
@@ -360,9 +381,19 @@ def output_capacitance(op, cl_f):
 
 
 def mirror_capacitance(op):
-    # cgg holds the overlaps, M1's drain adds its junction and its overlap to INP
-    return (op["M3"]["cgg"] + op["M4"]["cgg"] + op["M3"]["cdd"] + op["M3"]["cjd"]
-            + op["M1"]["cdd"] + op["M1"]["cjd"] + op["M1"]["cgdol"])
+    """Capacitance at N1: M3 with its gate and drain joined, M4's gate and M1's drain."""
+    diode, mirror, pair = op["M3"], op["M4"], op["M1"]
+
+    # intrinsic parts follow the simulator's sign, C_ij = -dQi/dVj off the diagonal
+    diode_node = diode["cgg"] - diode["cgd"] + diode["cdd"] - diode["cdg"] + diode["cgsol"] + diode["cjd"]
+    mirror_gate = mirror["cgg"] + mirror["cgsol"] + mirror["cgdol"]
+    pair_drain = pair["cdd"] + pair["cjd"] + pair["cgdol"]
+    return diode_node + mirror_gate + pair_drain
+
+
+def forward_capacitance(op):
+    """Capacitance from INP into N1 through M1, whose drain charge follows its gate (cdg) and its overlap."""
+    return op["M1"]["cdg"] + op["M1"]["cgdol"]
 
 
 def evaluate(condition, op, mos, table, given):
@@ -388,10 +419,12 @@ def evaluate(condition, op, mos, table, given):
         condition=condition, iref_a=op["iref"],
         gm2_s=ekv.transconductance(id2, if12, pair.n, ut), gm4_s=ekv.transconductance(id2, if4, mirror.n, ut),
         gds2_s=op["M2"]["gds"], gds4_s=op["M4"]["gds"],
-        c_out_f=output_capacitance(op, given["cl_f"]), c_n1_f=mirror_capacitance(op), if12=if12,
+        c_out_f=output_capacitance(op, given["cl_f"]), c_n1_f=mirror_capacitance(op),
+        c_forward_f=forward_capacitance(op), if12=if12,
         vsg1_v=ekv.gate_voltage(id2, id2 / if12, pair.n, pair.vt0_v, ut),
         vgs3_v=ekv.gate_voltage(id2, id2 / if4, mirror.n, mirror.vt0_v, ut),
-        vsdsat1_v=ut * (2.0 * math.sqrt(if12 + 0.25) + 3.0), vsdsat5_v=ut * (2.0 * math.sqrt(if5 + 0.25) + 3.0))
+        vsdsat1_v=ut * (2.0 * math.sqrt(if12 + 0.25) + 3.0), vsdsat5_v=ut * (2.0 * math.sqrt(if5 + 0.25) + 3.0),
+        vdsat4_v=ut * (2.0 * math.sqrt(if4 + 0.25) + 3.0))
 
 
 # the worst case of each row
@@ -413,8 +446,10 @@ def limit_of(targets, row):
 
 
 def cmir(figures, vdd):
-    """(highest and lowest input common mode of one condition) at a supply."""
-    return vdd - figures.vsdsat5_v - figures.vsg1_v, figures.vgs3_v + figures.vsdsat1_v - figures.vsg1_v
+    """(highest and lowest input common mode of one condition) at a supply, with OUT at the input as in the
+    benches, so that M4 must stay in saturation too."""
+    bottom = max(figures.vgs3_v + figures.vsdsat1_v - figures.vsg1_v, figures.vdsat4_v)
+    return vdd - figures.vsdsat5_v - figures.vsg1_v, bottom
 
 
 # the passes
@@ -529,7 +564,11 @@ def sizing_table(final, typical, targets, given):
         "if12": sizes.if12, "rout_ohm": sizes.rout_ohm, "gain_target_db": final.gain_db,
         "ua_scale_nmos": final.ua_scale[0], "ua_scale_pmos": final.ua_scale[1], "passes": final.number,
         "gbw_tt27_mhz": typical.gbw_hz / 1e6, "gain_tt27_db": typical.gain_db, "fp2_tt27_mhz": typical.fp2_hz / 1e6,
+        "mirror_pole_tt27_mhz": typical.mirror_pole_hz / 1e6, "pair_zero_tt27_mhz": typical.pair_zero_hz / 1e6,
         "pm_tt27_deg": typical.pm_deg, "c_out_tt27_f": typical.c_out_f, "c_n1_tt27_f": typical.c_n1_f,
+        "c_forward_tt27_f": typical.c_forward_f,
+        "cmir_low_tt27_v": cmir(typical, min(CMIR_SUPPLIES_V))[1],
+        "cmir_high_tt27_v": cmir(typical, min(CMIR_SUPPLIES_V))[0],
     }
     for row in ROWS:
         table[f"{row}_need"] = need[row]
@@ -578,10 +617,15 @@ def step_rows(final, typical, given, targets):
          f"Rout {1e-6 / (typical.gds2_s + typical.gds4_s):.3f} MOhm and C at OUT {typical.c_out_f * 1e15:.0f} fF "
          "from the op"),
         ("fGBW", "gm2/(2 pi CL)", f"{typical.gbw_hz / 1e6:.2f} MHz", ""),
-        ("fnondom", "gm4/(2 pi C at N1)", f"{typical.fp2_hz / 1e6:.1f} MHz",
-         f"C at N1 {typical.c_n1_f * 1e15:.1f} fF from the op's cgg and cdd"),
-        ("PM", "180 - atan(fGBW/fdom) - atan(fGBW/fnondom) + atan(fGBW/(2 fnondom))", f"{typical.pm_deg:.1f} deg",
-         "the last term is the mirror's zero"),
+        ("fnondom", "gm4/(2 pi C at N1)", f"{typical.mirror_pole_hz / 1e6:.1f} MHz",
+         f"C at N1 {typical.c_n1_f * 1e15:.1f} fF from the op's cgg, cdd and their cross terms"),
+        ("fz", "gm1/(2 pi (cdg1 + cgdol1))", f"{typical.pair_zero_hz / 1e6:.1f} MHz",
+         f"right-half-plane zero of the current that INP drives into N1 through M1's "
+         f"{typical.c_forward_f * 1e15:.1f} fF"),
+        ("fp2", "atan(f/fnondom) + atan(f/fz) = 45 deg", f"{typical.fp2_hz / 1e6:.1f} MHz",
+         "where v(N1)/v(INP) lags 45 degrees, as the ac bench measures"),
+        ("PM", "180 - atan(fGBW/fdom) - atan(fGBW/fnondom) + atan(fGBW/(2 fnondom)) - atan(fGBW/fz)",
+         f"{typical.pm_deg:.1f} deg", "the mirror's zero at twice its pole and the pair's zero added"),
         ("A0", "gm2 Rout", f"{typical.gain_db:.2f} dB", ""),
     ]
 
@@ -594,7 +638,8 @@ def report_text(final, passes, typical, given, targets, mos, sources, command):
              "corner and temperature of the specification, with the reference's schematic at its 27 C code feeding "
              "IBIAS, and the gm and gain targets are raised until the worst case keeps its margin. At each point gm "
              "comes from the fitted table at the reference's current there, while gds of M2 and M4 and the "
-             "capacitances at OUT and N1 come from an ngspice operating point of the sized OTA as a follower at "
+             "capacitances at OUT and N1, with the part of M1's drain charge that follows its gate, come from an ngspice "
+             "operating point of the sized OTA as a follower at "
              f"{given['vcm_v']:g} V (build/size/ota5t). That puts M2 at VSD = VSG and M4 at VDS = VCM, where gds is "
              "higher than at the table's 1.65 V.", "",
              f"The search is held to L {L_RANGE_UM[0]:g} to {L_RANGE_UM[1]:g} um, the pair's IF "
@@ -625,7 +670,8 @@ def report_text(final, passes, typical, given, targets, mos, sources, command):
               "## Common-mode input range", "",
               "The range runs from VGS3 + VSDsat1 - VSG1 to VDD - VSDsat5 - VSG1, with VSDsat = "
               "UT (2 sqrt(IF + 1/4) + 3) and the gate voltages from the fitted table at the reference's current. "
-              "The pair's n-well sits on TAIL, so VSG1 carries no body effect.", "",
+              "The pair's n-well sits on TAIL, so VSG1 carries no body effect. The benches hold OUT at the input "
+              "common mode, so the bottom is raised to VDSsat4 where that is higher, as the example's VOUTmin.", "",
               "| VDD (V) | lowest top (V) | at | highest bottom (V) | at | input common mode (V) |",
               "|---|---|---|---|---|---|"]
     for vdd in CMIR_SUPPLIES_V:
@@ -636,12 +682,12 @@ def report_text(final, passes, typical, given, targets, mos, sources, command):
         lines.append(f"| {vdd:g} | {top:.3f} | {top_at.condition.shown} | {bottom:.3f} | "
                      f"{bottom_at.condition.shown} | {given['vcm_v']:g} |")
     lines += ["", "## Every condition", "",
-              "| corner | T (C) | Iref (uA) | IF1,2 | gm2 (uS) | gain (dB) | GBW (MHz) | fnondom (MHz) | PM (deg) |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "| corner | T (C) | Iref (uA) | IF1,2 | gm2 (uS) | gain (dB) | GBW (MHz) | fnondom (MHz) | fp2 (MHz) "
+              "| PM (deg) |", "|---|---|---|---|---|---|---|---|---|---|"]
     for item in final.figures:
         lines.append(f"| {item.condition.corner} | {item.condition.temp_c:g} | {item.iref_a * 1e6:.3f} | "
                      f"{item.if12:.2f} | {item.gm2_s * 1e6:.2f} | {item.gain_db:.2f} | {item.gbw_hz / 1e6:.2f} | "
-                     f"{item.fp2_hz / 1e6:.1f} | {item.pm_deg:.1f} |")
+                     f"{item.mirror_pole_hz / 1e6:.1f} | {item.fp2_hz / 1e6:.1f} | {item.pm_deg:.1f} |")
     lines += ["", "## Devices", "", "| device | model | W (um) | L (um) | fingers | units | D G S B |",
               "|---|---|---|---|---|---|---|"]
     lines += [f"| {m['name']} | {m['model']} | {m['w_um']:g} | {m['l_um']:g} | {m['ng']} | {m['units']} | "

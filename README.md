@@ -149,7 +149,25 @@ sit at their own drain voltages. The sizer stops with the row and corner named w
 meets a row. `make write BLOCK=ota5t` draws the schematic with the tail on top, the pair below it and the
 mirror at the bottom, and `make predict BLOCK=ota5t` writes `doc/ota5t_prediction_report.md`.
 
-The OTA has no testbench or sign-off configuration yet, so its rows are judged by the sizing alone.
+The OTA's testbenches are written from its record by `make benches BLOCK=ota5t`. In each of them the
+reference sits at its 27 C code, found by the same trim search as the reference's own decks, and sinks
+its Iout from IBIAS, so the OTA's bias moves with the reference over temperature as it does in use. The
+decks leave the reference's netlist to their runner: signoff includes the one that `make pex` extracted
+from its layout (`[spice] include` in `signoff/ota5t.toml`), and the tests include its schematic.
+
+| deck | figures |
+|---|---|
+| `benches/ota5t_ac.sp` | gain_db, gbw_mhz, pm_deg, fp2_mhz, idd_ua, iref_ua (INP carries the ac source at 1.2 V, OUT is closed to INN at DC only through 1e12 H and 1e12 F, 1 pF load; fp2_mhz is where the phase of v(N1)/v(INP) has fallen 45 degrees) |
+| `benches/ota5t_op.sp` | idd_ua, offset_mv (follower at 1.2 V) |
+| `benches/ota5t_tran.sp` | slew_rise_v_per_us, slew_fall_v_per_us (20 to 80 % of a 1 V step in the follower), settle_rise_ns, settle_fall_ns (to within 1 % of the step) |
+| `benches/ota5t_cmir.sp` | cmir_low_v, cmir_high_v (the input common mode at which the gain at 1 MHz, which follows GBW, has fallen 1 dB from its value at 1.2 V) |
+
+`signoff run signoff/ota5t.toml` judges the OTA on its schematic, since it has no layout yet. Every row of
+its specification is a stretch row, and signoff's spec check stops when no row is binding, so the check
+stands open in `signoff/pending` and its run ends in SIGNOFF OPEN. The rows are still measured at every
+corner and printed in the check's notes. `make crossings BLOCK=ota5t` runs the ac bench once, outside CI,
+at ss -40 C and ff 125 C at 3.0 V, at ss 125 C, and at tt 27 C, each with the trimmed reference and with
+the reference forced to both ends of its trim range, and writes `doc/ota5t_crossings.md`.
 
 ## Package
 
@@ -215,6 +233,11 @@ over the conditions of the same datasheet, and the first lines of the report say
 CACE's exit status 2 means a limit of the datasheet failed, which the report shows row by row (the
 stretch rows fail today). Any other failure, a missing result or a garbled line stops the target. The
 report gates nothing, because signoff's spec check on the extracted netlist is the gate.
+
+`make characterize BLOCK=ota5t` does the same for the OTA from `cace/volinv_ota5t.yaml`, whose
+testbenches sit in `cace/templates/volinv_ota5t/`. Its datasheet holds the locked rows and the project's
+own stretch rows of `signoff/ota5t.toml`, and every testbench includes the reference's schematic netlist,
+so the report (`doc/ota5t_characterization.md`) is a schematic-level one for both blocks.
 
 ## Planted faults
 

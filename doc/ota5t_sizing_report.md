@@ -2,7 +2,7 @@
 
 # Sizing of volinv_ota5t
 
-The OTA is sized in the order of the worked example (I/gm Design Methodology, sizing of the OTA) from the fitted tt parameters at 27 C (data/ekv/sg13_hv.csv, signoff/ota5t.limits.toml and designs/betaref.toml). The gain, GBW and phase margin are then found at every corner and temperature of the specification, with the reference's schematic at its 27 C code feeding IBIAS, and the gm and gain targets are raised until the worst case keeps its margin. At each point gm comes from the fitted table at the reference's current there, while gds of M2 and M4 and the capacitances at OUT and N1 come from an ngspice operating point of the sized OTA as a follower at 1.2 V (build/size/ota5t). That puts M2 at VSD = VSG and M4 at VDS = VCM, where gds is higher than at the table's 1.65 V.
+The OTA is sized in the order of the worked example (I/gm Design Methodology, sizing of the OTA) from the fitted tt parameters at 27 C (data/ekv/sg13_hv.csv, signoff/ota5t.limits.toml and designs/betaref.toml). The gain, GBW and phase margin are then found at every corner and temperature of the specification, with the reference's schematic at its 27 C code feeding IBIAS, and the gm and gain targets are raised until the worst case keeps its margin. At each point gm comes from the fitted table at the reference's current there, while gds of M2 and M4 and the capacitances at OUT and N1, with the part of M1's drain charge that follows its gate, come from an ngspice operating point of the sized OTA as a follower at 1.2 V (build/size/ota5t). That puts M2 at VSD = VSG and M4 at VDS = VCM, where gds is higher than at the table's 1.65 V.
 
 The search is held to L 0.5 to 8 um, the pair's IF 0.1 to 100 and the tail current that the slew rate sets.
 
@@ -24,8 +24,10 @@ The search is held to L 0.5 to 8 um, the pair's IF 0.1 to 100 and the tail curre
 | gm4 | ID4 gm/ID at IF4 | 77.6 uS |  |
 | fdom | 1/(2 pi Rout CL) | 113.0 kHz | Rout 1.395 MOhm and C at OUT 1010 fF from the op |
 | fGBW | gm2/(2 pi CL) | 13.93 MHz |  |
-| fnondom | gm4/(2 pi C at N1) | 348.3 MHz | C at N1 35.6 fF from the op's cgg and cdd |
-| PM | 180 - atan(fGBW/fdom) - atan(fGBW/fnondom) + atan(fGBW/(2 fnondom)) | 89.3 deg | the last term is the mirror's zero |
+| fnondom | gm4/(2 pi C at N1) | 345.2 MHz | C at N1 35.9 fF from the op's cgg, cdd and their cross terms |
+| fz | gm1/(2 pi (cdg1 + cgdol1)) | 518.4 MHz | right-half-plane zero of the current that INP drives into N1 through M1's 27.1 fF |
+| fp2 | atan(f/fnondom) + atan(f/fz) = 45 deg | 172.7 MHz | where v(N1)/v(INP) lags 45 degrees, as the ac bench measures |
+| PM | 180 - atan(fGBW/fdom) - atan(fGBW/fnondom) + atan(fGBW/(2 fnondom)) - atan(fGBW/fz) | 87.8 deg | the mirror's zero at twice its pole and the pair's zero added |
 | A0 | gm2 Rout | 41.82 dB |  |
 
 ## Rows at their worst corner
@@ -34,24 +36,24 @@ The search is held to L 0.5 to 8 um, the pair's IF 0.1 to 100 and the tail curre
 |---|---|---|---|---|
 | gbw | 10 MHz | 11 MHz | 11.04 MHz | ss_typ 125 C |
 | dc_gain | 40 dB | 41 dB | 41.01 dB | fs_bcs 125 C |
-| phase_margin | 60 deg | 65 deg | 89.20 deg | sf_wcs -40 C |
+| phase_margin | 60 deg | 65 deg | 87.54 deg | ff_wcs -40 C |
 
 ## Passes
 
 | pass | gm2 target (uS) | gain target (dB) | L1,2 (um) | IF1,2 | Ua,n / Ua,p scale | worst GBW (MHz) | worst gain (dB) | worst PM (deg) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 62.83 | 41.00 | 1.245 | 12.02 | 1.000 / 1.000 | 7.90 (ss_typ 125 C) | 38.40 (fs_bcs 125 C) | 89.8 (sf_bcs -40 C) |
-| 2 | 87.61 | 41.00 | 1.105 | 5.35 | 1.176 / 1.548 | 11.02 (ss_typ 125 C) | 40.00 (fs_bcs 125 C) | 89.4 (sf_wcs -40 C) |
-| 3 | 87.61 | 41.00 | 1.12 | 5.36 | 1.173 / 1.728 | 10.96 (ss_typ 125 C) | 40.09 (fs_bcs 125 C) | 89.4 (sf_wcs -40 C) |
-| 4 | 88.08 | 41.93 | 1.22 | 5.29 | 1.173 / 1.728 | 11.01 (ss_typ 125 C) | 40.91 (fs_bcs 125 C) | 89.2 (sf_wcs -40 C) |
-| 5 | 88.08 | 41.93 | 1.23 | 5.28 | 1.175 / 1.771 | 11.04 (ss_typ 125 C) | 41.01 (fs_bcs 125 C) | 89.2 (sf_wcs -40 C) |
-| 6 | 88.08 | 41.93 | 1.23 | 5.28 | 1.176 / 1.777 | 11.04 (ss_typ 125 C) | 41.01 (fs_bcs 125 C) | 89.2 (sf_wcs -40 C) |
+| 1 | 62.83 | 41.00 | 1.245 | 12.02 | 1.000 / 1.000 | 7.90 (ss_typ 125 C) | 38.40 (fs_bcs 125 C) | 89.0 (ff_wcs -40 C) |
+| 2 | 87.61 | 41.00 | 1.105 | 5.35 | 1.176 / 1.548 | 11.02 (ss_typ 125 C) | 40.00 (fs_bcs 125 C) | 88.1 (ff_wcs -40 C) |
+| 3 | 87.61 | 41.00 | 1.12 | 5.36 | 1.173 / 1.728 | 10.96 (ss_typ 125 C) | 40.09 (fs_bcs 125 C) | 88.0 (ff_wcs -40 C) |
+| 4 | 88.08 | 41.93 | 1.22 | 5.29 | 1.173 / 1.728 | 11.01 (ss_typ 125 C) | 40.91 (fs_bcs 125 C) | 87.6 (ff_wcs -40 C) |
+| 5 | 88.08 | 41.93 | 1.23 | 5.28 | 1.175 / 1.771 | 11.04 (ss_typ 125 C) | 41.01 (fs_bcs 125 C) | 87.5 (ff_wcs -40 C) |
+| 6 | 88.08 | 41.93 | 1.23 | 5.28 | 1.176 / 1.777 | 11.04 (ss_typ 125 C) | 41.01 (fs_bcs 125 C) | 87.5 (ff_wcs -40 C) |
 
 The scale is the operating point's gds over the table's ID/(Ua L) at tt 27 C, for M4 and M2, which the next pass divides Ua by.
 
 ## Common-mode input range
 
-The range runs from VGS3 + VSDsat1 - VSG1 to VDD - VSDsat5 - VSG1, with VSDsat = UT (2 sqrt(IF + 1/4) + 3) and the gate voltages from the fitted table at the reference's current. The pair's n-well sits on TAIL, so VSG1 carries no body effect.
+The range runs from VGS3 + VSDsat1 - VSG1 to VDD - VSDsat5 - VSG1, with VSDsat = UT (2 sqrt(IF + 1/4) + 3) and the gate voltages from the fitted table at the reference's current. The pair's n-well sits on TAIL, so VSG1 carries no body effect. The benches hold OUT at the input common mode, so the bottom is raised to VDSsat4 where that is higher, as the example's VOUTmin.
 
 | VDD (V) | lowest top (V) | at | highest bottom (V) | at | input common mode (V) |
 |---|---|---|---|---|---|
@@ -60,53 +62,53 @@ The range runs from VGS3 + VSDsat1 - VSG1 to VDD - VSDsat5 - VSG1, with VSDsat =
 
 ## Every condition
 
-| corner | T (C) | Iref (uA) | IF1,2 | gm2 (uS) | gain (dB) | GBW (MHz) | fnondom (MHz) | PM (deg) |
-|---|---|---|---|---|---|---|---|---|
-| tt_typ | -40 | 10.248 | 7.27 | 104.94 | 42.29 | 16.54 | 390.0 | 89.2 |
-| tt_wcs | -40 | 10.294 | 7.30 | 105.22 | 42.29 | 16.59 | 390.9 | 89.2 |
-| tt_bcs | -40 | 10.178 | 7.22 | 104.51 | 42.30 | 16.47 | 388.6 | 89.2 |
-| ss_typ | -40 | 10.124 | 7.43 | 101.77 | 42.33 | 16.04 | 384.3 | 89.2 |
-| ss_wcs | -40 | 10.303 | 7.56 | 102.83 | 42.32 | 16.21 | 387.8 | 89.2 |
-| ss_bcs | -40 | 10.086 | 7.41 | 101.55 | 42.34 | 16.00 | 383.5 | 89.2 |
-| ff_typ | -40 | 10.218 | 7.03 | 107.10 | 42.24 | 16.88 | 392.4 | 89.2 |
-| ff_wcs | -40 | 10.283 | 7.07 | 107.50 | 42.24 | 16.95 | 393.7 | 89.2 |
-| ff_bcs | -40 | 10.129 | 6.97 | 106.54 | 42.25 | 16.80 | 390.6 | 89.2 |
-| sf_typ | -40 | 10.205 | 7.13 | 105.83 | 42.44 | 16.68 | 388.2 | 89.2 |
-| sf_wcs | -40 | 10.234 | 7.15 | 106.02 | 42.44 | 16.71 | 388.8 | 89.2 |
-| sf_bcs | -40 | 10.151 | 7.09 | 105.50 | 42.45 | 16.63 | 387.1 | 89.2 |
-| fs_typ | -40 | 10.137 | 7.32 | 103.05 | 42.15 | 16.24 | 388.7 | 89.3 |
-| fs_wcs | -40 | 10.185 | 7.35 | 103.33 | 42.14 | 16.29 | 389.7 | 89.3 |
-| fs_bcs | -40 | 10.064 | 7.26 | 102.61 | 42.15 | 16.17 | 387.3 | 89.3 |
-| tt_typ | 27 | 10.059 | 5.31 | 88.39 | 41.82 | 13.93 | 348.3 | 89.3 |
-| tt_wcs | 27 | 10.055 | 5.31 | 88.37 | 41.82 | 13.93 | 348.2 | 89.3 |
-| tt_bcs | 27 | 10.043 | 5.30 | 88.31 | 41.82 | 13.92 | 348.0 | 89.3 |
-| ss_typ | 27 | 9.932 | 5.43 | 85.70 | 41.86 | 13.51 | 342.9 | 89.3 |
-| ss_wcs | 27 | 10.053 | 5.50 | 86.33 | 41.85 | 13.61 | 345.1 | 89.3 |
-| ss_bcs | 27 | 9.947 | 5.44 | 85.78 | 41.86 | 13.52 | 343.2 | 89.3 |
-| ff_typ | 27 | 10.040 | 5.13 | 90.25 | 41.77 | 14.23 | 350.8 | 89.3 |
-| ff_wcs | 27 | 10.055 | 5.14 | 90.34 | 41.77 | 14.24 | 351.0 | 89.3 |
-| ff_bcs | 27 | 10.005 | 5.12 | 90.06 | 41.77 | 14.20 | 350.1 | 89.3 |
-| sf_typ | 27 | 10.012 | 5.20 | 89.12 | 41.96 | 14.05 | 346.6 | 89.3 |
-| sf_wcs | 27 | 9.993 | 5.19 | 89.01 | 41.96 | 14.03 | 346.2 | 89.3 |
-| sf_bcs | 27 | 10.012 | 5.20 | 89.12 | 41.96 | 14.05 | 346.6 | 89.3 |
-| fs_typ | 27 | 9.958 | 5.35 | 86.84 | 41.69 | 13.69 | 347.3 | 89.3 |
-| fs_wcs | 27 | 9.957 | 5.35 | 86.84 | 41.69 | 13.69 | 347.3 | 89.3 |
-| fs_bcs | 27 | 9.939 | 5.34 | 86.74 | 41.69 | 13.67 | 347.0 | 89.3 |
-| tt_typ | 125 | 10.286 | 3.95 | 72.30 | 41.11 | 11.39 | 287.1 | 89.4 |
-| tt_wcs | 125 | 10.224 | 3.93 | 72.03 | 41.12 | 11.35 | 286.1 | 89.4 |
-| tt_bcs | 125 | 10.336 | 3.97 | 72.52 | 41.10 | 11.43 | 287.8 | 89.4 |
-| ss_typ | 125 | 10.154 | 4.05 | 70.08 | 41.18 | 11.04 | 282.3 | 89.4 |
-| ss_wcs | 125 | 10.213 | 4.08 | 70.34 | 41.17 | 11.08 | 283.2 | 89.4 |
-| ss_bcs | 125 | 10.235 | 4.09 | 70.43 | 41.17 | 11.10 | 283.5 | 89.4 |
-| ff_typ | 125 | 10.275 | 3.81 | 73.86 | 41.01 | 11.64 | 289.4 | 89.4 |
-| ff_wcs | 125 | 10.232 | 3.80 | 73.67 | 41.02 | 11.61 | 288.8 | 89.4 |
-| ff_bcs | 125 | 10.304 | 3.83 | 73.99 | 41.01 | 11.66 | 289.9 | 89.4 |
-| sf_typ | 125 | 10.236 | 3.87 | 72.88 | 41.20 | 11.48 | 285.5 | 89.3 |
-| sf_wcs | 125 | 10.159 | 3.84 | 72.54 | 41.21 | 11.43 | 284.4 | 89.3 |
-| sf_bcs | 125 | 10.302 | 3.89 | 73.18 | 41.20 | 11.53 | 286.5 | 89.3 |
-| fs_typ | 125 | 10.190 | 3.99 | 71.06 | 41.01 | 11.20 | 286.4 | 89.4 |
-| fs_wcs | 125 | 10.132 | 3.97 | 70.81 | 41.02 | 11.16 | 285.5 | 89.4 |
-| fs_bcs | 125 | 10.236 | 4.01 | 71.26 | 41.01 | 11.23 | 287.1 | 89.4 |
+| corner | T (C) | Iref (uA) | IF1,2 | gm2 (uS) | gain (dB) | GBW (MHz) | fnondom (MHz) | fp2 (MHz) | PM (deg) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_typ | -40 | 10.248 | 7.27 | 104.94 | 42.29 | 16.54 | 388.1 | 195.0 | 87.6 |
+| tt_wcs | -40 | 10.294 | 7.30 | 105.22 | 42.29 | 16.59 | 389.1 | 195.4 | 87.6 |
+| tt_bcs | -40 | 10.178 | 7.22 | 104.51 | 42.30 | 16.47 | 386.7 | 194.3 | 87.6 |
+| ss_typ | -40 | 10.124 | 7.43 | 101.77 | 42.33 | 16.04 | 381.9 | 193.5 | 87.7 |
+| ss_wcs | -40 | 10.303 | 7.56 | 102.83 | 42.32 | 16.21 | 385.5 | 195.2 | 87.7 |
+| ss_bcs | -40 | 10.086 | 7.41 | 101.55 | 42.34 | 16.00 | 381.2 | 193.1 | 87.7 |
+| ff_typ | -40 | 10.218 | 7.03 | 107.10 | 42.24 | 16.88 | 391.0 | 194.7 | 87.5 |
+| ff_wcs | -40 | 10.283 | 7.07 | 107.50 | 42.24 | 16.95 | 392.3 | 195.4 | 87.5 |
+| ff_bcs | -40 | 10.129 | 6.97 | 106.54 | 42.25 | 16.80 | 389.1 | 193.9 | 87.5 |
+| sf_typ | -40 | 10.205 | 7.13 | 105.83 | 42.44 | 16.68 | 386.1 | 193.7 | 87.6 |
+| sf_wcs | -40 | 10.234 | 7.15 | 106.02 | 42.44 | 16.71 | 386.7 | 194.0 | 87.6 |
+| sf_bcs | -40 | 10.151 | 7.09 | 105.50 | 42.45 | 16.63 | 385.0 | 193.2 | 87.6 |
+| fs_typ | -40 | 10.137 | 7.32 | 103.05 | 42.15 | 16.24 | 387.1 | 194.7 | 87.7 |
+| fs_wcs | -40 | 10.185 | 7.35 | 103.33 | 42.14 | 16.29 | 388.0 | 195.2 | 87.7 |
+| fs_bcs | -40 | 10.064 | 7.26 | 102.61 | 42.15 | 16.17 | 385.6 | 194.0 | 87.7 |
+| tt_typ | 27 | 10.059 | 5.31 | 88.39 | 41.82 | 13.93 | 345.2 | 172.7 | 87.8 |
+| tt_wcs | 27 | 10.055 | 5.31 | 88.37 | 41.82 | 13.93 | 345.2 | 172.7 | 87.8 |
+| tt_bcs | 27 | 10.043 | 5.30 | 88.31 | 41.82 | 13.92 | 344.9 | 172.6 | 87.8 |
+| ss_typ | 27 | 9.932 | 5.43 | 85.70 | 41.86 | 13.51 | 339.5 | 171.2 | 87.8 |
+| ss_wcs | 27 | 10.053 | 5.50 | 86.33 | 41.85 | 13.61 | 341.7 | 172.3 | 87.8 |
+| ss_bcs | 27 | 9.947 | 5.44 | 85.78 | 41.86 | 13.52 | 339.8 | 171.3 | 87.8 |
+| ff_typ | 27 | 10.040 | 5.13 | 90.25 | 41.77 | 14.23 | 348.1 | 172.6 | 87.7 |
+| ff_wcs | 27 | 10.055 | 5.14 | 90.34 | 41.77 | 14.24 | 348.3 | 172.8 | 87.7 |
+| ff_bcs | 27 | 10.005 | 5.12 | 90.06 | 41.77 | 14.20 | 347.4 | 172.3 | 87.7 |
+| sf_typ | 27 | 10.012 | 5.20 | 89.12 | 41.96 | 14.05 | 343.3 | 171.5 | 87.7 |
+| sf_wcs | 27 | 9.993 | 5.19 | 89.01 | 41.96 | 14.03 | 343.0 | 171.4 | 87.7 |
+| sf_bcs | 27 | 10.012 | 5.20 | 89.12 | 41.96 | 14.05 | 343.3 | 171.5 | 87.7 |
+| fs_typ | 27 | 9.958 | 5.35 | 86.84 | 41.69 | 13.69 | 344.4 | 172.5 | 87.8 |
+| fs_wcs | 27 | 9.957 | 5.35 | 86.84 | 41.69 | 13.69 | 344.4 | 172.5 | 87.8 |
+| fs_bcs | 27 | 9.939 | 5.34 | 86.74 | 41.69 | 13.67 | 344.0 | 172.3 | 87.8 |
+| tt_typ | 125 | 10.286 | 3.95 | 72.30 | 41.11 | 11.39 | 283.7 | 144.5 | 87.9 |
+| tt_wcs | 125 | 10.224 | 3.93 | 72.03 | 41.12 | 11.35 | 282.8 | 144.0 | 87.9 |
+| tt_bcs | 125 | 10.336 | 3.97 | 72.52 | 41.10 | 11.43 | 284.5 | 144.8 | 87.9 |
+| ss_typ | 125 | 10.154 | 4.05 | 70.08 | 41.18 | 11.04 | 278.7 | 143.1 | 87.9 |
+| ss_wcs | 125 | 10.213 | 4.08 | 70.34 | 41.17 | 11.08 | 279.6 | 143.5 | 87.9 |
+| ss_bcs | 125 | 10.235 | 4.09 | 70.43 | 41.17 | 11.10 | 279.9 | 143.6 | 87.9 |
+| ff_typ | 125 | 10.275 | 3.81 | 73.86 | 41.01 | 11.64 | 286.4 | 144.6 | 87.8 |
+| ff_wcs | 125 | 10.232 | 3.80 | 73.67 | 41.02 | 11.61 | 285.7 | 144.3 | 87.8 |
+| ff_bcs | 125 | 10.304 | 3.83 | 73.99 | 41.01 | 11.66 | 286.8 | 144.8 | 87.8 |
+| sf_typ | 125 | 10.236 | 3.87 | 72.88 | 41.20 | 11.48 | 282.0 | 143.5 | 87.8 |
+| sf_wcs | 125 | 10.159 | 3.84 | 72.54 | 41.21 | 11.43 | 280.8 | 142.9 | 87.8 |
+| sf_bcs | 125 | 10.302 | 3.89 | 73.18 | 41.20 | 11.53 | 283.0 | 144.0 | 87.8 |
+| fs_typ | 125 | 10.190 | 3.99 | 71.06 | 41.01 | 11.20 | 283.2 | 144.3 | 87.9 |
+| fs_wcs | 125 | 10.132 | 3.97 | 70.81 | 41.02 | 11.16 | 282.3 | 143.9 | 87.9 |
+| fs_bcs | 125 | 10.236 | 4.01 | 71.26 | 41.01 | 11.23 | 283.9 | 144.7 | 87.9 |
 
 ## Devices
 
