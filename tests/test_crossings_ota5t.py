@@ -55,3 +55,12 @@ def test_missing_reference_netlist_fails(tmp_path, capsys):
     error = capsys.readouterr().err
     print(error)
     assert code == 1 and "no reference netlist" in error and not (tmp_path / "out.md").exists()
+
+
+def test_report_names_each_case_and_its_verdict():
+    results = [(("ss_typ", -40.0, 3.0, "trimmed"), {**figures(), "trim_code": 15}),
+               (("ss_typ", 125.0, 3.0, 0), {**figures(gbw_mhz=9.9), "trim_code": 0})]
+    text = crossings.report_text(results, BOUNDS, "python3 -m volinv crossings --block ota5t", "abc1234")
+    print(text)
+    assert "at commit abc1234" in text and "build/pex/volinv_betaref.spice" in text
+    assert "| ss_typ | -40 | 3 | 15 (search) |" in text and text.rstrip().endswith("breaks gbw 9.90 below 10 |")
