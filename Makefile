@@ -29,14 +29,14 @@ endif
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 KIT_LVS := $(KLAYOUT_PATH)/tech/lvs/run_lvs.py
-TOOLS := ngspice xschem klayout magic signoff patch
+TOOLS := ngspice xschem klayout magic signoff patch openvaf
 KIT_FOLDERS := ngspice xschem klayout magic
 
 # The kit's PCell library writes one fixed file in the temp folder and deletes it as it loads, so two
 # KLayout runs that start together (signoff builds its faults side by side) each need a temp folder.
 OWN_TMP = mkdir -p $(CURDIR)/build/tmp && TMPDIR=$$(mktemp -d $(CURDIR)/build/tmp/klayout.XXXXXX)
 
-.PHONY: install design design-start summary fit fit-timing predict trim cace crossings temperature-study size write benches layout views pex extraction-report lvs-klayout layout-rules characterize datasheet signoff test clean
+.PHONY: install design design-start summary fit fit-timing predict trim cace crossings temperature-study size write benches layout views pex extraction-report lvs-klayout layout-rules lef characterize datasheet veriloga signoff test clean
 
 # install checks the tools and the kit before pip touches anything
 install:
@@ -129,14 +129,30 @@ lvs-klayout:
 layout-rules:
 	$(OWN_TMP) $(VOLINV) layout-rules --block $(BLOCK) --record $(RECORD) --gds $(GDS)
 
+# make lef writes the built abstract only, so that signoff's rebuilt check compares it with the one in lef/.
+# After a change of the layout, copy build/lef/$(CELL).lef to lef/ and commit it.
+lef:
+	@mkdir -p build/lef
+	$(VOLINV) lef --block $(BLOCK) --record $(RECORD) --gds $(GDS) --out build/lef/$(CELL).lef
+
 datasheet:
-	@echo "$@ is not built yet; see signoff/pending"; exit 1
+	$(VOLINV) datasheet --block $(BLOCK) --workers $(WORKERS)
 
 crossings:
 	$(VOLINV) crossings --block $(BLOCK)
 
 temperature-study:
 	$(VOLINV) temperature-study --block $(BLOCK) --record $(RECORD) --workers $(WORKERS)
+
+# An old library is removed first, so that a model that fails to compile leaves none behind
+veriloga: MODEL_VA = veriloga/$(CELL).va
+veriloga: MODEL_OSDI = build/veriloga/$(CELL).osdi
+veriloga:
+	@command -v openvaf >/dev/null || { echo "veriloga: openvaf is not on the PATH" >&2; exit 1; }
+	@test -f $(MODEL_VA) || { echo "veriloga: no model at $(MODEL_VA); run volinv veriloga --block $(BLOCK)" >&2; exit 1; }
+	@mkdir -p $(dir $(MODEL_OSDI))
+	@rm -f $(MODEL_OSDI)
+	openvaf $(MODEL_VA) -o $(MODEL_OSDI)
 
 signoff:
 	signoff run $(CONFIG)

@@ -365,14 +365,24 @@ ngspice with an ideal bias that followed the reference's swing over temperature.
      - OBS made from the merged metal of each routing layer covers every pin on its layer. A router then
        finds no access point, and signoff's lef check passes it.
      - low
-     - The LEF writer is not built yet. Its OBS must be the merged metal less each pin shape grown by one
-       spacing.
-     - ``volinv:lef`` in ``signoff/pending``.
+     - ``volinv.lef`` (``make lef``) writes OBS as the merged metal of each routing layer less every pin
+       grown by one spacing of its layer (M1.b and Mn.b, read from the kit's DRC deck), with the vias whole.
+       It fails on a pin that a router can reach neither from the cell's edge nor from the layer above, on a
+       port label on no metal and on a port with no label. Every pin of volinv_betaref is a Metal1 stub at
+       the edge, and no Metal2 lies over any of them.
+     - ``tests/test_lef.py`` (a small layout with one pin reached from the edge only and one from above
+       only, cases just past each spacing and landing width, and the same pin checks on the committed
+       ``lef/volinv_betaref.lef``); signoff's lef check and its rebuilt check of the committed LEF against
+       the one built in the run.
    * - R15
      - A Verilog-A module with absdelay() compiles in openvaf, but ngspice 45 crashes on it.
      - low
-     - The Verilog-A model is not built yet. Its start-up delay must use transition() or a ddt lag.
-     - ``volinv:veriloga`` in ``signoff/pending``.
+     - The start-up of ``veriloga/volinv_betaref.va`` is a first-order lag written with ddt() on an
+       internal node, its time constant fitted by ``volinv.betaref.veriloga`` to the t90 of the startup
+       bench at tt_typ. absdelay() does not appear in the model or its template.
+     - ``tests/test_veriloga.py``: the model's t90 against the startup bench within 3 % (8.678 us against
+       8.678 us), a lag halved or doubled falls outside it, absdelay() is absent, and Iout and the supply
+       current against the transistor level (worst -0.22 % and -0.49 %).
 
 Characterisation paths
 ----------------------

@@ -12,7 +12,7 @@ import pytest
 from volinv import cli
 
 ROOT = Path(__file__).resolve().parents[1]
-FOLDERS = ("doc", "data", "designs", "benches", "cace", "netlist", "xschem")
+FOLDERS = ("doc", "data", "designs", "benches", "cace", "netlist", "xschem", "veriloga", "lef")
 
 # Files whose generator line may still name an old command, until they are regenerated.
 OLD_COMMANDS = set()

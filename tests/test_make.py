@@ -158,7 +158,7 @@ def install_arguments(tmp_path):
 
 @pytest.fixture
 def tool_folder(tmp_path, tools):
-    for name in ("ngspice", "xschem", "klayout", "magic", "signoff", "patch"):
+    for name in ("ngspice", "xschem", "klayout", "magic", "signoff", "patch", "openvaf"):
         fake(tools / name, "exit 0")
     (tools / "nproc").symlink_to(shutil.which("nproc"))
     return tools

@@ -23,9 +23,12 @@ FLOW = {
     "characterize": ("volinv.characterize", "run every row of the specification through CACE or plain ngspice",
                      True),
     "cdl": ("volinv.cdl", "write the CDL netlist of a block for the kit's KLayout LVS", True),
+    "datasheet": ("volinv.datasheet", "write a block's datasheet from its sign-off run and its own ngspice runs",
+                  True),
     "pex": ("volinv.pex", "extract a block's layout and report the extraction", False),
     "layout": (None, "draw the layout of a block with its floorplan", True),
     "layout-rules": (None, "check a block's layout against the project's own layout rules", True),
+    "lef": ("volinv.lef", "write the LEF abstract of a block from its layout", True),
 }
 
 

@@ -24,13 +24,14 @@ COMMANDS = {
     "temperature-study": ("volinv.betaref.study", "run the temperature study of the trimmed drift"),
     "crossings": ("volinv.betaref.crossings", "run the op bench at the crossings of the corner ranges"),
     "summary": ("volinv.betaref.summary", "print the figures and reports of a finished make design"),
+    "veriloga": ("volinv.betaref.veriloga", "fit the Verilog-A model to the transistor level at tt_typ"),
 }
 
 
 def block():
-    from volinv.betaref import characterisation, prediction
+    from volinv.betaref import characterisation, datasheet, prediction
 
     return Block(key="betaref", cell="volinv_betaref", directions=DIRECTIONS, record="designs/betaref.toml",
                  package=__name__, limits="signoff/betaref.limits.toml", config="signoff/betaref.toml",
                  prediction=prediction.Prediction(), characterisation=characterisation.Characterisation(),
-                 pairs=PAIRS, commands=COMMANDS)
+                 datasheet=datasheet.Datasheet(), pairs=PAIRS, commands=COMMANDS)

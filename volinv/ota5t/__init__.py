@@ -19,9 +19,9 @@ COMMANDS = {
 
 
 def block():
-    from volinv.ota5t import characterisation, prediction, schematic
+    from volinv.ota5t import characterisation, datasheet, prediction, schematic
 
     return Block(key="ota5t", cell="volinv_ota5t", directions=DIRECTIONS, record="designs/ota5t.toml",
                  package=__name__, limits="signoff/ota5t.limits.toml", config="signoff/ota5t.toml",
                  prediction=prediction.Prediction(), characterisation=characterisation.Characterisation(),
-                 schematic=schematic.schematic_layout, commands=COMMANDS)
+                 schematic=schematic.schematic_layout, datasheet=datasheet.Datasheet(), commands=COMMANDS)

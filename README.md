@@ -7,7 +7,7 @@ reference biases comes next.
 
 ## Set up and run
 
-You need a machine with the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, ngspice, xschem, KLayout, Magic, patch
+You need a machine with the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, ngspice, xschem, KLayout, Magic, patch, openvaf
 and the sign-off command `signoff` on the PATH. Two commands set up a fresh machine and run the main job:
 
 ```
@@ -62,6 +62,10 @@ which checks the layout (DRC and LVS) and simulates every row of the specificati
 everything that failed stands in `signoff/pending`, the list of rows and parts that are not met or not
 built yet, each with its reason. No release is cut while that list holds a row.
 
+Run `make datasheet` after a sign-off run. The datasheets (`doc/datasheet.md` for the reference and
+`doc/datasheet_ota5t.md` for the OTA) name the run, take HEAD as its commit only when every input that
+signoff hashed is unchanged, and say so when the run is older than the last change of the layout's sources.
+
 The limits belong to the specification. They are locked in `signoff/betaref.limits.toml` and
 `signoff/ota5t.limits.toml`, which are copies of the project's shared lock, and are never edited here.
 
@@ -83,6 +87,9 @@ The limits belong to the specification. They are locked in `signoff/betaref.limi
 | `make layout-rules` | the project's layout rules on the built layout: a closed tap ring around every device group, the common centroids of M1:M2 and M3:M4, a dummy at each row end, LU.b and the wide-line spaces; one line per rule with its worst value and place, and a non-zero exit on a violation or a missing input | (prints only) |
 | `make lvs-klayout` | the kit's KLayout LVS deck on the layout against a CDL netlist written from the design record; it prints the deck's match line and fails on a mismatch | `build/lvs/` |
 | `make signoff` | the sign-off run | `build/signoff/` |
+| `make lef` | the LEF of the layout, with each port as a PIN on Metal1 and OBS as the merged metal less every pin grown by one spacing; copy it to `lef/` when the layout changes, since signoff's rebuilt check holds the committed LEF to the one built | `build/lef/volinv_betaref.lef` |
+| `make veriloga` | the Verilog-A model compiled with openvaf | `build/veriloga/volinv_betaref.osdi` |
+| `make datasheet` | the datasheet of the block from its sign-off run (`build/signoff/BLOCK`: `spec/values.csv`, `report.json`) and `build/pex/extractor.txt`, with every row of the specification, its worst value and place, the layout picture, plots from the generator's own ngspice runs on the extracted netlist, and every row of `signoff/pending` as open; it fails on a missing or garbled input and writes nothing then | `doc/datasheet.md` and its pictures (`BLOCK=ota5t`: `doc/datasheet_ota5t.md`) |
 | `make extraction-report` | the capacitance of the ten largest nets from both extractors and signoff's wiring_fF, after a sign-off run on the same layout | `doc/extraction.md` |
 | `make characterize` | every simulated row of the specification through CACE from `cace/volinv_betaref.yaml`, or through plain ngspice where CACE cannot start; the report names the path | `doc/characterization.md`, `doc/characterization_*.svg` |
 | `make crossings` | the op bench on the extracted netlist at the crossings of the corner ranges (ss -40 C 3.0 V, ff 125 C 3.0 V, ss_bcs and ff_wcs at both temperature extremes), run outside CI | `doc/crossings.md` |
@@ -185,6 +192,7 @@ second block is an added package and a record.
 | `cace`, `characterize` | the CACE datasheet and testbench writer, and the run of it through CACE or plain ngspice |
 | `layout`, `layout_rules` | layout primitives (device groups, rings, rows, routing), and the project's layout rules |
 | `pex`, `plot` | the extraction with klayout-pex or Magic, and line plots |
+| `lef`, `datasheet` | the LEF of a layout, and the datasheet of a block from its sign-off run with the block's plots and pins |
 | `betaref/` | volinv_betaref: sizing, trim search, bench decks, floorplan, prediction bench, characterisation hooks, temperature study, crossings and summary |
 | `ota5t/` | volinv_ota5t: sizing over every corner, the schematic drawing and the prediction bench |
 
@@ -221,6 +229,29 @@ the value, on a code outside 0 to 31 or a garbled row. Nothing is written in tha
 | `benches/codes.sp` | iout_min_ua, iout_max_ua over every code at 27 C, the trim pins decoded from one swept source (characterisation only) |
 
 To run a deck yourself at one corner, use `signoff sim signoff/betaref.toml op --schematic --corner tt_typ`.
+
+## Verilog-A model
+
+`veriloga/volinv_betaref.va` is a behavioural model of the reference for system simulation. Iout is
+I27(code) (1 + kv (VDD - 3.3)) (1 + tc1 dT + tc2 dT^2), with I27 cubic in code / 31 and tc1, tc2 linear in
+code. The trim pins are read against half the supply, and IOUT's current falls smoothly to zero as IOUT nears
+VSS. At power-up the current follows a turn-on in VDD through a first-order lag whose time constant is fitted
+to the t90 of the startup bench.
+
+`python3 -m volinv veriloga --block betaref` runs the code sweeps and the startup bench at tt_typ, fits the
+coefficients and writes the model, the points it was fitted to and the model's decks into `veriloga/`. Codes
+5, 13, 21 and 29 are kept out of the fit. `make veriloga` compiles the model with openvaf into
+`build/veriloga/volinv_betaref.osdi`, which the decks load with `pre_osdi`.
+
+| deck | figures |
+|---|---|
+| `veriloga/model_points.sp` | iout_ua_N and idd_ua_N at every code, v10_v and v50_v against a rising supply |
+| `veriloga/model_op.sp` | as `benches/op.sp`, on the model |
+| `veriloga/model_startup.sp` | as `benches/startup.sp`, on the model |
+
+The tests hold the model to 1 % of the transistor level in Iout at the fitted codes, 3 % at a held-out code,
+1 % in supply current and 3 % in t90. The model is fitted at tt_typ only and always starts, so it stands in
+for the reference in a system bench, not in a corner or fault study.
 
 ## Characterisation
 
