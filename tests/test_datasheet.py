@@ -245,6 +245,11 @@ def test_a_partial_run_names_its_checks():
     assert datasheet.signoff_command({"not_run": [], "checks": {}}, "x.toml") == "signoff run x.toml"
 
 
+def test_a_release_run_says_so():
+    report = {"not_run": [], "checks": {}, "release": True}
+    assert datasheet.signoff_command(report, "x.toml") == "signoff run x.toml --release"
+
+
 # decks of the plots
 def test_the_plot_decks_leave_the_schematic_to_the_runner(tmp_path):
     context = datasheet.Context(root=ROOT, build=tmp_path, workers=1, generator="test", revision="abc1234",

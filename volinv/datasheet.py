@@ -261,6 +261,8 @@ def signoff_command(report, config):
     words = f"signoff run {config}"
     if report.get("not_run"):
         words += " --only " + ",".join(report["checks"])
+    if report.get("release"):
+        words += " --release"
     return words
 
 

@@ -29,7 +29,7 @@ Every row of the specification is checked at 15 corners, which pair the MOS corn
 
 ## Specification
 
-The figures below come from the sign-off run `signoff run signoff/ota5t.toml`, whose verdict was OPEN, as it left them in build/signoff/ota5t/spec/values.csv. Every input that the run hashed in build/signoff/ota5t/report.json equals the file of commit b2ebd9f with uncommitted changes, so the run stands for that commit. The worst value is the one of least margin to the limit, and the range runs from the least to the greatest value over every corner, temperature, supply and sample of the row.
+The figures below come from the sign-off run `signoff run signoff/ota5t.toml`, whose verdict was OPEN, as it left them in build/signoff/ota5t/spec/values.csv. Every input that the run hashed in build/signoff/ota5t/report.json equals the file of commit f9009fb, so the run stands for that commit. The worst value is the one of least margin to the limit, and the range runs from the least to the greatest value over every corner, temperature, supply and sample of the row.
 
 | row | measures | limit | worst | at | range | unit | result |
 |---|---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ The OTA itself is not extracted. The reference that biases it in every bench is 
 
 ## Characteristics
 
-The plots come from ngspice runs that `python3 -m volinv datasheet --block ota5t` made at commit b2ebd9f with uncommitted changes on the OTA's schematic netlist, with the reference's extracted netlist build/pex/volinv_betaref.spice, with the ac bench benches/ota5t_ac.sp, which writes out the gain and phase it measures. Each run has one ngspice thread and a folder of its own under build/datasheet/ota5t.
+The plots come from ngspice runs that `python3 -m volinv datasheet --block ota5t` made at commit f9009fb on the OTA's schematic netlist, with the reference's extracted netlist build/pex/volinv_betaref.spice, with the ac bench benches/ota5t_ac.sp, which writes out the gain and phase it measures. Each run has one ngspice thread and a folder of its own under build/datasheet/ota5t.
 
 ### Gain
 
@@ -74,7 +74,6 @@ Every row of signoff/pending is open, and no release is cut while the list holds
 | ota5t:spec | tool: signoff's spec check stops with "no binding row is measured by a bench", because every row of the locked OTA specification is a stretch row until the OTA has a layout; each row is still measured on the schematic and printed in the check's notes, and tests/test_benches_ota5t.py holds the ac bench to the sizing at tt 27 C |
 | volinv:fit:gm_id_check | the fitted gm/ID misses the sweep's own derivative by more than 5 % at drawn lengths: sg13_hv_nmos at L 8 um in 1 of 15 fits (+5.03 % at IF 10, ff -40 C), sg13_hv_nmos at L 0.45 um in 15 of 15 fits (worst -8.84 % at IF 10, ss 125 C), where only the trim switches are drawn and they run in triode |
 | volinv:sizing:rs_ekv | the EKV Rs (7.28 kOhm) lies 12.7 % below the ngspice Rs (8.34 kOhm) at tt 27 C with M1 and M2 at IF 1, outside 5 %, so the trim is centred on the ngspice value; the split in the sizing report gives +7.2 % to the gate step from IF 1 to 4 (mobility reduction), +4.2 % to the body factor of M2 (1 + gmb/gm 1.319 against the fitted plateau n 1.375), +1.6 % to the operating currents and +0.7 % to channel-length modulation, with +0.8 % not split |
-| volinv:datasheet | the datasheet in doc/ is not built yet |
 | volinv:ota5t_layout | the layout and extraction of volinv_ota5t are not built yet |
 | volinv:cascoded_reference | the cascoded reference with lower line sensitivity is not built yet |
 | volinv:bias_tree | the bias distribution tree is not built yet |
