@@ -5,7 +5,7 @@ volinv_betaref is a beta-multiplier current reference for the IHP SG13G2 process
 
 ![Layout of volinv_betaref](datasheet_layout.png)
 
-The layout is 238.8 um wide and 119.8 um high. The picture is drawn from build/gds/volinv_betaref.gds in the kit's layer colours by `python3 -m volinv datasheet --block betaref` at commit f9009fb.
+The layout is 238.8 um wide and 119.8 um high. The picture is drawn from build/gds/volinv_betaref.gds in the kit's layer colours by `python3 -m volinv datasheet --block betaref` at commit 2948fbd.
 
 ## Pins
 
@@ -34,7 +34,7 @@ Every row of the specification is checked at 15 corners, which pair the MOS corn
 
 ## Specification
 
-The figures below come from the sign-off run `signoff run signoff/betaref.toml`, whose verdict was PASS, as it left them in build/signoff/betaref/spec/values.csv. Every input that the run hashed in build/signoff/betaref/report.json equals the file of commit f9009fb, so the run stands for that commit. The worst value is the one of least margin to the limit, and the range runs from the least to the greatest value over every corner, temperature, supply and sample of the row.
+The figures below come from the sign-off run `signoff run signoff/betaref.toml --release`, whose verdict was PASS, as it left them in build/signoff/betaref/spec/values.csv. Every input that the run hashed in build/signoff/betaref/report.json equals the file of commit 2948fbd, so the run stands for that commit. The worst value is the one of least margin to the limit, and the range runs from the least to the greatest value over every corner, temperature, supply and sample of the row.
 
 | row | measures | limit | worst | at | range | unit | result |
 |---|---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ Signoff and the plots simulate the netlist extracted from the layout by make pex
 
 ## Characteristics
 
-The plots come from ngspice runs that `python3 -m volinv datasheet --block betaref` made at commit f9009fb on the extracted netlist build/pex/volinv_betaref.spice, with the codes, drift and startup decks rendered from the reference's bench templates and a supply sweep of the generator's own, each with the trim search of the benches. Each run has one ngspice thread and a folder of its own under build/datasheet/betaref.
+The plots come from ngspice runs that `python3 -m volinv datasheet --block betaref` made at commit 2948fbd on the extracted netlist build/pex/volinv_betaref.spice, with the codes, drift and startup decks rendered from the reference's bench templates and a supply sweep of the generator's own, each with the trim search of the benches. Each run has one ngspice thread and a folder of its own under build/datasheet/betaref.
 
 ### Iout against trim code
 

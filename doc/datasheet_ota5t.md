@@ -29,7 +29,7 @@ Every row of the specification is checked at 15 corners, which pair the MOS corn
 
 ## Specification
 
-The figures below come from the sign-off run `signoff run signoff/ota5t.toml`, whose verdict was OPEN, as it left them in build/signoff/ota5t/spec/values.csv. Every input that the run hashed in build/signoff/ota5t/report.json equals the file of commit f9009fb, so the run stands for that commit. The worst value is the one of least margin to the limit, and the range runs from the least to the greatest value over every corner, temperature, supply and sample of the row.
+The figures below come from the sign-off run `signoff run signoff/ota5t.toml`, whose verdict was OPEN, as it left them in build/signoff/ota5t/spec/values.csv. Every input that the run hashed in build/signoff/ota5t/report.json equals the file of commit 2948fbd, so the run stands for that commit. The worst value is the one of least margin to the limit, and the range runs from the least to the greatest value over every corner, temperature, supply and sample of the row.
 
 | row | measures | limit | worst | at | range | unit | result |
 |---|---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ The OTA itself is not extracted. The reference that biases it in every bench is 
 
 ## Characteristics
 
-The plots come from ngspice runs that `python3 -m volinv datasheet --block ota5t` made at commit f9009fb on the OTA's schematic netlist, with the reference's extracted netlist build/pex/volinv_betaref.spice, with the ac bench benches/ota5t_ac.sp, which writes out the gain and phase it measures. Each run has one ngspice thread and a folder of its own under build/datasheet/ota5t.
+The plots come from ngspice runs that `python3 -m volinv datasheet --block ota5t` made at commit 2948fbd on the OTA's schematic netlist, with the reference's extracted netlist build/pex/volinv_betaref.spice, with the ac bench benches/ota5t_ac.sp, which writes out the gain and phase it measures. Each run has one ngspice thread and a folder of its own under build/datasheet/ota5t.
 
 ### Gain
 
