@@ -307,6 +307,18 @@ def test_committed_lef_has_every_port():
     assert macro["pins"]["VDD"]["use"] == "POWER" and macro["pins"]["VSS"]["use"] == "GROUND"
 
 
+def test_the_block_names_its_logic_ports():
+    from volinv import betaref
+
+    logic = betaref.block().logic_ports
+    macro = parse(COMMITTED.read_text())
+    uses = {port: pin["use"] for port, pin in macro["pins"].items()}
+    print(uses)
+    assert logic and all(uses[port] == "SIGNAL" for port in logic)
+    assert all(use in ("POWER", "GROUND", "ANALOG") for port, use in uses.items() if port not in logic)
+    assert lef.use_of("TRIM0") == "ANALOG" and lef.use_of("TRIM0", logic) == "SIGNAL"
+
+
 def test_committed_pins_are_clear_of_obstructions(rules):
     macro = parse(COMMITTED.read_text())
     faults = pin_faults(macro, rules)

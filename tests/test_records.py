@@ -101,3 +101,15 @@ def test_every_reader_counts_the_bits_of_a_two_pin_record(tmp_path):
     assert predict.Design(record, path, netlist, {}, None).bits == 2
     assert benches.context(record, path)["bits"] == 2
     assert trim.load_design(path, netlist).bits == 2
+
+
+def test_values_are_written_as_toml_reads_them():
+    import tomllib
+
+    values = {"name": "M1", "on": True, "units": 4, "w": 69.96, "whole": 20.0, "tiny": 1e-05, "ports": ["VDD", "VSS"]}
+    text = "\n".join(f"{key} = {records.value_text(value)}" for key, value in values.items())
+    print(text)
+    assert tomllib.loads(text) == values
+    assert records.value_text(20.0) == "20.0" and records.value_text(1e-05) == "1e-05"
+    with pytest.raises(TypeError):
+        records.value_text(None)

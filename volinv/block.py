@@ -25,6 +25,7 @@ class Block:
     prediction: object = None
     characterisation: object = None
     schematic: object = None
+    logic_ports: tuple = ()
     datasheet: object = None
     pairs: tuple = ()
     commands: dict = field(default_factory=dict)

@@ -48,10 +48,8 @@ CUTS = (("Via1", (19, 0)), ("Via2", (29, 0)), ("Via3", (49, 0)), ("Via4", (66, 0
 DIRECTIONS = {"in": "INPUT", "out": "OUTPUT", "inout": "INOUT"}
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 
-# Ports other than the supplies are ANALOG unless listed here as logic levels. VDD_START feeds the
-# start-up leg and IOUT carries the bias current, so both stay ANALOG to keep them out of a router's
-# signal handling (buffering, antenna diodes, timing).
-LOGIC_PORTS = {"volinv_betaref": ("TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4")}
+# Ports other than the supplies are ANALOG unless the block names them as logic levels. A bias or
+# start-up pin stays ANALOG to keep it out of a router's signal handling (buffering, antenna diodes, timing).
 
 
 class LefError(Exception):
@@ -190,10 +188,10 @@ def find_pins(layout, cell, directions, cell_name):
     return shapes, faults
 
 
-def use_of(port, cell_name):
+def use_of(port, logic_ports=()):
     if port in SUPPLIES:
         return SUPPLIES[port]
-    return "SIGNAL" if port in LOGIC_PORTS.get(cell_name, ()) else "ANALOG"
+    return "SIGNAL" if port in logic_ports else "ANALOG"
 
 
 # Access
@@ -234,7 +232,7 @@ def access(polygon, index, box, drawn, rules):
 
 # The abstract
 
-def abstract(layout, cell, ports, directions, rules):
+def abstract(layout, cell, ports, directions, rules, logic_ports=()):
     cell_name = cell.name
     missing = [port for port in ports if port not in directions]
     if missing:
@@ -254,7 +252,7 @@ def abstract(layout, cell, ports, directions, rules):
     # check that a router can reach every pin
     pins = []
     for port in ports:
-        pin = Pin(port, DIRECTIONS[ordered[port]], use_of(port, cell_name), shapes[port])
+        pin = Pin(port, DIRECTIONS[ordered[port]], use_of(port, logic_ports), shapes[port])
         for index, metal in enumerate(METALS):
             for polygon in shapes[port].get(metal.name, db.Region()).each():
                 pin.access.append((metal.name, polygon, access(polygon, index, box, drawn, rules)))
@@ -351,10 +349,10 @@ def report(result):
         say(f"OBS {layer}: {region.count()} pieces, {region.area() / MICRONS ** 2:.1f} um2")
 
 
-def write(gds, cell_name, ports, directions, out, pdk_root=None):
+def write(gds, cell_name, ports, directions, out, pdk_root=None, logic_ports=()):
     rules = kit_rules(pdk_root)
     layout, cell = read_layout(gds, cell_name)
-    result = abstract(layout, cell, ports, directions, rules)
+    result = abstract(layout, cell, ports, directions, rules, logic_ports)
     report(result)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -375,7 +373,8 @@ def main(argv=None, block=None):
         cell = arguments.cell or record["block"]["name"]
         directions = block.directions if block else record.get("pins", {})
         say(f"reading {arguments.gds}, cell {cell}, ports of {arguments.record}")
-        write(arguments.gds, cell, record["block"]["ports"], directions, arguments.out)
+        write(arguments.gds, cell, record["block"]["ports"], directions, arguments.out,
+              logic_ports=block.logic_ports if block else ())
     except (LefError, records.RecordError) as error:
         print(f"lef: error: {error}", file=sys.stderr)
         return 1

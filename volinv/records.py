@@ -84,3 +84,19 @@ def device(record, name):
         if entry["name"] == name:
             return entry
     raise RecordError(f"no device {name} in the record")
+
+
+def value_text(value):
+    """A value as it is written into a design record."""
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float):
+        text = f"{value:.6g}"
+        return text if ("e" in text or "." in text) else f"{text}.0"
+    if isinstance(value, list):
+        return "[" + ", ".join(value_text(item) for item in value) + "]"
+    raise TypeError(value)

@@ -14,6 +14,9 @@ DIRECTIONS = {
     "TRIM4": "in",
 }
 
+# ports driven with logic levels, which the LEF marks as signals
+LOGIC_PORTS = ("TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4")
+
 # matched pairs of the floorplan and the size of their end dummies
 PAIRS = (("M1", "M2", "finger"), ("M3", "M4", "unit"))
 
@@ -34,4 +37,4 @@ def block():
     return Block(key="betaref", cell="volinv_betaref", directions=DIRECTIONS, record="designs/betaref.toml",
                  package=__name__, limits="signoff/betaref.limits.toml", config="signoff/betaref.toml",
                  prediction=prediction.Prediction(), characterisation=characterisation.Characterisation(),
-                 datasheet=datasheet.Datasheet(), pairs=PAIRS, commands=COMMANDS)
+                 datasheet=datasheet.Datasheet(), pairs=PAIRS, logic_ports=LOGIC_PORTS, commands=COMMANDS)
