@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from volinv.betaref.floorplan import MAX_ASPECT
 from volinv.layout import GRID, LayoutError, check_centroid, check_floorplan
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -220,9 +221,9 @@ SMALL_DEVICES = {"M1": {}, "M2": {}, "R1": {}}
 
 
 def small_floorplan(**changes):
-    """A floorplan of one pair and one chain below the bus, with changes to the pair's block."""
-    pair = dict({"kind": "pair", "devices": ["M1", "M2"]}, **changes)
-    return {"bottom": [("right", [pair, {"kind": "chains", "devices": ["R1"]}])]}
+    """A floorplan of one pair and one chain, with changes to the pair's group."""
+    pair = dict({"kind": "pair", "devices": ["M1", "M2"], "rows": [1, 2]}, **changes)
+    return [pair, {"kind": "chains", "devices": ["R1"], "height": [8.0, 16.0]}]
 
 
 def test_floorplan_of_every_device_passes():
@@ -237,8 +238,16 @@ def test_floorplan_of_every_device_passes():
     ({"kind": "stack"}, "kind 'stack' is not one of"),
     ({"devices": ["M1", "M2", "R1"]}, "a pair needs two devices"),
     ({"dummy": "half"}, "dummy 'half' is not one of"),
-], ids=["unplaced", "unknown", "twice", "kind", "pair_of_three", "dummy"])
+    ({"rows": [2, 0]}, "rows 0 is not a positive number"),
+    ({"rows": "two"}, "rows 'two' is not a positive number"),
+], ids=["unplaced", "unknown", "twice", "kind", "pair_of_three", "dummy", "zero_rows", "garbled_rows"])
 def test_bad_floorplan_fails(changes, message):
     with pytest.raises(LayoutError, match=message) as caught:
         check_floorplan(SMALL_DEVICES, small_floorplan(**changes))
     print(f"refused: {caught.value}")
+
+
+def test_layout_meets_aspect(layout):
+    box = layout.top_cell().dbbox()
+    print(f"{box.width():.2f} x {box.height():.2f} um, width over height {box.width() / box.height():.3f}")
+    assert box.width() / box.height() <= MAX_ASPECT

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from volinv import records
+from volinv import packing, records
+from volinv.packing import BLOCK_GAP, COLUMN_GAP, LANE_PITCH
 
 LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
@@ -33,7 +34,6 @@ UNIT_GAP = 1.0
 TRACK_FIRST = 0.75
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
-LANE_PITCH = 0.6
 LANE_WIDTH = 0.3
 STRIP_WIDTH = 0.2
 RING_WIDTH = 0.5
@@ -42,8 +42,6 @@ RING_CONTACT_PITCH = 0.5
 CONTACT = 0.16
 CONTACT_SPACE = 0.18
 BAR_HEIGHT = 0.46
-BLOCK_GAP = 1.5
-COLUMN_GAP = 1.5
 BUS_MARGIN = 0.5
 BUS_PITCH = 0.5
 BUS_WIDTH = 0.28
@@ -661,83 +659,50 @@ class Cells:
         return self.cache[key]
 
 
-# Columns, bus and ports
+# Floorplan
 
-def column_placement(blocks, side, row):
-    """Stack the blocks of one column and return their transforms and lanes, the bus edge at y = 0."""
-    placed = []
-    widths = []
-    y = 0.0
-    for block in blocks:
-        mirror = row == "bottom"
-        flip = db.DCplxTrans(1, 0, mirror, 0, 0)
-        box = block.bbox().transformed(flip)
-        widths.append(box.width())
-        if row == "top":
-            dy = y - box.bottom
-            y = y + box.height() + BLOCK_GAP
-        else:
-            dy = y - box.top
-            y = y - box.height() - BLOCK_GAP
-        placed.append((block, flip, box, dy))
-    width = max(widths)
-    exits = sum(len(block.exits) for block in blocks)
-    lanes_width = exits * LANE_PITCH + 0.6
-    result = []
-    lanes = []
-    lane_index = 0
-    for block, flip, box, dy in placed:
-        if side == "right":
-            dx = -box.left
-            edge = box.width()
-        else:
-            dx = lanes_width + 0.6 - box.left
-            edge = lanes_width + 0.6
-        trans = db.DCplxTrans(1, 0, False, dx, dy) * flip
-        result.append((block, trans))
-        for net, y_local in block.exits:
-            y_exit = snap((trans * db.DPoint(0, y_local)).y)
-            if side == "right":
-                x = snap(width + 0.6 + lane_index * LANE_PITCH)
-            else:
-                x = snap(lanes_width - lane_index * LANE_PITCH)
-            lanes.append({"net": net, "x": x, "y": y_exit, "edge": edge})
-            lane_index += 1
-    total = width + lanes_width + 0.6
-    return result, lanes, total
-
-
-# A floorplan maps each row ("top" above the routing bus, "bottom" below it) to a list of columns.
-# A column is a side ("left" or "right", where its lanes run) and its blocks, nearest the bus first.
-# A block names its kind ("pair", "row" or "chains") and devices. A pair can fold into "rows" and take
-# end dummies of one "finger" or of a whole "unit", and a chains block folds its pieces within "height" um.
-ROWS = ("top", "bottom")
-SIDES = ("left", "right")
+# A floorplan is a list of groups. A group names its kind ("pair", "row" or "chains") and devices. A pair
+# takes end dummies of one "finger" or of a whole "unit" and folds into "rows", and a chains block folds its
+# pieces within "height" um; either may list several values, and the packer picks one.
 KINDS = ("pair", "row", "chains")
 DUMMY_SIZES = ("finger", "unit")
+OPTIONS = {"pair": ("rows", 1), "chains": ("height", CHAIN_HEIGHT)}
 
 
-def check_floorplan(devices, floorplan):
+def group_name(plan):
+    return "_".join(plan["devices"])
+
+
+def variants(plan):
+    """The plans of one group with a single value for its folding option."""
+    if plan["kind"] not in OPTIONS:
+        return [dict(plan, name=group_name(plan))]
+    key, default = OPTIONS[plan["kind"]]
+    values = plan.get(key, default)
+    values = list(values) if isinstance(values, (list, tuple)) else [values]
+    return [dict(plan, name=group_name(plan), **{key: value}) for value in values]
+
+
+def check_floorplan(devices, groups):
     """Raise unless the floorplan is well formed and places every device of the record exactly once."""
     planned = []
-    for row, entries in floorplan.items():
-        if row not in ROWS:
-            raise LayoutError(f"floorplan row {row!r} is not one of {', '.join(ROWS)}")
-        for side, plans in entries:
-            if side not in SIDES:
-                raise LayoutError(f"floorplan {row} row: side {side!r} is not one of {', '.join(SIDES)}")
-            for plan in plans:
-                names = plan.get("devices") or []
-                where = f"floorplan {row} row, block {'_'.join(names) or '(no devices)'}"
-                if not names:
-                    raise LayoutError(f"{where} places no device")
-                if plan.get("kind") not in KINDS:
-                    raise LayoutError(f"{where}: kind {plan.get('kind')!r} is not one of {', '.join(KINDS)}")
-                if plan["kind"] == "pair" and len(names) != 2:
-                    raise LayoutError(f"{where}: a pair needs two devices, found {len(names)}")
-                if plan.get("dummy", "finger") not in DUMMY_SIZES:
-                    raise LayoutError(f"{where}: dummy {plan['dummy']!r} is not one of {', '.join(DUMMY_SIZES)}")
-                planned += names
+    for plan in groups:
+        names = plan.get("devices") or []
+        where = f"floorplan group {'_'.join(names) or '(no devices)'}"
+        if not names:
+            raise LayoutError(f"{where} places no device")
+        if plan.get("kind") not in KINDS:
+            raise LayoutError(f"{where}: kind {plan.get('kind')!r} is not one of {', '.join(KINDS)}")
+        if plan["kind"] == "pair" and len(names) != 2:
+            raise LayoutError(f"{where}: a pair needs two devices, found {len(names)}")
+        if plan.get("dummy", "finger") not in DUMMY_SIZES:
+            raise LayoutError(f"{where}: dummy {plan['dummy']!r} is not one of {', '.join(DUMMY_SIZES)}")
+        for variant in variants(plan):
+            key = OPTIONS.get(plan["kind"], (None,))[0]
+            value = variant.get(key)
+            if key and not (isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0):
+                raise LayoutError(f"{where}: {key} {value!r} is not a positive number")
+        planned += names
     twice = sorted({device for device in planned if planned.count(device) > 1})
     if twice:
         raise LayoutError(f"the floorplan places {', '.join(twice)} more than once")
@@ -749,92 +714,194 @@ def check_floorplan(devices, floorplan):
         raise LayoutError(f"the floorplan has no place for {', '.join(unplaced)}")
 
 
-def build_columns(devices, cells, floorplan):
-    """Draw every block of the floorplan and stack each side's blocks into a column."""
-    columns = {}
-    for row, entries in floorplan.items():
-        columns[row] = []
-        for side, plans in entries:
-            built = []
-            for plan in plans:
-                plan = dict(plan, name="_".join(plan["devices"]))
-                draw = res_block if plan["kind"] == "chains" else mos_block
-                built.append(draw(plan, devices, cells, side))
-                box = built[-1].bbox()
-                say(f"block {plan['name']}: {len(built[-1].instances)} instances, {len(built[-1].exits)} exits, "
-                    f"{box.width():.2f} x {box.height():.2f} um")
-            columns[row].append(column_placement(built, side, row))
-    return columns
+class Drawn:
+    """Blocks drawn once for each variant and exit side."""
+
+    def __init__(self, devices, cells):
+        self.devices = devices
+        self.cells = cells
+        self.blocks = {}
+
+    def get(self, plan, side):
+        key = (plan["name"], repr(sorted(plan.items())), side)
+        if key not in self.blocks:
+            draw = res_block if plan["kind"] == "chains" else mos_block
+            self.blocks[key] = draw(plan, self.devices, self.cells, side)
+        return self.blocks[key]
 
 
-def column_offsets(columns):
-    """The x of each column, placed side by side in its row."""
-    offsets = {}
-    for row, placed in columns.items():
-        x = 0.0
-        offsets[row] = []
-        for _, _, width in placed:
-            offsets[row].append(x)
-            x += width + COLUMN_GAP
-    return offsets
+def packing_groups(groups, drawn):
+    """Each group with the size and exits of every variant, and the variants by group and index."""
+    found = []
+    options = {}
+    for plan in groups:
+        shapes = []
+        for index, variant in enumerate(variants(plan)):
+            block = drawn.get(variant, "left")
+            box = block.bbox()
+            say(f"block {variant['name']} {describe_variant(variant)}: {len(block.instances)} instances, "
+                f"{len(block.exits)} exits, {box.width():.2f} x {box.height():.2f} um")
+            shapes.append(packing.Shape(snap(box.width()), snap(box.height()),
+                                        tuple(net for net, _ in block.exits), index))
+            options[(variant["name"], index)] = variant
+        found.append(packing.Group(group_name(plan), tuple(shapes)))
+    return found, options
 
 
-def gather_lanes(columns, offsets, ports):
-    """Lanes of every column in layout coordinates, grouped by net, with one lane of each port marked."""
+def describe_variant(plan):
+    key = OPTIONS.get(plan["kind"], (None,))[0]
+    return f"({key} {plan[key]:g})" if key else "(one row)"
+
+
+def place_column(column, blocks, row, x0):
+    """Stack a column's shelves from the bus edge at y = 0 and collect the exits of each channel."""
+    flip = db.DCplxTrans(1, 0, row == "bottom", 0, 0)
+    shelves = [[(place, blocks[place], blocks[place].bbox().transformed(flip)) for place in shelf]
+               for shelf in column.shelves]
+    inner = max(sum(box.width() for _, _, box in shelf) + BLOCK_GAP * (len(shelf) - 1) for shelf in shelves)
+    nets = {side: [] for side in packing.SIDES}
+    for shelf in shelves:
+        for place, block, _ in shelf:
+            for net, _ in block.exits:
+                if net not in nets[place.side]:
+                    nets[place.side].append(net)
+    return shelves, inner, nets, flip
+
+
+def layout_plan(plan, blocks, routed, reversed_rows=()):
+    """Transforms of every block and the lanes of every channel, rows in their own coordinates.
+
+    A channel's lanes follow the order of its exits from the bus outward, or the reverse in the rows named.
+    """
+    placed = []
     lanes = []
-    for row, placed in columns.items():
-        for (_, column_lanes, _), x0 in zip(placed, offsets[row]):
-            for lane in column_lanes:
-                lanes.append(dict(lane, x=snap(lane["x"] + x0), edge=snap(lane["edge"] + x0), row=row))
+    heights = {}
+    widths = {}
+    for row, columns in zip(packing.ROWS, plan.rows):
+        x0 = 0.0
+        heights[row] = 0.0
+        for column in columns:
+            shelves, inner, nets, flip = place_column(column, blocks, row, x0)
+            nets = {side: [net for net in found if net in routed] for side, found in nets.items()}
+            if row in reversed_rows:
+                nets = {side: found[::-1] for side, found in nets.items()}
+            left = packing.channel_width(len(nets["left"]))
+            edges = {"left": snap(x0 + left), "right": snap(x0 + left + inner)}
+            channel = {}
+            for side, sign in (("left", -1), ("right", 1)):
+                for index, net in enumerate(nets[side]):
+                    lane = {"net": net, "x": snap(edges[side] + sign * (index + 1) * LANE_PITCH), "row": row,
+                            "exits": []}
+                    channel[(side, net)] = lane
+                    lanes.append(lane)
+            y = 0.0
+            for shelf in shelves:
+                height = max(box.height() for _, _, box in shelf)
+                for place, block, box in shelf:
+                    dx = edges["left"] - box.left if place.side == "left" else edges["right"] - box.right
+                    dy = y - box.bottom if row == "top" else y - box.top
+                    trans = db.DCplxTrans(1, 0, False, dx, dy) * flip
+                    placed.append((row, block, trans))
+                    for net, y_local in block.exits:
+                        if (place.side, net) in channel:
+                            y_exit = snap((trans * db.DPoint(0, y_local)).y)
+                            channel[(place.side, net)]["exits"].append((y_exit, edges[place.side]))
+                y = y + height + BLOCK_GAP if row == "top" else y - height - BLOCK_GAP
+            heights[row] = max(heights[row], abs(y) - BLOCK_GAP)
+            x0 = snap(x0 + left + inner + packing.channel_width(len(nets["right"])) + COLUMN_GAP)
+        widths[row] = max(x0 - COLUMN_GAP, 0.0)
+    return placed, lanes, heights, widths
+
+
+def mark_ports(lanes, ports):
+    """Group the lanes by net and run one lane of every port, below the bus where it can, to the edge."""
     by_net = {}
     for lane in lanes:
         by_net.setdefault(lane["net"], []).append(lane)
     absent = [port for port in ports if port not in by_net]
     if absent:
         raise LayoutError(f"ports {', '.join(absent)} reach no device")
-    # run one lane of every port on to the outer edge of its row
     for port in ports:
-        outward = [lane for lane in by_net[port] if lane["row"] == "bottom"] or by_net[port]
+        outward = sorted(by_net[port], key=lambda lane: (lane["row"] != "bottom", lane["x"]))
         outward[0]["port"] = True
-    return lanes, by_net
+    return by_net
+
+
+def trunk_order(by_net, spans):
+    """Pairs of nets whose trunks must be two tracks apart, the first above.
+
+    A lane from the top row and one from the bottom row may share an x, so the top lane's trunk must lie
+    above the bottom lane's for the two runs to stay apart.
+    """
+    above = set()
+    for net, group in by_net.items():
+        for other, other_group in by_net.items():
+            if net == other or net not in spans or other not in spans:
+                continue
+            for lane in group:
+                for low in other_group:
+                    if (lane["row"], low["row"]) == ("top", "bottom") and abs(lane["x"] - low["x"]) < LANE_PITCH - 1e-6:
+                        above.add((net, other))
+    return above
 
 
 def pack_trunks(by_net):
-    """Pack the trunks of nets with more than one lane into bus tracks by left end.
+    """Pack the trunks of nets with more than one lane into bus tracks, top to bottom.
 
     Returns each such net's span, the y of its trunk and the height of the bus.
     """
     spans = {net: (min(lane["x"] for lane in group), max(lane["x"] for lane in group))
              for net, group in by_net.items() if len(group) > 1}
+    above = trunk_order(by_net, spans)
+    waiting = set(spans)
     tracks = []
     trunk = {}
-    for net in sorted(spans, key=lambda net: (spans[net][0], net)):
+    while waiting:
+        ready = sorted((net for net in waiting if not any(high in waiting for high, low in above if low == net)),
+                       key=lambda net: (spans[net][0], net))
+        if not ready:
+            raise LayoutError(f"trunks of {', '.join(sorted(waiting))} cannot be ordered so that lanes of the "
+                              "top and bottom rows stay apart")
+        net = ready[0]
+        waiting.remove(net)
         low, high = spans[net]
-        for index, end in enumerate(tracks):
-            if low > end + TRUNK_SPACE:
-                tracks[index] = high
-                trunk[net] = index
-                break
-        else:
-            tracks.append(high)
-            trunk[net] = len(tracks) - 1
+        index = max([trunk[upper] + 2 for upper, lower in above if lower == net] + [0])
+        while index < len(tracks) and any(low <= end + TRUNK_SPACE and start <= high + TRUNK_SPACE
+                                          for start, end in tracks[index]):
+            index += 1
+        while len(tracks) <= index:
+            tracks.append([])
+        tracks[index].append((low, high))
+        trunk[net] = index
     bus_height = snap(2 * BUS_MARGIN + max(len(tracks) - 1, 0) * BUS_PITCH)
     trunk_y = {net: snap(bus_height - BUS_MARGIN - index * BUS_PITCH) for net, index in trunk.items()}
-    say(f"bus: {len(spans)} nets on {len(tracks)} tracks, {bus_height:.2f} um high")
     return spans, trunk_y, bus_height
 
 
-def emit_columns(top, layers, columns, offsets, bus_height):
-    """Place every block, the top row above the bus, and return the outer edge of each row."""
-    extent = {"top": db.DBox(), "bottom": db.DBox()}
-    for row, placed in columns.items():
-        for (blocks, _, _), x0 in zip(placed, offsets[row]):
-            for block, trans in blocks:
-                dy = bus_height if row == "top" else 0.0
-                place = db.DCplxTrans(1, 0, False, x0, dy) * trans
-                block.emit(top, layers, place)
-                extent[row] += block.bbox().transformed(place)
-    return {"top": snap(extent["top"].top), "bottom": snap(extent["bottom"].bottom)}
+def lane_runs(lanes, trunk_y, bus_height, outer_edge):
+    """The vertical run of every lane that joins two or more points, in layout coordinates."""
+    runs = []
+    for lane in lanes:
+        shift = bus_height if lane["row"] == "top" else 0.0
+        ends = [snap(y + shift) for y, _ in lane["exits"]]
+        if lane["net"] in trunk_y:
+            ends.append(trunk_y[lane["net"]])
+        if lane.get("port"):
+            ends.append(outer_edge[lane["row"]])
+        if len(ends) < 2:
+            continue
+        low = min(ends) - (0.0 if lane.get("port") and lane["row"] == "bottom" else 0.145)
+        high = max(ends) + (0.0 if lane.get("port") and lane["row"] == "top" else 0.145)
+        runs.append((lane, low, high))
+    return runs
+
+
+def check_lanes(vertical):
+    """Raise where two vertical lanes of different nets come closer than a lane pitch."""
+    for index, (net, x, low, high) in enumerate(vertical):
+        for other, x2, low2, high2 in vertical[index + 1:]:
+            if net != other and abs(x - x2) < LANE_PITCH - 1e-6 and low < high2 + 0.5 and low2 < high + 0.5:
+                raise LayoutError(f"lanes of {net} and {other} collide at x = {x:.2f} um")
 
 
 class TopShapes:
@@ -859,38 +926,20 @@ class TopShapes:
         self.top.shapes(self.layers["Metal1.text"]).insert(text)
 
 
-def draw_lanes(shapes, lanes, trunk_y, bus_height, outer_edge):
-    """Draw the stubs from block edges, the lanes to their trunks and the port pins; return the lanes drawn."""
-    vertical = []
-    for lane in lanes:
+def draw_lanes(shapes, runs, trunk_y, bus_height, outer_edge):
+    """Draw the stubs from block edges, the lanes to their trunks and the port pins."""
+    for lane, low, high in runs:
         net, x = lane["net"], lane["x"]
-        y = snap(lane["y"] + bus_height) if lane["row"] == "top" else lane["y"]
-        if net not in trunk_y and not lane.get("port"):
-            continue
-        shapes.box("Metal2", lane["edge"], y - TRACK_WIDTH / 2, x + (0.15 if x > lane["edge"] else -0.15),
-                   y + TRACK_WIDTH / 2)
-        shapes.via(x, y)
-        ends = [y]
+        shift = bus_height if lane["row"] == "top" else 0.0
+        for y_exit, edge in lane["exits"]:
+            y = snap(y_exit + shift)
+            shapes.box("Metal2", edge, y - TRACK_WIDTH / 2, x + (0.15 if x > edge else -0.15), y + TRACK_WIDTH / 2)
+            shapes.via(x, y)
         if net in trunk_y:
             shapes.via(x, trunk_y[net])
-            ends.append(trunk_y[net])
         if lane.get("port"):
-            edge = outer_edge[lane["row"]]
-            ends.append(edge)
-            shapes.pin(net, x, edge, 1.0 if lane["row"] == "bottom" else -1.0)
-        low = min(ends) - (0.0 if lane.get("port") and lane["row"] == "bottom" else 0.145)
-        high = max(ends) + (0.0 if lane.get("port") and lane["row"] == "top" else 0.145)
+            shapes.pin(net, x, outer_edge[lane["row"]], 1.0 if lane["row"] == "bottom" else -1.0)
         shapes.box("Metal1", x - LANE_WIDTH / 2, low, x + LANE_WIDTH / 2, high)
-        vertical.append((net, x, low, high))
-    return vertical
-
-
-def check_lanes(vertical):
-    """Raise where two vertical lanes of different nets come closer than a lane pitch."""
-    for index, (net, x, low, high) in enumerate(vertical):
-        for other, x2, low2, high2 in vertical[index + 1:]:
-            if net != other and abs(x - x2) < LANE_PITCH - 1e-6 and low < high2 + 0.5 and low2 < high + 0.5:
-                raise LayoutError(f"lanes of {net} and {other} collide at x = {x:.2f} um")
 
 
 def draw_trunks(shapes, spans, trunk_y):
@@ -899,8 +948,58 @@ def draw_trunks(shapes, spans, trunk_y):
         shapes.box("Metal2", low - 0.3, y - BUS_WIDTH / 2, high + 0.3, y + BUS_WIDTH / 2)
 
 
-def build(record, out, floorplan):
-    """Draw the block of the record to the floorplan in a new layout and write it to out."""
+def route(plan, options, drawn, ports):
+    """Draw the blocks of a plan to their sides and route it, or raise where two lanes collide."""
+    blocks = {}
+    for columns in plan.rows:
+        for column in columns:
+            for shelf in column.shelves:
+                for place in shelf:
+                    blocks[place] = drawn.get(options[(place.group, place.shape.option)], place.side)
+    exits = {}
+    for block in blocks.values():
+        for net, _ in block.exits:
+            exits[net] = exits.get(net, 0) + 1
+    routed = {net for net, count in exits.items() if count > 1} | set(ports)
+
+    # try the lane orders until the trunks can be ordered
+    failures = []
+    for reversed_rows in ((), ("bottom",), ("top",), ("top", "bottom")):
+        placed, lanes, heights, widths = layout_plan(plan, blocks, routed, reversed_rows)
+        by_net = mark_ports(lanes, ports)
+        try:
+            spans, trunk_y, bus_height = pack_trunks(by_net)
+            break
+        except LayoutError as error:
+            failures.append(str(error))
+    else:
+        raise LayoutError(failures[0])
+    outer_edge = {"top": snap(bus_height + heights["top"]), "bottom": snap(-heights["bottom"])}
+    runs = lane_runs(lanes, trunk_y, bus_height, outer_edge)
+    check_lanes([(lane["net"], lane["x"], low, high) for lane, low, high in runs])
+    return {"placed": placed, "runs": runs, "spans": spans, "trunk_y": trunk_y, "bus_height": bus_height,
+            "outer_edge": outer_edge, "blocks": blocks, "widths": widths, "heights": heights}
+
+
+def report_area(plan, routing, bbox):
+    """Print the area of each group, the channels and bus, and the empty remainder."""
+    groups = sum(place.shape.width * place.shape.height for columns in plan.rows for column in columns
+                 for shelf in column.shelves for place in shelf)
+    channels = sum((packing.channel_width(column.lanes[0]) + packing.channel_width(column.lanes[1]))
+                   * column.height for columns in plan.rows for column in columns)
+    bus = bbox.width() * routing["bus_height"]
+    for columns in plan.rows:
+        for column in columns:
+            for shelf in column.shelves:
+                for place in shelf:
+                    say(f"group {place.group}: {place.shape.width:.2f} x {place.shape.height:.2f} um = "
+                        f"{place.shape.width * place.shape.height:.0f} um2")
+    say(f"area: groups {groups:.0f} um2, channels {channels:.0f} um2, bus {bus:.0f} um2, "
+        f"empty {bbox.area() - groups - channels - bus:.0f} um2 of {bbox.area():.0f} um2")
+
+
+def build(record, out, groups, max_aspect, candidates=8):
+    """Pack the groups of the floorplan, draw the block of the record in a new layout and write it to out."""
     layout = db.Layout()
     layout.technology_name = TECHNOLOGY
     layout.dbu = 0.001
@@ -909,19 +1008,47 @@ def build(record, out, floorplan):
                           "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout and read the kit's start-up messages above")
     layers = {name: layout.layer(db.LayerInfo(*pair)) for name, pair in LAYERS.items()}
     name = record["block"]["name"]
-    top = layout.create_cell(name)
+    ports = record["block"]["ports"]
     devices = {entry["name"]: entry for entry in record["mos"] + record["res"]}
-    check_floorplan(devices, floorplan)
-    columns = build_columns(devices, Cells(layout, layers), floorplan)
-    offsets = column_offsets(columns)
-    lanes, by_net = gather_lanes(columns, offsets, record["block"]["ports"])
-    spans, trunk_y, bus_height = pack_trunks(by_net)
-    outer_edge = emit_columns(top, layers, columns, offsets, bus_height)
+    check_floorplan(devices, groups)
+    drawn = Drawn(devices, Cells(layout, layers))
+    found, options = packing_groups(groups, drawn)
+
+    # pack, then take the first plan whose lanes route
+    try:
+        plans = packing.pack(found, ports, max_aspect, candidates=candidates)
+    except packing.PackingError as error:
+        raise LayoutError(str(error)) from None
+    routing = None
+    for rank, plan in enumerate(plans, 1):
+        try:
+            routing = route(plan, options, drawn, ports)
+        except LayoutError as error:
+            say(f"plan {rank} of {len(plans)} does not route: {error}")
+            continue
+        say(f"plan {rank} of {len(plans)}: " + packing.describe(plan)[0])
+        for line in packing.describe(plan)[1:]:
+            say(line)
+        break
+    if routing is None:
+        raise LayoutError(f"none of the {len(plans)} best plans routes")
+
+    # emit the blocks, the top row above the bus, then lanes and trunks
+    top = layout.create_cell(name)
+    for row, block, trans in routing["placed"]:
+        dy = routing["bus_height"] if row == "top" else 0.0
+        block.emit(top, layers, db.DCplxTrans(1, 0, False, 0, dy) * trans)
     shapes = TopShapes(top, layers)
-    check_lanes(draw_lanes(shapes, lanes, trunk_y, bus_height, outer_edge))
-    draw_trunks(shapes, spans, trunk_y)
+    draw_lanes(shapes, routing["runs"], routing["trunk_y"], routing["bus_height"], routing["outer_edge"])
+    draw_trunks(shapes, routing["spans"], routing["trunk_y"])
+    say(f"bus: {len(routing['spans'])} trunks, {routing['bus_height']:.2f} um high")
     bbox = top.dbbox()
-    say(f"top cell {name}: {bbox.width():.2f} x {bbox.height():.2f} um = {bbox.area():.0f} um2")
+    report_area(plan, routing, bbox)
+    say(f"top cell {name}: {bbox.width():.2f} x {bbox.height():.2f} um = {bbox.area():.0f} um2, "
+        f"width over height {bbox.width() / bbox.height():.3f}")
+    if bbox.width() / bbox.height() > max_aspect + 1e-9:
+        raise LayoutError(f"the drawn block's width over height {bbox.width() / bbox.height():.3f} exceeds "
+                          f"{max_aspect:g}")
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
     say(f"wrote {out}")

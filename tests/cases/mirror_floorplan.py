@@ -7,14 +7,14 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from volinv import layout  # noqa: E402
 
-FLOORPLAN = {"bottom": [("left", [{"kind": "pair", "devices": ["MA", "MB"]}])]}
+GROUPS = [{"kind": "pair", "devices": ["MA", "MB"]}]
 
 
 def main():
     settings = globals()
     if not settings.get("record") or not settings.get("out"):
         raise layout.LayoutError("give -rd record=RECORD.toml -rd out=OUT.gds")
-    layout.build(layout.load_record(settings["record"]), settings["out"], FLOORPLAN)
+    layout.build(layout.load_record(settings["record"]), settings["out"], GROUPS, max_aspect=4.0)
 
 
 if __name__ == "__main__":

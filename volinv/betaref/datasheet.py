@@ -18,7 +18,8 @@ class Datasheet:
     OUT = Path("doc") / "datasheet.md"
     PICTURE = "datasheet_layout.png"
     NETLIST = Path("build") / "pex" / "volinv_betaref.spice"
-    LAYOUT_SOURCES = ("volinv/layout.py", "volinv/betaref/floorplan.py", "designs/betaref.toml")
+    LAYOUT_SOURCES = ("volinv/layout.py", "volinv/packing.py", "volinv/betaref/floorplan.py",
+                      "designs/betaref.toml")
     SUPPLY_V = (3.0, 3.6)
     TEMPERATURE_C = (-40, 125)
     EXTRACTION = "Signoff and the plots simulate the netlist extracted from the layout by make pex, and"

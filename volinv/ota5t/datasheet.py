@@ -16,7 +16,8 @@ class Datasheet:
     OUT = Path("doc") / "datasheet_ota5t.md"
     PICTURE = None
     NETLIST = Path("build") / "pex" / "volinv_betaref.spice"
-    LAYOUT_SOURCES = ("volinv/layout.py", "volinv/betaref/floorplan.py", "designs/betaref.toml")
+    LAYOUT_SOURCES = ("volinv/layout.py", "volinv/packing.py", "volinv/betaref/floorplan.py",
+                      "designs/betaref.toml")
     SUPPLY_V = (3.0, 3.6)
     TEMPERATURE_C = (-40, 125)
     NO_LAYOUT = ("The OTA has no layout yet, so this datasheet shows no layout picture and every row below is "

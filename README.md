@@ -191,10 +191,20 @@ second block is an added package and a record.
 | `predict` | the prediction check against ngspice operating points, with the block's own bench |
 | `cace`, `characterize` | the CACE datasheet and testbench writer, and the run of it through CACE or plain ngspice |
 | `layout`, `layout_rules` | layout primitives (device groups, rings, rows, routing), and the project's layout rules |
+| `packing` | the floorplan packer, which arranges the groups of a floorplan in columns of shelves above and below the routing bus for the least area within a width over height limit |
 | `pex`, `plot` | the extraction with klayout-pex or Magic, and line plots |
 | `lef`, `datasheet` | the LEF of a layout, and the datasheet of a block from its sign-off run with the block's plots and pins |
 | `betaref/` | volinv_betaref: sizing, trim search, bench decks, floorplan, prediction bench, characterisation hooks, temperature study, crossings and summary |
 | `ota5t/` | volinv_ota5t: sizing over every corner, the schematic drawing and the prediction bench |
+
+A floorplan (`volinv/betaref/floorplan.py`) lists the block's groups: a matched pair in its ring, a set of
+resistor chains or a row of devices. A pair may list several row counts and a set of chains several fold
+heights. `make layout` draws every such variant, and the packer searches the arrangements of the groups in
+columns above and below the routing bus. A column stacks shelves, and a shelf holds one group or two side by
+side, each leaving by its outer edge into a channel of lanes that one net shares. The arrangement of least
+area whose width over height is at most the floorplan's limit (1.6 for the reference) is drawn, unless its
+lanes cannot be routed, in which case the next one is. The layout log lists the area of each group, the
+channels, the bus and the empty remainder.
 
 A block whose package is not written yet can still go through `volinv write` and `volinv predict` on its
 record alone. Such a record describes its pins in a `[pins]` table (each port `in`, `out` or `inout`),
