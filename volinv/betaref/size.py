@@ -8,7 +8,7 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from volinv import ekv, fit, records
+from volinv import ekv, fit, records, spice
 from volinv.betaref import simcheck
 
 NMOS = "sg13_hv_nmos"
@@ -28,6 +28,8 @@ RESISTORS = {
              "tc1": 3100e-6, "tc2": 0.3e-6},
 }
 STEP_LIMIT_PCT = 3.0
+# centring runs at once, as many as the mismatch samples take
+RUNS_AT_ONCE = 4
 
 
 class SizingError(RuntimeError):
@@ -206,9 +208,9 @@ def size(table, choices=Choices(), build="build/size"):
 
     # Rs for Ibias at every MOS corner, and the untrimmed spread under mismatch
     needed = {"tt": (rs_simulated, slope)}
-    for corner in MOS_CORNERS[1:]:
-        needed[corner] = simcheck.rs_for_current(
-            simcheck.centring(core, load, rs_simulated, build, process=corner), c.ibias_a)
+    found = spice.run_parallel(lambda corner: centred(core, load, rs_simulated, build, c.ibias_a, process=corner),
+                               MOS_CORNERS[1:], RUNS_AT_ONCE)
+    needed.update(zip(MOS_CORNERS[1:], found))
     samples = simcheck.mismatch_samples(core, load, rs, build, samples=c.mismatch_samples)
     sigma_i = simcheck.spread(samples)
     sigma_r = sigma_i / slope
@@ -387,8 +389,10 @@ def centred(devices, load, rs_guess, build, ibias, process="tt", temp=27.0):
 def drift_points(core, load, needed, choices, build):
     """(Rs for Ibias, slope) of the core at tt at every temperature of the choices, from centring runs."""
     c = choices
-    return {temp: needed["tt"] if temp == 27.0 else centred(core, load, needed["tt"][0], build, c.ibias_a, temp=temp)
-            for temp in sorted(set(c.temps_c) | {27.0})}
+    temps = sorted(set(c.temps_c) | {27.0})
+    found = spice.run_parallel(lambda temp: needed["tt"] if temp == 27.0 else
+                               centred(core, load, needed["tt"][0], build, c.ibias_a, temp=temp), temps, RUNS_AT_ONCE)
+    return dict(zip(temps, found))
 
 
 def drift_analysis(choices, core, load, needed, sigma_r, pair_if, n_m, ut, build, points, sizing_share, share):
@@ -419,6 +423,7 @@ def drift_analysis(choices, core, load, needed, sigma_r, pair_if, n_m, ut, build
 
     # M1 and M2 at other inversion factors, every other device kept
     wl = ekv.aspect_ratio(c.ibias_a, pair_if, n_m.n, n_m.kp_a_per_v2, ut)
+    variants = []
     for inversion in (value for value in c.drift_inversions if value != pair_if):
         scale = ekv.aspect_ratio(c.ibias_a, inversion, n_m.n, n_m.kp_a_per_v2, ut) / wl
         devices = []
@@ -427,15 +432,24 @@ def drift_analysis(choices, core, load, needed, sigma_r, pair_if, n_m, ut, build
                 ng, w_um = fingers(device["w_um"] * scale, c.finger_max_um)
                 device = dict(device, w_um=w_um, ng=ng)
             devices.append(device)
-        folder = Path(build) / f"if_{inversion:g}"
         guess = needed["tt"][0] * ekv.rs_ekv(c.ibias_a, c.k, inversion, ut) / ekv.rs_ekv(c.ibias_a, c.k, pair_if, ut)
-        found = {27.0: centred(devices, load, guess, folder, c.ibias_a)}
-        for temp in temps:
-            if temp != 27.0:
-                found[temp] = centred(devices, load, found[27.0][0], folder, c.ibias_a, temp=temp)
-        corners = {"tt": found[27.0]}
-        for corner in MOS_CORNERS[1:]:
-            corners[corner] = centred(devices, load, found[27.0][0], folder, c.ibias_a, process=corner)
+        variants.append((inversion, scale, devices, Path(build) / f"if_{inversion:g}", guess))
+
+    # centre each variant at tt 27 C, then run its other temperatures and corners from there
+    centres = spice.run_parallel(lambda variant: centred(variant[2], load, variant[4], variant[3], c.ibias_a),
+                                 variants, RUNS_AT_ONCE)
+    conditions = [{"temp": temp} for temp in temps if temp != 27.0] + [{"process": corner}
+                                                                        for corner in MOS_CORNERS[1:]]
+    runs = [(variant, centre, condition) for variant, centre in zip(variants, centres) for condition in conditions]
+    results = iter(spice.run_parallel(
+        lambda run: centred(run[0][2], load, run[1][0], run[0][3], c.ibias_a, **run[2]), runs, RUNS_AT_ONCE))
+    for (inversion, scale, _, _, _), centre in zip(variants, centres):
+        found, corners = {27.0: centre}, {"tt": centre}
+        for condition in conditions:
+            if "temp" in condition:
+                found[condition["temp"]] = next(results)
+            else:
+                corners[condition["process"]] = next(results)
         add(f"IF {inversion:g}", f"M1 and M2 at IF {inversion:g} (W scaled by {scale:.3f})", sizing_share,
             inversion, found, largest_step(corners, sigma_r, c.trim_margin, sizing_share, c.ibias_a))
     return {"share": share, "candidates": candidates}
