@@ -157,8 +157,9 @@ veriloga:
 signoff:
 	signoff run $(CONFIG)
 
+# Tests that share a costly fixture carry one xdist_group, which loadgroup keeps on one worker
 test:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(CORES) --dist loadgroup
 
 clean:
 	rm -rf build spec

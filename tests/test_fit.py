@@ -18,7 +18,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "fit_nmos_tt_27C_L4u"
 CASE_SPEC = fit.RunSpec("sg13_hv_nmos", "tt", 27.0, 4.0)
 TABLE = ROOT / "data" / "ekv" / "sg13_hv.csv"
-BUILD = ROOT / "build" / "tests" / "fit"
 UT = ekv.thermal_voltage(27.0)
 
 
@@ -362,14 +361,14 @@ def test_lookup_with_a_length_missing_at_one_temperature_fails(tmp_path):
 
 @pytest.mark.parametrize("device, length", [("sg13_hv_nmos", 0.7), ("sg13_hv_nmos", 3.0),
                                             ("sg13_hv_pmos", 0.7), ("sg13_hv_pmos", 3.0)])
-def test_lookup_between_rows_against_ngspice(device, length):
+def test_lookup_between_rows_against_ngspice(tmp_path, device, length):
     """VGS and gm/ID at IF 10 and 40 from the interpolated row against a sweep of the same device at 75 C."""
     temp = 75.0
     table = fit.load_table(TABLE)
     assert fit.EkvTable.key(device, "tt", temp, length) not in table.rows
     params = table.lookup(device, "tt", temp, length)
     spec = fit.RunSpec(device, "tt", temp, length)
-    folder = fit.run_sweep(spec, BUILD / "between")
+    folder = fit.run_sweep(spec, tmp_path)
     sweep = fit.read_sweep(folder / "sweep_vg.txt", ["id", "gm"])
     ut = ekv.thermal_voltage(temp)
     ispec = params.ispec_sq_a * spec.w_um / spec.l_um
@@ -398,7 +397,7 @@ def test_one_case_fit_keeps_every_other_row(tmp_path):
     before = copy.read_text().splitlines()
     print("fitting sg13_hv_pmos ss 27 C L 8 um into a copy of the committed table")
     status = fit.main(["--devices", "sg13_hv_pmos", "--corners", "ss", "--lengths", "8", "--out", str(copy),
-                       "--build", str(BUILD / "merge"), "--workers", "1"])
+                       "--build", str(tmp_path / "build"), "--workers", "1"])
     assert status == 0
     after = copy.read_text().splitlines()
     assert after[0] == before[0]
@@ -580,10 +579,10 @@ def test_repeated_cases_run_once():
     assert specs == [fit.RunSpec("sg13_hv_nmos", "tt", 27.0, 8.0)]
 
 
-def test_missing_ngspice(monkeypatch):
+def test_missing_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", "/nonexistent")
     with pytest.raises(fit.FitError, match="cannot start ngspice"):
-        fit.run_sweep(fit.RunSpec("sg13_hv_nmos", "tt", 27.0, 4.0), BUILD / "no_ngspice")
+        fit.run_sweep(fit.RunSpec("sg13_hv_nmos", "tt", 27.0, 4.0), tmp_path)
 
 
 def test_pmos_deck_is_mirrored():
@@ -596,20 +595,18 @@ def test_pmos_deck_is_mirrored():
 
 
 # run ngspice
-def test_failed_ngspice_run():
+def test_failed_ngspice_run(tmp_path):
     spec = fit.RunSpec("sg13_hv_nmos", "tt", 27.0, 4.0)
-    folder = BUILD / "failed"
-    shutil.rmtree(folder, ignore_errors=True)
     print("running ngspice with model nokit_nmos")
     with pytest.raises(fit.FitError, match="ngspice failed"):
-        fit.run_sweep(spec, folder, model="nokit_nmos")
+        fit.run_sweep(spec, tmp_path, model="nokit_nmos")
 
 
 def test_run_matches_saved_case(tmp_path):
     out = tmp_path / "table.csv"
     print("running ngspice for sg13_hv_nmos tt 27 C L 4 um")
     status = fit.main(["--devices", "sg13_hv_nmos", "--lengths", "4", "--corners", "tt", "--temps", "27",
-                       "--out", str(out), "--build", str(BUILD / "case"), "--workers", "1"])
+                       "--out", str(out), "--build", str(tmp_path / "build"), "--workers", "1"])
     assert status == 0
     params = fit.load_table(out).lookup("sg13_hv_nmos", "tt", 27, 4)
     saved = fit.fit_sweeps(CASE_SPEC, *case_sweeps())

@@ -133,6 +133,23 @@ def test_workers_default_to_the_core_count():
     assert re.search(r"--workers 3\b", dry_run("trim", "WORKERS=3"))
 
 
+def test_tests_spread_over_every_core():
+    cores = subprocess.run(["nproc"], capture_output=True, text=True, check=True).stdout.strip()
+    text = dry_run("test")
+    print(text, end="")
+    assert re.search(rf"-m pytest -q -n {cores} --dist loadgroup$", text.strip())
+
+
+def test_tests_fail_without_xdist():
+    # Collect one file only, so that a make test that starts after all does not run the whole suite again
+    env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/nokit"),
+               PYTEST_ADDOPTS="-p no:xdist --collect-only tests/test_ekv.py")
+    done = make("test", env=env)
+    print(done.stdout, done.stderr)
+    assert done.returncode != 0
+    assert "unrecognized arguments: -n" in done.stderr
+
+
 # Install
 
 def test_install_checks_tools_and_kit_before_pip():
