@@ -69,6 +69,7 @@ def run_script(gds, record=RECORD, pairs=PAIRS):
     return done
 
 
+# the tests that take the block carry one xdist_group, so that one worker draws it
 @pytest.fixture(scope="module")
 def block(tmp_path_factory):
     out = tmp_path_factory.mktemp("layout") / f"{CELL}.gds"
@@ -280,6 +281,7 @@ def test_wide_line_against_a_hand_measurement():
 
 # The script on the block and on bad inputs
 
+@pytest.mark.xdist_group("layout_rules")
 def test_block_passes_every_rule(block):
     done = run_script(block)
     lines = [line for line in done.stdout.splitlines() if ": pass: " in line or ": FAIL: " in line]
@@ -287,6 +289,7 @@ def test_block_passes_every_rule(block):
     assert "layout-rules: all 8 rules pass" in done.stdout
 
 
+@pytest.mark.xdist_group("layout_rules")
 def test_block_without_pairs_skips_their_rules(block):
     done = run_script(block, pairs="")
     assert done.returncode == 0 and "matched pairs none" in done.stdout
@@ -294,6 +297,7 @@ def test_block_without_pairs_skips_their_rules(block):
     assert "dummies: pass: worst none at nowhere; the block has no matched pair" in done.stdout
 
 
+@pytest.mark.xdist_group("layout_rules")
 @pytest.mark.parametrize("pairs, message", [
     (None, "give the matched pairs as -rd pairs="),
     ("M1:M2:half", "dummy size 'half'"),
@@ -329,6 +333,7 @@ def test_missing_layer_fails(tmp_path):
     assert done.returncode == 2 and "draws nothing on Activ, pSD, NWell, Metal2" in done.stderr
 
 
+@pytest.mark.xdist_group("layout_rules")
 def test_missing_record_field_fails(tmp_path, block):
     record = tmp_path / "record.toml"
     record.write_text(RECORD.read_text().replace('name = "volinv_betaref"\n', "", 1))
@@ -336,6 +341,7 @@ def test_missing_record_field_fails(tmp_path, block):
     assert done.returncode == 2 and "missing field name" in done.stderr
 
 
+@pytest.mark.xdist_group("layout_rules")
 def test_device_without_units_fails(tmp_path, block):
     record = tmp_path / "record.toml"
     text = RECORD.read_text()

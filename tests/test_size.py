@@ -11,6 +11,9 @@ from volinv.betaref import size
 
 ROOT = Path(__file__).resolve().parents[1]
 
+# one worker runs the file, so that the costly module fixtures are built once
+pytestmark = pytest.mark.xdist_group("size")
+
 
 def ngspice_resistance(tmp_path, model, w_um, l_um):
     deck = "\n".join([f"* {model} value", ".lib cornerRES.lib res_typ", "v1 a 0 1",

@@ -125,6 +125,7 @@ def attempts(tmp_path_factory):
     return build, found
 
 
+@pytest.mark.xdist_group("study")
 @pytest.mark.parametrize("name", ["start", "rsil_fixed", "rsil_ladder", "low_if"])
 def test_first_order_drift_against_the_drift_bench(attempts, name):
     """A sign error in either resistor term moves the 125 C figure by 5 points or more, past the tolerance."""
@@ -141,6 +142,7 @@ def test_first_order_drift_against_the_drift_bench(attempts, name):
     assert predicted[125.0] == pytest.approx(hot, abs=study.FIRST_ORDER_TOLERANCE_PCT)
 
 
+@pytest.mark.xdist_group("study")
 def test_the_design_record_is_attempt_3(attempts):
     from volinv import records
 
