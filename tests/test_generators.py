@@ -4,6 +4,8 @@ import re
 import shlex
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from functools import cache
 from pathlib import Path
 
@@ -40,13 +42,28 @@ def generator_line(path):
     return next((line for line in lines[:10] if MENTION.search(line)), None)
 
 
-@cache
-def help_text(words):
+HELP_RUNS = ThreadPoolExecutor(max_workers=4)
+HELP_LOCK = threading.Lock()
+
+
+def run_help(words):
     done = subprocess.run([sys.executable, *words, "--help"], cwd=ROOT, capture_output=True, text=True, timeout=120,
                           stdin=subprocess.DEVNULL)
     if done.returncode != 0:
         return None
     return done.stdout
+
+
+@cache
+def help_run(words):
+    return HELP_RUNS.submit(run_help, words)
+
+
+def help_text(words):
+    # Hold the lock while the cache is read, since two threads that miss it together would each start the command
+    with HELP_LOCK:
+        run = help_run(words)
+    return run.result()
 
 
 def cli_module(command, block=None):
@@ -116,18 +133,27 @@ def check_line(line):
 
 # The committed files
 
+def outcome(line):
+    """The command that a line names, or the error that it raises."""
+    try:
+        return check_line(line), None
+    except GeneratorError as error:
+        return None, error
+
+
 def test_every_generator_line_names_a_command_that_runs():
+    found = [(str(path.relative_to(ROOT)), generator_line(path)) for path in committed_files()]
+    found = [(relative, line) for relative, line in found if line is not None and relative not in OLD_COMMANDS]
+
+    # check the lines side by side, since each --help starts a Python of its own
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        outcomes = list(pool.map(outcome, [line for _, line in found]))
     checked, failures = 0, []
-    for path in committed_files():
-        line = generator_line(path)
-        relative = str(path.relative_to(ROOT))
-        if line is None or relative in OLD_COMMANDS:
-            continue
-        try:
-            named = check_line(line)
+    for (relative, _), (named, error) in zip(found, outcomes):
+        if error is None:
             checked += 1
             print(f"{relative}: {named}")
-        except GeneratorError as error:
+        else:
             failures.append(f"{relative}: {error}")
     print(f"{checked} generator lines checked")
     assert not failures, "\n".join(failures)

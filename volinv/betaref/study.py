@@ -263,14 +263,15 @@ def pair_aspect(record):
 
 def attempts_of(table, build):
     """The starting design and the three attempts, each with its record, title and change."""
-    start = sized(table, build, "start")
+    # size attempt 3 beside the starting design, whose share attempt 2 takes
+    start, third = spice.run_parallel(lambda job: sized(table, build, job[0], **job[1]),
+                                      [("start", {}), ("low_if", ATTEMPT3)], 2)
     share = start["drift"]["share"]
     rs_ohm = start["sizing"]["rs_ohm"]
     first = with_rsil(start, share * rs_ohm)
     second = sized(table, build, "rsil_ladder", rsil_share=share)
     low_if_alone = next(row for row in start["drift"]["candidates"]
                         if row["name"] == f"IF {ATTEMPT3['pair_inversion']:g}")
-    third = sized(table, build, "low_if", **ATTEMPT3)
     third_share = third["sizing"]["rsil_share"]
     return start["drift"]["candidates"], [
         {"name": "start", "title": "Starting design", "record": start, "share": 0.0, "points": start["drift"],
