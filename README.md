@@ -54,6 +54,12 @@ One command runs the tests:
 make test
 ```
 
+`make test` spreads the tests over every core with pytest-xdist (`pytest -n` with the core count and
+`--dist loadgroup`), and it fails when the plugin is missing. Tests that share a costly fixture, such as a
+sizing or a drawn layout, carry one `xdist_group` mark, so that one worker builds the fixture and runs them
+all. Every worker has a temp folder of its own, because the kit's PCell library writes a fixed file in the
+temp folder as KLayout loads it. You can run a single file serially with `python3 -m pytest tests/test_fit.py`.
+
 ## Sign-off
 
 The project needs the sign-off command `signoff`. `make signoff` runs `signoff run signoff/betaref.toml`,
