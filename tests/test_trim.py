@@ -11,11 +11,11 @@ from volinv import spice
 from volinv.betaref import trim
 
 ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "trim_log_tt_typ.txt"
+TARGET = 10e-6
 
 # one worker runs the file, so that the costly module fixtures are built once
 pytestmark = pytest.mark.xdist_group("trim")
-CASE = ROOT / "tests" / "cases" / "trim_log_tt_typ.txt"
-TARGET = 10e-6
 
 
 @pytest.fixture(scope="module")

@@ -15,12 +15,12 @@ from volinv import spice
 from volinv.betaref import veriloga
 
 ROOT = Path(__file__).resolve().parents[1]
-
-# one worker runs the file, so that the costly module fixtures are built once
-pytestmark = pytest.mark.xdist_group("veriloga")
 FOLDER = ROOT / "veriloga"
 COMMAND = "python3 -m volinv veriloga --block betaref"
 WORKERS = min(3, spice.cores())
+
+# one worker runs the file, so that the costly module fixtures are built once
+pytestmark = pytest.mark.xdist_group("veriloga")
 
 # model against the transistor level
 FITTED_CODES = (0, 16, 31)
