@@ -14,6 +14,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "trim_log_tt_typ.txt"
 TARGET = 10e-6
 
+# one worker runs the file, so that the costly module fixtures are built once
+pytestmark = pytest.mark.xdist_group("trim")
+
 
 @pytest.fixture(scope="module")
 def limits():
