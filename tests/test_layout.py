@@ -20,6 +20,9 @@ PORTS = ["VDD", "VDD_START", "VSS", "IOUT", "TRIM0", "TRIM1", "TRIM2", "TRIM3", 
 METAL_TEXT = {(8, 25), (10, 25), (30, 25)}
 UNIT_PROPERTY = 1
 
+# draw the block once, on one worker
+pytestmark = pytest.mark.xdist_group("layout")
+
 
 def generate(record, out):
     klayout = shutil.which("klayout")
