@@ -132,32 +132,23 @@ def column_of(shelves, routed):
     return Column(ordered, max(size[0] for size in sizes), height, lanes)
 
 
-def front(options, size):
-    """Options on the front of least width and height, in a fixed order."""
-    ranked = sorted(options, key=lambda option: (round(size(option)[0], 6), round(size(option)[1], 6),
+def front(options, size, tall=False):
+    """Options on the front of least width and least height, or of least width and greatest height."""
+    sign = -1 if tall else 1
+    ranked = sorted(options, key=lambda option: (round(size(option)[0], 6), sign * round(size(option)[1], 6),
                                                  repr(option)))
     kept = []
-    least_height = math.inf
+    best = math.inf
     for option in ranked:
-        height = round(size(option)[1], 6)
-        if height < least_height:
+        height = sign * round(size(option)[1], 6)
+        if height < best:
             kept.append(option)
-            least_height = height
+            best = height
     return kept
 
 
 def tall_front(options, size):
-    """Options on the front of least width and greatest height, for the aspect."""
-    ranked = sorted(options, key=lambda option: (round(size(option)[0], 6), -round(size(option)[1], 6),
-                                                 repr(option)))
-    kept = []
-    greatest_height = -math.inf
-    for option in ranked:
-        height = round(size(option)[1], 6)
-        if height > greatest_height:
-            kept.append(option)
-            greatest_height = height
-    return kept
+    return front(options, size, tall=True)
 
 
 def column_options(members, shapes, routed):
