@@ -41,6 +41,8 @@ def project_copy(root, picked, cells=None):
     """The record and decks under root, with a synthetic table whose tt_typ row picks the given code."""
     (root / "designs").mkdir(parents=True)
     shutil.copy(ROOT / RECORD, root / RECORD)
+    (root / "signoff").mkdir()
+    shutil.copy(ROOT / benches.LIMITS, root / benches.LIMITS)
     shutil.copytree(ROOT / "benches", root / "benches")
     return write_table(root, picked, cells)
 
@@ -299,8 +301,9 @@ def test_startup_prints_no_t90_past_its_settle_limit(tmp_path, factor, printed):
 
 # stand-in blocks that start late or never
 NEVER_STARTED = "startup: never started"
-STOP_US = 60.0
 LIMIT_US = 20.0
+DECIDED_US = 25.0
+STEP_US = 0.05
 
 
 def late_block(rise_us=19.0, level=1.0):
@@ -320,7 +323,7 @@ def test_block_that_never_starts_fails_the_limit(tmp_path):
     log = startup_log(tmp_path)
     print(figures)
     print("\n".join(line for line in log.splitlines() if line.startswith("startup:")))
-    assert figures["t90_us"] == pytest.approx(STOP_US, rel=1e-6)
+    assert DECIDED_US < figures["t90_us"] <= DECIDED_US + STEP_US
     assert figures["t90_us"] > LIMIT_US
     assert NEVER_STARTED in log
     assert "t90_s" not in figures, "the meas ran on a block that never started"
@@ -343,7 +346,7 @@ def test_op_far_below_the_target_fails_the_limit(tmp_path, level):
     figures = startup_run(tmp_path, block=late_block(5.0, level))
     log = startup_log(tmp_path)
     print(f"op at {level:g} x 10 uA: {figures}")
-    assert figures["t90_us"] == pytest.approx(STOP_US, rel=1e-6)
+    assert DECIDED_US < figures["t90_us"] <= DECIDED_US + STEP_US
     assert NEVER_STARTED in log
     assert "below half" in log
 
@@ -357,3 +360,56 @@ def test_never_started_just_past_each_threshold(tmp_path, level, never):
     lines = [line for line in startup_log(tmp_path).splitlines() if line.startswith("startup:")]
     print(f"op at {level:g} x 10 uA: {lines}")
     assert any(NEVER_STARTED in line for line in lines) is never
+
+
+def test_startup_deck_halts_a_quarter_past_the_limit():
+    deck = (ROOT / "benches/startup.sp").read_text()
+    assert f"stop when time > {DECIDED_US:g}u\ntran 50n 60u\n" in deck
+    assert benches.startup_decided_us(ROOT) == pytest.approx(DECIDED_US)
+
+
+@pytest.mark.parametrize("rise_us, resumed", [(24.7, True), (24.9, False)])
+def test_start_just_before_and_after_the_halt(tmp_path, rise_us, resumed):
+    """A block that reaches 90 % just before the halt runs on to 60 us and keeps its own t90. One that reaches it
+    just after gets the simulated time, past the limit either way."""
+    figures = startup_run(tmp_path, block=late_block(rise_us))
+    log = startup_log(tmp_path)
+    print(f"rise at {rise_us} us: {figures}")
+    assert figures["t90_us"] > LIMIT_US
+    assert (NEVER_STARTED in log) is not resumed
+    if resumed:
+        assert figures["t90_us"] == pytest.approx(rise_us + 0.18, abs=0.02)
+        assert abs(figures["settle_pct"]) <= benches.SETTLE_LIMIT_PCT
+    else:
+        assert DECIDED_US < figures["t90_us"] <= DECIDED_US + STEP_US
+        assert "settle_pct" not in figures
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("missing", None, "No such file"),
+    ("garbled", "[[spec]\nname = ", "no startup_time limit"),
+    ("no row", '[[spec]]\nname = "area"\nmax = 1\n', "needs one max"),
+    ("past the stop", '[[spec]]\nname = "startup_time"\nmax = 50\n', "needs one max"),
+])
+def test_startup_limit_that_cannot_be_read_fails(tmp_path, capsys, name, text, message):
+    project_copy(tmp_path, 17)
+    limits = tmp_path / benches.LIMITS
+    if text is None:
+        limits.unlink()
+    else:
+        limits.write_text(text)
+    before = snapshot(tmp_path)
+    assert benches.main([RECORD, "--root", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    print(f"{name}: {error}", end="")
+    assert str(limits) in error and message in error
+    assert snapshot(tmp_path) == before
+
+
+def test_one_trim_pin_is_too_few_for_the_search(tmp_path):
+    (tmp_path / "designs").mkdir()
+    text = (ROOT / RECORD).read_text()
+    assert ', "TRIM1", "TRIM2", "TRIM3", "TRIM4"]' in text
+    (tmp_path / RECORD).write_text(text.replace(', "TRIM1", "TRIM2", "TRIM3", "TRIM4"]', "]"))
+    with pytest.raises(Exception, match="1 trim pins, but the trim search sweeps the two lowest bits"):
+        benches.render(RECORD, tmp_path)

@@ -261,7 +261,9 @@ def test_the_plot_decks_leave_the_schematic_to_the_runner(tmp_path):
         assert "../netlist/" not in text and "set num_threads=1" in text
         if name != "codes":
             assert f".include {tmp_path / 'decks' / 'trim_search.inc'}" in text
-    assert "tran 50n 60u\nset wr_singlescale\nwrdata ramp.txt i(vout)" in decks["startup"].read_text()
+    startup = decks["startup"].read_text()
+    assert "tran 50n 60u\nset wr_singlescale\nwrdata ramp.txt i(vout)" in startup
+    assert "  resume\nset wr_singlescale\nwrdata ramp.txt i(vout)" in startup
     supply = decks["supply"].read_text()
     assert supply.count("btrim") == 5 and "btrim4 trim4 0 v = v(vdd) * v(bit4) / 3.3" in supply
 

@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+import tomllib
 from pathlib import Path
 
 import jinja2
@@ -15,6 +16,10 @@ RAMP = "10u"
 SETTLE_LIMIT_PCT = 1.0
 DRIFT_TEMPS = (-40, 125, 5)
 MC_CORNER = "tt_typ"
+LIMITS = Path("signoff") / "betaref.limits.toml"
+STARTUP_ROW = "startup_time"
+STARTUP_STOP_US = 60
+DECIDED_FACTOR = 1.25
 
 # deck, template and the settings that only it needs
 # The startup deck steps at 50 ns, because t90 moves by a few ns against 20 ns and a run takes half the time,
@@ -24,8 +29,8 @@ DECKS = {
     "trim.sp": ("trim.sp.j2", {}),
     "op.sp": ("op.sp.j2", {}),
     "line.sp": ("line.sp.j2", {"supplies": SUPPLIES, "span": f"{SUPPLIES[1][1] - SUPPLIES[0][1]:g}"}),
-    "startup.sp": ("startup.sp.j2", {"ramp": RAMP, "step": "50n", "stop": "60u",
-                                     "settle_limit": f"{SETTLE_LIMIT_PCT:g}"}),
+    "startup.sp": ("startup.sp.j2", {"ramp": RAMP, "step": "50n", "stop": f"{STARTUP_STOP_US}u",
+                                     "decided": "limit", "settle_limit": f"{SETTLE_LIMIT_PCT:g}"}),
     "drift.sp": ("drift.sp.j2", {"temp_low": DRIFT_TEMPS[0], "temp_high": DRIFT_TEMPS[1],
                                  "temp_step": DRIFT_TEMPS[2]}),
     "mc.sp": ("mc.sp.j2", {"fixed_code": "mc"}),
@@ -44,11 +49,13 @@ def context(record, record_path, extra=None):
     if not bench:
         raise records.RecordError(f"{record_path}: no [bench] table")
     bits = records.trim_bits(record)
+    if bits < 2:
+        raise records.RecordError(f"{record_path}: {bits} trim pins, but the trim search sweeps the two lowest bits")
     return {
         "cell": block["name"],
         "record_path": record_path,
         "bits": bits,
-        "codes": " ".join(str(code) for code in range(2 ** bits)),
+        "uppers": " ".join(str(upper) for upper in range(2 ** (bits - 2))),
         "target": f"{block['ibias_a'] * 1e6:g}u",
         "trim_vdd": f"{block['vdd_v']:g}",
         "load": {"model": bench["load_model"], "w": f"{bench['load_w_um']:g}",
@@ -62,11 +69,29 @@ def context(record, record_path, extra=None):
     }
 
 
+def startup_decided_us(root):
+    """The time at which the startup deck judges a block that has not reached 90 % as stuck, past the row's limit."""
+    path = Path(root) / LIMITS
+    try:
+        rows = tomllib.loads(path.read_text())["spec"]
+        limits = [row["max"] for row in rows if row.get("name") == STARTUP_ROW]
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise records.RecordError(f"{path}: no {STARTUP_ROW} limit to read ({error})") from None
+    if len(limits) != 1 or not isinstance(limits[0], (int, float)) or not 0 < limits[0] < STARTUP_STOP_US / DECIDED_FACTOR:
+        raise records.RecordError(f"{path}: the {STARTUP_ROW} row needs one max between 0 and "
+                                  f"{STARTUP_STOP_US / DECIDED_FACTOR:g} us, not {limits}")
+    return DECIDED_FACTOR * limits[0]
+
+
 def deck_settings(root, bits, codes=None):
     """The settings of each deck, the mc deck's code read from the trim table of a block with bits trim pins."""
     found = {}
     for name, (template, settings) in DECKS.items():
         settings = dict(settings)
+
+        # the startup deck halts a quarter past the row's limit
+        if settings.get("decided") == "limit":
+            settings["decided"] = f"{startup_decided_us(root):g}u"
 
         # the mc deck keeps the code that trims the typical corner
         if settings.get("fixed_code") == "mc":

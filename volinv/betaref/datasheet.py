@@ -129,10 +129,13 @@ class Datasheet:
                  "supply": supply_deck(record, context.record)}
 
         # write the startup waveform, which the template leaves in the run
-        texts["startup"], count = re.subn(r"^(tran .*)$", "\\1\nset wr_singlescale\nwrdata ramp.txt i(vout)",
-                                          texts["startup"], flags=re.M)
-        if count != 1:
-            raise DatasheetError(f"the startup deck holds {count} tran lines, not one")
+        # It is written where the transient halts and again where a started run resumes to its end, so that the
+        # second file replaces the first.
+        for line, what in ((r"tran .*", "tran"), (r"\s*resume", "resume")):
+            texts["startup"], count = re.subn(rf"^({line})$", "\\1\nset wr_singlescale\nwrdata ramp.txt i(vout)",
+                                              texts["startup"], flags=re.M)
+            if count != 1:
+                raise DatasheetError(f"the startup deck holds {count} {what} lines, not one")
 
         written = {}
         for name, text in texts.items():
