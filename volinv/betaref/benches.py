@@ -91,7 +91,7 @@ def deck_settings(root, bits, codes=None):
 
         # the startup deck halts a quarter past the row's limit
         if settings.get("decided") == "limit":
-            settings["decided"] = f"{startup_decided_us(root):g}u"
+            settings["decided"] = f"{startup_decided_us(root):g}"
 
         # the mc deck keeps the code that trims the typical corner
         if settings.get("fixed_code") == "mc":
