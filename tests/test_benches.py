@@ -151,6 +151,19 @@ def test_search_runs_at_27_c_whatever_the_run_temperature(tmp_path):
     assert cold["trim_code"] == hot["trim_code"] == 20
 
 
+def test_search_takes_the_run_temperature_from_the_deck(tmp_path):
+    """The op deck at 125 C, and again with its .temp line taken out, which ngspice runs at 27 C."""
+    hot = spice.wrap_deck(ROOT / "benches/op.sp", "tt", "typ", 125, 3.3)
+    plain = "".join(line for line in hot.splitlines(keepends=True) if not line.startswith(".temp"))
+    assert plain.count("\n") == hot.count("\n") - 1
+    figures = {name: spice.figures(spice.run(text, tmp_path / name)) for name, text in (("hot", hot), ("plain", plain))}
+    room = spice.run_bench(ROOT / "benches/op.sp", tmp_path / "room", temp=27)
+    print(f"125 C: {figures['hot']}; no .temp: {figures['plain']}; 27 C: {room}")
+    assert figures["plain"] == room
+    assert figures["hot"]["trim_code"] == room["trim_code"]
+    assert abs(figures["hot"]["iout_ua"] - room["iout_ua"]) > 0.1
+
+
 def test_garbled_deck_fails(tmp_path):
     folder = stepped_decks(tmp_path, ramp({}))
     deck = folder / "trim.sp"
