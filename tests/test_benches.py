@@ -315,7 +315,7 @@ def test_startup_prints_no_t90_past_its_settle_limit(tmp_path, factor, printed):
 # stand-in blocks that start late or never
 NEVER_STARTED = "startup: never started"
 LIMIT_US = 20.0
-DECIDED_US = 25.0
+DECIDED_US = 22.0
 STEP_US = 0.05
 
 
@@ -375,13 +375,13 @@ def test_never_started_just_past_each_threshold(tmp_path, level, never):
     assert any(NEVER_STARTED in line for line in lines) is never
 
 
-def test_startup_deck_halts_a_quarter_past_the_limit():
+def test_startup_deck_halts_a_tenth_past_the_limit():
     deck = (ROOT / "benches/startup.sp").read_text()
     assert f"stop when time > {DECIDED_US:g}u\ntran 50n 60u\n" in deck
     assert benches.startup_decided_us(ROOT) == pytest.approx(DECIDED_US)
 
 
-@pytest.mark.parametrize("rise_us, resumed", [(24.7, True), (24.9, False)])
+@pytest.mark.parametrize("rise_us, resumed", [(21.7, True), (21.9, False)])
 def test_start_just_before_and_after_the_halt(tmp_path, rise_us, resumed):
     """A block that reaches 90 % just before the halt runs on to 60 us and keeps its own t90. One that reaches it
     just after gets the simulated time, past the limit either way."""
@@ -402,7 +402,7 @@ def test_start_just_before_and_after_the_halt(tmp_path, rise_us, resumed):
     ("missing", None, "No such file"),
     ("garbled", "[[spec]\nname = ", "no startup_time limit"),
     ("no row", '[[spec]]\nname = "area"\nmax = 1\n', "needs one max"),
-    ("past the stop", '[[spec]]\nname = "startup_time"\nmax = 50\n', "needs one max"),
+    ("past the stop", '[[spec]]\nname = "startup_time"\nmax = 55\n', "needs one max"),
 ])
 def test_startup_limit_that_cannot_be_read_fails(tmp_path, capsys, name, text, message):
     project_copy(tmp_path, 17)

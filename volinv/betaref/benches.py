@@ -19,7 +19,7 @@ MC_CORNER = "tt_typ"
 LIMITS = Path("signoff") / "betaref.limits.toml"
 STARTUP_ROW = "startup_time"
 STARTUP_STOP_US = 60
-DECIDED_FACTOR = 1.25
+DECIDED_FACTOR = 1.1
 
 # deck, template and the settings that only it needs
 # The startup deck steps at 50 ns, because t90 moves by a few ns against 20 ns and a run takes half the time,
@@ -89,7 +89,7 @@ def deck_settings(root, bits, codes=None):
     for name, (template, settings) in DECKS.items():
         settings = dict(settings)
 
-        # the startup deck halts a quarter past the row's limit
+        # the startup deck halts a tenth past the row's limit
         if settings.get("decided") == "limit":
             settings["decided"] = f"{startup_decided_us(root):g}"
 

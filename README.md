@@ -225,7 +225,7 @@ the value, on a code outside 0 to 31 or a garbled row. Nothing is written in tha
 | `benches/trim.sp` | trim_code, iout_ua, iout_err_pct, step_max_pct |
 | `benches/op.sp` | trim_code, iout_ua, idd_ua, startup_leg_pct |
 | `benches/line.sp` | trim_code, iout_low_ua, iout_high_ua, line_sens_pct_per_v (VDD 3.0 and 3.6 V against 3.3 V, trim pins at the supply) |
-| `benches/startup.sp` | trim_code, t90_us, settle_pct (VDD and the high trim pins ramp from 0 V in 10 us; the transient halts at 25 us, a quarter past the 20 us limit of startup_time, and a block whose op lies below half of 10 uA, or whose Iout has not reached 90 % of the op value by then, gets the simulated time as its t90_us; any other run goes on to 60 us, and its t90_us is printed only when the transient ends within 1 % of the op value) |
+| `benches/startup.sp` | trim_code, t90_us, settle_pct (VDD and the high trim pins ramp from 0 V in 10 us; the transient halts at 22 us, a tenth past the 20 us limit of startup_time, and a block whose op lies below half of 10 uA, or whose Iout has not reached 90 % of the op value by then, gets the simulated time as its t90_us; any other run goes on to 60 us, and its t90_us is printed only when the transient ends within 1 % of the op value) |
 | `benches/drift.sp` | trim_code, iout_ua, iout_cold_ua, iout_hot_ua, iout_drift_pct (temperature swept from -40 to 125 C at the 27 C code, the worst change against the 27 C value, with its sign) |
 | `benches/mc.sp` | iout_ua at the fixed code of tt_typ, for the mismatch samples of signoff |
 | `benches/codes.sp` | iout_min_ua, iout_max_ua over every code at 27 C, the trim pins decoded from one swept source (characterisation only) |
