@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from trim_tables import BAD_CODES, one_error_line, snapshot, write_table
-from volinv import cli, spice
+from volinv import cli, records, spice
 from volinv.betaref import benches
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -102,7 +102,7 @@ def stepped_decks(tmp_path, currents_ua):
     folder.mkdir(parents=True)
     (tmp_path / "netlist").mkdir()
     (tmp_path / "netlist/volinv_betaref.spice").write_text(block)
-    for name in ("trim.sp", "op.sp", "trim_search.inc"):
+    for name in ("trim.sp", "op.sp", "trim_search.inc", "code_search.inc"):
         shutil.copy(ROOT / "benches" / name, folder / name)
     return folder
 
@@ -125,6 +125,29 @@ def test_search_keeps_the_nearest_code_in_both_orders(tmp_path, above, below, ex
     print(figures)
     assert figures["trim_code"] == expected
     assert figures["iout_err_pct"] == pytest.approx(100 * ((above if expected == 20 else below) - 10) / 10, abs=1e-3)
+
+
+@pytest.mark.parametrize("above, below, expected", [(10.05, 9.9, 20), (10.1, 9.96, 21), (10.02, 9.98, None)])
+def test_code_search_keeps_the_code_of_the_trim_search(tmp_path, above, below, expected):
+    """The op deck's code search against the trim deck's search of every code. The last case is a tie, which
+    rounding decides, so only the agreement is checked."""
+    currents = ramp({20: above, 21: below})
+    trim = run_stepped(tmp_path / "trim", currents)
+    op = run_stepped(tmp_path / "op", currents, deck="op.sp")
+    print(f"trim deck: {trim}; op deck: {op}")
+    assert op["trim_code"] == trim["trim_code"]
+    assert expected is None or op["trim_code"] == expected
+
+
+@pytest.mark.parametrize("second_ua, candidates", [(9.9205, "20 21"), (9.9195, "20")])
+def test_code_search_judges_codes_just_inside_its_margin(tmp_path, second_ua, candidates):
+    """Code 20 lies 0.03 uA above 10 uA and code 21 0.0795 or 0.0805 uA below, against a margin of 0.05 uA."""
+    assert float(benches.context(records.load(ROOT / RECORD), RECORD)["margin"]) == pytest.approx(5e-8)
+    figures = run_stepped(tmp_path, ramp({20: 10.03, 21: second_ua}), deck="op.sp")
+    found = [line for line in (tmp_path / "run/run.log").read_text().splitlines() if line.startswith("code search:")]
+    print(figures, found)
+    assert found == [f"code search: candidates {candidates}"]
+    assert figures["trim_code"] == 20
 
 
 @pytest.mark.parametrize("first, second", [(0.5, 0.3), (0.3, 0.5)])
@@ -233,7 +256,7 @@ def stand_in_decks(tmp_path, current):
     folder.mkdir(parents=True)
     (tmp_path / "netlist").mkdir()
     (tmp_path / "netlist/volinv_betaref.spice").write_text(block)
-    for name in ("line.sp", "drift.sp", "trim_search.inc"):
+    for name in ("line.sp", "drift.sp", "code_search.inc"):
         shutil.copy(ROOT / "benches" / name, folder / name)
     return folder
 
@@ -287,7 +310,7 @@ def startup_run(tmp_path, limit=None, block=None):
     folder = tmp_path / "benches"
     folder.mkdir(parents=True)
     (folder / "startup.sp").write_text(deck)
-    shutil.copy(ROOT / "benches/trim_search.inc", folder / "trim_search.inc")
+    shutil.copy(ROOT / "benches/code_search.inc", folder / "code_search.inc")
     (tmp_path / "netlist").mkdir()
     if block is None:
         shutil.copy(ROOT / "netlist/volinv_betaref.spice", tmp_path / "netlist")

@@ -259,7 +259,9 @@ def test_the_plot_decks_leave_the_schematic_to_the_runner(tmp_path):
         text = path.read_text()
         print(f"{name}: {path.name}, {len(text.splitlines())} lines")
         assert "../netlist/" not in text and "set num_threads=1" in text
-        if name != "codes":
+        if name in ("drift", "startup"):
+            assert f".include {tmp_path / 'decks' / 'code_search.inc'}" in text
+        elif name != "codes":
             assert f".include {tmp_path / 'decks' / 'trim_search.inc'}" in text
     startup = decks["startup"].read_text()
     assert "tran 50n 60u\nset wr_singlescale\nwrdata ramp.txt i(vout)" in startup

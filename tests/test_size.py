@@ -128,7 +128,7 @@ def startup_leg_with_rstar(tmp_path, name, rstar, condition):
     netlist = "\n".join(re.sub(r" l=[\d.]+u", f" l={length}u", line) if line.startswith("XRRSTAR_") else line
                         for line in netlist.splitlines())
     (folder / "netlist/volinv_betaref.spice").write_text(netlist)
-    for deck in ("op.sp", "trim_search.inc"):
+    for deck in ("op.sp", "code_search.inc"):
         shutil.copy(ROOT / "benches" / deck, folder / "benches" / deck)
     return spice.run_bench(folder / "benches/op.sp", folder / "run", **condition)["startup_leg_pct"]
 

@@ -14,6 +14,7 @@ TEMPLATES = Path(__file__).parent / "templates"
 SUPPLIES = (("low", 3.0), ("high", 3.6), ("middle", 3.3))
 RAMP = "10u"
 SETTLE_LIMIT_PCT = 1.0
+CANDIDATE_MARGIN_PCT = 0.5
 DRIFT_TEMPS = (-40, 125, 5)
 MC_CORNER = "tt_typ"
 LIMITS = Path("signoff") / "betaref.limits.toml"
@@ -24,14 +25,19 @@ DECIDED_FACTOR = 1.1
 # deck, template and the settings that only it needs
 # The startup deck steps at 50 ns, because t90 moves by a few ns against 20 ns and a run takes half the time,
 # which counts in the planted fault startup_stuck: signoff runs its 135 startup runs on one core.
+# Only the trim deck prints the step figure, which needs an op at every code, so the other decks that
+# search take the code search, which sweeps the codes and runs an op only near the best.
 DECKS = {
     "trim_search.inc": ("trim_search.inc.j2", {}),
+    "code_search.inc": ("trim_search.inc.j2", {"quick": True}),
     "trim.sp": ("trim.sp.j2", {}),
-    "op.sp": ("op.sp.j2", {}),
-    "line.sp": ("line.sp.j2", {"supplies": SUPPLIES, "span": f"{SUPPLIES[1][1] - SUPPLIES[0][1]:g}"}),
-    "startup.sp": ("startup.sp.j2", {"ramp": RAMP, "step": "50n", "stop": f"{STARTUP_STOP_US}u",
-                                     "decided": "limit", "settle_limit": f"{SETTLE_LIMIT_PCT:g}"}),
-    "drift.sp": ("drift.sp.j2", {"temp_low": DRIFT_TEMPS[0], "temp_high": DRIFT_TEMPS[1],
+    "op.sp": ("op.sp.j2", {"quick_search": True}),
+    "line.sp": ("line.sp.j2", {"quick_search": True, "supplies": SUPPLIES,
+                               "span": f"{SUPPLIES[1][1] - SUPPLIES[0][1]:g}"}),
+    "startup.sp": ("startup.sp.j2", {"quick_search": True, "ramp": RAMP, "step": "50n",
+                                     "stop": f"{STARTUP_STOP_US}u", "decided": "limit",
+                                     "settle_limit": f"{SETTLE_LIMIT_PCT:g}"}),
+    "drift.sp": ("drift.sp.j2", {"quick_search": True, "temp_low": DRIFT_TEMPS[0], "temp_high": DRIFT_TEMPS[1],
                                  "temp_step": DRIFT_TEMPS[2]}),
     "mc.sp": ("mc.sp.j2", {"fixed_code": "mc"}),
     "codes.sp": ("codes.sp.j2", {"code_sweep": True}),
@@ -55,14 +61,18 @@ def context(record, record_path, extra=None):
         "cell": block["name"],
         "record_path": record_path,
         "bits": bits,
+        "codes": " ".join(str(code) for code in range(2 ** bits)),
         "uppers": " ".join(str(upper) for upper in range(2 ** (bits - 2))),
         "target": f"{block['ibias_a'] * 1e6:g}u",
+        "margin": f"{block['ibias_a'] * CANDIDATE_MARGIN_PCT / 100:g}",
         "trim_vdd": f"{block['vdd_v']:g}",
         "load": {"model": bench["load_model"], "w": f"{bench['load_w_um']:g}",
                  "l": f"{bench['load_l_um']:g}", "ng": bench["load_ng"]},
         "ramp": None,
         "fixed_code": None,
         "code_sweep": False,
+        "quick": False,
+        "quick_search": False,
         "results": None,
         "sweep": None,
         **(extra or {}),

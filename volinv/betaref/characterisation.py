@@ -31,7 +31,7 @@ class Characterisation:
             rendered = benches.render(record_path, root, extra={"results": results, "sweep": sweep})
         except trim.TrimError as error:
             raise CharacterizeError(str(error)) from None
-        search = rendered["benches/trim_search.inc"].rstrip("\n")
+        searches = {name: rendered[f"benches/{name}"].rstrip("\n") for name in ("trim_search.inc", "code_search.inc")}
         blocks = {}
         for bench in self.DECKS:
             text = rendered[f"benches/{bench}.sp"]
@@ -39,7 +39,9 @@ class Characterisation:
             if start < 0 or end < 0:
                 raise CharacterizeError(f"benches/{bench}.sp has no .control block")
             block = text[start:end + len(".endc")]
-            blocks[bench] = block.replace(".include trim_search.inc", search)
+            for name, search in searches.items():
+                block = block.replace(f".include {name}", search)
+            blocks[bench] = block
         return blocks
 
     def deck_settings(self, record, root):
@@ -75,7 +77,18 @@ class Characterisation:
                 lines += source(f"vtrim{bit}", x, f"trim{bit}", "0", level, counter)
             else:
                 level = f"dc 0 pwl(0 0 {ramp} 0)" if ramp else "0"
-                lines += source(f"vtrim{bit}", x, f"trim{bit}", "0", level, counter)
+                low = f"code{bit}" if settings.get("quick_search") else "0"
+                lines += source(f"vtrim{bit}", x, f"trim{bit}", low, level, counter)
+
+        # code sources of the code search
+        if settings.get("quick_search"):
+            lines += source("vcode", 1000, "code", "0", "0", counter)
+            trim_vdd = f"{record['block']['vdd_v']:g}"
+            for bit in range(bits):
+                expression = (f"{trim_vdd} * (floor(v(code) / {2 ** bit} + 1e-6) - "
+                              f"2 * floor(v(code) / {2 ** (bit + 1)} + 1e-6))")
+                lines += source(f"bcode{bit}", 1100 + 100 * bit, f"code{bit}", "0", expression, counter,
+                                "bsource.sym", "function")
 
         # the OTA bias input as the load, Iout read through vout
         load = (f"name=load w={bench_table['load_w_um']:g}u l={bench_table['load_l_um']:g}u "

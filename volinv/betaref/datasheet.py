@@ -145,7 +145,8 @@ class Datasheet:
             path = folder / f"{name}.sp"
             path.write_text(relocated(text, folder))
             written[name] = path
-        (folder / "trim_search.inc").write_text(with_results["benches/trim_search.inc"])
+        for search in ("trim_search.inc", "code_search.inc"):
+            (folder / search).write_text(with_results[f"benches/{search}"])
         return written
 
 

@@ -28,6 +28,7 @@ MODEL = "volinv_betaref.va"
 POINTS = "volinv_betaref_points.csv"
 POINTS_DECK = "model_points.sp"
 MODEL_BENCHES = {"model_op.sp": "op.sp", "model_startup.sp": "startup.sp"}
+SEARCHES = (".include trim_search.inc", ".include code_search.inc")
 
 # conditions of the fit, all at tt_typ
 NOMINAL_TEMP_C = 27.0
@@ -160,12 +161,13 @@ def points_deck(design, netlist=None):
 
 def model_bench(design, name, text):
     """A bench deck of the project with the block's netlist swapped for the model."""
+    lines = text.splitlines()
+    search = next((line.split()[1] for line in lines if line.strip() in SEARCHES), "trim_search.inc")
     swaps = [
         (f".include ../netlist/{design.cell}.spice", model_netlist(design)),
-        (".include trim_search.inc", ".include ../benches/trim_search.inc"),
+        (f".include {search}", f".include ../benches/{search}"),
         (".control", f".control\npre_osdi ../build/veriloga/{design.cell}.osdi"),
     ]
-    lines = text.splitlines()
     for old, new in swaps:
         found = [index for index, line in enumerate(lines) if line.strip() == old]
         if len(found) != 1:

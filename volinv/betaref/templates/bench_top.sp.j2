@@ -19,11 +19,19 @@ btrim{{ bit }} trim{{ bit }} 0 v = {vdd} * (floor(v(code) / {{ 2 ** bit }} + 1e-
 {%- elif fixed_code is not none %}
 vtrim{{ bit }} trim{{ bit }} 0 {{ "{vdd}" if (fixed_code // 2 ** bit) % 2 else "0" }}
 {%- elif ramp %}
-vtrim{{ bit }} trim{{ bit }} 0 dc 0 pwl(0 0 {{ ramp }} 0)
+vtrim{{ bit }} trim{{ bit }} {{ "code%d" % bit if quick_search else "0" }} dc 0 pwl(0 0 {{ ramp }} 0)
 {%- else %}
-vtrim{{ bit }} trim{{ bit }} 0 0
+vtrim{{ bit }} trim{{ bit }} {{ "code%d" % bit if quick_search else "0" }} 0
 {%- endif %}
 {%- endfor %}
+{%- if quick_search %}
+
+* code sources of the code search, at 0 V outside it
+vcode code 0 0
+{%- for bit in range(bits) %}
+bcode{{ bit }} code{{ bit }} 0 v = {{ trim_vdd }} * (floor(v(code) / {{ 2 ** bit }} + 1e-6) - 2 * floor(v(code) / {{ 2 ** (bit + 1) }} + 1e-6))
+{%- endfor %}
+{%- endif %}
 
 * block under test
 xdut vdd vdd_start 0 iout {% for bit in range(bits) %}trim{{ bit }} {% endfor %}{{ cell }}
