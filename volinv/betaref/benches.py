@@ -87,9 +87,10 @@ def startup_decided_us(root):
         limits = [row["max"] for row in rows if row.get("name") == STARTUP_ROW]
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
         raise records.RecordError(f"{path}: no {STARTUP_ROW} limit to read ({error})") from None
-    if len(limits) != 1 or not isinstance(limits[0], (int, float)) or not 0 < limits[0] < STARTUP_STOP_US / DECIDED_FACTOR:
-        raise records.RecordError(f"{path}: the {STARTUP_ROW} row needs one max between 0 and "
-                                  f"{STARTUP_STOP_US / DECIDED_FACTOR:g} us, not {limits}")
+    highest = STARTUP_STOP_US / DECIDED_FACTOR
+    if len(limits) != 1 or not isinstance(limits[0], (int, float)) or not 0 < limits[0] < highest:
+        raise records.RecordError(f"{path}: the {STARTUP_ROW} row needs one max between 0 and {highest:g} us, "
+                                  f"not {limits}")
     return DECIDED_FACTOR * limits[0]
 
 
