@@ -211,9 +211,20 @@ diode-connected sg13_hv_pmos from VDD, and prints its figures as `name = value`.
 code that it gets at 27 C and 3.3 V, so every deck finds that code first, in the same way, through
 `benches/trim_search.inc`. The search sets the codes with `alter` on the trim sources and never resets
 the circuit, because a reset would restore the deck's temperature. It then returns to the run's own
-temperature and supply. For each setting of the upper bits, one dc analysis steps TRIM0 and TRIM1 through
-their four codes. A sweep starts each later point from the last solution, so it takes far fewer Newton
-iterations than an op at each code, and it agrees with such ops in about six digits of Iout.
+temperature and supply. The run's temperature is read from `.temp`, so a deck without that line runs at
+27 C.
+
+The trim deck prints the largest step between adjacent codes, so it needs Iout at every code as an op gives
+it. For each setting of the upper bits, one dc analysis steps TRIM0 and TRIM1 through their four codes,
+which takes far fewer Newton iterations than an op at each code and agrees with those ops to the six digits
+that the search keeps. The op, line, startup and drift decks need only the code, and they include
+`benches/code_search.inc` in place of the trim search. It sweeps all 32 codes in one dc analysis through
+a code source in series with each trim source (`vcode` and `bcode0` to `bcode4`, at 0 V outside the
+search), keeps every code whose swept error lies within 0.05 uA (0.5 % of the target) of the least, and
+judges those codes by an op each, in the order of the trim search. A swept point starts from the one
+before and can settle slightly apart from the op at its code. Over every corner and mismatch sample, and
+the planted faults startup_stuck and rstar_half, the two stayed within 1 nA of each other, far inside
+the margin, so both searches pick the same code.
 
 The mc deck and its CACE template keep the code of tt_typ from the trim table `data/trim/codes.csv`. Every
 reader of that table (the bench and CACE writers, the characterisation and the summary) takes the code
