@@ -440,12 +440,3 @@ def test_startup_limit_that_cannot_be_read_fails(tmp_path, capsys, name, text, m
     print(f"{name}: {error}", end="")
     assert str(limits) in error and message in error
     assert snapshot(tmp_path) == before
-
-
-def test_one_trim_pin_is_too_few_for_the_search(tmp_path):
-    (tmp_path / "designs").mkdir()
-    text = (ROOT / RECORD).read_text()
-    assert ', "TRIM1", "TRIM2", "TRIM3", "TRIM4"]' in text
-    (tmp_path / RECORD).write_text(text.replace(', "TRIM1", "TRIM2", "TRIM3", "TRIM4"]', "]"))
-    with pytest.raises(Exception, match="1 trim pins, but the trim search sweeps the two lowest bits"):
-        benches.render(RECORD, tmp_path)

@@ -55,14 +55,11 @@ def context(record, record_path, extra=None):
     if not bench:
         raise records.RecordError(f"{record_path}: no [bench] table")
     bits = records.trim_bits(record)
-    if bits < 2:
-        raise records.RecordError(f"{record_path}: {bits} trim pins, but the trim search sweeps the two lowest bits")
     return {
         "cell": block["name"],
         "record_path": record_path,
         "bits": bits,
         "codes": " ".join(str(code) for code in range(2 ** bits)),
-        "uppers": " ".join(str(upper) for upper in range(2 ** (bits - 2))),
         "target": f"{block['ibias_a'] * 1e6:g}u",
         "margin": f"{block['ibias_a'] * CANDIDATE_MARGIN_PCT / 100:g}",
         "trim_vdd": f"{block['vdd_v']:g}",

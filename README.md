@@ -214,10 +214,8 @@ the circuit, because a reset would restore the deck's temperature. It then retur
 temperature and supply. The run's temperature is read from `.temp`, so a deck without that line runs at
 27 C.
 
-The trim deck prints the largest step between adjacent codes, so it needs Iout at every code as an op gives
-it. For each setting of the upper bits, one dc analysis steps TRIM0 and TRIM1 through their four codes,
-which takes far fewer Newton iterations than an op at each code and agrees with those ops to the six digits
-that the search keeps. The op, line, startup and drift decks need only the code, and they include
+The trim deck prints the largest step between adjacent codes, so its search runs an op at every code. The
+op, line, startup and drift decks need only the code, and they include
 `benches/code_search.inc` in place of the trim search. It sweeps all 32 codes in one dc analysis through
 a code source in series with each trim source (`vcode` and `bcode0` to `bcode4`, at 0 V outside the
 search), keeps every code whose swept error lies within 0.05 uA (0.5 % of the target) of the least, and
