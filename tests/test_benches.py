@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from trim_tables import BAD_CODES, one_error_line, snapshot, write_table
-from volinv import cli, spice
+from volinv import cli, records, spice
 from volinv.betaref import benches
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -41,6 +41,8 @@ def project_copy(root, picked, cells=None):
     """The record and decks under root, with a synthetic table whose tt_typ row picks the given code."""
     (root / "designs").mkdir(parents=True)
     shutil.copy(ROOT / RECORD, root / RECORD)
+    (root / "signoff").mkdir()
+    shutil.copy(ROOT / benches.LIMITS, root / benches.LIMITS)
     shutil.copytree(ROOT / "benches", root / "benches")
     return write_table(root, picked, cells)
 
@@ -100,7 +102,7 @@ def stepped_decks(tmp_path, currents_ua):
     folder.mkdir(parents=True)
     (tmp_path / "netlist").mkdir()
     (tmp_path / "netlist/volinv_betaref.spice").write_text(block)
-    for name in ("trim.sp", "op.sp", "trim_search.inc"):
+    for name in ("trim.sp", "op.sp", "trim_search.inc", "code_search.inc"):
         shutil.copy(ROOT / "benches" / name, folder / name)
     return folder
 
@@ -125,6 +127,29 @@ def test_search_keeps_the_nearest_code_in_both_orders(tmp_path, above, below, ex
     assert figures["iout_err_pct"] == pytest.approx(100 * ((above if expected == 20 else below) - 10) / 10, abs=1e-3)
 
 
+@pytest.mark.parametrize("above, below, expected", [(10.05, 9.9, 20), (10.1, 9.96, 21), (10.02, 9.98, None)])
+def test_code_search_keeps_the_code_of_the_trim_search(tmp_path, above, below, expected):
+    """The op deck's code search against the trim deck's search of every code. The last case is a tie, which
+    rounding decides, so only the agreement is checked."""
+    currents = ramp({20: above, 21: below})
+    trim = run_stepped(tmp_path / "trim", currents)
+    op = run_stepped(tmp_path / "op", currents, deck="op.sp")
+    print(f"trim deck: {trim}; op deck: {op}")
+    assert op["trim_code"] == trim["trim_code"]
+    assert expected is None or op["trim_code"] == expected
+
+
+@pytest.mark.parametrize("second_ua, candidates", [(9.9205, "20 21"), (9.9195, "20")])
+def test_code_search_judges_codes_just_inside_its_margin(tmp_path, second_ua, candidates):
+    """Code 20 lies 0.03 uA above 10 uA and code 21 0.0795 or 0.0805 uA below, against a margin of 0.05 uA."""
+    assert float(benches.context(records.load(ROOT / RECORD), RECORD)["margin"]) == pytest.approx(5e-8)
+    figures = run_stepped(tmp_path, ramp({20: 10.03, 21: second_ua}), deck="op.sp")
+    found = [line for line in (tmp_path / "run/run.log").read_text().splitlines() if line.startswith("code search:")]
+    print(figures, found)
+    assert found == [f"code search: candidates {candidates}"]
+    assert figures["trim_code"] == 20
+
+
 @pytest.mark.parametrize("first, second", [(0.5, 0.3), (0.3, 0.5)])
 def test_search_reports_the_largest_step_in_both_orders(tmp_path, first, second):
     currents = ramp({})
@@ -147,6 +172,19 @@ def test_search_runs_at_27_c_whatever_the_run_temperature(tmp_path):
     cold = run_stepped(tmp_path / "cold", ramp({}), temp=-40)
     hot = run_stepped(tmp_path / "hot", ramp({}), temp=125)
     assert cold["trim_code"] == hot["trim_code"] == 20
+
+
+def test_search_takes_the_run_temperature_from_the_deck(tmp_path):
+    """The op deck at 125 C, and again with its .temp line taken out, which ngspice runs at 27 C."""
+    hot = spice.wrap_deck(ROOT / "benches/op.sp", "tt", "typ", 125, 3.3)
+    plain = "".join(line for line in hot.splitlines(keepends=True) if not line.startswith(".temp"))
+    assert plain.count("\n") == hot.count("\n") - 1
+    figures = {name: spice.figures(spice.run(text, tmp_path / name)) for name, text in (("hot", hot), ("plain", plain))}
+    room = spice.run_bench(ROOT / "benches/op.sp", tmp_path / "room", temp=27)
+    print(f"125 C: {figures['hot']}; no .temp: {figures['plain']}; 27 C: {room}")
+    assert figures["plain"] == room
+    assert figures["hot"]["trim_code"] == room["trim_code"]
+    assert abs(figures["hot"]["iout_ua"] - room["iout_ua"]) > 0.1
 
 
 def test_garbled_deck_fails(tmp_path):
@@ -218,7 +256,7 @@ def stand_in_decks(tmp_path, current):
     folder.mkdir(parents=True)
     (tmp_path / "netlist").mkdir()
     (tmp_path / "netlist/volinv_betaref.spice").write_text(block)
-    for name in ("line.sp", "drift.sp", "trim_search.inc"):
+    for name in ("line.sp", "drift.sp", "code_search.inc"):
         shutil.copy(ROOT / "benches" / name, folder / name)
     return folder
 
@@ -272,7 +310,7 @@ def startup_run(tmp_path, limit=None, block=None):
     folder = tmp_path / "benches"
     folder.mkdir(parents=True)
     (folder / "startup.sp").write_text(deck)
-    shutil.copy(ROOT / "benches/trim_search.inc", folder / "trim_search.inc")
+    shutil.copy(ROOT / "benches/code_search.inc", folder / "code_search.inc")
     (tmp_path / "netlist").mkdir()
     if block is None:
         shutil.copy(ROOT / "netlist/volinv_betaref.spice", tmp_path / "netlist")
@@ -299,8 +337,9 @@ def test_startup_prints_no_t90_past_its_settle_limit(tmp_path, factor, printed):
 
 # stand-in blocks that start late or never
 NEVER_STARTED = "startup: never started"
-STOP_US = 60.0
 LIMIT_US = 20.0
+DECIDED_US = 22.0
+STEP_US = 0.05
 
 
 def late_block(rise_us=19.0, level=1.0):
@@ -320,7 +359,7 @@ def test_block_that_never_starts_fails_the_limit(tmp_path):
     log = startup_log(tmp_path)
     print(figures)
     print("\n".join(line for line in log.splitlines() if line.startswith("startup:")))
-    assert figures["t90_us"] == pytest.approx(STOP_US, rel=1e-6)
+    assert DECIDED_US < figures["t90_us"] <= DECIDED_US + STEP_US
     assert figures["t90_us"] > LIMIT_US
     assert NEVER_STARTED in log
     assert "t90_s" not in figures, "the meas ran on a block that never started"
@@ -343,7 +382,7 @@ def test_op_far_below_the_target_fails_the_limit(tmp_path, level):
     figures = startup_run(tmp_path, block=late_block(5.0, level))
     log = startup_log(tmp_path)
     print(f"op at {level:g} x 10 uA: {figures}")
-    assert figures["t90_us"] == pytest.approx(STOP_US, rel=1e-6)
+    assert DECIDED_US < figures["t90_us"] <= DECIDED_US + STEP_US
     assert NEVER_STARTED in log
     assert "below half" in log
 
@@ -357,3 +396,47 @@ def test_never_started_just_past_each_threshold(tmp_path, level, never):
     lines = [line for line in startup_log(tmp_path).splitlines() if line.startswith("startup:")]
     print(f"op at {level:g} x 10 uA: {lines}")
     assert any(NEVER_STARTED in line for line in lines) is never
+
+
+def test_startup_deck_halts_a_tenth_past_the_limit():
+    deck = (ROOT / "benches/startup.sp").read_text()
+    assert f"stop when time > {DECIDED_US:g}u\ntran 50n 60u\n" in deck
+    assert benches.startup_decided_us(ROOT) == pytest.approx(DECIDED_US)
+
+
+@pytest.mark.parametrize("rise_us, resumed", [(21.7, True), (21.9, False)])
+def test_start_just_before_and_after_the_halt(tmp_path, rise_us, resumed):
+    """A block that reaches 90 % just before the halt runs on to 60 us and keeps its own t90. One that reaches it
+    just after gets the simulated time, past the limit either way."""
+    figures = startup_run(tmp_path, block=late_block(rise_us))
+    log = startup_log(tmp_path)
+    print(f"rise at {rise_us} us: {figures}")
+    assert figures["t90_us"] > LIMIT_US
+    assert (NEVER_STARTED in log) is not resumed
+    if resumed:
+        assert figures["t90_us"] == pytest.approx(rise_us + 0.18, abs=0.02)
+        assert abs(figures["settle_pct"]) <= benches.SETTLE_LIMIT_PCT
+    else:
+        assert DECIDED_US < figures["t90_us"] <= DECIDED_US + STEP_US
+        assert "settle_pct" not in figures
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("missing", None, "No such file"),
+    ("garbled", "[[spec]\nname = ", "no startup_time limit"),
+    ("no row", '[[spec]]\nname = "area"\nmax = 1\n', "needs one max"),
+    ("past the stop", '[[spec]]\nname = "startup_time"\nmax = 55\n', "needs one max"),
+])
+def test_startup_limit_that_cannot_be_read_fails(tmp_path, capsys, name, text, message):
+    project_copy(tmp_path, 17)
+    limits = tmp_path / benches.LIMITS
+    if text is None:
+        limits.unlink()
+    else:
+        limits.write_text(text)
+    before = snapshot(tmp_path)
+    assert benches.main([RECORD, "--root", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    print(f"{name}: {error}", end="")
+    assert str(limits) in error and message in error
+    assert snapshot(tmp_path) == before
