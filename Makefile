@@ -36,7 +36,7 @@ KIT_FOLDERS := ngspice xschem klayout magic
 # KLayout runs that start together (signoff builds its faults side by side) each need a temp folder.
 OWN_TMP = mkdir -p $(CURDIR)/build/tmp && TMPDIR=$$(mktemp -d $(CURDIR)/build/tmp/klayout.XXXXXX)
 
-.PHONY: install design design-start summary fit fit-timing predict trim cace crossings temperature-study size write benches layout views pex extraction-report lvs-klayout layout-rules lef characterize datasheet veriloga signoff test clean
+.PHONY: install design design-start summary fit fit-timing predict trim cace crossings temperature-study size write benches layout views pex pex-again extraction-report lvs-klayout layout-rules lef characterize datasheet veriloga signoff test clean
 
 # install checks the tools and the kit before pip touches anything
 install:
@@ -110,6 +110,12 @@ characterize:
 pex: write layout
 	$(VOLINV) pex extract --gds $(GDS) --schematic netlist/$(CELL).spice --cell $(CELL) \
 	  --out-dir build/pex --kpex $(KPEX) --threads $(WORKERS)
+
+# pex-again remakes the schematic, layout and extraction with the extractor that the last make pex chose, so
+# that a planted fault's copy is judged on the same extractor as the clean run
+pex-again: write layout
+	$(VOLINV) pex extract --gds $(GDS) --schematic netlist/$(CELL).spice --cell $(CELL) \
+	  --out-dir build/pex --kpex $(KPEX) --threads $(WORKERS) --repeat
 
 extraction-report:
 	$(VOLINV) pex report --gds $(GDS) --schematic netlist/$(CELL).spice --cell $(CELL) \

@@ -50,9 +50,10 @@ def test_patch_kind_sets_build_and_check(fault):
         assert fault["build"] == "make layout"
         assert fault["command"] == "make layout-rules" and fault["says"]
     elif layout:
-        assert fault["build"] in ("make pex", "make layout")
+        assert fault["build"] in ("make pex-again", "make layout")
         assert fault["fails"] == "lvs"
     else:
+        # a record fault remakes the schematic, layout and extraction, with the clean run's extractor
         assert files == ["designs/betaref.toml"]
-        assert fault["build"] == "make pex"
+        assert fault["build"] == "make pex-again"
         assert fault["fails"].startswith("spec:")

@@ -158,6 +158,60 @@ def test_magic_extracts_when_klayout_pex_is_unavailable(layout, tmp_path):
     assert not floating, f"nodes with no DC path: {sorted(floating)[:5]}"
 
 
+MAGIC_CHOSEN = ("Magic 8.3.629 (pex/extract.tcl) wrote volinv_betaref.spice, because klayout-pex found 1003.1 fF of "
+                "wiring, under half of Magic's 2111.6 fF, which signoff refuses")
+
+
+def repeat(layout, tmp_path, first_line):
+    """Extract again into a folder whose extractor.txt starts with first_line, with a kpex that leaves a mark."""
+    out_dir = tmp_path / "pex"
+    out_dir.mkdir()
+    (out_dir / "extractor.txt").write_text(first_line + "\nwiring: magic 2111.6 fF\n")
+    mark = tmp_path / "kpex_ran"
+    kpex = tmp_path / "kpex"
+    kpex.write_text(f"#!/bin/sh\ntouch {mark}\nexit 1\n")
+    kpex.chmod(0o755)
+    command = [sys.executable, "-m", "volinv.pex", "extract", "--gds", str(layout), "--schematic", str(SCHEMATIC),
+               "--cell", CELL, "--out-dir", str(out_dir), "--kpex", str(kpex), "--repeat"]
+    print("running " + " ".join(command))
+    done = subprocess.run(command, capture_output=True, text=True, env=kit_environment(), cwd=ROOT, timeout=300)
+    print(done.stdout + done.stderr)
+    return done, out_dir, mark
+
+
+def test_repeat_after_magic_leaves_klayout_pex_out(layout, tmp_path):
+    done, out_dir, mark = repeat(layout, tmp_path, MAGIC_CHOSEN)
+    assert done.returncode == 0
+    assert not mark.exists(), "klayout-pex ran although the last extraction chose Magic"
+    first = (out_dir / "extractor.txt").read_text().splitlines()[0]
+    assert first.startswith("Magic ")
+    assert "repeats the last make pex, which chose Magic: klayout-pex found 1003.1 fF" in first
+    assert (out_dir / f"{CELL}.spice").is_file()
+
+
+def test_repeat_after_klayout_pex_runs_it_again(layout, tmp_path):
+    line = ("klayout-pex 0.11.1 (2.5D, the kit's KLayout technology) wrote volinv_betaref.spice, because it ran "
+            "and its netlist holds every device of the schematic")
+    done, out_dir, mark = repeat(layout, tmp_path, line)
+    assert mark.exists(), "klayout-pex did not run although the last extraction chose it"
+    assert done.returncode == 0
+    assert (out_dir / "extractor.txt").read_text().startswith("Magic ")
+
+
+@pytest.mark.parametrize("content, message", [
+    (None, "no .*extractor.txt to repeat"),
+    ("garbled\n", "names no extractor on its first line: 'garbled'"),
+    ("", "names no extractor on its first line: ''"),
+], ids=["missing", "garbled", "empty"])
+def test_repeat_without_a_last_choice_fails(tmp_path, content, message):
+    out_dir = tmp_path / "pex"
+    out_dir.mkdir()
+    if content is not None:
+        (out_dir / "extractor.txt").write_text(content)
+    with pytest.raises(pex.PexError, match=message):
+        pex.extract(tmp_path / "absent.gds", SCHEMATIC, CELL, out_dir, None, "1", repeat=True)
+
+
 def test_a_failed_extraction_leaves_no_stale_netlist(tmp_path):
     out_dir = tmp_path / "pex"
     out_dir.mkdir()

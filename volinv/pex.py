@@ -362,9 +362,25 @@ def too_little_wiring(kpex_fF, magic_fF):
 
 
 
-def extract(gds, schematic_path, cell, out_dir, kpex, threads):
+REPEATED = "the extraction repeats the last make pex"
+
+
+def last_choice(out_dir):
+    """The extractor that the last extraction into out_dir chose, and the line that says why."""
+    record = Path(out_dir) / "extractor.txt"
+    if not record.is_file():
+        raise PexError(f"no {record} to repeat; run make pex first")
+    line = (record.read_text().splitlines() or [""])[0]
+    for name, start in (("magic", "Magic "), ("klayout-pex", "klayout-pex ")):
+        if line.startswith(start) and " wrote " in line:
+            return name, line
+    raise PexError(f"{record} names no extractor on its first line: {line[:80]!r}")
+
+
+def extract(gds, schematic_path, cell, out_dir, kpex, threads, repeat=False):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
+    previous = last_choice(out_dir) if repeat else None
     for stale in ("extractor.txt", f"{cell}.spice", "nets.csv"):
         (out_dir / stale).unlink(missing_ok=True)
     if not Path(gds).is_file():
@@ -382,8 +398,15 @@ def extract(gds, schematic_path, cell, out_dir, kpex, threads):
     say(f"Magic: {len(circuit.devices)} devices, {wiring(circuit):.1f} fF")
 
     # klayout-pex, where it can run
+    # A repeat whose last choice was Magic leaves klayout-pex out, because its netlist would not be taken
+    # either and it takes most of the extraction's time.
     reason = None
     try:
+        if previous and previous[0] == "magic":
+            cause = previous[1].split(", because ", 1)[-1]
+            if cause.startswith(REPEATED):
+                cause = cause.split("Magic: ", 1)[-1]
+            raise PexError(f"{REPEATED}, which chose Magic: {cause}")
         say(f"klayout-pex on {gds}")
         kpex_path = klayout_pex(kpex, gds, schematic_path, cell, out_dir / "klayout-pex", threads)
         circuit = read_spice(kpex_path.read_text(), cell, kpex_path)
@@ -576,13 +599,15 @@ def main(argv=None):
         step.add_argument("--out-dir", default="build/pex")
     extraction.add_argument("--kpex", default=".venv-pex/bin/kpex", help="klayout-pex command (default .venv-pex/bin/kpex)")
     extraction.add_argument("--threads", default="2")
+    extraction.add_argument("--repeat", action="store_true",
+                            help="take the extractor that OUT_DIR/extractor.txt says the last extraction chose")
     report_step.add_argument("--signoff", required=True, help="report.json of signoff's run on the same layout")
     report_step.add_argument("--out", default="doc/extraction.md")
     arguments = parser.parse_args(argv)
     try:
         if arguments.step == "extract":
             extract(arguments.gds, arguments.schematic, arguments.cell, arguments.out_dir, arguments.kpex,
-                    arguments.threads)
+                    arguments.threads, arguments.repeat)
         else:
             command = "python3 -m volinv pex " + " ".join(argv if argv is not None else sys.argv[1:])
             if not report(arguments.out_dir, arguments.schematic, arguments.cell, arguments.signoff,

@@ -90,6 +90,7 @@ The limits belong to the specification. They are locked in `signoff/betaref.limi
 | `make predict` | predicted IF, gm/ID and gm of every saturated device, Ron of the ON trim switches and the start-up leakage against the ngspice operating point of the schematic netlist at every MOS corner and -40, 27 and 125 C | `doc/prediction_report.md` |
 | `make summary` | the summary that ends `make design`, read from the files that it wrote; it fails on a missing or garbled input and names a stale one | (prints only) |
 | `make pex` | `make write` and `make layout`, then the extraction with klayout-pex in 2.5D mode and with the project's Magic script `pex/extract.tcl`; the klayout-pex netlist is kept unless klayout-pex cannot run, loses a device or holds under half of Magic's wiring capacitance, which signoff refuses; the elements are written in a sorted order, so two extractions of one layout give the same netlist | `build/pex/volinv_betaref.spice`, `build/pex/extractor.txt`, `build/pex/nets.csv` |
+| `make pex-again` | `make pex` with the extractor that `build/pex/extractor.txt` says the last `make pex` chose, for the copies of the planted faults | as `make pex` |
 | `make layout-rules` | the project's layout rules on the built layout: a closed tap ring around every device group, the common centroids of M1:M2 and M3:M4, a dummy at each row end, LU.b and the wide-line spaces; one line per rule with its worst value and place, and a non-zero exit on a violation or a missing input | (prints only) |
 | `make lvs-klayout` | the kit's KLayout LVS deck on the layout against a CDL netlist written from the design record; it prints the deck's match line and fails on a mismatch | `build/lvs/` |
 | `make signoff` | the sign-off run | `build/signoff/` |
@@ -301,13 +302,18 @@ so the report (`doc/ota5t_characterization.md`) is a schematic-level one for bot
 
 Each planted fault is a patch in `tests/faults/` that changes the design record or the layout primitives in
 `volinv/layout.py`. signoff applies it to a copy of the project, remakes the schematic, netlist, layout and
-extraction with `make pex` (a layout fault with `make layout`), and must see the named row or check fail. A failed extraction leaves no netlist behind, so a fault is never judged on the clean one.
+extraction with `make pex-again` (a layout fault with `make layout`), and must see the named row or check
+fail. `make pex-again` is `make pex` with the extractor that the clean run's `make pex` chose, as
+`build/pex/extractor.txt` in the copy names it, so a fault is judged on the same extractor and klayout-pex is
+not run again where its netlist was refused. A failed extraction leaves no netlist behind, so a fault is never
+judged on the clean one.
 
 | patch | change | row that must fail |
 |---|---|---|
 | `m3_half.patch` | M3 cut from sixteen units to eight, so k = 2 | spec trim_accuracy |
 | `rstar_half.patch` | R* cut to half its drawn bound | spec startup_leg_off |
 | `switch_tenth.patch` | SW0 cut to a tenth of its width | spec trim_step |
+| `startup_stuck.patch` | the gate of the start-up device S3 tied to VSS, so it never injects its current | spec startup_time |
 | `rs_segment_short.patch` | a Metal1 strap across the trim segment RSEG2 | lvs |
 | `guard_ring_deleted.patch` | the p-tap guard rings of the nMOS groups left out | `make layout-rules` says guard ring: FAIL |
 
