@@ -5,7 +5,7 @@ volinv_betaref is a beta-multiplier current reference for the IHP SG13G2 process
 
 ![Layout of volinv_betaref](datasheet_layout.png)
 
-The layout is 238.8 um wide and 119.8 um high. The picture is drawn from build/gds/volinv_betaref.gds in the kit's layer colours by `python3 -m volinv datasheet --block betaref` at commit 2948fbd.
+The layout is 181.5 um wide and 120.3 um high. The picture is drawn from build/gds/volinv_betaref.gds in the kit's layer colours by `python3 -m volinv datasheet --block betaref` at commit d762958.
 
 ## Pins
 
@@ -34,31 +34,31 @@ Every row of the specification is checked at 15 corners, which pair the MOS corn
 
 ## Specification
 
-The figures below come from the sign-off run `signoff run signoff/betaref.toml --release`, whose verdict was PASS, as it left them in build/signoff/betaref/spec/values.csv. Every input that the run hashed in build/signoff/betaref/report.json equals the file of commit 2948fbd, so the run stands for that commit. The worst value is the one of least margin to the limit, and the range runs from the least to the greatest value over every corner, temperature, supply and sample of the row.
+The figures below come from the sign-off run `signoff run signoff/betaref.toml`, whose verdict was PASS, as it left them in build/signoff/betaref/spec/values.csv. Every input that the run hashed in build/signoff/betaref/report.json equals the file of commit d762958, so the run stands for that commit. The worst value is the one of least margin to the limit, and the range runs from the least to the greatest value over every corner, temperature, supply and sample of the row.
 
 | row | measures | limit | worst | at | range | unit | result |
 |---|---|---|---|---|---|---|---|
 | trim_accuracy | output current after the trim search, against 10 uA, at 27 C, every corner | -3 to 3 | -0.6947 | ss_typ | -0.6947 to 0.5709 | % | met on the extracted layout |
-| trim_accuracy_mc | the same trim search under local mismatch: every one of 30 fixed-seed samples trims within 3 % | -3 to 3 | -0.6341 | tt_typ sample 28 | -0.6341 to 0.6338 | % | met on the extracted layout |
+| trim_accuracy_mc | the same trim search under local mismatch: every one of 30 fixed-seed samples trims within 3 % | -3 to 3 | -0.6496 | tt_typ sample 28 | -0.6496 to 0.6375 | % | met on the extracted layout |
 | trim_step | largest change of Iout between adjacent trim codes, in % of 10 uA, every corner at 27 C, so the nearest code lands within 1.5 % | at most 3 | 2.686 | ss_bcs | 1.723 to 2.686 | % | met on the extracted layout |
 | line_sensitivity | (Iout(3.6 V) - Iout(3.0 V)) / (Iout(3.3 V) * 0.6 V), at the code that trims the corner at 27 C and 3.3 V | -5 to 5 | 3.691 | ff_wcs -40 C | 2.622 to 3.691 | %/V | met on the extracted layout |
-| startup_time | from the start of a 10 us supply ramp from 0 V to the time Iout first reaches 90 % of its final value | at most 20 | 10.47 | ss_wcs -40 C 3.0 V | 7.164 to 10.47 | us | met on the extracted layout |
+| startup_time | from the start of a 10 us supply ramp from 0 V to the time Iout first reaches 90 % of its final value | at most 20 | 10.47 | ss_wcs -40 C 3.0 V | 7.179 to 10.47 | us | met on the extracted layout |
 | startup_leg_off | steady-state magnitude of the start-up device S3 current (pin VDD_START), as a share of Iout, at the 27 C code | at most 1 | 9.594e-06 | ff_bcs 125 C 3.6 V | 2.372e-08 to 9.594e-06 | % | met on the extracted layout |
 | supply_current | total current drawn from VDD and VDD_START in steady state at 27 C, trimmed, output delivering its current | at most 70 | 62.17 | tt_bcs 3.6 V | 59.68 to 62.17 | uA | met on the extracted layout |
-| area | layout area; 0.03 mm2 | at most 30000 | 28606 | the bounding box of volinv_betaref | 28606 | um2 | met on the extracted layout |
+| area | layout area; 0.03 mm2 | at most 30000 | 21831 | the bounding box of volinv_betaref | 21831 | um2 | met on the extracted layout |
 | trimmed_drift | trimmed at 27 C, the worst change of Iout from -40 to 125 C against its 27 C value | -10 to 10 | 2.993 | ff_bcs | 2.14 to 2.993 | % | met on the extracted layout, stretch |
-| mc_spread | sigma/mean of Iout over 30 mismatch samples at the fixed code that trims the typical corner | at most 0.03 | 0.005583 | tt_typ, sigma/mean of 30 samples | 0.005583 | uA | met on the extracted layout, stretch |
+| mc_spread | sigma/mean of Iout over 30 mismatch samples at the fixed code that trims the typical corner | at most 0.03 | 0.005611 | tt_typ, sigma/mean of 30 samples | 0.005611 | uA | met on the extracted layout, stretch |
 | supply_current_over_temp | the same total current at the temperature extremes, at the 27 C trim code | at most 70 | 64.17 | tt_bcs 125 C 3.6 V | 60.77 to 64.17 | uA | met on the extracted layout, stretch |
-| layout_width | width of the layout's bounding box, for the aspect goal | none | no limit |  | 238.8 | um | measured on the extracted layout, stretch |
-| layout_height | height of the layout's bounding box, for the aspect goal | none | no limit |  | 119.8 | um | measured on the extracted layout, stretch |
+| layout_width | width of the layout's bounding box, for the aspect goal | none | no limit |  | 181.5 | um | measured on the extracted layout, stretch |
+| layout_height | height of the layout's bounding box, for the aspect goal | none | no limit |  | 120.3 | um | measured on the extracted layout, stretch |
 
 ## Extraction
 
-Signoff and the plots simulate the netlist extracted from the layout by make pex, and build/pex/extractor.txt says: Magic 8.3.629 (pex/extract.tcl) wrote volinv_betaref.spice, because klayout-pex found 1006.3 fF of wiring, under half of Magic's 2083.7 fF, which signoff refuses (wiring: magic 2083.7 fF; klayout-pex 1006.3 fF; written: 1948.9 fF).
+Signoff and the plots simulate the netlist extracted from the layout by make pex, and build/pex/extractor.txt says: Magic 8.3.629 (pex/extract.tcl) wrote volinv_betaref.spice, because klayout-pex found 1003.1 fF of wiring, under half of Magic's 2111.6 fF, which signoff refuses (wiring: magic 2111.6 fF; klayout-pex 1003.1 fF; written: 1976.7 fF).
 
 ## Characteristics
 
-The plots come from ngspice runs that `python3 -m volinv datasheet --block betaref` made at commit 2948fbd on the extracted netlist build/pex/volinv_betaref.spice, with the codes, drift and startup decks rendered from the reference's bench templates and a supply sweep of the generator's own, each with the trim search of the benches. Each run has one ngspice thread and a folder of its own under build/datasheet/betaref.
+The plots come from ngspice runs that `python3 -m volinv datasheet --block betaref` made at commit d762958 on the extracted netlist build/pex/volinv_betaref.spice, with the codes, drift and startup decks rendered from the reference's bench templates and a supply sweep of the generator's own, each with the trim search of the benches. Each run has one ngspice thread and a folder of its own under build/datasheet/betaref.
 
 ### Iout against trim code
 
@@ -82,7 +82,7 @@ Each corner is trimmed at 3.3 V and 27 C, and VDD is then swept from 0 to 3.6 V 
 
 ![Start-up](datasheet_startup.svg)
 
-VDD and the high trim pins ramp from 0 V in 10 us. The two runs are at the places of the greatest and the least startup_time in signoff's values, ss_wcs -40 C 3.0 V with a t90 of 10.5 us and ff_bcs 125 C 3.6 V with 7.16 us. They come from the startup deck with its Iout written out (run folders build/datasheet/betaref/startup_slowest and build/datasheet/betaref/startup_fastest), and the first 30 us of the 60 us run are shown.
+VDD and the high trim pins ramp from 0 V in 10 us. The two runs are at the places of the greatest and the least startup_time in signoff's values, ss_wcs -40 C 3.0 V with a t90 of 10.5 us and ff_bcs 125 C 3.6 V with 7.18 us. They come from the startup deck with its Iout written out (run folders build/datasheet/betaref/startup_slowest and build/datasheet/betaref/startup_fastest), and the first 30 us of the 60 us run are shown.
 
 ## Open items
 
