@@ -5,7 +5,7 @@ volinv_betaref is a beta-multiplier current reference for the IHP SG13G2 process
 
 ![Layout of volinv_betaref](datasheet_layout.png)
 
-The layout is 181.5 um wide and 120.3 um high. The picture is drawn from build/gds/volinv_betaref.gds in the kit's layer colours by `python3 -m volinv datasheet --block betaref` at commit d762958.
+The layout is 181.5 um wide and 120.3 um high. The picture is drawn from build/gds/volinv_betaref.gds in the kit's layer colours by `python3 -m volinv datasheet --block betaref` at commit 1793a65.
 
 ## Pins
 
@@ -34,7 +34,7 @@ Every row of the specification is checked at 15 corners, which pair the MOS corn
 
 ## Specification
 
-The figures below come from the sign-off run `signoff run signoff/betaref.toml`, whose verdict was PASS, as it left them in build/signoff/betaref/spec/values.csv. Every input that the run hashed in build/signoff/betaref/report.json equals the file of commit d762958, so the run stands for that commit. The worst value is the one of least margin to the limit, and the range runs from the least to the greatest value over every corner, temperature, supply and sample of the row.
+The figures below come from the sign-off run `signoff run signoff/betaref.toml`, whose verdict was PASS, as it left them in build/signoff/betaref/spec/values.csv. Every input that the run hashed in build/signoff/betaref/report.json equals the file of commit 1793a65, so the run stands for that commit. The worst value is the one of least margin to the limit, and the range runs from the least to the greatest value over every corner, temperature, supply and sample of the row.
 
 | row | measures | limit | worst | at | range | unit | result |
 |---|---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ Signoff and the plots simulate the netlist extracted from the layout by make pex
 
 ## Characteristics
 
-The plots come from ngspice runs that `python3 -m volinv datasheet --block betaref` made at commit d762958 on the extracted netlist build/pex/volinv_betaref.spice, with the codes, drift and startup decks rendered from the reference's bench templates and a supply sweep of the generator's own, each with the trim search of the benches. Each run has one ngspice thread and a folder of its own under build/datasheet/betaref.
+The plots come from ngspice runs that `python3 -m volinv datasheet --block betaref` made at commit 1793a65 on the extracted netlist build/pex/volinv_betaref.spice, with the codes, drift and startup decks rendered from the reference's bench templates and a supply sweep of the generator's own, each with the trim search of the benches. Each run has one ngspice thread and a folder of its own under build/datasheet/betaref.
 
 ### Iout against trim code
 
@@ -91,6 +91,7 @@ Every row of signoff/pending is open, and no release is cut while the list holds
 | item | reason |
 |---|---|
 | ota5t:spec | tool: signoff's spec check stops with "no binding row is measured by a bench", because every row of the locked OTA specification is a stretch row until the OTA has a layout; each row is still measured on the schematic and printed in the check's notes, and tests/test_benches_ota5t.py holds the ac bench to the sizing at tt 27 C |
+| volinv:floorplan:area_target | the packed volinv_betaref measures 21831 um2 (181.5 x 120.3 um, width over height 1.509) against the packing target of 21000 um2: groups 18509 um2, channels 1168 um2, bus 908 um2, empty 1246 um2; attempts: two fixed bands 28606 um2, packed with one lane order 22141 um2, packed with the lane orders tried 21831 um2, and a packer study with MO, S1, S3 and the switches folded into two rows found nothing below 21812 um2 before routing |
 | volinv:fit:gm_id_check | the fitted gm/ID misses the sweep's own derivative by more than 5 % at drawn lengths: sg13_hv_nmos at L 8 um in 1 of 15 fits (+5.03 % at IF 10, ff -40 C), sg13_hv_nmos at L 0.45 um in 15 of 15 fits (worst -8.84 % at IF 10, ss 125 C), where only the trim switches are drawn and they run in triode |
 | volinv:sizing:rs_ekv | the EKV Rs (7.28 kOhm) lies 12.7 % below the ngspice Rs (8.34 kOhm) at tt 27 C with M1 and M2 at IF 1, outside 5 %, so the trim is centred on the ngspice value; the split in the sizing report gives +7.2 % to the gate step from IF 1 to 4 (mobility reduction), +4.2 % to the body factor of M2 (1 + gmb/gm 1.319 against the fitted plateau n 1.375), +1.6 % to the operating currents and +0.7 % to channel-length modulation, with +0.8 % not split |
 | volinv:ota5t_layout | the layout and extraction of volinv_ota5t are not built yet |
