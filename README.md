@@ -237,9 +237,11 @@ op, line, startup and drift decks need only the code, and they include
 a code source in series with each trim source (`vcode` and `bcode0` to `bcode4`, at 0 V outside the
 search), keeps every code whose swept error lies within 0.05 uA (0.5 % of the target) of the least, and
 judges those codes by an op each, in the order of the trim search. A swept point starts from the one
-before and can settle slightly apart from the op at its code. Over every corner and mismatch sample, and
-the planted faults startup_stuck and rstar_half, the two stayed within 1 nA of each other, far inside
-the margin, so both searches pick the same code.
+before and can settle slightly apart from the op at its code. A comparison deck that is not kept in the
+repository ran both searches on the extracted netlist at the 15 corners, at the 30 mismatch samples and on
+the startup_stuck and rstar_half designs (75 searches), and the swept and op currents of every code stayed
+within 0.91 nA of each other, so both searches picked the same code in each. The tests hold the code search
+to the trim search only on a stand-in block.
 
 The mc deck and its CACE template keep the code of tt_typ from the trim table `data/trim/codes.csv`. Every
 reader of that table (the bench and CACE writers, the characterisation and the summary) takes the code
