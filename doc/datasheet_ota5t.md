@@ -29,15 +29,15 @@ Every row of the specification is checked at 15 corners, which pair the MOS corn
 
 ## Specification
 
-The figures below come from the sign-off run `signoff run signoff/ota5t.toml`, whose verdict was OPEN, as it left them in build/signoff/ota5t/spec/values.csv. Every input that the run hashed in build/signoff/ota5t/report.json equals the file of commit 2948fbd, so the run stands for that commit. The worst value is the one of least margin to the limit, and the range runs from the least to the greatest value over every corner, temperature, supply and sample of the row.
+The figures below come from the sign-off run `signoff run signoff/ota5t.toml`, whose verdict was OPEN, as it left them in build/signoff/ota5t/spec/values.csv. Every input that the run hashed in build/signoff/ota5t/report.json equals the file of commit 862a2ed, so the run stands for that commit. The worst value is the one of least margin to the limit, and the range runs from the least to the greatest value over every corner, temperature, supply and sample of the row.
 
 | row | measures | limit | worst | at | range | unit | result |
 |---|---|---|---|---|---|---|---|
 | dc_gain | open-loop low-frequency differential gain, 1 pF load, bias from the trimmed reference | at least 40 | 41.44 | ff_bcs 125 C | 41.44 to 42.66 | dB | met on the schematic, stretch, open |
 | gbw | unity-gain frequency of the open-loop gain into 1 pF | at least 10 | 11.59 | ss_typ 125 C | 11.59 to 17.38 | MHz | met on the schematic, stretch, open |
 | phase_margin | 180 degrees plus the open-loop phase at the unity-gain frequency, into 1 pF | at least 60 | 87.21 | ff_wcs -40 C | 87.21 to 87.65 | deg | met on the schematic, stretch, open |
-| slew_rise | slope of the output between 20 and 80 % of a 1 V rising step, unity-gain follower into 1 pF | none | no limit |  | 18.01 to 18.28 | V/us | measured on the schematic, stretch, open |
-| slew_fall | slope of the output between 80 and 20 % of a 1 V falling step, unity-gain follower into 1 pF | none | no limit |  | 18.02 to 18.4 | V/us | measured on the schematic, stretch, open |
+| slew_rise | slope of the output between 20 and 80 % of a 1 V rising step, unity-gain follower into 1 pF | none | no limit |  | 18.01 to 18.29 | V/us | measured on the schematic, stretch, open |
+| slew_fall | slope of the output between 80 and 20 % of a 1 V falling step, unity-gain follower into 1 pF | none | no limit |  | 18.01 to 18.4 | V/us | measured on the schematic, stretch, open |
 | settle_rise | time from the rising input edge until the output stays within 1 % of the step | none | no limit |  | 74.17 to 76.65 | ns | measured on the schematic, stretch, open |
 | settle_fall | time from the falling input edge until the output stays within 1 % of the step | none | no limit |  | 72.47 to 75.09 | ns | measured on the schematic, stretch, open |
 | offset | three sigma of the input-referred offset of the follower over 30 fixed-seed mismatch samples | none | no limit |  | -15.05 to 8.299 | mV | measured on the schematic, stretch, open |
@@ -47,11 +47,11 @@ The figures below come from the sign-off run `signoff run signoff/ota5t.toml`, w
 
 ## Extraction
 
-The OTA itself is not extracted. The reference that biases it in every bench is the netlist extracted from the reference's layout by make pex, and build/pex/extractor.txt says: Magic 8.3.629 (pex/extract.tcl) wrote volinv_betaref.spice, because klayout-pex found 1006.3 fF of wiring, under half of Magic's 2083.7 fF, which signoff refuses (wiring: magic 2083.7 fF; klayout-pex 1006.3 fF; written: 1948.9 fF).
+The OTA itself is not extracted. The reference that biases it in every bench is the netlist extracted from the reference's layout by make pex, and build/pex/extractor.txt says: Magic 8.3.629 (pex/extract.tcl) wrote volinv_betaref.spice, because klayout-pex found 1003.1 fF of wiring, under half of Magic's 2111.6 fF, which signoff refuses (wiring: magic 2111.6 fF; klayout-pex 1003.1 fF; written: 1976.7 fF).
 
 ## Characteristics
 
-The plots come from ngspice runs that `python3 -m volinv datasheet --block ota5t` made at commit 2948fbd on the OTA's schematic netlist, with the reference's extracted netlist build/pex/volinv_betaref.spice, with the ac bench benches/ota5t_ac.sp, which writes out the gain and phase it measures. Each run has one ngspice thread and a folder of its own under build/datasheet/ota5t.
+The plots come from ngspice runs that `python3 -m volinv datasheet --block ota5t` made at commit 862a2ed on the OTA's schematic netlist, with the reference's extracted netlist build/pex/volinv_betaref.spice, with the ac bench benches/ota5t_ac.sp, which writes out the gain and phase it measures. Each run has one ngspice thread and a folder of its own under build/datasheet/ota5t.
 
 ### Gain
 
@@ -72,6 +72,7 @@ Every row of signoff/pending is open, and no release is cut while the list holds
 | item | reason |
 |---|---|
 | ota5t:spec | tool: signoff's spec check stops with "no binding row is measured by a bench", because every row of the locked OTA specification is a stretch row until the OTA has a layout; each row is still measured on the schematic and printed in the check's notes, and tests/test_benches_ota5t.py holds the ac bench to the sizing at tt 27 C |
+| volinv:floorplan:area_target | the packed volinv_betaref measures 21831 um2 (181.5 x 120.3 um, width over height 1.509) against the packing target of 21000 um2: groups 18509 um2, channels 1168 um2, bus 908 um2, empty 1246 um2; attempts: two fixed bands 28606 um2, packed with one lane order 22141 um2, packed with the lane orders tried 21831 um2, and a packer study with MO, S1, S3 and the switches folded into two rows found nothing below 21812 um2 before routing |
 | volinv:fit:gm_id_check | the fitted gm/ID misses the sweep's own derivative by more than 5 % at drawn lengths: sg13_hv_nmos at L 8 um in 1 of 15 fits (+5.03 % at IF 10, ff -40 C), sg13_hv_nmos at L 0.45 um in 15 of 15 fits (worst -8.84 % at IF 10, ss 125 C), where only the trim switches are drawn and they run in triode |
 | volinv:sizing:rs_ekv | the EKV Rs (7.28 kOhm) lies 12.7 % below the ngspice Rs (8.34 kOhm) at tt 27 C with M1 and M2 at IF 1, outside 5 %, so the trim is centred on the ngspice value; the split in the sizing report gives +7.2 % to the gate step from IF 1 to 4 (mobility reduction), +4.2 % to the body factor of M2 (1 + gmb/gm 1.319 against the fitted plateau n 1.375), +1.6 % to the operating currents and +0.7 % to channel-length modulation, with +0.8 % not split |
 | volinv:ota5t_layout | the layout and extraction of volinv_ota5t are not built yet |
