@@ -106,16 +106,17 @@ cace: $(if $(TRIMMED),trim)
 characterize:
 	$(VOLINV) characterize --block $(BLOCK) --record $(RECORD) --workers $(WORKERS) $(CHARACTERIZE_FLAGS)
 
+PEX_EXTRACT = $(VOLINV) pex extract --gds $(GDS) --schematic netlist/$(CELL).spice --cell $(CELL) \
+  --out-dir build/pex --kpex $(KPEX) --threads $(WORKERS)
+
 # pex remakes the schematic and layout first, so that signoff and every planted fault see one build
 pex: write layout
-	$(VOLINV) pex extract --gds $(GDS) --schematic netlist/$(CELL).spice --cell $(CELL) \
-	  --out-dir build/pex --kpex $(KPEX) --threads $(WORKERS)
+	$(PEX_EXTRACT)
 
 # pex-again remakes the schematic, layout and extraction with the extractor that the last make pex chose, so
 # that a planted fault's copy is judged on the same extractor as the clean run
 pex-again: write layout
-	$(VOLINV) pex extract --gds $(GDS) --schematic netlist/$(CELL).spice --cell $(CELL) \
-	  --out-dir build/pex --kpex $(KPEX) --threads $(WORKERS) --repeat
+	$(PEX_EXTRACT) --repeat
 
 extraction-report:
 	$(VOLINV) pex report --gds $(GDS) --schematic netlist/$(CELL).spice --cell $(CELL) \

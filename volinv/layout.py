@@ -753,7 +753,7 @@ def describe_variant(plan):
     return f"({key} {plan[key]:g})" if key else "(one row)"
 
 
-def place_column(column, blocks, row, x0):
+def place_column(column, blocks, row):
     """Stack a column's shelves from the bus edge at y = 0 and collect the exits of each channel."""
     flip = db.DCplxTrans(1, 0, row == "bottom", 0, 0)
     shelves = [[(place, blocks[place], blocks[place].bbox().transformed(flip)) for place in shelf]
@@ -776,12 +776,11 @@ def layout_plan(plan, blocks, routed, reversed_rows=()):
     placed = []
     lanes = []
     heights = {}
-    widths = {}
     for row, columns in zip(packing.ROWS, plan.rows):
         x0 = 0.0
         heights[row] = 0.0
         for column in columns:
-            shelves, inner, nets, flip = place_column(column, blocks, row, x0)
+            shelves, inner, nets, flip = place_column(column, blocks, row)
             nets = {side: [net for net in found if net in routed] for side, found in nets.items()}
             if row in reversed_rows:
                 nets = {side: found[::-1] for side, found in nets.items()}
@@ -809,8 +808,7 @@ def layout_plan(plan, blocks, routed, reversed_rows=()):
                 y = y + height + BLOCK_GAP if row == "top" else y - height - BLOCK_GAP
             heights[row] = max(heights[row], abs(y) - BLOCK_GAP)
             x0 = snap(x0 + left + inner + packing.channel_width(len(nets["right"])) + COLUMN_GAP)
-        widths[row] = max(x0 - COLUMN_GAP, 0.0)
-    return placed, lanes, heights, widths
+    return placed, lanes, heights
 
 
 def mark_ports(lanes, ports):
@@ -965,7 +963,7 @@ def route(plan, options, drawn, ports):
     # try the lane orders until the trunks can be ordered
     failures = []
     for reversed_rows in ((), ("bottom",), ("top",), ("top", "bottom")):
-        placed, lanes, heights, widths = layout_plan(plan, blocks, routed, reversed_rows)
+        placed, lanes, heights = layout_plan(plan, blocks, routed, reversed_rows)
         by_net = mark_ports(lanes, ports)
         try:
             spans, trunk_y, bus_height = pack_trunks(by_net)
@@ -978,7 +976,7 @@ def route(plan, options, drawn, ports):
     runs = lane_runs(lanes, trunk_y, bus_height, outer_edge)
     check_lanes([(lane["net"], lane["x"], low, high) for lane, low, high in runs])
     return {"placed": placed, "runs": runs, "spans": spans, "trunk_y": trunk_y, "bus_height": bus_height,
-            "outer_edge": outer_edge, "blocks": blocks, "widths": widths, "heights": heights}
+            "outer_edge": outer_edge}
 
 
 def report_area(plan, routing, bbox):
